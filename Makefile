@@ -1,0 +1,101 @@
+# ============================================================================
+# Makefile   ESTIQ receiver slice build, benches and checks
+# ============================================================================
+
+CXX      ?= g++
+CXXFLAGS ?= -O2 -std=c++17 -Wall
+BIN      := build/bin
+SIGNOFF  ?= signoff
+CORNER   ?= tt
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+
+COMMON   := tools/common/spectrum.cpp tools/common/plot_columns.cpp
+LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp
+
+TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
+         $(BIN)/hbt_oppoint
+TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
+
+.PHONY: all tools tests unit lane lane-behavioural channel plots signoff check \
+        pending clean
+
+all: tools tests
+
+tools: $(TOOLS)
+tests: $(TESTS)
+
+$(BIN):
+	mkdir -p $@
+
+$(BIN)/prbs_pwl: tools/prbs_pwl.cpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+$(BIN)/channel_gen: tools/channel_gen.cpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+$(BIN)/plot: tools/plot/plot_main.cpp tools/plot/plot.cpp tools/plot/font.cpp \
+             tools/common/plot_columns.cpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/common -Itools/plot -o $@ $^ -lpng -lz
+
+$(BIN)/lane_bench: tools/lane/lane_bench.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_bench.cpp $(LANE_SRC)
+
+$(BIN)/hbt_oppoint: tools/lane/hbt_oppoint.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/hbt_oppoint.cpp $(LANE_SRC)
+
+$(BIN)/test_channel: tests/unit/test_channel.cpp $(COMMON) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/common -o $@ $^
+
+$(BIN)/test_prbs: tests/unit/test_prbs.cpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+$(BIN)/test_lane_measure: tests/unit/test_lane_measure.cpp $(LANE_SRC) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Unit tests
+# ----------------------------------------------------------------------------
+
+unit: tools tests
+	$(BIN)/test_prbs --tool $(BIN)/prbs_pwl --cases tests/cases
+	$(BIN)/test_channel --generator $(BIN)/channel_gen --channel benches/parts/channel.sp
+	$(BIN)/test_lane_measure
+
+# ----------------------------------------------------------------------------
+# Generated files
+# ----------------------------------------------------------------------------
+
+channel: $(BIN)/channel_gen
+	$(BIN)/channel_gen --output benches/parts/channel.sp
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+lane: tools
+	$(SIGNOFF) sim signoff/estiq.toml lane --corner $(CORNER)
+
+sim-%: tools
+	$(SIGNOFF) sim signoff/estiq.toml $* --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: tools
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+check: unit signoff pending
+
+clean:
+	rm -rf build

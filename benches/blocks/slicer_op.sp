@@ -1,0 +1,207 @@
+slicer operating point limits
+* ============================================================================
+* slicer_op.sp   slicer junction limits and supply current
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Models for hand runs
+* ----------------------------------------------------------------------------
+.include /work/main/benches/corners/tt.spice
+
+* ----------------------------------------------------------------------------
+* Cells
+* ----------------------------------------------------------------------------
+.include ../../circuits/slicer/th_dac.sp
+.include ../../circuits/slicer/slicer.sp
+
+* ----------------------------------------------------------------------------
+* Supplies, bias and static inputs
+* ----------------------------------------------------------------------------
+Vvcc    vcc     0       {vcc}
+Vslicer vcc     vccs    0
+Vvdd    vdd     0       {vdd}
+Iref    vdd     ibias   100u
+XMref   ibias   ibias   0   0  sg13_lv_nmos w=4u l=0.5u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+Vd0     d0      0       0
+Vd1     d1      0       0
+Vd2     d2      0       0
+Vd3     d3      0       0
+Vd4     d4      0       0
+Vd5     d5      0       0
+Vd6     d6      0       0
+Vd7     d7      0       0
+Vd8     d8      0       0
+
+* clock at level L, held at either phase
+Vckp    ckp     0       {vcc - 1.17}
+Vckn    ckn     0       {vcc - 0.83}
+
+* input at either end of its common-mode range
+Vinp    inp     0       {vcc - 0.65}
+Vinn    inn     0       {vcc - 0.65}
+
+Xdut    inp inn ckp ckn outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 ibias vccs vdd 0  slicer
+
+* A held latch with equal outputs sits on its metastable state, where the
+* operating point often fails to converge. Small pulls set both states.
+Islave  outn    0       20u
+Imaster xdut.mn 0       5u
+
+* three decoder input pairs per side
+XQl1p   loadn   outp    load1   0  npn13G2 Nx=1
+XQl1n   loadp   outn    load1   0  npn13G2 Nx=1
+XQl2p   loadn   outp    load2   0  npn13G2 Nx=1
+XQl2n   loadp   outn    load2   0  npn13G2 Nx=1
+XQl3p   loadn   outp    load3   0  npn13G2 Nx=1
+XQl3n   loadp   outn    load3   0  npn13G2 Nx=1
+Rl1     load1   0       3k
+Rl2     load2   0       3k
+Rl3     load3   0       3k
+XRlp    vcc     loadp   0  rppd w=2u l=1.1u
+XRln    vcc     loadn   0  rppd w=2u l=1.1u
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Four operating points
+* ----------------------------------------------------------------------------
+* Input common mode vcc - 0.65 V and vcc - 0.30 V, each with the clock held
+* low and high, at zero input and code zero. Vce low counts only devices
+* with Vbe above 0.7 V, because an off device has no Vce limit. Every
+* analysis opens a new plot, so the running limits live in the const plot.
+op
+let top = v(vcc)
+set topvalue = $&top
+setplot const
+let vbemax = 0
+let vcemax = 0
+let vcemin = 9
+let currentmax = 0
+let condition = 0
+while condition < 4
+  setplot const
+  let cm       = 0.65 - 0.35*floor(condition/2)
+  let high     = condition - 2*floor(condition/2)
+  let inlevel  = $topvalue - cm
+  let ckplevel = $topvalue - 1.17 + 0.34*high
+  let cknlevel = $topvalue - 0.83 - 0.34*high
+  alter Vinp dc = $&inlevel
+  alter Vinn dc = $&inlevel
+  alter Vckp dc = $&ckplevel
+  alter Vckn dc = $&cknlevel
+  op
+  let vbehigh = 0
+  let vcehigh = 0
+  let vcelow  = 9
+  let x = v(inp) - v(xdut.pep)
+  let y = v(xdut.prn) - v(xdut.pep)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(inn) - v(xdut.pen)
+  let y = v(xdut.prp) - v(xdut.pen)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.prp) - v(xdut.ge)
+  let y = v(xdut.gn) - v(xdut.ge)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.prn) - v(xdut.ge)
+  let y = v(xdut.gp) - v(xdut.ge)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.gp) - v(xdut.mtr)
+  let y = v(xdut.mn) - v(xdut.mtr)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.gn) - v(xdut.mtr)
+  let y = v(xdut.mp) - v(xdut.mtr)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.mp) - v(xdut.mhd)
+  let y = v(xdut.mn) - v(xdut.mhd)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.mn) - v(xdut.mhd)
+  let y = v(xdut.mp) - v(xdut.mhd)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(ckn) - v(xdut.mtl)
+  let y = v(xdut.mtr) - v(xdut.mtl)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(ckp) - v(xdut.mtl)
+  let y = v(xdut.mhd) - v(xdut.mtl)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.mp) - v(xdut.str)
+  let y = v(outn) - v(xdut.str)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.mn) - v(xdut.str)
+  let y = v(outp) - v(xdut.str)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(outp) - v(xdut.shd)
+  let y = v(outn) - v(xdut.shd)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(outn) - v(xdut.shd)
+  let y = v(outp) - v(xdut.shd)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(ckp) - v(xdut.stl)
+  let y = v(xdut.str) - v(xdut.stl)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(ckn) - v(xdut.stl)
+  let y = v(xdut.shd) - v(xdut.stl)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.xdac.base) - v(xdut.xdac.sump)
+  let y = v(xdut.prp) - v(xdut.xdac.sump)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let x = v(xdut.xdac.base) - v(xdut.xdac.sumn)
+  let y = v(xdut.prn) - v(xdut.xdac.sumn)
+  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let supply = 1000*i(Vslicer)
+  set vbetext = $&vbehigh
+  set vcehightext = $&vcehigh
+  set vcelowtext = $&vcelow
+  set supplytext = $&supply
+  setplot const
+  let vbemax = vbemax + ($vbetext > vbemax)*($vbetext - vbemax)
+  let vcemax = vcemax + ($vcehightext > vcemax)*($vcehightext - vcemax)
+  let vcemin = vcemin + ($vcelowtext < vcemin)*($vcelowtext - vcemin)
+  let currentmax = currentmax + ($supplytext > currentmax)*($supplytext - currentmax)
+  let condition = condition + 1
+end
+
+echo "vbe_max_v = $&vbemax"
+echo "vce_max_v = $&vcemax"
+echo "vce_min_on_v = $&vcemin"
+echo "ivcc_ma = $&currentmax"
+.endc
+
+.end

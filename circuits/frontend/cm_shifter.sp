@@ -1,0 +1,142 @@
+* ============================================================================
+* cm_shifter.sp   input common-mode shifter with error amplifier
+* ============================================================================
+.subckt cm_shifter padp padn inp inn vref ibias en cm_ok vcc vdd vss
+
+* ----------------------------------------------------------------------------
+* compensated attenuator
+* ----------------------------------------------------------------------------
+* Rs is 800 ohm rather than 200 ohm so that the largest shift (1.1 V) needs
+* 1.3 mA instead of 4.5 mA. The source cascode at inp is then a quarter as
+* wide, and its drain capacitance loads the pad through Cb.
+XRsp   padp   inp    vss   rppd w=1u   l=2.8u   ; 800 ohm, carries up to 1.3 mA
+XRsn   padn   inn    vss   rppd w=1u   l=2.8u   ; 800 ohm
+XCbp   padp   inp    cap_cmim w=23u l=23u         ; 0.8 pF, Rs Cb = (Rcm || Rin) Cin
+XCbn   padn   inn    cap_cmim w=23u l=23u         ; 0.8 pF
+Cbotp  padp   vss    6f                           ; estimated wire load, Cb bottom plate
+Cbotn  padn   vss    6f                           ; estimated wire load, Cb bottom plate
+XRcmp  inp    sense  vss   rhigh w=0.5u l=17.5u ; 52 kohm, 65 Rs
+XRcmn  inn    sense  vss   rhigh w=0.5u l=17.5u ; 52 kohm
+
+* vref sees the same base-current drop as the sense node
+XRvref vref   vrefi  vss   rhigh w=0.5u l=8.5u  ; 26 kohm, Rcm/2
+
+* ----------------------------------------------------------------------------
+* enable level shifter
+* ----------------------------------------------------------------------------
+XMeni  enb    en     vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMenp  enb    en     vdd   vdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMlsa  off    en     vss   vss sg13_hv_nmos w=1u   l=0.45u as=0.6p ad=0.6p ps=3.2u pd=3.2u   ; pulls against a weak long pmos
+XMlsb  offb   enb    vss   vss sg13_hv_nmos w=1u   l=0.45u as=0.6p ad=0.6p ps=3.2u pd=3.2u
+XMlsc  off    offb   vcc   vcc sg13_hv_pmos w=0.3u l=1u    as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XMlsd  offb   off    vcc   vcc sg13_hv_pmos w=0.3u l=1u    as=0.18p ad=0.18p ps=1.8u pd=1.8u
+
+* ----------------------------------------------------------------------------
+* error amplifier
+* ----------------------------------------------------------------------------
+* Each side is four parallel instances because the kit draws one area error
+* per instance whatever Nx is.
+XQa1   ca     sense  em    vss npn13G2 Nx=1     ; 12.5 uA each, four for matching
+XQa2   ca     sense  em    vss npn13G2 Nx=1
+XQa3   ca     sense  em    vss npn13G2 Nx=1
+XQa4   ca     sense  em    vss npn13G2 Nx=1
+XQb1   cb     vrefi  em    vss npn13G2 Nx=1     ; 12.5 uA each
+XQb2   cb     vrefi  em    vss npn13G2 Nx=1
+XQb3   cb     vrefi  em    vss npn13G2 Nx=1
+XQb4   cb     vrefi  em    vss npn13G2 Nx=1
+XMtail em     ibias  tailsw vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
+XMtsw  tailsw en     vss   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The cascodes hold the pair below 1.4 V collector-emitter at the fast corner.
+* They also keep n2 above vs - 1.32 V, the gate limit of the source devices.
+XRc1   vcc    vcas   vss   rppd w=0.5u l=11.4u  ; divider, vcas 0.88 vcc
+XRc2   vcas   vss    vss   rppd w=0.5u l=85u
+XMca   na     vcas   ca    vss sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XMcb   n2     vcas   cb    vss sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+
+XMla   na     na     vcc   vcc sg13_hv_pmos w=16u l=1u as=9.6p ad=9.6p ps=33.2u pd=33.2u   ; mirror load
+XMlb   n2     na     vcc   vcc sg13_hv_pmos w=16u l=1u as=9.6p ad=9.6p ps=33.2u pd=33.2u
+XCc    n2     vs     cap_cmim w=30u l=30u         ; 1.4 pF, dominant pole
+
+* ----------------------------------------------------------------------------
+* source side
+* ----------------------------------------------------------------------------
+XMsw   vs     off    vcc   vcc sg13_hv_pmos w=240u l=0.45u ng=24 as=62p ad=58p ps=265u pd=250u ; supply switch, 0.1 V at 6 mA
+XMsrc  dp     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u ; low Vdsat, its drain is behind the cascode
+XMcsp  inp    vcg    dp    vs  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; cascode, raises the output resistance
+XMsrcn dn     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u
+XMcsn  inn    vcg    dn    vs  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u
+* cascode gate at vref - Vbe + 0.3 V
+XQcg   vdd    vref   e0    vss npn13G2 Nx=1     ; on vref itself, so that vrefi and sense carry equal base currents
+XRcg   vcg    e0     vss   rppd w=0.5u l=8.5u   ; 4.5 kohm
+XMcgp  vcg    pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 100 uA
+XMcgn  e0     ibias  cgsw  vss sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 200 uA
+XMcgs  cgsw   en     vss   vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpk3  vcg    off    inp   vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+* With en low the supply switch is off and the source devices are parked at
+* the input common mode, so that no lv junction sees more than 1.32 V.
+XMpk1  vs     off    inp   vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XMpk2  n2     off    inp   vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+
+* ----------------------------------------------------------------------------
+* standing sink
+* ----------------------------------------------------------------------------
+* A fixed 0.8 mA sink on each input lets the source devices alone close the
+* loop, so the output stage has no crossover for a far end above vref.
+XMsk   nr     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 100 uA copy
+XQr    nr     nr     er    vss npn13G2 Nx=1     ; mirror reference
+XRr    er     vss    vss   rppd w=0.5u l=3.7u   ; 2 kohm
+XQsp   inp    nr     esp   vss npn13G2 Nx=1     ; 0.8 mA sink, degenerated for a steady copy
+XQsn   inn    nr     esn   vss npn13G2 Nx=1
+XRsp2  esp    vss    vss   rppd w=1u l=1.0u     ; 330 ohm
+XRsn2  esn    vss    vss   rppd w=1u l=1.0u
+XMnro  nr     enb    vss   vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* window detector for cm_ok
+* ----------------------------------------------------------------------------
+XQws   vdd    sense  ws0   vss npn13G2 Nx=1     ; follower, collector on vdd for Vce
+XQwr   vdd    vrefi  wr0   vss npn13G2 Nx=1
+XRws   ws0    ws1    vss   rppd w=2u l=1.4u     ; 200 ohm, 20 mV
+XRwr1  wr0    wr1    vss   rppd w=2u l=1.4u     ; 200 ohm
+XRwr2  wr1    wr2    vss   rppd w=2u l=1.4u     ; 200 ohm
+XMws   ws1    ibias  wssw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMwr   wr2    ibias  wrsw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMwss  wssw   en     vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMwrs  wrsw   en     vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pmos comparator bias
+XMpbn  pb     ibias  pbsw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpbs  pbsw   en     vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpbd  pb     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* high side, ws1 above wr0 means sense above vref + 20 mV
+XMht   ht     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMh1   hm     wr0    ht    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMh2   ho     ws1    ht    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMh3   hm     hm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMh4   ho     hm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* low side, ws1 below wr2 means sense below vref - 20 mV
+XMlt   lt     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMl1   lm     ws1    lt    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMl2   lo     wr2    lt    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMl3   lm     lm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMl4   lo     lm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* second stages, hx and lx are high when the sense node is outside the window
+XMh5   hx     ho     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; trips at the mirror current
+XMh6   hx     pb     vdd   vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; half the tail
+XMl5   lx     lo     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMl6   lx     pb     vdd   vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* cm_ok = en and not (hx or lx)
+XMo1   cm_ok  hx     vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo2   cm_ok  lx     vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo3   cm_ok  enb    vss   vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo4   ok1    hx     vdd   vdd sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; three in series
+XMo5   ok2    lx     ok1   vdd sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMo6   cm_ok  enb    ok2   vdd sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+.ends cm_shifter

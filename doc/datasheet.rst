@@ -1,0 +1,195 @@
+=================================
+ESTIQ PAM4 receiver slice
+=================================
+
+1 Design
+========
+
+ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2. The data path is CML
+on npn13G2 HBTs from vcc = 2.5 V. Bias, control and the CMOS deserialiser use sg13_lv devices from
+vdd = 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a far-end
+transmitter at any common mode from 0.3 to 1.5 V.
+
+The signal enters through the pads and a 100 ohm rsil termination, passes the common-mode shifter and
+a one-stage degenerated HBT CTLE, and is sliced by three CML master-slave slicers (U, M, L) whose
+thresholds come from current DACs. A CML Gray decoder gives MSB = t2 and LSB = t1 AND NOT t3. Each bit
+is demultiplexed 1:8 in CML, converted to CMOS at 2 Gb/s, and taken 1:8 again by CMOS flip-flops to
+250 Mb/s. A fourth slicer (X) monitors the signal level, and one decision in eight is kept. The clock
+is a 16 GHz bench clock, buffered and divided by CML and then CMOS stages down to the 250 MHz word
+clock.
+
+2 Supplies and corners
+======================
+
+Four corners are used by every bench. The far-end common mode is part of the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - res, cap, hbt
+     - vdd
+     - vcc
+     - Temperature
+     - Far-end CM
+   * - tt
+     - tt
+     - typ
+     - 1.20 V
+     - 2.500 V
+     - 27 C
+     - 0.9 V
+   * - slow
+     - ss
+     - wcs
+     - 1.14 V
+     - 2.375 V
+     - 110 C
+     - 1.5 V
+   * - fast
+     - ff
+     - bcs
+     - 1.26 V
+     - 2.625 V
+     - -20 C
+     - 0.3 V
+   * - cold
+     - ss
+     - wcs
+     - 1.14 V
+     - 2.375 V
+     - -20 C
+     - 0.3 V
+
+Every HBT is held to Vce at most 1.4 V at fast and at least 0.4 V at cold, and to Vbe at most
+0.96 V at cold. No sg13_lv device sees more than 1.32 V between two terminals.
+
+3 Block interfaces
+==================
+
+3.1 Signal levels
+-----------------
+
+Blocks connect through the four signal classes below. A block that needs another level makes it with
+its own emitter followers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Common mode
+     - Swing
+     - Used for
+   * - H (data)
+     - vcc - 0.15 V
+     - 0.3 V single-ended
+     - slicer, decoder, divider and demultiplexer outputs; every CML data input
+   * - L (clock)
+     - one Vbe below H, about 1.5 V at tt
+     - 0.25 V or more single-ended
+     - clk_buf and cml_clkbuf outputs; every latch clock input
+   * - analog
+     - vcc - 0.45 V
+     - up to 400 mV differential
+     - CTLE output into the four slicers
+   * - CMOS
+     - rail to rail on vdd
+     -
+     - cml2cmos outputs, the CMOS deserialiser and all control inputs
+
+3.2 Bias
+--------
+
+rx_bias takes the 100 uA bench reference current and makes three tail-bias nets, each the gate of a
+diode-connected unit device (sg13_lv nmos, 4 um by 0.5 um) at 100 uA. Each block sets its tail
+currents as multiples of that unit. The clock net ib_clk has no enable, so the clock path and the
+word clock run whenever the reference current and the bench clock are present. The data net ib_data,
+the DAC net ib_dac and vref are pulled down while en is low. vref is a Vbe(T) + I R replica of the
+CTLE input operating point.
+
+3.3 Ports
+---------
+
+The leaf blocks and their ports are listed below. Differential nets end in p and n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Function
+   * - rx_pad
+     - pad vcc vss
+     - pad metal and the kit's ESD diodes, 150 fF
+   * - rx_term
+     - padp padn r0 r1 r2 r3 vcc vdd vss
+     - 100 ohm rsil termination with 15 thermometer segments decoded from the 4-bit code
+   * - cm_shifter
+     - padp padn inp inn vref ibias en cm_ok vcc vdd vss
+     - common-mode shifter with error amplifier and push-pull regulator
+   * - ctle
+     - inp inn outp outn ibias cal pk0 pk1 vcc vdd vss
+     - degenerated HBT CTLE with 2-bit peaking
+   * - th_dac
+     - d0 .. d8 ioutp ioutn iref vcc vdd vss
+     - 9-bit signed threshold current DAC
+   * - clk_buf
+     - cinp cinn ckp ckn ibias vcc vss
+     - 16 GHz termination and buffer
+   * - cml_div2
+     - ckp ckn qp qn ibias vcc vss
+     - static CML divider by two
+   * - cml_clkbuf
+     - inp inn outp outn ibias vcc vss
+     - buffer of one divided clock net
+   * - therm_dec
+     - t1p t1n t2p t2n t3p t3n msbp msbn lsbp lsbn ibias vcc vss
+     - CML Gray decoder
+   * - cml_demux2
+     - dp dn ckp ckn d0p d0n d1p d1n ibias vcc vss
+     - CML 1:2 on a half-rate clock
+   * - cml2cmos
+     - inp inn out ibias vcc vdd vss
+     - CML to 1.2 V CMOS converter
+   * - cmos_demux2
+     - d ck q0 q1 vdd vss
+     - CMOS 1:2
+   * - cmos_div2
+     - ck q vdd vss
+     - CMOS divider by two
+   * - rx_bias
+     - iref en vref ib_clk ib_data ib_dac vcc vdd vss
+     - bias nets and the CTLE input reference
+
+The parents are rx_frontend (rx_term, cm_shifter and ctle), slicer (a preamp and two latches around
+its own th_dac) and rx_lane (the whole slice).
+
+4 Termination
+=============
+
+rsil has a temperature coefficient of 3100 ppm/K, so an untrimmed 100 ohm spans 73 to 143 ohm over
+process and temperature. rx_term therefore holds main arms in parallel with 15 equal segments,
+switched at the differential midpoint by sg13_hv transmission gates. The 4-bit code r3..r0 is decoded
+into a thermometer code inside the block, so one code step switches exactly one segment. A binary
+code stepping between 7 and 8 would switch every segment at once, and a skew between them would leave
+the termination far from 100 ohm on live data.
+
+5 Word interface
+================
+
+The last CMOS stage launches the 136 lines on the edge of the 250 MHz word clock opposite to the one
+on which rx_core captures, so the lines change half a period away from the capture edge. The launch
+delays measured at each corner are given in the word interface note, and rx_core's input constraints
+take their minimum and maximum.
+
+6 Logic to come
+===============
+
+rx_core is not built yet. Besides the sequence of the plan, it must keep the rules below, which come
+from the design review.
+
+- In TRACK, the termination code moves only after the term_cal comparator has shown an error beyond a
+  dead band wider than one code step.
+- Inputs are captured on the rising edge of the word clock, constrained with the measured launch
+  delays and a propagated clock.

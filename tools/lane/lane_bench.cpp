@@ -1,0 +1,645 @@
+// ============================================================================
+// lane_bench.cpp   lane command bench, front end to 250 MHz words
+// ============================================================================
+#include "lane_deck.hpp"
+#include "lane_measure.hpp"
+#include "lane_spice.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+using namespace lane;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Constants of the bench
+// ----------------------------------------------------------------------------
+const double unit_interval = 62.5e-12;
+const double bench_edge    = 15e-12;
+const int    code_lowest   = -256;
+const int    code_highest  = 255;
+
+struct Options {
+    std::string           corner      = "tt";
+    std::string           run_dir;
+    std::set<std::string> behavioural;
+    std::string           prbs_tool   = "build/prbs_pwl";
+    long                  symbols     = 560;
+    long                  tail_ui     = 224;
+    double                max_step    = 2e-12;
+    bool                  lane        = true;
+};
+
+struct Context {
+    Setup      setup;
+    CellChoice cells;
+    Options    options;
+    double     cpu_seconds = 0;
+};
+
+void figure(const std::string& name, double value)
+{
+    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::fflush(stdout);
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    if (!out) throw MeasureError("cannot write " + path);
+    out << text;
+    if (!out) throw MeasureError("cannot write " + path);
+}
+
+std::string fmt(double value)
+{
+    return format_number(value);
+}
+
+// Reads `name = value` lines that a deck echoed into its log.
+std::map<std::string, double> echoed(const std::string& log)
+{
+    std::map<std::string, double> values;
+    std::istringstream in(log);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string name, equals, number;
+        if (!(words >> name >> equals >> number) || equals != "=") continue;
+        char* end = nullptr;
+        double value = std::strtod(number.c_str(), &end);
+        if (end != number.c_str() && *end == '\0') values[name] = value;
+    }
+    return values;
+}
+
+RunResult run(Context& context, const std::string& deck_name, const std::string& deck)
+{
+    write_text(context.setup.run_dir + "/" + deck_name, deck);
+    RunResult result = run_ngspice(context.setup, deck_name, done_marker);
+    context.cpu_seconds += result.cpu_seconds;
+    return result;
+}
+
+// tx_pattern of the pulse: -3 until pulse_symbol, one +3, -3 until
+// high_symbol, then +3 to the end.
+std::string pulse_pattern(long pulse_symbol, long high_symbol, long total)
+{
+    std::ostringstream text;
+    text << ".subckt tx_pattern level vss\n"
+         << "vlevel  level  vss  pwl(0 -3";
+    auto step = [&](long symbol, double from, double to) {
+        double start = symbol * unit_interval;
+        text << "\n+ " << fmt(start) << " " << fmt(from) << " " << fmt(start + bench_edge) << " " << fmt(to);
+    };
+    step(pulse_symbol, -3, 3);
+    step(pulse_symbol + 1, 3, -3);
+    step(high_symbol, -3, 3);
+    text << "\n+ " << fmt(total * unit_interval) << " 3)\n.ends tx_pattern\n";
+    return text.str();
+}
+
+// ----------------------------------------------------------------------------
+// Termination code
+// ----------------------------------------------------------------------------
+int termination_code(Context& context)
+{
+    if (context.cells.behavioural.count("rx_frontend")) return 8;
+
+    std::ostringstream deck;
+    deck << "termination code sweep\n"
+         << deck_includes(context.setup, context.cells, false)
+         << "vvcc  vcc  0  dc {vcc}\n"
+         << "vvdd  vdd  0  dc {vdd}\n"
+         << "vfar  far  0  dc {vcm_far}\n";
+    for (int code = 0; code < 16; ++code) {
+        std::string c = std::to_string(code);
+        for (int b = 0; b < 4; ++b)
+            deck << "vr" << c << "_" << b << "  r" << c << "_" << b << "  0  dc "
+                 << (((code >> b) & 1) ? "{vdd}" : "0") << "\n";
+        deck << "xterm" << c << "  p" << c << " n" << c << " r" << c << "_0 r" << c << "_1 r" << c
+             << "_2 r" << c << "_3 vcc vdd 0  rx_term\n"
+             << "rfarp" << c << "  p" << c << "  far  100k\n"
+             << "rfarn" << c << "  n" << c << "  far  100k\n"
+             << "idiff" << c << "  n" << c << "  p" << c << "  dc 1m\n";
+    }
+    deck << control_head() << "op\n";
+    for (int code = 0; code < 16; ++code) {
+        std::string c = std::to_string(code);
+        deck << "let term" << c << " = (v(p" << c << ")-v(n" << c << "))/1m\n"
+             << "echo term" << c << " = $&term" << c << "\n";
+    }
+    deck << control_tail();
+
+    auto result = run(context, "termination.sp", deck.str());
+    auto values = echoed(result.log);
+    int best = -1;
+    double best_error = 1e9;
+    for (int code = 0; code < 16; ++code) {
+        auto found = values.find("term" + std::to_string(code));
+        if (found == values.end()) throw MeasureError("termination deck printed no value for code " + std::to_string(code));
+        double error = std::fabs(found->second - 100.0);
+        if (error < best_error) { best_error = error; best = code; }
+    }
+    figure("termination_ohm", values["term" + std::to_string(best)]);
+    return best;
+}
+
+// ----------------------------------------------------------------------------
+// (a) pulse responses at the slicer inputs, one front end per pk code
+// ----------------------------------------------------------------------------
+struct FrontEnd {
+    std::vector<Pulse> pulses;
+    std::size_t        pk = 0;
+    double             common_mode = 0;
+};
+
+// The preamp of the slicer stands in for each of the four slicer inputs, so
+// the sixteen loads cost a fraction of whole slicers.
+const char* slicer_input_load =
+    ".subckt slicer_input inp inn ibias vcc vss\n"
+    "xqp   prn  inp  pep  vss  npn13G2 Nx=2\n"
+    "xqn   prp  inn  pen  vss  npn13G2 Nx=2\n"
+    "xre   pep  pen  vss  rppd w=2u l=7.66u\n"
+    "xrlp  vcc  prp  vss  rppd w=4u l=3.44u\n"
+    "xrln  vcc  prn  vss  rppd w=4u l=3.44u\n"
+    "xrsp  pep  ptp  vss  rppd w=2u l=3.19u\n"
+    "xrsn  pen  ptn  vss  rppd w=2u l=3.19u\n"
+    "xmtp  ptp  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=8 ad=1.16p as=1.16p pd=8.58u ps=8.58u\n"
+    "xmtn  ptn  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=8 ad=1.16p as=1.16p pd=8.58u ps=8.58u\n"
+    "cwp   prp  vss  10f\n"
+    "cwn   prn  vss  10f\n"
+    ".ends slicer_input\n";
+
+FrontEnd measure_front_end(Context& context, int rcode)
+{
+    const long pulse_symbol = 8, high_symbol = 56, total = 76;
+    write_text(context.setup.run_dir + "/pulse_pattern.sp", pulse_pattern(pulse_symbol, high_symbol, total));
+
+    std::ostringstream deck;
+    deck << "front-end pulse response per peaking code\n"
+         << deck_includes(context.setup, context.cells, false)
+         << parts_includes(context.setup, true)
+         << ".include " << context.setup.run_dir << "/pulse_pattern.sp\n"
+         << slicer_input_load
+         << supplies()
+         << "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n"
+         << "vr0  r0  0  dc " << ((rcode & 1) ? "{vdd}" : "0") << "\n"
+         << "vr1  r1  0  dc " << ((rcode & 2) ? "{vdd}" : "0") << "\n"
+         << "vr2  r2  0  dc " << ((rcode & 4) ? "{vdd}" : "0") << "\n"
+         << "vr3  r3  0  dc " << ((rcode & 8) ? "{vdd}" : "0") << "\n"
+         << "vhi  hi  0  dc {vdd}\n"
+         << "vlo  lo  0  dc 0\n";
+    for (int pk = 0; pk < 4; ++pk) {
+        std::string p = std::to_string(pk);
+        deck << "xtx" << p << "  tp" << p << " tn" << p << " 0  tx_driver\n"
+             << "xch" << p << "  tp" << p << " tn" << p << " padp" << p << " padn" << p << "  channel\n"
+             << "xpadp" << p << "  padp" << p << " vcc 0  rx_pad\n"
+             << "xpadn" << p << "  padn" << p << " vcc 0  rx_pad\n"
+             << "xfe" << p << "  padp" << p << " padn" << p << " op" << p << " on" << p
+             << " r0 r1 r2 r3 vref ib_data en cal cmok" << p << " " << ((pk & 1) ? "hi" : "lo") << " "
+             << ((pk & 2) ? "hi" : "lo") << " vcc vdd 0  rx_frontend\n"
+             << "cwp" << p << "  op" << p << "  0  20f\n"
+             << "cwn" << p << "  on" << p << "  0  20f\n";
+        for (int s = 0; s < 4; ++s)
+            deck << "xload" << p << "_" << s << "  op" << p << " on" << p << " ib_data vcc 0  slicer_input\n";
+    }
+    deck << control_head()
+         << "save v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)\n"
+         << "tran 1p " << fmt(total * unit_interval) << " 0 " << fmt(context.options.max_step) << "\n";
+    for (int pk = 0; pk < 4; ++pk) {
+        std::string p = std::to_string(pk);
+        deck << "let diff" << p << " = v(op" << p << ")-v(on" << p << ")\n"
+             << "let cm" << p << " = (v(op" << p << ")+v(on" << p << "))/2\n";
+    }
+    deck << "wrdata pulse.txt diff0 diff1 diff2 diff3 cm0 cm1 cm2 cm3\n" << control_tail();
+
+    run(context, "pulse.sp", deck.str());
+    Table table = read_table(context.setup.run_dir + "/pulse.txt");
+    if (table.columns.size() != 9) throw MeasureError("pulse.txt: expected 9 columns");
+
+    FrontEnd front;
+    for (int pk = 0; pk < 4; ++pk)
+        front.pulses.push_back(analyse_pulse(table.time(), table.columns[1 + pk],
+                                             pulse_symbol * unit_interval, unit_interval,
+                                             high_symbol * unit_interval, 3, 24));
+    front.pk = best_pulse(front.pulses);
+    front.common_mode = average(table.time(), table.columns[5 + front.pk],
+                                table.time().front(), table.time().back());
+    return front;
+}
+
+// ----------------------------------------------------------------------------
+// (b) DAC step from a slow ramp into four slicers
+// ----------------------------------------------------------------------------
+// The slicers sit on one clk_buf with a first divider as its other load, as
+// in the lane. U, M and L drive a decoder and X a wire load.
+std::string slicer_group(const std::string& tag, const std::vector<int>& codes,
+                         const std::vector<std::string>& data_p, const std::vector<std::string>& data_n)
+{
+    std::ostringstream text;
+    std::string ckp = "ck" + tag + "p", ckn = "ck" + tag + "n";
+    text << "xsrc" << tag << "  cin" << tag << "p cin" << tag << "n 0  clk_source phase=0\n"
+         << "xclk" << tag << "  cin" << tag << "p cin" << tag << "n " << ckp << " " << ckn
+         << " ib_clk vcc 0  clk_buf\n"
+         << "xdiv" << tag << "  " << ckn << " " << ckp << " dq" << tag << "p dq" << tag
+         << "n ib_clk vcc 0  cml_div2 units=15\n";
+    for (std::size_t s = 0; s < 4; ++s) {
+        std::string id = tag + "_" + std::to_string(s);
+        text << code_sources("c" + id + "_", codes[s])
+             << "xs" << id << "  " << data_p[s] << " " << data_n[s] << " " << ckp << " " << ckn
+             << " o" << id << "p o" << id << "n " << code_nets("c" + id + "_")
+             << "ib_data vcc vdd 0  slicer\n";
+    }
+    text << "xdec" << tag << "  o" << tag << "_2p o" << tag << "_2n o" << tag << "_1p o" << tag
+         << "_1n o" << tag << "_0p o" << tag << "_0n mb" << tag << "p mb" << tag << "n lb" << tag
+         << "p lb" << tag << "n ib_data vcc 0  therm_dec\n"
+         << "cwx" << tag << "p  o" << tag << "_3p  0  20f\n"
+         << "cwx" << tag << "n  o" << tag << "_3n  0  20f\n";
+    return text.str();
+}
+
+std::string slicer_bench_head(Context& context, const std::string& title)
+{
+    std::ostringstream deck;
+    deck << title << "\n"
+         << deck_includes(context.setup, context.cells, false)
+         << parts_includes(context.setup, false)
+         << supplies()
+         << "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n";
+    return deck.str();
+}
+
+// The clocks rest with the master latch transparent, and each threshold is
+// the input at which the slicer's preamp output (nets prp, prn) crosses zero.
+DacFit measure_dac(Context& context, double common_mode)
+{
+    const std::vector<int> codes = {-192, -64, 64, 192};
+    const double half = 0.42;
+
+    std::ostringstream deck;
+    deck << slicer_bench_head(context, "slicer threshold against DAC code")
+         << "* Static clocks come through 50 ohm, because the operating point of a latch\n"
+         << "* fails to converge with ideal sources on its clock bases.\n"
+         << "vckp  ckps  0  dc {vcc-1.15}\n"
+         << "vckn  ckns  0  dc {vcc-0.85}\n"
+         << "rckp  ckps  ckp  50\n"
+         << "rckn  ckns  ckn  50\n"
+         << "vinp  inp  0  dc " << fmt(common_mode) << "\n"
+         << "binn  inn  0  v = " << fmt(2 * common_mode) << " - v(inp)\n";
+    std::string columns;
+    for (std::size_t s = 0; s < codes.size(); ++s) {
+        std::string id = std::to_string(s);
+        deck << code_sources("c" + id + "_", codes[s])
+             << "xs" << id << "  inp inn ckp ckn o" << id << "p o" << id << "n " << code_nets("c" + id + "_")
+             << "ib_data vcc vdd 0  slicer\n";
+        columns += " pre" + id;
+    }
+    deck << control_head()
+         << "dc vinp " << fmt(common_mode - half / 2) << " " << fmt(common_mode + half / 2) << " 0.25m\n";
+    for (std::size_t s = 0; s < codes.size(); ++s) {
+        std::string id = std::to_string(s);
+        deck << "let pre" << id << " = v(xs" << id << ".prp)-v(xs" << id << ".prn)\n";
+    }
+    deck << "wrdata dac.txt" << columns << "\n" << control_tail();
+
+    run(context, "dac.sp", deck.str());
+    Table table = read_table(context.setup.run_dir + "/dac.txt");
+    if (table.columns.size() != 1 + codes.size()) throw MeasureError("dac.txt: wrong column count");
+
+    std::vector<double> thresholds;
+    for (std::size_t s = 0; s < codes.size(); ++s) {
+        auto found = crossings(table.time(), table.columns[1 + s], 0.0, 0);
+        if (found.size() != 1) throw MeasureError("dac: the preamp output of code " + std::to_string(codes[s])
+                                                  + " does not cross zero once");
+        double threshold = 2 * (found.front() - common_mode);
+        thresholds.push_back(threshold);
+        figure("threshold_code_" + std::string(codes[s] < 0 ? "m" : "p") + std::to_string(std::abs(codes[s])) + "_mv",
+               threshold * 1e3);
+    }
+    return fit_dac(codes, thresholds);
+}
+
+// ----------------------------------------------------------------------------
+// Aperture: data steps at staggered times against the bench clock
+// ----------------------------------------------------------------------------
+// One bench clock, clk_buf, divider load and four slicers, as in the lane.
+// Each slicer sees a step every fourth clock, each step a little later
+// against its clock edge than the one before. Returns the delay from the
+// bench clock crossing to the latest step that still reaches the decision.
+double measure_aperture(Context& context, double common_mode)
+{
+    const int steps = 16, slicers = 4, period = 4;
+    const double first_offset = -10e-12, spacing = 1e-12, half = 0.075;
+    auto crossing = [](long edge) { return bench_edge / 2 + edge * unit_interval; };
+    const long last_edge = period * steps + 2;
+    const double stop = crossing(last_edge);
+
+    std::ostringstream deck;
+    deck << slicer_bench_head(context, "slicer aperture against the bench clock");
+    std::vector<std::string> data_p, data_n;
+    for (int s = 0; s < slicers; ++s) {
+        std::string id = std::to_string(s);
+        std::ostringstream p, n;
+        double level = -half;
+        p << "vstp" << id << "  sp" << id << "  0  pwl(0 " << fmt(common_mode + level);
+        n << "vstn" << id << "  sn" << id << "  0  pwl(0 " << fmt(common_mode - level);
+        for (int m = 1; m <= steps; ++m) {
+            double at = crossing(period * m) + first_offset + spacing * (s * steps + m - 1);
+            double from = at - bench_edge / 2, to = at + bench_edge / 2;
+            p << " " << fmt(from) << " " << fmt(common_mode + level) << " " << fmt(to) << " " << fmt(common_mode - level);
+            n << " " << fmt(from) << " " << fmt(common_mode - level) << " " << fmt(to) << " " << fmt(common_mode + level);
+            level = -level;
+        }
+        deck << p.str() << ")\n" << n.str() << ")\n"
+             << "rstp" << id << "  sp" << id << "  dp" << id << "  50\n"
+             << "rstn" << id << "  sn" << id << "  dn" << id << "  50\n";
+        data_p.push_back("dp" + id);
+        data_n.push_back("dn" + id);
+    }
+    deck << slicer_group("a", {0, 0, 0, 0}, data_p, data_n)
+         << control_head() << "save v(ckap) v(ckan)";
+    for (int s = 0; s < slicers; ++s)
+        deck << " v(dp" << s << ") v(dn" << s << ") v(oa_" << s << "p) v(oa_" << s << "n)";
+    deck << "\ntran 0.5p " << fmt(stop) << " 0 " << fmt(context.options.max_step) << "\n"
+         << "let clock = v(ckap)-v(ckan)\n";
+    std::string columns = " clock";
+    for (int s = 0; s < slicers; ++s) {
+        std::string id = std::to_string(s);
+        deck << "let in" << id << " = v(dp" << id << ")-v(dn" << id << ")\n"
+             << "let out" << id << " = v(oa_" << id << "p)-v(oa_" << id << "n)\n";
+        columns += " in" + id + " out" + id;
+    }
+    deck << "wrdata aperture.txt" << columns << "\n" << control_tail();
+
+    run(context, "aperture.sp", deck.str());
+    Table table = read_table(context.setup.run_dir + "/aperture.txt");
+    if (table.columns.size() != 2 + 2 * slicers) throw MeasureError("aperture.txt: wrong column count");
+
+    // slicer clock edges that belong to bench edges: the first one after each
+    auto edges = crossings(table.time(), table.columns[1], 0.0, +1);
+    auto slicer_edge = [&](long edge) {
+        auto next = std::upper_bound(edges.begin(), edges.end(), crossing(edge));
+        if (next == edges.end()) throw MeasureError("aperture: too few clock edges at the slicers");
+        return *next;
+    };
+
+    std::vector<std::pair<double, bool>> trials;
+    for (int s = 0; s < slicers; ++s) {
+        const auto& input  = table.columns[2 + 2 * s];
+        const auto& output = table.columns[3 + 2 * s];
+        auto arrivals = crossings(table.time(), input, 0.0, 0);
+        if (arrivals.size() != static_cast<std::size_t>(steps))
+            throw MeasureError("aperture: a data input did not cross once per step");
+        for (int m = 1; m <= steps; ++m) {
+            bool rising = m % 2 == 1;
+            double judged = interpolate(table.time(), output, slicer_edge(period * m + 1) + 2e-12);
+            bool caught = rising ? judged > 0 : judged < 0;
+            trials.push_back({arrivals[m - 1] - crossing(period * m), caught});
+        }
+    }
+    std::sort(trials.begin(), trials.end());
+
+    // caught steps first, then missed ones
+    std::size_t first_missed = trials.size();
+    for (std::size_t i = 0; i < trials.size(); ++i)
+        if (!trials[i].second) { first_missed = i; break; }
+    for (std::size_t i = first_missed; i < trials.size(); ++i)
+        if (trials[i].second) throw MeasureError("aperture: decisions are not monotonic in the step time");
+    if (first_missed == 0) throw MeasureError("aperture: the earliest step was already too late");
+    if (first_missed == trials.size()) throw MeasureError("aperture: the latest step was still caught");
+    return 0.5 * (trials[first_missed - 1].first + trials[first_missed].first);
+}
+
+// ----------------------------------------------------------------------------
+// (d) the whole lane
+// ----------------------------------------------------------------------------
+struct LaneSettings : LaneControls {
+    double sample_delay = 0;   // symbol start to sampling instant at the slicer inputs
+    double first_symbol = 0.5e-9;
+};
+
+void run_lane(Context& context, const LaneSettings& settings)
+{
+    const Setup& setup = context.setup;
+    const Options& options = context.options;
+
+    // pattern from the project's PRBS writer
+    std::string pattern = setup.run_dir + "/tx_pattern.sp";
+    std::string symbols_path = setup.run_dir + "/tx_symbols.txt";
+    std::string command = options.prbs_tool + " --seed 127 --symbols " + std::to_string(options.symbols)
+                        + " --ui 62.5p --edge 15p --delay " + fmt(settings.first_symbol)
+                        + " --pwl " + pattern + " --symbol-list " + symbols_path + " > "
+                        + setup.run_dir + "/prbs_pwl.log 2>&1";
+    if (std::system(command.c_str()) != 0) throw MeasureError("prbs_pwl failed: " + command);
+    std::vector<int> symbols = read_symbols(symbols_path);
+    if (static_cast<long>(symbols.size()) != options.symbols)
+        throw MeasureError("prbs_pwl wrote " + std::to_string(symbols.size()) + " symbols");
+
+    const double stop = settings.first_symbol + (options.symbols + options.tail_ui) * unit_interval;
+    const auto lines = output_lines();
+
+    std::ostringstream deck;
+    deck << "receiver lane, PRBS7 PAM4 through pads and channel\n"
+         << deck_includes(setup, context.cells, true)
+         << parts_includes(setup, true)
+         << ".include " << pattern << "\n"
+         << supplies()
+         << lane_stimulus(setup, context.cells, settings);
+
+    deck << control_head() << "save v(xlane.slp) v(xlane.sln) vvcc#branch vvdd#branch v(wordclk)";
+    for (const auto& line : lines) deck << " v(" << line << ")";
+    deck << "\ntran 25p " << fmt(stop) << " 0 " << fmt(options.max_step) << "\n"
+         << "rusage time\n"
+         << "let slicer_p = v(xlane.slp)\n"
+         << "let slicer_n = v(xlane.sln)\n"
+         << "let supply_vcc = vvcc#branch\n"
+         << "let supply_vdd = vvdd#branch\n"
+         << "wrdata lane_analog.txt slicer_p slicer_n supply_vcc supply_vdd\n"
+         << "linearize v(wordclk)";
+    for (const auto& line : lines) deck << " v(" << line << ")";
+    deck << "\nwrdata lane_words.txt v(wordclk)";
+    for (const auto& line : lines) deck << " v(" << line << ")";
+    deck << "\n" << control_tail();
+
+    RunResult result = run(context, "lane.sp", deck.str());
+    figure("lane_cpu_seconds", result.cpu_seconds);
+
+    // words at the 250 MHz outputs
+    Table words = read_table(setup.run_dir + "/lane_words.txt");
+    if (words.columns.size() != lines.size() + 2) throw MeasureError("lane_words.txt: wrong column count");
+    Table named;
+    named.names.push_back("time");
+    named.names.push_back("wordclk");
+    for (const auto& line : lines) named.names.push_back(line);
+    named.columns = words.columns;
+    Capture capture = capture_words(named, lines, "wordclk", setup.vdd / 2);
+    Comparison comparison = compare_words(capture, symbols, 8, settings.first_symbol, unit_interval);
+    MonitorComparison monitor = compare_monitor(capture, symbols, comparison, 3);
+
+    figure("symbol_errors", comparison.symbol_errors);
+    figure("symbols_compared", comparison.symbols_compared);
+    figure("bit_errors", comparison.bit_errors);
+    figure("words_compared", comparison.words);
+    figure("latency_symbols", comparison.latency);
+    figure("capture_delay_ui", comparison.capture_delay / unit_interval);
+    figure("cml_d1_earlier", comparison.cml_flip);
+    figure("cmos_q1_earlier", comparison.cmos_flip);
+    figure("monitor_errors", monitor.errors);
+    figure("monitor_symbol_offset", monitor.offset);
+
+    // eyes at the slicer inputs
+    Table analog = read_table(setup.run_dir + "/lane_analog.txt");
+    if (analog.columns.size() != 5) throw MeasureError("lane_analog.txt: expected 5 columns");
+    std::vector<double> difference(analog.rows());
+    for (std::size_t i = 0; i < analog.rows(); ++i) difference[i] = analog.columns[1][i] - analog.columns[2][i];
+    EyeScan eyes = measure_eyes(analog.time(), difference, symbols, settings.first_symbol, unit_interval,
+                                settings.sample_delay, 8, 64);
+    figure("eye_height_mv", eyes.worst_height * 1e3);
+    figure("eye_width_ui", eyes.width);
+    figure("eye_lower_mv", eyes.heights[0] * 1e3);
+    figure("eye_middle_mv", eyes.heights[1] * 1e3);
+    figure("eye_upper_mv", eyes.heights[2] * 1e3);
+
+    // energy over the compared symbols, IP supplies only
+    std::vector<double> power(analog.rows());
+    for (std::size_t i = 0; i < analog.rows(); ++i)
+        power[i] = -(setup.vcc * analog.columns[3][i] + setup.vdd * analog.columns[4][i]);
+    double from = settings.first_symbol + (comparison.latency + 64 * comparison.first_word) * unit_interval
+                + settings.sample_delay;
+    double to = from + comparison.symbols_compared * unit_interval;
+    from = std::max(from, analog.time().front());
+    to = std::min(to, analog.time().back());
+    double watts = average(analog.time(), power, from, to);
+    figure("power_mw", watts * 1e3);
+    figure("energy_pj_per_bit", watts / 32e9 * 1e12);
+}
+
+// ----------------------------------------------------------------------------
+// Command line
+// ----------------------------------------------------------------------------
+void usage()
+{
+    std::cerr << "usage: lane_bench [--corner tt|slow|fast|cold] [--run-dir DIR]\n"
+                 "                  [--behavioural CELL,CELL|all] [--prbs-pwl PATH]\n"
+                 "                  [--symbols N] [--tail-ui N] [--max-step SECONDS] [--no-lane]\n"
+                 "  Under signoff the corner and folders come from SIGNOFF_*.\n";
+}
+
+Options parse(int argc, char** argv)
+{
+    Options options;
+    for (int i = 1; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) throw MeasureError("missing value after " + arg);
+            return argv[++i];
+        };
+        if (arg == "--corner") options.corner = value();
+        else if (arg == "--run-dir") options.run_dir = value();
+        else if (arg == "--prbs-pwl") options.prbs_tool = value();
+        else if (arg == "--symbols") options.symbols = std::stol(value());
+        else if (arg == "--tail-ui") options.tail_ui = std::stol(value());
+        else if (arg == "--max-step") options.max_step = std::stod(value());
+        else if (arg == "--no-lane") options.lane = false;
+        else if (arg == "--behavioural") {
+            std::string list = value();
+            if (list == "all") {
+                for (const auto& cell : standin_cells()) options.behavioural.insert(cell.first);
+            } else {
+                std::istringstream in(list);
+                std::string cell;
+                while (std::getline(in, cell, ','))
+                    if (!cell.empty()) options.behavioural.insert(cell);
+            }
+        } else if (arg == "--help" || arg == "-h") {
+            usage();
+            std::exit(0);
+        } else {
+            throw MeasureError("unknown option " + arg);
+        }
+    }
+    if (options.symbols < 128) throw MeasureError("--symbols must be 128 or more");
+    if (options.run_dir.empty()) options.run_dir = "/tmp/estiq_run/lane/" + options.corner;
+    return options;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        Context context;
+        context.options = parse(argc, argv);
+        context.setup   = make_setup(context.options.corner, context.options.run_dir);
+        context.options.prbs_tool = fs::absolute(context.options.prbs_tool).string();
+        write_spiceinit(context.setup);
+        context.cells = choose_cells(context.setup, context.options.behavioural);
+
+        std::string list;
+        for (const auto& cell : context.cells.behavioural) list += " " + cell;
+        if (!list.empty()) std::cerr << "behavioural stand-ins:" << list << "\n";
+        figure("behavioural_cells", static_cast<double>(context.cells.behavioural.size()));
+
+        // termination, pulse and peaking code
+        LaneSettings settings;
+        settings.rcode = termination_code(context);
+        figure("termination_code", settings.rcode);
+
+        FrontEnd front = measure_front_end(context, settings.rcode);
+        for (std::size_t pk = 0; pk < front.pulses.size(); ++pk)
+            figure("pulse_inner_eye_pk" + std::to_string(pk) + "_mv", front.pulses[pk].inner_eye * 1e3);
+        const Pulse& pulse = front.pulses[front.pk];
+        settings.pk = static_cast<int>(front.pk);
+        figure("pk_code", settings.pk);
+        figure("pulse_cursor_mv", pulse.cursor * 1e3);
+        figure("pulse_dc_gain_mv", pulse.dc_gain * 1e3);
+        figure("pulse_peak_delay_ps", pulse.peak_delay * 1e12);
+        figure("slicer_input_cm_v", front.common_mode);
+
+        // DAC step and aperture of the slicer
+        DacFit dac = measure_dac(context, front.common_mode);
+        figure("dac_step_mv", dac.step * 1e3);
+        figure("dac_offset_mv", dac.offset * 1e3);
+        figure("dac_residual_mv", dac.worst_residual * 1e3);
+        double aperture = measure_aperture(context, front.common_mode);
+        figure("aperture_ps", aperture * 1e12);
+
+        // first-cut thresholds and clock phase
+        Thresholds levels = thresholds_from_pulse(pulse);
+        figure("threshold_u_mv", levels.upper * 1e3);
+        figure("threshold_m_mv", levels.middle * 1e3);
+        figure("threshold_l_mv", levels.lower * 1e3);
+        settings.code_u = code_for_threshold(dac, levels.upper, code_lowest, code_highest);
+        settings.code_m = code_for_threshold(dac, levels.middle, code_lowest, code_highest);
+        settings.code_l = code_for_threshold(dac, levels.lower, code_lowest, code_highest);
+        settings.code_x = settings.code_u;
+        settings.sample_delay = pulse.peak_delay;
+        double phase = settings.first_symbol + pulse.peak_delay - aperture - bench_edge / 2;
+        settings.phase = phase - std::floor(phase / unit_interval) * unit_interval;
+        figure("code_u", settings.code_u);
+        figure("code_m", settings.code_m);
+        figure("code_l", settings.code_l);
+        figure("code_x", settings.code_x);
+        figure("clock_phase_ps", settings.phase * 1e12);
+
+        if (context.options.lane) run_lane(context, settings);
+        figure("cpu_seconds", context.cpu_seconds);
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "lane_bench: " << error.what() << "\n";
+        return 1;
+    }
+}

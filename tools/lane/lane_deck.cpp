@@ -1,0 +1,126 @@
+// ============================================================================
+// lane_deck.cpp   deck pieces shared by the lane tools
+// ============================================================================
+#include "lane_deck.hpp"
+
+#include "lane_measure.hpp"
+
+#include <algorithm>
+#include <sstream>
+
+namespace lane {
+
+const char* const done_marker = "lane_deck_done";
+
+std::vector<bool> code_bits(int code)
+{
+    if (code < -256 || code > 255) throw MeasureError("DAC code out of range");
+    int magnitude = code >= 0 ? code : -code - 1;
+    std::vector<bool> bits;
+    for (int b = 0; b < 8; ++b) bits.push_back((magnitude >> b) & 1);
+    bits.push_back(code < 0);
+    return bits;
+}
+
+std::string code_sources(const std::string& prefix, int code)
+{
+    std::ostringstream text;
+    auto bits = code_bits(code);
+    for (int b = 0; b < 9; ++b)
+        text << "v" << prefix << b << "  " << prefix << b << "  0  dc " << (bits[b] ? "{vdd}" : "0") << "\n";
+    return text.str();
+}
+
+std::string code_nets(const std::string& prefix)
+{
+    std::string nets;
+    for (int b = 0; b < 9; ++b) nets += prefix + std::to_string(b) + " ";
+    return nets;
+}
+
+std::string control_head()
+{
+    return ".control\n"
+           "set num_threads=1\n"
+           "set wr_singlescale\n"
+           "set wr_vecnames\n"
+           "option numdgt=9\n";
+}
+
+std::string control_tail()
+{
+    return std::string("echo ") + done_marker + "\n.endc\n.end\n";
+}
+
+std::string parts_includes(const Setup& setup, bool channel)
+{
+    std::ostringstream text;
+    text << ".include " << setup.root << "/benches/parts/tx_driver.sp\n"
+         << ".include " << setup.root << "/benches/parts/clk_source.sp\n"
+         << ".include " << setup.root << "/benches/parts/bench_bias.sp\n";
+    if (channel) text << ".include " << setup.root << "/benches/parts/channel.sp\n";
+    return text.str();
+}
+
+std::string supplies()
+{
+    return "vvcc    vcc    0  dc {vcc}\n"
+           "vvdd    vdd    0  dc {vdd}\n"
+           "vbench  vbench 0  dc {vdd}\n"
+           "xbench  iref   rcal  vbench  0  bench_bias\n"
+           "ven     en     0  dc {vdd}\n"
+           "vcal    cal    0  dc 0\n";
+}
+
+std::vector<std::string> output_lines()
+{
+    std::vector<std::string> lines;
+    for (int i = 0; i < 64; ++i) lines.push_back("msb" + std::to_string(i));
+    for (int i = 0; i < 64; ++i) lines.push_back("lsb" + std::to_string(i));
+    for (int i = 0; i < 8; ++i) lines.push_back("mon" + std::to_string(i));
+    return lines;
+}
+
+std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const LaneControls& controls)
+{
+    const auto lines = output_lines();
+    std::ostringstream deck;
+    deck << "xtx   txp txn 0  tx_driver\n"
+         << "xch   txp txn padp padn  channel\n"
+         << "xck   cinp cinn 0  clk_source phase=" << format_number(controls.phase) << "\n";
+    for (int b = 0; b < 4; ++b)
+        deck << "vr" << b << "  r" << b << "  0  dc " << (((controls.rcode >> b) & 1) ? "{vdd}" : "0") << "\n";
+    deck << "vpk0  pk0  0  dc " << ((controls.pk & 1) ? "{vdd}" : "0") << "\n"
+         << "vpk1  pk1  0  dc " << ((controls.pk & 2) ? "{vdd}" : "0") << "\n"
+         << code_sources("du", controls.code_u) << code_sources("dm", controls.code_m)
+         << code_sources("dl", controls.code_l) << code_sources("dx", controls.code_x);
+
+    deck << "xlane  padp padn cinp cinn iref en cal pk0 pk1 r0 r1 r2 r3\n+ "
+         << code_nets("du") << code_nets("dm") << "\n+ " << code_nets("dl") << code_nets("dx")
+         << "\n+ cm_ok wordclk vcc vdd 0\n";
+    for (std::size_t i = 0; i < lines.size(); i += 16) {
+        deck << "+";
+        for (std::size_t j = i; j < std::min(lines.size(), i + 16); ++j) deck << " " << lines[j];
+        deck << "\n";
+    }
+    deck << "+ rx_lane\n";
+
+    // next-stage loads of the word lines
+    for (const auto& line : lines) deck << "cl" << line << "  " << line << "  0  8f\n";
+    deck << "clwordclk  wordclk  0  8f\n";
+
+    // .ic takes no parameter expressions, so the levels are written out
+    bool cml_behavioural = cells.behavioural.count("cml_div2") > 0;
+    std::string high = format_number(setup.vcc), low = format_number(setup.vcc - 0.3);
+    for (const char* divider : {"8", "4", "2"}) {
+        std::string d = divider;
+        deck << ".ic v(xlane.xdiv" << d << ".master_p)=" << high << " v(xlane.xdiv" << d << ".master_n)=" << low << "\n";
+        if (!cml_behavioural)
+            deck << ".ic v(xlane.c" << d << "qp)=" << high << " v(xlane.c" << d << "qn)=" << low << "\n";
+    }
+    for (const char* divider : {"1g", "500m", "250m"})
+        deck << ".ic v(xlane.xcdiv" << divider << ".state)=0\n";
+    return deck.str();
+}
+
+}  // namespace lane

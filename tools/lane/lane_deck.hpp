@@ -1,0 +1,47 @@
+// ============================================================================
+// lane_deck.hpp   deck pieces shared by the lane tools
+// ============================================================================
+#pragma once
+
+#include "lane_spice.hpp"
+
+#include <string>
+#include <vector>
+
+namespace lane {
+
+extern const char* const done_marker;
+
+struct LaneControls {
+    int    rcode  = 8;
+    int    pk     = 0;
+    int    code_u = 0;
+    int    code_m = 0;
+    int    code_l = 0;
+    int    code_x = 0;
+    double phase  = 0;   // bench clock phase, s
+};
+
+// d0..d8 of a DAC code. With d8 set the threshold is -(magnitude + 1) steps.
+std::vector<bool> code_bits(int code);
+
+// DC sources for a code port set, e.g. prefix "du" gives du0..du8.
+std::string code_sources(const std::string& prefix, int code);
+std::string code_nets(const std::string& prefix);
+
+std::string control_head();
+std::string control_tail();
+std::string parts_includes(const Setup& setup, bool channel);
+
+// IP supplies, bench bias from its own supply, en high and cal low.
+std::string supplies();
+
+// msb0..msb63, lsb0..lsb63, mon0..mon7
+std::vector<std::string> output_lines();
+
+// Transmitter, channel, bench clock, controls, the rx_lane instance xlane,
+// word-line loads and the divider start. The deck must include the pattern
+// (subckt tx_pattern) and the parts.
+std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const LaneControls& controls);
+
+}  // namespace lane
