@@ -13,10 +13,10 @@ CORNER   ?= tt
 # ----------------------------------------------------------------------------
 
 COMMON   := tools/common/spectrum.cpp tools/common/plot_columns.cpp
-LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp
+LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp tools/lane/lane_deck.cpp
 
 TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
-         $(BIN)/hbt_oppoint
+         $(BIN)/lane_op
 TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
 
 .PHONY: all tools tests unit lane lane-behavioural channel plots signoff check \
@@ -43,8 +43,8 @@ $(BIN)/plot: tools/plot/plot_main.cpp tools/plot/plot.cpp tools/plot/font.cpp \
 $(BIN)/lane_bench: tools/lane/lane_bench.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_bench.cpp $(LANE_SRC)
 
-$(BIN)/hbt_oppoint: tools/lane/hbt_oppoint.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/hbt_oppoint.cpp $(LANE_SRC)
+$(BIN)/lane_op: tools/lane/lane_op.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_op.cpp $(LANE_SRC)
 
 $(BIN)/test_channel: tests/unit/test_channel.cpp $(COMMON) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/common -o $@ $^

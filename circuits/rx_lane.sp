@@ -115,16 +115,17 @@ xc2clsb7      lsb8_7p lsb8_7n lsbc8_7 ib_data vcc vdd vss  cml2cmos
 xc2cmon       mon1_0p mon1_0n monc1_0 ib_data vcc vdd vss  cml2cmos
 xc2cdummy     mon1_1p mon1_1n mon_dummy ib_data vcc vdd vss  cml2cmos
 
-* The clock converter sits on the clock branch, so the word clock runs
-* while en is low.
-xc2cclk       c2p c2n clk2g ib_clk vcc vdd vss  cml2cmos
+* The clock converter takes level H only, so it hangs on the divider output
+* ahead of the buffer. The CMOS clock then rises as the CML lines change.
+* It sits on the clock branch, so the word clock runs while en is low.
+xc2cclk       c2qp c2qn clk2g ib_clk vcc vdd vss  cml2cmos
 
 * ----------------------------------------------------------------------------
 * CMOS dividers
 * ----------------------------------------------------------------------------
-xcdiv1g       clk2g clk1g vdd vss  cmos_div2
-xcdiv500m     clk1g clk500m vdd vss  cmos_div2
-xcdiv250m     clk500m wordclk vdd vss  cmos_div2
+xcdiv1g       clk2g clk1g vdd vss  cmos_div2  drive=2                                                   ; 18 clock pins
+xcdiv500m     clk1g clk500m vdd vss  cmos_div2  drive=3                                                 ; 35 clock pins
+xcdiv250m     clk500m wordclk vdd vss  cmos_div2  drive=5                                               ; 68 clock pins and the word clock output
 
 * ----------------------------------------------------------------------------
 * CMOS 1:8 of the MSB

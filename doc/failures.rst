@@ -91,3 +91,121 @@ Each entry is a failure met while the design was built, with its cause and the f
 3.5 Clock converter on a level L net
    cml2cmos accepts level H only, but cml_clkbuf drives level L. The clock converter hangs on the
    2 GHz divider's outputs instead.
+
+4 Slicer and threshold DAC
+==========================
+
+4.1 Latch kick-back into the preamp
+   The slicer showed about 35 mV of hysteresis, because the master latch kicked back into the preamp
+   load through its track pair. An isolating gain stage (0.6 mA, output at level H) now sits between
+   preamp and master.
+
+4.2 Slave coupling into the master
+   About 8 mV of hysteresis remained, from the slave output step coupling into the master through the
+   base-collector capacitance. Cross-connected MIM capacitors of 1.1 and 2.1 fF, a slave track pair of
+   Nx=1 and a master swing of 0.15 V bring it to 2.1 mV.
+
+4.3 Operating point with an undefined thermal node
+   Ideal current sources on HBT emitters, ideal sources straight on HBT bases and shorted-emitter HBT
+   dummies all made the self-heating model return an undefined value at the operating point. The
+   benches now feed bases through 50 ohm, bias through resistors, and the dummies are MIM
+   capacitors. One mismatch sample in six still fails its operating point, so the offset row stays
+   pending.
+
+4.4 Latches resting on their metastable point
+   The latches sat on their metastable state at the operating point. The benches pull a small bench
+   current for the first picoseconds to set a state.
+
+4.5 Gap at code zero
+   The first DAC switched the fixed half with the sign bit and left a gap of several steps at zero. Each
+   bit now has a matched pair of sources, and the sign is steered bit by bit.
+
+4.6 Slow DAC settling
+   A switch node swung 0.4 V on a few microamperes and settled in about 200 ps after a code change.
+   The sign switch now comes first and the bit switch on top, with an always-on switch in the straight
+   paths so that every source sees two switches.
+
+4.7 Control-language traps
+   ``<`` and ``>`` in a ``let`` are taken as redirections, ``compose`` reads ``-256 -129`` as a
+   subtraction, and each analysis opens a new plot. The benches use ``lt`` and ``gt``, bracket negative
+   values and keep search variables in the const plot.
+
+5 Deserialiser
+==============
+
+5.1 Vbe at cold in the decoder and the 8 GHz demultiplexer
+   At Nx=1 and 1 to 1.2 mA the decoder and the 8 GHz demultiplexer reached a Vbe of 0.98 to 0.99 V at
+   cold. They moved to Nx=2, which slowed the decoder to 15.7 ps at slow, so its followers went from
+   0.2 to 0.3 mA (14.7 ps, 3.4 mA).
+
+5.2 Slow CMOS converter
+   The comparator of cml2cmos takes about 200 ps, because its input pair runs in triode under the PMOS
+   diode loads and the mirrors turn off slowly. A degenerated pair, a self-biased complementary
+   amplifier and a two-stage resistor and PMOS design did not beat it. The first design stays, and the
+   data-to-clock match at cold (39.9 ps against 30 ps) stands in the pending list.
+
+5.3 Edges paired wrongly at cold
+   The clock converter's delay exceeds the half period at cold, so the chain bench paired the wrong
+   edges. It now pairs edges of the same direction.
+
+5.4 Word clock stuck at zero
+   The clock converter was first hung on the 2 GHz buffer output, which is at level L, and cml2cmos
+   takes level H only. Its comparator stayed off and no word clock came up, which is the bring-up
+   deadlock of the design review in another form. The converter now sits on the 2 GHz divider
+   outputs, which are at level H.
+
+6 Termination and common-mode shifter
+=====================================
+
+6.1 Termination that could not trim at slow
+   sg13_hv transmission gates could not trim at slow, where the pad common mode is 1.5 V, so code 15
+   reached only 141 ohm, and they cost 50 fF per side. The segment switches are now sg13_lv PMOS
+   devices with their well on the centre tap, gate rails at 0.24 V and 0.58 vcc, plus a small sg13_hv
+   NMOS.
+
+6.2 Shift current too large
+   The first Rs of 200 ohm needed 4.5 mA of source current, and the sg13_hv source device would have
+   added about 50 fF per side while a 40 um supply switch dropped 0.55 V. Rs is now 800 ohm, with an
+   sg13_lv source behind a 240 um sg13_hv supply switch.
+
+6.3 Attenuation at cold
+   The DC attenuation fell to 0.75 at cold from the short-channel output resistance of the sg13_lv
+   source. An sg13_lv cascode biased at vref - Vbe + 0.45 V restores it.
+
+6.4 Oscillating common-mode loop
+   The loop oscillated at about 180 MHz with its crossover near 2 GHz. A degenerated input pair, a
+   160 um by 2 um sg13_hv mirror and 12 pF of compensation make it stable.
+
+6.5 Systematic error from base current
+   An extra base current on the reference side gave 9 mV of systematic error. That follower's base
+   now sits on vref itself.
+
+6.6 cm_ok stuck
+   The first comparator stage had too little gain and a starved tail, so cm_ok never rose. A second
+   gain stage and lower comparator input levels fixed it.
+
+6.7 Input pair Vce at cold
+   The error amplifier's input pair had a Vce of 0.38 V at cold. The cascode bias was raised to
+   0.86 vcc.
+
+5.5 CMOS second level sampling on the data change
+   The CMOS dividers first toggled on the same edge on which the demultiplexer outputs changed, and
+   with nearly equal delays the second level sampled 31 ps from a data change. The dividers now toggle
+   on the rising edge and the demultiplexer outputs change on the falling edge.
+
+5.6 Narrow first-level window in CMOS
+   The first CMOS level passed only 62 ps on the late side at tt, from slow C2MOS masters and a 41 ps
+   skew between the rise and fall of the divider. The masters were enlarged, the local clock inverter
+   made faster, and the divider buffer skewed so that rise and fall match within 6 ps.
+
+5.7 Slow first CMOS divider
+   A single driver on the 200 fF clock net took about 340 ps at tt. The divider now ends in a
+   four-inverter taper scaled by its drive parameter.
+
+5.8 Transient step capped by the print step
+   ``tran 2p`` also caps the largest step at 2 ps and made an 8-minute run. The benches use a longer
+   print step.
+
+5.9 Error lines from failed measures
+   Failing ``meas`` calls print error lines, which void a sign-off run. The benches measure only where
+   a crossing is known to exist.

@@ -1,7 +1,7 @@
 * ============================================================================
 * cmos_div2.sp   behavioural CMOS divide-by-two
 * ============================================================================
-.subckt cmos_div2 ck q vdd vss drive=1
+.subckt cmos_div2 ck q vdd vss drive=2
 
 bclock   clock  vss  v = u(v(ck) - 0.5*v(vdd))
 abridge  [clock]  [clock_d]  bridge_in

@@ -19,6 +19,10 @@ bthreshold  threshold  vss  v = {step}*(v(magnitude) - u(v(d8)-0.6)*(2*v(magnitu
 bcompare    compare    vss  v = 0.5 + 0.5*tanh((v(inp)-v(inn)-v(threshold))/0.5m)
 bclock      clock      vss  v = 0.5 + 0.5*tanh((v(ckp)-v(ckn))/5m)
 
+* preamp output nets, named as in the transistor slicer for DC threshold decks
+bpreamp     prp  prn  v = v(inp) - v(inn) - v(threshold)
+rpreamp     prn  vss  1k
+
 * ----------------------------------------------------------------------------
 * flip-flop on the rising clock
 * ----------------------------------------------------------------------------

@@ -6,15 +6,15 @@ cm_shifter_step: common-mode loop response to far-end steps
 * ----------------------------------------------------------------------------
 * models
 * ----------------------------------------------------------------------------
-.include /work/main/benches/corners/tt.spice
+.include ../corners/tt.spice
 
 * ----------------------------------------------------------------------------
 * cells
 * ----------------------------------------------------------------------------
-.include /work/main/circuits/frontend/rx_pad.sp
-.include /work/main/circuits/frontend/rx_term.sp
-.include /work/main/circuits/frontend/cm_shifter.sp
-.include /work/main/circuits/frontend/ctle.sp
+.include ../../circuits/frontend/rx_pad.sp
+.include ../../circuits/frontend/rx_term.sp
+.include ../../circuits/frontend/cm_shifter.sp
+.include ../../circuits/frontend/ctle.sp
 
 .param rcode=9 vref_bench=1.33 rchannel=5
 

@@ -6,12 +6,12 @@ cm_shifter_window: cm_ok thresholds against the input common mode
 * ----------------------------------------------------------------------------
 * models
 * ----------------------------------------------------------------------------
-.include /work/main/benches/corners/tt.spice
+.include ../corners/tt.spice
 
 * ----------------------------------------------------------------------------
 * cells
 * ----------------------------------------------------------------------------
-.include /work/main/circuits/frontend/cm_shifter.sp
+.include ../../circuits/frontend/cm_shifter.sp
 
 .param vref_bench=1.33
 
@@ -26,7 +26,6 @@ Iref    vdd    ibias  100u
 XMunit  ibias  ibias  0      0    sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Vvref   vref   0      {vref_bench}
 Ven     en     0      {vdd}
-Vdelta  delta  0      0
 Vinp    inp    0      {vref_bench}
 Vinn    inn    0      {vref_bench}
 Vpadp   padp   0      {vref_bench}
@@ -35,13 +34,16 @@ Xshift  padp   padn   inp inn vref ibias en cm_ok vcc vdd 0 cm_shifter
 
 .control
 set num_threads=1
-alter Vinp dc = 0
+op
+let vr = v(vref)
+set vrefvalue = $&vr
+setplot const
 let npoints = 161
 let offsets = vector(npoints)*0.0005 - 0.04
 let okv = vector(npoints)
 let k = 0
 while k < npoints
-  let vin = 1.33 + offsets[k]
+  let vin = $vrefvalue + offsets[k]
   alter Vinp dc = $&vin
   alter Vinn dc = $&vin
   alter Vpadp dc = $&vin
@@ -53,7 +55,6 @@ end
 * thresholds are the first and last offsets where cm_ok is above vdd/2
 let low = 1
 let high = -1
-let half = okv[80]/2
 let k = 0
 while k < npoints
   if okv[k] > 0.5

@@ -2,7 +2,7 @@ cml2cmos testbench, delay, levels and data to clock match
 * ============================================================================
 * cml2cmos_tb.sp   CML to CMOS delay, levels and match
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/deser/cml2cmos.sp
 
 * ----------------------------------------------------------------------------

@@ -2,7 +2,7 @@ cml_demux2 testbench, 8 GHz stage setup and hold window
 * ============================================================================
 * cml_demux2_tb.sp   8 GHz demultiplexer bits and sampling window
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/deser/cml_demux2.sp
 .param tdel=0
 

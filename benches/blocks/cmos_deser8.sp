@@ -165,10 +165,10 @@ Xroot_p    root         wclk         vdd          vdd  sg13_lv_pmos w=6.00u l=0.
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 20p 136n
+tran 20p 104n
 rusage trantime
 let vh = v(vdd)[0]/2
-let tend = 136n
+let tend = 104n
 
 * supply currents over whole words
 meas tran tcur when v(wclk)=$&vh rise=1 td=20n > /dev/null

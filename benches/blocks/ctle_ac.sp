@@ -2,7 +2,7 @@ ctle testbench, AC gain, peaking and operating point
 * ============================================================================
 * ctle_ac.sp   CTLE gain, peaking, common mode and cal
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/frontend/ctle.sp
 .include ../../circuits/bias/rx_bias.sp
 .include ../parts/bench_bias.sp

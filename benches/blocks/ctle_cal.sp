@@ -2,7 +2,7 @@ ctle testbench, cal on and off with a held input
 * ============================================================================
 * ctle_cal.sp   CTLE outputs in cal and settling after cal
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/frontend/ctle.sp
 .include ../../circuits/bias/rx_bias.sp
 .include ../parts/bench_bias.sp

@@ -2,7 +2,7 @@ ctle testbench, PRBS7 PAM4 through the channel
 * ============================================================================
 * ctle_channel.sp   CTLE output and junction extremes behind the channel
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/frontend/ctle.sp
 .include ../../circuits/bias/rx_bias.sp
 .include ../parts/bench_bias.sp

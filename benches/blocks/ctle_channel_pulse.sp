@@ -2,7 +2,7 @@ ctle testbench, one symbol through the channel
 * ============================================================================
 * ctle_channel_pulse.sp   pulse response behind the channel
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/frontend/ctle.sp
 .include ../../circuits/bias/rx_bias.sp
 .include ../parts/bench_bias.sp

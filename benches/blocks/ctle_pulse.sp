@@ -2,7 +2,7 @@ ctle testbench, single-pulse response and DC transfer
 * ============================================================================
 * ctle_pulse.sp   CTLE pulse response, cursors and linearity
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/frontend/ctle.sp
 .include ../../circuits/bias/rx_bias.sp
 .include ../parts/bench_bias.sp

@@ -237,156 +237,182 @@ let lsb_edge_to_next_8g_edge_ps = dmin*1e12
 let last_8g_edge_to_lsb_edge_ps = (62.5p - dmax)*1e12
 print lsb_edges_seen lsb_edge_to_next_8g_edge_ps last_8g_edge_to_lsb_edge_ps
 
-* converter delays, data against clock, over the first edges of every line
+* converter delays, data against clock, first rising and falling edge of
+* every line. Each output edge is taken with the polarity of its input edge,
+* because the delay can exceed the 250 ps half period of the 2 GHz clock.
 let vq2 = v(q2p) - v(q2n)
 let dmx = 0
 let dmn = 1
 let nedge = 0
 let vc = v(c000p) - v(c000n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out0)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out0)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c000p) - v(c000n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out0)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let vc = v(c100p) - v(c100n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out1)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out1)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c100p) - v(c100n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out1)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let vc = v(c010p) - v(c010n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out2)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out2)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c010p) - v(c010n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out2)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let vc = v(c110p) - v(c110n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out3)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out3)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c110p) - v(c110n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out3)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let vc = v(c001p) - v(c001n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out4)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out4)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c001p) - v(c001n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out4)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let vc = v(c101p) - v(c101n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out5)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out5)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c101p) - v(c101n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out5)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let vc = v(c011p) - v(c011n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out6)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out6)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c011p) - v(c011n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out6)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let vc = v(c111p) - v(c111n)
-let tlast = 0
 let tin = 0
-let k = 1
-while k <= 2
-  meas tran tin when vc=0 cross=$&k td=2.2n
-  if tin le tlast
-    break
-  end
-  let tlast = tin
-  meas tran tout when v(out7)=$&half cross=1 td=$&tin
+meas tran tin when vc=0 rise=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out7)=$&half rise=1 td=$&tin
   let dmx = max(dmx, tout - tin)
   let dmn = min(dmn, tout - tin)
   let nedge = nedge + 1
-  let k = k + 1
+end
+let vc = v(c111p) - v(c111n)
+let tin = 0
+meas tran tin when vc=0 fall=1 td=2.2n
+if tin gt 0
+  meas tran tout when v(out7)=$&half fall=1 td=$&tin
+  let dmx = max(dmx, tout - tin)
+  let dmn = min(dmn, tout - tin)
+  let nedge = nedge + 1
 end
 let cmx = 0
 let cmn = 1
 let k = 1
-while k <= 6
-  meas tran tin when vq2=0 cross=$&k td=2.2n
-  meas tran tout when v(ck2cmos)=$&half cross=1 td=$&tin
+while k <= 3
+  meas tran tin when vq2=0 rise=$&k td=2.2n
+  meas tran tout when v(ck2cmos)=$&half rise=1 td=$&tin
+  let cmx = max(cmx, tout - tin)
+  let cmn = min(cmn, tout - tin)
+  meas tran tin when vq2=0 fall=$&k td=2.2n
+  meas tran tout when v(ck2cmos)=$&half fall=1 td=$&tin
   let cmx = max(cmx, tout - tin)
   let cmn = min(cmn, tout - tin)
   let k = k + 1
 end
+meas tran ckr1 when v(ck2cmos)=$&half rise=1 td=2.2n
+meas tran ckf1 when v(ck2cmos)=$&half fall=1 td=$&ckr1
+meas tran ckr2 when v(ck2cmos)=$&half rise=1 td=$&ckf1
+let cmos_clock_duty_pct = (ckf1 - ckr1)/(ckr2 - ckr1)*100
 let data_edges = nedge
 let data_delay_min_ps = dmn*1e12
 let data_delay_max_ps = dmx*1e12
 let clock_delay_min_ps = cmn*1e12
 let clock_delay_max_ps = cmx*1e12
 let delay_mismatch_ps = max(abs(dmx - cmn), abs(cmx - dmn))*1e12
-print data_edges data_delay_min_ps data_delay_max_ps clock_delay_min_ps clock_delay_max_ps delay_mismatch_ps
+print data_edges data_delay_min_ps data_delay_max_ps clock_delay_min_ps clock_delay_max_ps delay_mismatch_ps cmos_clock_duty_pct
 
 * supply currents
 meas tran idec  avg i(vvccdec)  from=2.2n to=5.600n

@@ -6,7 +6,11 @@ slicer offset, trim search and residual
 * ----------------------------------------------------------------------------
 * Models for hand runs
 * ----------------------------------------------------------------------------
-.include /work/main/benches/corners/tt.spice
+.include ../corners/tt.spice
+
+* Emitter nodes above switched-off pairs float at the operating point, and
+* some mismatch samples then fail it. A 10 Gohm shunt on every node holds them.
+.option rshunt=1e10
 
 * ----------------------------------------------------------------------------
 * Cells

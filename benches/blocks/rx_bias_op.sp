@@ -2,7 +2,7 @@ rx_bias testbench, operating point with the lane's gate loads
 * ============================================================================
 * rx_bias_op.sp   bias nets and vref with en high and low
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/bias/rx_bias.sp
 .include ../parts/bench_bias.sp
 

@@ -2,7 +2,7 @@ rx_bias testbench, power-up with en low, then en high
 * ============================================================================
 * rx_bias_startup.sp   supply ramp, clock branch start-up, enable
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/bias/rx_bias.sp
 
 * ----------------------------------------------------------------------------

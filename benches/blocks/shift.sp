@@ -6,15 +6,19 @@ shift: CTLE input common mode against vref over the far-end common mode
 * ----------------------------------------------------------------------------
 * models (the sign-off tool replaces the .lib lines of this block)
 * ----------------------------------------------------------------------------
-.include /work/main/benches/corners/tt.spice
+.include ../corners/tt.spice
+
+* Emitter nodes above switched-off pairs float at the operating point, and
+* some mismatch samples then fail it. A 10 Gohm shunt on every node holds them.
+.option rshunt=1e10
 
 * ----------------------------------------------------------------------------
 * cells
 * ----------------------------------------------------------------------------
-.include /work/main/circuits/frontend/rx_pad.sp
-.include /work/main/circuits/frontend/rx_term.sp
-.include /work/main/circuits/frontend/cm_shifter.sp
-.include /work/main/circuits/frontend/ctle.sp
+.include ../../circuits/frontend/rx_pad.sp
+.include ../../circuits/frontend/rx_term.sp
+.include ../../circuits/frontend/cm_shifter.sp
+.include ../../circuits/frontend/ctle.sp
 
 * ----------------------------------------------------------------------------
 * bench settings

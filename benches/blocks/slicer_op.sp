@@ -6,7 +6,7 @@ slicer operating point limits
 * ----------------------------------------------------------------------------
 * Models for hand runs
 * ----------------------------------------------------------------------------
-.include /work/main/benches/corners/tt.spice
+.include ../corners/tt.spice
 
 * ----------------------------------------------------------------------------
 * Cells
@@ -33,13 +33,17 @@ Vd6     d6      0       0
 Vd7     d7      0       0
 Vd8     d8      0       0
 
-* clock at level L, held at either phase
-Vckp    ckp     0       {vcc - 1.17}
-Vckn    ckn     0       {vcc - 0.83}
-
-* input at either end of its common-mode range
-Vinp    inp     0       {vcc - 0.65}
-Vinn    inn     0       {vcc - 0.65}
+* Clock at level L, held at either phase, and input at either end of its
+* common-mode range, each through 50 ohm. An ideal source straight on an
+* HBT base sends the self-heating model to NaN in the operating point.
+Vckp    sckp    0       {vcc - 1.17}
+Vckn    sckn    0       {vcc - 0.83}
+Rckp    sckp    ckp     50
+Rckn    sckn    ckn     50
+Vinp    sinp    0       {vcc - 0.65}
+Vinn    sinn    0       {vcc - 0.65}
+Rinp    sinp    inp     50
+Rinn    sinn    inn     50
 
 Xdut    inp inn ckp ckn outp outn d0 d1 d2 d3 d4 d5 d6 d7 d8 ibias vccs vdd 0  slicer
 
@@ -97,104 +101,104 @@ while condition < 4
   let vcelow  = 9
   let x = v(inp) - v(xdut.pep)
   let y = v(xdut.prn) - v(xdut.pep)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(inn) - v(xdut.pen)
   let y = v(xdut.prp) - v(xdut.pen)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.prp) - v(xdut.ge)
   let y = v(xdut.gn) - v(xdut.ge)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.prn) - v(xdut.ge)
   let y = v(xdut.gp) - v(xdut.ge)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.gp) - v(xdut.mtr)
   let y = v(xdut.mn) - v(xdut.mtr)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.gn) - v(xdut.mtr)
   let y = v(xdut.mp) - v(xdut.mtr)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.mp) - v(xdut.mhd)
   let y = v(xdut.mn) - v(xdut.mhd)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.mn) - v(xdut.mhd)
   let y = v(xdut.mp) - v(xdut.mhd)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(ckn) - v(xdut.mtl)
   let y = v(xdut.mtr) - v(xdut.mtl)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(ckp) - v(xdut.mtl)
   let y = v(xdut.mhd) - v(xdut.mtl)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.mp) - v(xdut.str)
   let y = v(outn) - v(xdut.str)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.mn) - v(xdut.str)
   let y = v(outp) - v(xdut.str)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(outp) - v(xdut.shd)
   let y = v(outn) - v(xdut.shd)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(outn) - v(xdut.shd)
   let y = v(outp) - v(xdut.shd)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(ckp) - v(xdut.stl)
   let y = v(xdut.str) - v(xdut.stl)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(ckn) - v(xdut.stl)
   let y = v(xdut.shd) - v(xdut.stl)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.xdac.base) - v(xdut.xdac.sump)
   let y = v(xdut.prp) - v(xdut.xdac.sump)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let x = v(xdut.xdac.base) - v(xdut.xdac.sumn)
   let y = v(xdut.prn) - v(xdut.xdac.sumn)
-  let vbehigh = vbehigh + (x > vbehigh)*(x - vbehigh)
-  let vcehigh = vcehigh + (y > vcehigh)*(y - vcehigh)
-  let vcelow  = vcelow + (x > 0.7)*(y < vcelow)*(y - vcelow)
+  let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
+  let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
+  let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
   let supply = 1000*i(Vslicer)
   set vbetext = $&vbehigh
   set vcehightext = $&vcehigh
   set vcelowtext = $&vcelow
   set supplytext = $&supply
   setplot const
-  let vbemax = vbemax + ($vbetext > vbemax)*($vbetext - vbemax)
-  let vcemax = vcemax + ($vcehightext > vcemax)*($vcehightext - vcemax)
-  let vcemin = vcemin + ($vcelowtext < vcemin)*($vcelowtext - vcemin)
-  let currentmax = currentmax + ($supplytext > currentmax)*($supplytext - currentmax)
+  let vbemax = vbemax + ($vbetext gt vbemax)*($vbetext - vbemax)
+  let vcemax = vcemax + ($vcehightext gt vcemax)*($vcehightext - vcemax)
+  let vcemin = vcemin + ($vcelowtext lt vcemin)*($vcelowtext - vcemin)
+  let currentmax = currentmax + ($supplytext gt currentmax)*($supplytext - currentmax)
   let condition = condition + 1
 end
 

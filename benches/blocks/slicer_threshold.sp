@@ -6,7 +6,7 @@ slicer threshold against DAC code
 * ----------------------------------------------------------------------------
 * Models for hand runs
 * ----------------------------------------------------------------------------
-.include /work/main/benches/corners/tt.spice
+.include ../corners/tt.spice
 
 * ----------------------------------------------------------------------------
 * Cells
@@ -36,8 +36,10 @@ Vd8     d8      0       0
 * The clock rests low, so the master latch is transparent and its outputs
 * cross where the preamp, gain stage and master track pair balance. That
 * crossing is the static threshold.
-Vckp    ckp     0       {vcc - 1.17}
-Vckn    ckn     0       {vcc - 0.83}
+Vckp    sckp    0       {vcc - 1.17}
+Vckn    sckn    0       {vcc - 0.83}
+Rckp    sckp    ckp     50
+Rckn    sckn    ckn     50
 
 * 50 ohm per side, n side at vcc - 0.45 V
 Vinp    sinp    0       {vcc - 0.45}
@@ -80,17 +82,16 @@ setplot const
 let vddlevel   = $supplyvalue
 let commonmode = $inputcmvalue
 
-let count = 0
-let sumx  = 0
-let sumy  = 0
-let sumxx = 0
-let sumxy = 0
-foreach code -256 -192 -129 -128 -65 -64 -33 -32 -1 0 31 32 63 64 127 128 191 255
+compose codes values (-256) (-192) (-129) (-128) (-65) (-64) (-33) (-32) (-1) 0 31 32 63 64 127 128 191 255
+let thresholds = codes*0
+let index      = 0
+while index < length(codes)
   setplot const
-  let magnitude = $code
+  let code      = codes[index]
+  let magnitude = code
   let negative  = 0
-  if $code < 0
-    let magnitude = -1 - $code
+  if code < 0
+    let magnitude = -1 - code
     let negative  = 1
   end
   foreach k 0 1 2 3 4 5 6 7
@@ -99,8 +100,8 @@ foreach code -256 -192 -129 -128 -65 -64 -33 -32 -1 0 31 32 63 64 127 128 191 25
   end
   let level = vddlevel*negative
   alter Vd8 dc = $&level
-  let sweepstart = commonmode + 0.0016*$code - 0.04
-  let sweepstop  = commonmode + 0.0016*$code + 0.04
+  let sweepstart = commonmode + 0.0016*code - 0.04
+  let sweepstop  = commonmode + 0.0016*code + 0.04
   dc Vinp $&sweepstart $&sweepstop 0.5m
   let indiff     = v(sinp) - v(sinn)
   let masterdiff = v(xdut.mp) - v(xdut.mn)
@@ -108,39 +109,43 @@ foreach code -256 -192 -129 -128 -65 -64 -33 -32 -1 0 31 32 63 64 127 128 191 25
   let thresholdmv = 1000*crossing
   set thresholdtext = $&thresholdmv
   setplot const
-  set threshold_$code = $thresholdtext
-  echo "threshold_mv_code_$code = $thresholdtext"
-  let count = count + 1
-  let sumx  = sumx + $code
-  let sumy  = sumy + $thresholdtext
-  let sumxx = sumxx + $code*$code
-  let sumxy = sumxy + $code*$thresholdtext
+  let thresholds[index] = $thresholdtext
+  echo "threshold_mv_code_$&code = $thresholdtext"
+  let index = index + 1
 end
 
 * ----------------------------------------------------------------------------
-* Step, linearity and worst step
+* Step, linearity and the widest steps
 * ----------------------------------------------------------------------------
+* A least-squares line through all codes gives the step and the static
+* offset, the largest distance from it the INL. Steps are compared at the
+* carries of bits 5, 6 and 7 and across zero.
+let count     = length(codes)
+let sumx      = sum(codes)
+let sumy      = sum(thresholds)
+let sumxx     = sum(codes*codes)
+let sumxy     = sum(codes*thresholds)
 let step_mv   = (count*sumxy - sumx*sumy)/(count*sumxx - sumx*sumx)
 let intercept = (sumy - step_mv*sumx)/count
-let inl_mv    = 0
-foreach code -256 -192 -129 -128 -65 -64 -33 -32 -1 0 31 32 63 64 127 128 191 255
-  let error  = abs($threshold_{$code} - intercept - step_mv*$code)
-  let inl_mv = inl_mv + (error > inl_mv)*(error - inl_mv)
-end
+let inl_mv    = maximum(abs(thresholds - intercept - step_mv*codes))
+compose lower values 2 4 6 8 12 14
 let dnl_lsb = 0
-foreach pair -129 -65 -33 -1 31 63 127
-  let upper = $pair + 1
-  set upperindex = $&upper
-  let width = ($threshold_{$upperindex} - $threshold_{$pair})/step_mv - 1
-  let dnl_lsb = dnl_lsb + (abs(width) > dnl_lsb)*(abs(width) - dnl_lsb)
+let index   = 0
+while index < length(lower)
+  let first  = lower[index]
+  let width  = (thresholds[first + 1] - thresholds[first])/step_mv - 1
+  let dnl_lsb = dnl_lsb + (abs(width) gt dnl_lsb)*(abs(width) - dnl_lsb)
+  let index  = index + 1
 end
+let highest = thresholds[17]
+let lowest  = thresholds[0]
 
 echo "step_mv = $&step_mv"
 echo "offset_static_mv = $&intercept"
 echo "inl_mv = $&inl_mv"
 echo "dnl_max_lsb = $&dnl_lsb"
-echo "threshold_max_mv = $threshold_255"
-echo "threshold_min_mv = $threshold_-256"
+echo "threshold_max_mv = $&highest"
+echo "threshold_min_mv = $&lowest"
 .endc
 
 .end

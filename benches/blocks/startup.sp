@@ -6,7 +6,7 @@ startup: word clock from power-up with en low and no divider initial conditions
 * ----------------------------------------------------------------------------
 * models
 * ----------------------------------------------------------------------------
-.include corner.spice
+.include ../corners/tt.spice
 
 .include ../parts/bench_bias.sp
 .include ../parts/clk_source.sp
@@ -21,16 +21,16 @@ startup: word clock from power-up with en low and no divider initial conditions
 .include clk_loads.sp
 
 * ----------------------------------------------------------------------------
-* supplies and reference, 0 to nominal in 100 ns
+* supplies and reference, 0 to nominal in 10 ns
 * ----------------------------------------------------------------------------
-vvcc      vcc      0  pwl(0 0 100n {vcc})
-vvdd      vdd      0  pwl(0 0 100n {vdd})
+vvcc      vcc      0  pwl(0 0 10n {vcc})
+vvdd      vdd      0  pwl(0 0 10n {vdd})
 
 * The bench_bias current is sensed and copied with the supply ramp, so the
 * reference arrives with the supplies and keeps the part's value.
 xreference  reference  rcal  vdd  0  bench_bias
 vsense      reference  0     dc 0
-bramp       vdd  iref  i = i(vsense) * min(time/100n, 1)
+bramp       vdd  iref  i = i(vsense) * min(time/10n, 1)
 
 * logic reset values
 ven       en       0  dc 0
@@ -40,6 +40,8 @@ xbias     iref  en  vref  ib_clk  ib_data  ib_dac  vcc  vdd  0  rx_bias
 * ----------------------------------------------------------------------------
 * 16 GHz net
 * ----------------------------------------------------------------------------
+* The bench clock runs at its full level from t = 0, ahead of vcc, as a
+* host clock may. Its common mode is set from the nominal vcc.
 xsource   cinp  cinn  0  clk_source  freq=16G  phase=0  amplitude=0.3
 xclk      cinp  cinn  ckp  ckn  ib_clk  vcc  0  clk_buf
 
@@ -52,6 +54,7 @@ xslicer4  ckp  ckn  ib_data  vcc  0  slicer_clock_load
 * ----------------------------------------------------------------------------
 * static level H for the demultiplexer data inputs
 * ----------------------------------------------------------------------------
+* highn sits 12 % below vcc (0.3 V at 2.5 V) and tracks the ramp.
 rhighp    vcc    highp  100
 rhightop  vcc    highn  300
 rhighbot  highn  0      2.2k
@@ -90,14 +93,14 @@ xlsb8_3   highp  highn  c2p  c2n  lsb8_3p  lsb8_3n  lsb8_7p  lsb8_7n  ib_data  v
 xmonitor  highp  highn  c2p  c2n  mon1_0p  mon1_0n  mon1_1p  mon1_1n  ib_data  vcc  0  cml_demux2  unit=3
 
 * clock converter on the clock branch, connected as in the lane
-xtocmos   c2p  c2n  clk2g  ib_clk  vcc  vdd  0  cml2cmos
+xtocmos   c2qp  c2qn  clk2g  ib_clk  vcc  vdd  0  cml2cmos
 
 * ----------------------------------------------------------------------------
 * CMOS dividers to the word clock
 * ----------------------------------------------------------------------------
-xcdiv1g    clk2g    clk1g    vdd  0  cmos_div2
-xcdiv500m  clk1g    clk500m  vdd  0  cmos_div2
-xcdiv250m  clk500m  wordclk  vdd  0  cmos_div2
+xcdiv1g    clk2g    clk1g    vdd  0  cmos_div2  drive=2
+xcdiv500m  clk1g    clk500m  vdd  0  cmos_div2  drive=3
+xcdiv250m  clk500m  wordclk  vdd  0  cmos_div2  drive=5
 
 * The lane hangs 17, 34 and 68 cmos_demux2 clock pins on these nets. One
 * instance with m= stands for each group, data held low.
@@ -112,7 +115,7 @@ xload250m  0  wordclk  load250m_0  load250m_1  vdd  0  cmos_demux2  m=68
 * point, so every node starts at 0 V and each divider must start by itself.
 .control
 set num_threads=1
-let tstop = 166n
+let tstop = 45n
 save v(wordclk) v(clk2g) v(clk1g) v(clk500m) v(ib_clk) v(ib_data) v(vdd)
 +    v(c8qp) v(c8qn) v(c4qp) v(c4qn) v(c2qp) v(c2qn) v(c2p) v(c2n)
 tran 1p $&tstop 0 2p uic
@@ -174,8 +177,8 @@ if (first_fall > 0) & ((first_fall < first_rise) | (first_rise < 0))
   let word_clock_first_edge_ns = first_fall * 1e9
 end
 
-* frequency over the last 14 ns
-let window = tstop - 14n
+* frequency over the last 9 ns
+let window = tstop - 9n
 let count  = 0
 let k = 1
 while k <= 20

@@ -2,7 +2,7 @@ therm_dec testbench, Gray decoding and delay
 * ============================================================================
 * therm_dec_tb.sp   Gray decoder truth table and delay
 * ============================================================================
-.include corner.spice
+.include ../corners/tt.spice
 .include ../../circuits/deser/therm_dec.sp
 .include ../../circuits/deser/cml_demux2.sp
 

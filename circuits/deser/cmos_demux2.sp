@@ -10,15 +10,15 @@
 * ----------------------------------------------------------------------------
 * local clock inverter
 * ----------------------------------------------------------------------------
-Xck_n      ckb          ck           vss          vss  sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u  ; ckb within 30 ps of ck
-Xck_p      ckb          ck           vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; ckb within 30 ps of ck
+Xck_n      ckb          ck           vss          vss  sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u  ; sharp ckb for hold
+Xck_p      ckb          ck           vdd          vdd  sg13_lv_pmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u  ; sharp ckb for hold
 Cckb       ckb          vss          1f                                                                                ; estimated wire load
 
 * ----------------------------------------------------------------------------
 * late bit to q1, master open while ck is high
 * ----------------------------------------------------------------------------
-Xlm_nd     late_mn      d            vss          vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; store node settles in 40 ps
-Xlm_nc     late_m       ck           late_mn      vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; store node settles in 40 ps
+Xlm_nd     late_mn      d            vss          vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; fast store node for setup
+Xlm_nc     late_m       ck           late_mn      vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; fast store node for setup
 Xlm_pc     late_m       ckb          late_mp      vdd  sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; twice n for the hole mobility
 Xlm_pd     late_mp      d            vdd          vdd  sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; twice n for the hole mobility
 
@@ -33,8 +33,8 @@ Xls_pd     late_sp      late_m       vdd          vdd  sg13_lv_pmos w=1.00u l=0.
 * ----------------------------------------------------------------------------
 * early bit to q0, master open while ck is low
 * ----------------------------------------------------------------------------
-Xem_nd     early_mn     d            vss          vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; store node settles in 40 ps
-Xem_nc     early_m      ckb          early_mn     vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; store node settles in 40 ps
+Xem_nd     early_mn     d            vss          vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; fast store node for setup
+Xem_nc     early_m      ckb          early_mn     vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; fast store node for setup
 Xem_pc     early_m      ck           early_mp     vdd  sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; twice n for the hole mobility
 Xem_pd     early_mp     d            vdd          vdd  sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; twice n for the hole mobility
 

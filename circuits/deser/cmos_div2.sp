@@ -24,18 +24,19 @@ Xs3_nd     state_n      second       vss          vss  sg13_lv_nmos w=2.00u l=0.
 * ----------------------------------------------------------------------------
 * output buffer
 * ----------------------------------------------------------------------------
-* Two inverters ahead of the driver delay q by about 60 ps at tt, which puts
-* the first stage sampling edge near the middle of its 500 ps bit. drive
-* scales the driver to the clock net, one unit for each 85 fF of net
-* including the clock pins on it.
-Xd1_n      state_a      state        vss          vss  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; light load on state
-Xd1_p      state_a      state        vdd          vdd  sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; light load on state
-Xd2_n      state_d      state_a      vss          vss  sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; delay, centres the first stage
-Xd2_p      state_d      state_a      vdd          vdd  sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u  ; delay, centres the first stage
-Xb1_n      state_b      state_d      vss          vss  sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u m={drive}  ; fan-out 3.3
-Xb1_p      state_b      state_d      vdd          vdd  sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u m={drive}  ; fan-out 3.3
-Xb2_n      q            state_b      vss          vss  sg13_lv_nmos w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u m={drive}  ; 85 fF per unit
-Xb2_p      q            state_b      vdd          vdd  sg13_lv_pmos w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u m={drive}  ; 85 fF per unit
+* The flip-flop sets state low one gate sooner than it sets it high, so the
+* buffer favours the rising edge to keep q near 50 % duty. Two inverters
+* ahead of the driver add about 60 ps at tt, which puts the first stage
+* sampling edges near the middle of its 500 ps bit. drive scales the driver
+* to the clock net, one unit for each 85 fF of net including its clock pins.
+Xd1_n      state_a      state        vss          vss  sg13_lv_nmos w=0.70u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; fast fall on state_a
+Xd1_p      state_a      state        vdd          vdd  sg13_lv_pmos w=1.10u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u  ; fast fall on state_a
+Xd2_n      state_d      state_a      vss          vss  sg13_lv_nmos w=1.10u l=0.13u as=0.374p ad=0.374p ps=2.88u pd=2.88u  ; fast rise on state_d
+Xd2_p      state_d      state_a      vdd          vdd  sg13_lv_pmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u  ; fast rise on state_d
+Xb1_n      state_b      state_d      vss          vss  sg13_lv_nmos w=1.40u l=0.13u as=0.476p ad=0.476p ps=3.48u pd=3.48u m={drive}  ; fast fall on state_b
+Xb1_p      state_b      state_d      vdd          vdd  sg13_lv_pmos w=2.20u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u m={drive}  ; fast fall on state_b
+Xb2_n      q            state_b      vss          vss  sg13_lv_nmos w=3.60u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u m={drive}  ; 85 fF per unit
+Xb2_p      q            state_b      vdd          vdd  sg13_lv_pmos w=8.40u l=0.13u as=2.856p ad=2.856p ps=17.48u pd=17.48u m={drive}  ; 85 fF per unit
 
 Cfirst     first        vss          0.5f                                                                                  ; estimated wire load
 Csecond    second       vss          0.5f                                                                                  ; estimated wire load

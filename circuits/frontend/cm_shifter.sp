@@ -36,27 +36,30 @@ XMlsd  offb   off    vcc   vcc sg13_hv_pmos w=0.3u l=1u    as=0.18p ad=0.18p ps=
 * ----------------------------------------------------------------------------
 * Each side is four parallel instances because the kit draws one area error
 * per instance whatever Nx is.
-XQa1   ca     sense  em    vss npn13G2 Nx=1     ; 12.5 uA each, four for matching
-XQa2   ca     sense  em    vss npn13G2 Nx=1
-XQa3   ca     sense  em    vss npn13G2 Nx=1
-XQa4   ca     sense  em    vss npn13G2 Nx=1
-XQb1   cb     vrefi  em    vss npn13G2 Nx=1     ; 12.5 uA each
-XQb2   cb     vrefi  em    vss npn13G2 Nx=1
-XQb3   cb     vrefi  em    vss npn13G2 Nx=1
-XQb4   cb     vrefi  em    vss npn13G2 Nx=1
-XMtail em     ibias  tailsw vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
-XMtsw  tailsw en     vss   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XQa1   ca     sense  ema   vss npn13G2 Nx=1     ; 25 uA each, four for matching
+XQa2   ca     sense  ema   vss npn13G2 Nx=1
+XQa3   ca     sense  ema   vss npn13G2 Nx=1
+XQa4   ca     sense  ema   vss npn13G2 Nx=1
+XQb1   cb     vrefi  emb   vss npn13G2 Nx=1     ; 25 uA each
+XQb2   cb     vrefi  emb   vss npn13G2 Nx=1
+XQb3   cb     vrefi  emb   vss npn13G2 Nx=1
+XQb4   cb     vrefi  emb   vss npn13G2 Nx=1
+XRdeg  ema    emb    vss   rhigh w=0.5u l=1.7u  ; 5 kohm, gm 0.2 mS for the loop bandwidth
+XMta   ema    ibias  tswa  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
+XMtb   emb    ibias  tswb  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
+XMtsa  tswa   en     vss   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMtsb  tswb   en     vss   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * The cascodes hold the pair below 1.4 V collector-emitter at the fast corner.
 * They also keep n2 above vs - 1.32 V, the gate limit of the source devices.
-XRc1   vcc    vcas   vss   rppd w=0.5u l=11.4u  ; divider, vcas 0.88 vcc
-XRc2   vcas   vss    vss   rppd w=0.5u l=85u
-XMca   na     vcas   ca    vss sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-XMcb   n2     vcas   cb    vss sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XRc1   vcc    vcas   vss   rppd w=0.5u l=13.5u  ; divider, vcas 0.86 vcc
+XRc2   vcas   vss    vss   rppd w=0.5u l=83u
+XMca   na     vcas   ca    vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p ps=14u pd=14u ; Vgs 0.9 V at slow
+XMcb   n2     vcas   cb    vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p ps=14u pd=14u
 
-XMla   na     na     vcc   vcc sg13_hv_pmos w=16u l=1u as=9.6p ad=9.6p ps=33.2u pd=33.2u   ; mirror load
-XMlb   n2     na     vcc   vcc sg13_hv_pmos w=16u l=1u as=9.6p ad=9.6p ps=33.2u pd=33.2u
-XCc    n2     vs     cap_cmim w=30u l=30u         ; 1.4 pF, dominant pole
+XMla   na     na     vcc   vcc sg13_hv_pmos w=160u l=2u ng=16 as=51p ad=48p ps=181u pd=179u   ; mirror load
+XMlb   n2     na     vcc   vcc sg13_hv_pmos w=160u l=2u ng=16 as=51p ad=48p ps=181u pd=179u
+XCc    n2     vs     cap_cmim w=89u l=89u         ; 12 pF, dominant pole, about 40 MHz crossover
 
 * ----------------------------------------------------------------------------
 * source side
@@ -98,11 +101,13 @@ XMnro  nr     enb    vss   vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 * ----------------------------------------------------------------------------
 XQws   vdd    sense  ws0   vss npn13G2 Nx=1     ; follower, collector on vdd for Vce
 XQwr   vdd    vrefi  wr0   vss npn13G2 Nx=1
-XRws   ws0    ws1    vss   rppd w=2u l=1.4u     ; 200 ohm, 20 mV
-XRwr1  wr0    wr1    vss   rppd w=2u l=1.4u     ; 200 ohm
-XRwr2  wr1    wr2    vss   rppd w=2u l=1.4u     ; 200 ohm
-XMws   ws1    ibias  wssw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMwr   wr2    ibias  wrsw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRwsa  ws0    ws1    vss   rppd w=1u l=5.5u     ; 1.5 kohm, drops both comparator inputs to 0.3 V
+XRwsb  ws1    ws2    vss   rppd w=2u l=1.65u    ; 240 ohm, 20 mV threshold
+XRwra  wr0    wr1    vss   rppd w=1u l=5.5u     ; 1.5 kohm
+XRwrb  wr1    wr2    vss   rppd w=2u l=1.65u    ; 240 ohm
+XRwrc  wr2    wr3    vss   rppd w=2u l=1.65u    ; 240 ohm
+XMws   ws2    ibias  wssw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMwr   wr3    ibias  wrsw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMwss  wssw   en     vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMwrs  wrsw   en     vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -111,17 +116,17 @@ XMpbn  pb     ibias  pbsw  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.6
 XMpbs  pbsw   en     vss   vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMpbd  pb     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* high side, ws1 above wr0 means sense above vref + 20 mV
+* high side, ws2 above wr1 means sense above vref + 20 mV
 XMht   ht     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMh1   hm     wr0    ht    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMh2   ho     ws1    ht    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMh1   hm     wr1    ht    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMh2   ho     ws2    ht    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMh3   hm     hm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMh4   ho     hm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* low side, ws1 below wr2 means sense below vref - 20 mV
+* low side, ws2 below wr3 means sense below vref - 20 mV
 XMlt   lt     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMl1   lm     ws1    lt    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMl2   lo     wr2    lt    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMl1   lm     ws2    lt    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMl2   lo     wr3    lt    vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMl3   lm     lm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMl4   lo     lm     vss   vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -212,47 +212,6 @@ void test_dac()
     check(code_for_threshold(falling, 0.08, -256, 255) == -50, "code on a negative step");
 }
 
-// A synthetic slicer: each rising clock edge decides input > threshold and
-// the output follows 20 ps later.
-void make_ramp(double threshold, bool inverted_output, std::vector<double>& t, std::vector<double>& input,
-               std::vector<double>& decision, std::vector<double>& clock)
-{
-    t.clear(); input.clear(); decision.clear(); clock.clear();
-    double level = -1;
-    for (int i = 0; i <= 20000; ++i) {
-        double at = i * 0.5e-12;
-        double in = -0.4 + 0.8 * at / 10e-9;
-        double phase = std::fmod(at, ui) / ui;
-        double ck = phase < 0.5 ? 0.1 : -0.1;
-        // decision from the edge 20 ps back
-        double edge_time = at - 20e-12;
-        if (edge_time >= 0) {
-            double edge = std::floor(edge_time / ui) * ui;
-            double sampled = -0.4 + 0.8 * edge / 10e-9;
-            level = sampled > threshold ? 0.3 : -0.3;
-        }
-        t.push_back(at);
-        input.push_back(in);
-        clock.push_back(ck);
-        decision.push_back(inverted_output ? -level : level);
-    }
-}
-
-void test_ramp()
-{
-    std::vector<double> t, input, decision, clock;
-    make_ramp(0.1234, false, t, input, decision, clock);
-    double found = ramp_threshold(t, input, decision, clock, 0.0, 3e-12);
-    // per clock the ramp moves 5 mV, so the answer is within half of that
-    near(found, 0.1234, 2.6e-3, "ramp threshold");
-
-    make_ramp(-0.2, false, t, input, decision, clock);
-    near(ramp_threshold(t, input, decision, clock, 0.0, 3e-12), -0.2, 2.6e-3, "negative ramp threshold");
-
-    std::vector<double> flat(t.size(), -0.3);
-    throws([&] { ramp_threshold(t, input, flat, clock, 0.0, 3e-12); }, "ramp without a flip fails");
-}
-
 // ----------------------------------------------------------------------------
 // Eyes
 // ----------------------------------------------------------------------------
@@ -444,7 +403,6 @@ int main()
     test_symbols();
     test_pulse();
     test_dac();
-    test_ramp();
     test_eyes();
     test_words();
     test_netlists();

@@ -28,6 +28,10 @@ namespace {
 // ----------------------------------------------------------------------------
 const double unit_interval = 62.5e-12;
 const double bench_edge    = 15e-12;
+
+// Every run stops a little past a round time. A run whose last step fell a
+// rounding error short of the stop time failed there with a vanishing step.
+const double stop_margin   = 3.7e-12;
 const int    code_lowest   = -256;
 const int    code_highest  = 255;
 
@@ -107,7 +111,7 @@ std::string pulse_pattern(long pulse_symbol, long high_symbol, long total)
     step(pulse_symbol, -3, 3);
     step(pulse_symbol + 1, 3, -3);
     step(high_symbol, -3, 3);
-    text << "\n+ " << fmt(total * unit_interval) << " 3)\n.ends tx_pattern\n";
+    text << "\n+ " << fmt((total + 16) * unit_interval) << " 3)\n.ends tx_pattern\n";
     return text.str();
 }
 
@@ -218,7 +222,7 @@ FrontEnd measure_front_end(Context& context, int rcode)
     }
     deck << control_head()
          << "save v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3)\n"
-         << "tran 1p " << fmt(total * unit_interval) << " 0 " << fmt(context.options.max_step) << "\n";
+         << "tran 10p " << fmt(total * unit_interval + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n";
     for (int pk = 0; pk < 4; ++pk) {
         std::string p = std::to_string(pk);
         deck << "let diff" << p << " = v(op" << p << ")-v(on" << p << ")\n"
@@ -242,10 +246,20 @@ FrontEnd measure_front_end(Context& context, int rcode)
 }
 
 // ----------------------------------------------------------------------------
-// (b) DAC step from a slow ramp into four slicers
+// (b) slicer decks
 // ----------------------------------------------------------------------------
 // The slicers sit on one clk_buf with a first divider as its other load, as
-// in the lane. U, M and L drive a decoder and X a wire load.
+// in the lane. Each output drives a follower pair like a decoder input.
+const char* decoder_input_load =
+    ".subckt decoder_input inp inn vcc vss\n"
+    "xqp  vcc  inp  ep  vss  npn13G2 Nx=2\n"
+    "xqn  vcc  inn  en  vss  npn13G2 Nx=2\n"
+    "isp  ep   vss  0.3m\n"
+    "isn  en   vss  0.3m\n"
+    "cwp  inp  vss  10f\n"
+    "cwn  inn  vss  10f\n"
+    ".ends decoder_input\n";
+
 std::string slicer_group(const std::string& tag, const std::vector<int>& codes,
                          const std::vector<std::string>& data_p, const std::vector<std::string>& data_n)
 {
@@ -263,11 +277,10 @@ std::string slicer_group(const std::string& tag, const std::vector<int>& codes,
              << " o" << id << "p o" << id << "n " << code_nets("c" + id + "_")
              << "ib_data vcc vdd 0  slicer\n";
     }
-    text << "xdec" << tag << "  o" << tag << "_2p o" << tag << "_2n o" << tag << "_1p o" << tag
-         << "_1n o" << tag << "_0p o" << tag << "_0n mb" << tag << "p mb" << tag << "n lb" << tag
-         << "p lb" << tag << "n ib_data vcc 0  therm_dec\n"
-         << "cwx" << tag << "p  o" << tag << "_3p  0  20f\n"
-         << "cwx" << tag << "n  o" << tag << "_3n  0  20f\n";
+    for (std::size_t s = 0; s < 4; ++s) {
+        std::string id = tag + "_" + std::to_string(s);
+        text << "xin" << id << "  o" << id << "p o" << id << "n vcc 0  decoder_input\n";
+    }
     return text.str();
 }
 
@@ -277,6 +290,7 @@ std::string slicer_bench_head(Context& context, const std::string& title)
     deck << title << "\n"
          << deck_includes(context.setup, context.cells, false)
          << parts_includes(context.setup, false)
+         << decoder_input_load
          << supplies()
          << "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n";
     return deck.str();
@@ -373,7 +387,7 @@ double measure_aperture(Context& context, double common_mode)
          << control_head() << "save v(ckap) v(ckan)";
     for (int s = 0; s < slicers; ++s)
         deck << " v(dp" << s << ") v(dn" << s << ") v(oa_" << s << "p) v(oa_" << s << "n)";
-    deck << "\ntran 0.5p " << fmt(stop) << " 0 " << fmt(context.options.max_step) << "\n"
+    deck << "\ntran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
          << "let clock = v(ckap)-v(ckan)\n";
     std::string columns = " clock";
     for (int s = 0; s < slicers; ++s) {
@@ -461,7 +475,7 @@ void run_lane(Context& context, const LaneSettings& settings)
 
     deck << control_head() << "save v(xlane.slp) v(xlane.sln) vvcc#branch vvdd#branch v(wordclk)";
     for (const auto& line : lines) deck << " v(" << line << ")";
-    deck << "\ntran 25p " << fmt(stop) << " 0 " << fmt(options.max_step) << "\n"
+    deck << "\ntran 25p " << fmt(stop + stop_margin) << " 0 " << fmt(options.max_step) << "\n"
          << "rusage time\n"
          << "let slicer_p = v(xlane.slp)\n"
          << "let slicer_n = v(xlane.sln)\n"

@@ -64,7 +64,10 @@ std::string parts_includes(const Setup& setup, bool channel)
 
 std::string supplies()
 {
-    return "vvcc    vcc    0  dc {vcc}\n"
+    return "* Emitter nodes above switched-off pairs float at the operating point.\n"
+           "* A 10 Gohm shunt on every node holds them.\n"
+           ".option rshunt=1e10\n"
+           "vvcc    vcc    0  dc {vcc}\n"
            "vvdd    vdd    0  dc {vdd}\n"
            "vbench  vbench 0  dc {vdd}\n"
            "xbench  iref   rcal  vbench  0  bench_bias\n"

@@ -313,28 +313,6 @@ int code_for_threshold(const DacFit& fit, double threshold, int lowest, int high
     return static_cast<int>(code);
 }
 
-double ramp_threshold(const std::vector<double>& time, const std::vector<double>& input,
-                      const std::vector<double>& decision, const std::vector<double>& clock,
-                      double from, double minimum_delay)
-{
-    std::vector<double> flips;
-    for (double t : crossings(time, decision, 0.0, 0))
-        if (t >= from) flips.push_back(t);
-    if (flips.empty()) throw MeasureError("ramp: the decision never flips");
-
-    std::vector<double> edges = crossings(time, clock, 0.0, +1);
-    double flip = flips.front();
-    auto after = std::upper_bound(edges.begin(), edges.end(), flip - minimum_delay);
-    std::size_t count = static_cast<std::size_t>(after - edges.begin());
-    if (count < 2) throw MeasureError("ramp: no clock edge before the flip");
-
-    double made  = interpolate(time, input, edges[count - 1]);
-    double prior = interpolate(time, input, edges[count - 2]);
-    if (flips.size() > 1 && flips[1] - flip < 4 * (edges[count - 1] - edges[count - 2]))
-        throw MeasureError("ramp: the decision chatters after its flip");
-    return 0.5 * (made + prior);
-}
-
 // ----------------------------------------------------------------------------
 // Eyes
 // ----------------------------------------------------------------------------

@@ -99,12 +99,6 @@ struct DacFit {
 DacFit fit_dac(const std::vector<int>& codes, const std::vector<double>& thresholds);
 int    code_for_threshold(const DacFit& fit, double threshold, int lowest, int highest);
 
-// The input at which a slicer's decision flips during a slow ramp. decision
-// is the slicer's differential output and clock its differential clock;
-// each decision is judged at the clock edge that made it.
-double ramp_threshold(const std::vector<double>& time, const std::vector<double>& input,
-                      const std::vector<double>& decision, const std::vector<double>& clock,
-                      double from, double minimum_delay);
 
 // ----------------------------------------------------------------------------
 // Eyes at the slicer inputs

@@ -27,15 +27,6 @@ const double vce_limit_fast = 1.4;
 const double vce_floor_cold = 0.4;
 const double vbe_limit_cold = 0.96;
 
-std::string slurp(const std::string& path)
-{
-    std::ifstream in(path);
-    if (!in) throw MeasureError("cannot open " + path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 // Text of every file that a deck's .include lines name, the header excepted.
 std::string included_text(const std::string& includes, const std::string& header)
 {

@@ -33,15 +33,6 @@ std::string lower(std::string text)
     return text;
 }
 
-std::string slurp(const std::string& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw MeasureError("cannot open " + path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
 void spill(const std::string& path, const std::string& text)
 {
     std::ofstream out(path, std::ios::binary);
@@ -133,6 +124,16 @@ std::vector<std::string> split(const std::string& line)
 }
 
 }  // namespace
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream in(path, std::ios::binary);
+    if (!in) throw MeasureError("cannot open " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 
 // ----------------------------------------------------------------------------
 // Setup

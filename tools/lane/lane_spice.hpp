@@ -56,6 +56,10 @@ std::string deck_includes(const Setup& setup, const CellChoice& choice, bool wit
 // Removes the .subckt blocks named in drop from a netlist text.
 std::string drop_subckts(const std::string& text, const std::set<std::string>& drop);
 
+// Whole text of a file; throws when it cannot be read.
+std::string slurp(const std::string& path);
+
+
 // ----------------------------------------------------------------------------
 // ngspice
 // ----------------------------------------------------------------------------
