@@ -19,8 +19,7 @@ TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
          $(BIN)/lane_op
 TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
 
-.PHONY: all tools tests unit lane lane-behavioural channel plots signoff check \
-        pending clean
+.PHONY: all tools tests unit lane deck oppoint channel signoff check pending clean
 
 all: tools tests
 
@@ -77,6 +76,32 @@ channel: $(BIN)/channel_gen
 
 lane: tools
 	$(SIGNOFF) sim signoff/estiq.toml lane --corner $(CORNER)
+
+# One block deck at one corner by hand: make deck DECK=benches/blocks/startup.sp CORNER=cold
+# The copy sits beside the original so that its relative includes hold, and
+# it carries the corner's temperature, which committed decks never do.
+TEMP_tt   := 27
+TEMP_slow := 110
+TEMP_fast := -20
+TEMP_cold := -20
+HAND      := build/hand/$(CORNER)
+
+deck:
+	@test -n "$(DECK)" || { echo "DECK=benches/blocks/NAME.sp is needed" >&2; exit 1; }
+	mkdir -p $(HAND)
+	sed -e 's#^\.include \.\./corners/tt\.spice#.include $(abspath benches/corners/$(CORNER).spice)\n.temp $(TEMP_$(CORNER))#' \
+	    -e 's#\.\./\.\./circuits/#$(abspath circuits)/#g' \
+	    -e 's#^\.include \.\./parts/#.include $(abspath benches/parts)/#' \
+	    -e 's#^\.include \([a-z_]*\.sp\)#.include $(abspath $(dir $(DECK)))/\1#' \
+	    $(DECK) > $(HAND)/$(notdir $(DECK))
+	sed -e 's#$$PDK_ROOT#$(PDK_ROOT)#g' -e 's#$$PDK#ihp-sg13g2#g' \
+	    $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit > $(HAND)/.spiceinit
+	echo "set num_threads=1" >> $(HAND)/.spiceinit
+	cd $(HAND) && ngspice -b $(notdir $(DECK))
+
+oppoint: tools
+	$(BIN)/lane_op --corner fast
+	$(BIN)/lane_op --corner cold
 
 sim-%: tools
 	$(SIGNOFF) sim signoff/estiq.toml $* --corner $(CORNER)

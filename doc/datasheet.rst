@@ -186,7 +186,7 @@ take their minimum and maximum.
 6 Logic to come
 ===============
 
-rx_core is not built yet. Besides the sequence of the plan, it must keep the rules below, which come
+rx_core is not built yet. Besides its bring-up sequence, it must keep the rules below, which come
 from the design review.
 
 - In TRACK, the termination code moves only after the term_cal comparator has shown an error beyond a

@@ -209,3 +209,42 @@ Each entry is a failure met while the design was built, with its cause and the f
 5.9 Error lines from failed measures
    Failing ``meas`` calls print error lines, which void a sign-off run. The benches measure only where
    a crossing is known to exist.
+
+7 Lane
+======
+
+7.1 Ports renamed past the hundredth position
+   ngspice replaced a subcircuit port whose name equals a parameter (vcc, vdd) by the parameter's
+   value once the port stood past about the hundredth position, and the operating point went
+   singular. rx_lane keeps its supplies ahead of the 136 word lines.
+
+7.2 Latch operating point with ideal clock sources
+   The operating point of a latch whose clock bases sit on ideal sources did not converge. Static
+   clocks in the lane bench's block decks come through 50 ohm.
+
+7.3 Slow pulse deck
+   The front-end pulse deck loaded with sixteen whole slicers took over 14 minutes of CPU. The loads
+   are now copies of the slicer preamp built from kit devices, which brought it to about 4 minutes.
+
+7.4 Transient cut short at its stop time
+   A transient aborted at its stop time with a step of 2.5e-24 s. Every run now stops 3.7 ps past a
+   round time.
+
+7.5 No operating point for the whole lane
+   The whole transistor lane has no operating point that ngspice finds. The front end, bias, slicers
+   and clock path converge (dynamic gmin stepping, 9 s) when the decoder, the demultiplexers, the
+   converters and the CMOS stages are left open. Each of those blocks converges alone, some only by
+   true gmin stepping, and the HBT self-heating model reports an undefined temperature on the first
+   iteration of the decoder and its followers. Any of them added to the converged part makes gmin
+   and source stepping fail. The runs below did not help: a 10 Gohm shunt on every node, more
+   stepping, node sets from the converged part, initial conditions on every latch, and initial
+   conditions on every node from block operating points with and without uic (with uic the device
+   internal nodes start at 0 V and the first time point fails). A transient operating point (``optran 0 0 0 100p 100n 0``)
+   finished in 282 s of CPU at tt, but at a state with both pads near 0 V and the CTLE off, which is
+   not the circuit's working point. The lane therefore has not run on transistors, and prbs_typical
+   stays pending. The lane bench stops today at its threshold deck, whose four slicers under rx_bias
+   fail their operating point in the same way.
+
+7.6 Operating points that fail under mismatch
+   Four of 20 mismatch samples of the offset deck failed their operating point. A 10 Gohm shunt on
+   every node brought this to one in 20.

@@ -586,7 +586,7 @@ Options parse(int argc, char** argv)
         }
     }
     if (options.symbols < 128) throw MeasureError("--symbols must be 128 or more");
-    if (options.run_dir.empty()) options.run_dir = "/tmp/estiq_run/lane/" + options.corner;
+    if (options.run_dir.empty()) options.run_dir = "build/lane/" + options.corner;
     return options;
 }
 

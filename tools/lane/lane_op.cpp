@@ -67,7 +67,7 @@ Options parse(int argc, char** argv)
             throw MeasureError("usage: lane_op [--corner tt|slow|fast|cold] [--run-dir DIR] [--behavioural CELL,CELL]");
         }
     }
-    if (options.run_dir.empty()) options.run_dir = "/tmp/estiq_run/lane/op_" + options.corner;
+    if (options.run_dir.empty()) options.run_dir = "build/lane/op_" + options.corner;
     return options;
 }
 

@@ -1,0 +1,94 @@
+front end eye at the slicer inputs, PRBS7 PAM4 through pads and channel
+* ============================================================================
+* frontend_eye.sp   front-end eye at the slicer inputs
+* ============================================================================
+.include ../corners/tt.spice
+
+* Emitter nodes above switched-off pairs float at the operating point.
+* A 10 Gohm shunt on every node holds them.
+.option rshunt=1e10
+
+.include ../../circuits/frontend/rx_pad.sp
+.include ../../circuits/frontend/rx_term.sp
+.include ../../circuits/frontend/cm_shifter.sp
+.include ../../circuits/frontend/ctle.sp
+.include ../../circuits/frontend/rx_frontend.sp
+.include ../../circuits/bias/rx_bias.sp
+.include ../parts/tx_driver.sp
+.include ../parts/channel.sp
+.include ../parts/bench_bias.sp
+.include ../../tests/cases/tx_pattern_seed127.sp
+
+* ----------------------------------------------------------------------------
+* slicer input load
+* ----------------------------------------------------------------------------
+* The preamp of the slicer stands in for each of the four slicer inputs.
+.subckt slicer_input inp inn ibias vcc vss
+xqp   prn  inp  pep  vss  npn13G2 Nx=2
+xqn   prp  inn  pen  vss  npn13G2 Nx=2
+xre   pep  pen  vss  rppd w=2u l=7.66u
+xrlp  vcc  prp  vss  rppd w=4u l=3.44u
+xrln  vcc  prn  vss  rppd w=4u l=3.44u
+xrsp  pep  ptp  vss  rppd w=2u l=3.19u
+xrsn  pen  ptn  vss  rppd w=2u l=3.19u
+xmtp  ptp  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=8 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xmtn  ptn  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=8 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+cwp   prp  vss  10f
+cwn   prn  vss  10f
+.ends slicer_input
+
+* ----------------------------------------------------------------------------
+* supplies, bias and codes
+* ----------------------------------------------------------------------------
+vvcc    vcc    0  dc {vcc}
+vvdd    vdd    0  dc {vdd}
+vbench  vbench 0  dc {vdd}
+xbench  iref   rcal  vbench  0  bench_bias
+ven     en     0  dc {vdd}
+vcal    cal    0  dc 0
+xbias   iref   en  vref  ib_clk  ib_data  ib_dac  vcc  vdd  0  rx_bias
+
+* termination code 9 and peaking code 1, the lane bench's choice at tt
+vr0     r0     0  dc {vdd}
+vr1     r1     0  dc 0
+vr2     r2     0  dc 0
+vr3     r3     0  dc {vdd}
+vpk0    pk0    0  dc {vdd}
+vpk1    pk1    0  dc 0
+
+* ----------------------------------------------------------------------------
+* transmitter, channel, pads and front end
+* ----------------------------------------------------------------------------
+xtx     txp  txn  0  tx_driver
+xch     txp  txn  padp  padn  channel
+xpadp   padp  vcc  0  rx_pad
+xpadn   padn  vcc  0  rx_pad
+xfe     padp padn outp outn r0 r1 r2 r3 vref ib_data en cal cm_ok pk0 pk1 vcc vdd 0  rx_frontend
+cwp     outp  0  20f                                          ; estimated wire load
+cwn     outn  0  20f                                          ; estimated wire load
+xload0  outp outn ib_data vcc 0  slicer_input
+xload1  outp outn ib_data vcc 0  slicer_input
+xload2  outp outn ib_data vcc 0  slicer_input
+xload3  outp outn ib_data vcc 0  slicer_input
+
+* ----------------------------------------------------------------------------
+* run
+* ----------------------------------------------------------------------------
+* 200 symbols, folded over two unit intervals. The first 24 symbols cover the
+* channel delay and the settling of the pulse tail, so their samples are moved
+* 1000 V away, outside any plot range.
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 1p 13.0037n 0 2p
+linearize
+let diff  = v(outp) - v(outn)
+let start = 24 * 62.5p
+let fold  = (time - start) - floor((time - start)/125p)*125p
+let foldps = fold*1e12
+let diffmv = diff*1e3 + (time lt start)*1e6
+wrdata frontend_eye.txt foldps diffmv
+rusage time
+.endc
+
+.end

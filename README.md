@@ -17,7 +17,34 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
 
 ## Results
 
-RESULTS_TABLE
+The transistor lane has not run yet: the whole lane has no operating point that ngspice finds
+(doc/failures.rst, section 7.5), so no row of the lane is met and each stands in `signoff/pending`.
+The block figures below come from the schematic (no layout exists yet), at the typical corner unless
+stated. Each names the run that made it.
+
+| Figure | Value | Run |
+|---|---|---|
+| Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
+| Return loss, 10 MHz to 8 GHz, code 9 | -11.5 dB | `signoff sim signoff/estiq.toml rl --corner tt` |
+| CTLE input common mode against vref, far end 0.3 to 1.5 V | 11.2 mV worst of 20 mismatch samples | `signoff sim signoff/estiq.toml shift --corner tt` |
+| Slicer residual offset after trim | 0.9 mV worst of 19 samples; one sample failed its operating point | `signoff sim signoff/estiq.toml offset --corner tt` |
+| CTLE DC gain, peaking at 8 GHz (code 10) | -1.84 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
+| Slicer clock to output | 12.5 ps | `benches/blocks/slicer_tran.sp` |
+| First divider toggle with buffer and load, slow | 21.2 ps of 31.25 ps | `benches/blocks/div_toggle.sp` |
+| CMOS first-level margin, slow | 131 ps | `benches/blocks/cmos_window.sp` |
+| Word lines change after the capture edge, four corners | 2.17 to 2.38 ns | `benches/blocks/cmos_deser8.sp` |
+| Supply power, sum of block benches | about 280 mW (8.7 pJ/bit), an estimate, not a lane figure | block benches above and `clk_chain.sp`, `cml_demux2_tb.sp`, `cml2cmos_tb.sp` |
+
+The front end alone, with copies of the slicer preamp as its load, gives the eye below at the slicer
+inputs (`make deck DECK=benches/blocks/frontend_eye.sp CORNER=tt`, schematic, 184 symbols after
+settling). It is a picture of the front end, not a lane figure. The channel loss is plotted in
+`doc/img/channel_loss.png`.
+
+![Front-end eye at the slicer inputs](doc/img/frontend_eye.png)
+
+The lane bench sets first-cut thresholds, the termination code, the peaking code and the clock phase
+from its own block runs. Codes trained by the logic on the link model will replace them once the
+logic and the model exist.
 
 ## Set-up and use
 
