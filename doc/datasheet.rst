@@ -170,10 +170,44 @@ its own th_dac) and rx_lane (the whole slice).
 
 rsil has a temperature coefficient of 3100 ppm/K, so an untrimmed 100 ohm spans 73 to 143 ohm over
 process and temperature. rx_term therefore holds main arms in parallel with 15 equal segments,
-switched at the differential midpoint by sg13_hv transmission gates. The 4-bit code r3..r0 is decoded
+switched at the differential midpoint. Each switch is an sg13_lv PMOS whose well sits on the centre
+tap, with gate rails at 0.24 V and 0.58 vcc, beside a small sg13_hv NMOS, because sg13_hv transmission
+gates could not trim at a pad common mode of 1.5 V. The 4-bit code r3..r0 is decoded
 into a thermometer code inside the block, so one code step switches exactly one segment. A binary
 code stepping between 7 and 8 would switch every segment at once, and a skew between them would leave
 the termination far from 100 ohm on live data.
+
+The table below gives the code nearest to 100 ohm at each corner, from the rx_term code table
+bench (benches/blocks/rx_term_table.sp, schematic, pad common mode as the shifter leaves it).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Nearest code
+     - Code 15
+   * - tt
+     - 131.7 ohm
+     - 9 (100.1 ohm)
+     - 86.3 ohm
+   * - slow
+     - 187.0 ohm
+     - 13 (100.8 ohm)
+     - 94.1 ohm
+   * - fast
+     - 98.3 ohm
+     - 0 (98.3 ohm)
+     - 71.9 ohm
+   * - cold
+     - 127.0 ohm
+     - 11 (100.0 ohm)
+     - 92.8 ohm
+
+The common-mode shifter uses Rs = 800 ohm per side bypassed by Cb = 0.8 pF, and sense resistors of
+52 kohm. The larger Rs keeps the largest shift current at 1.34 mA per side, so the source device and
+its supply switch stay small on the pad. The error amplifier uses four parallel npn13G2 per side with
+5 kohm of degeneration, and its loop gain is at least 250 over the corners (shift bench, schematic).
 
 5 Word interface
 ================

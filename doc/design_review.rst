@@ -77,7 +77,8 @@ not built yet, the row says so, and the item stands in the pending list.
      - minor
      - Vce at most 1.4 V at fast and Vbe at most 0.96 V at cold, by current density.
      - Operating-point report of every HBT of the lane at fast and cold (make oppoint), failing
-       outside the range.
+       outside the range. It needs the whole lane's operating point, which ngspice does not find
+       yet, so it is pending.
    * - R10
      - The level table did not follow its own gains.
      - minor
