@@ -19,7 +19,7 @@ TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
          $(BIN)/lane_op
 TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
 
-.PHONY: all tools tests unit lane deck oppoint channel signoff check pending clean
+.PHONY: all tools tests unit lane-behavioural lane deck oppoint channel signoff check pending clean
 
 all: tools tests
 
@@ -58,10 +58,23 @@ $(BIN)/test_lane_measure: tests/unit/test_lane_measure.cpp $(LANE_SRC) | $(BIN)
 # Unit tests
 # ----------------------------------------------------------------------------
 
-unit: tools tests
+unit: tools tests lane-behavioural
 	$(BIN)/test_prbs --tool $(BIN)/prbs_pwl --cases tests/cases
 	$(BIN)/test_channel --generator $(BIN)/channel_gen --channel benches/parts/channel.sp
 	$(BIN)/test_lane_measure
+
+# The lane bench end to end on the behavioural stand-ins, which exist for this
+# test and for hand runs; the transistor lane is the sign-off bench.
+BEHAVIOURAL := build/lane/behavioural
+
+lane-behavioural: tools
+	mkdir -p $(BEHAVIOURAL)
+	$(BIN)/lane_bench --corner tt --behavioural all --prbs-pwl $(BIN)/prbs_pwl \
+	    --run-dir $(BEHAVIOURAL) > $(BEHAVIOURAL).out
+	grep -v '^OSDI' $(BEHAVIOURAL).out | grep ' = '
+	grep -qx 'symbol_errors = 0' $(BEHAVIOURAL).out
+	grep -qx 'symbols_compared = 448' $(BEHAVIOURAL).out
+	grep -qx 'monitor_errors = 0' $(BEHAVIOURAL).out
 
 # ----------------------------------------------------------------------------
 # Generated files

@@ -35,8 +35,10 @@ not built yet, the row says so, and the item stands in the pending list.
      - serious
      - The clock branch of rx_bias has no enable. Only the data tails, vref and the DAC reference
        follow en.
-     - Transistor start-up run of rx_bias and the clock path from power-up with en low
-       (benches/blocks/startup.sp at tt and cold). The logic-bench case is pending.
+     - Transistor start-up run of rx_bias and the clock path with its real loads from power-up
+       with en low and no initial condition (benches/blocks/startup.sp, schematic, 45 ns). The
+       word clock runs at 250.5 MHz at tt and 250.4 MHz at cold, its first full-swing edge comes
+       at 10.6 and 33.1 ns, and ib_data stays under 0.12 V. The logic-bench case is pending.
    * - R3
      - Untrimmed rsil arms reach 71.8 ohm at slow, and SDD11 at 8 GHz is then -9.7 dB.
      - serious

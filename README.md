@@ -62,7 +62,10 @@ configuration in `signoff/`, run with
 
     make check
 
-`.ci/run` installs the packages it needs and calls `make check`.
+`.ci/run` installs the packages it needs and calls `make check`. Before the sign-off run, `make check`
+also runs the lane bench end to end on the behavioural stand-ins in `benches/behavioural/` at the
+typical corner (448 symbols compared, about 3 CPU minutes). That run tests the bench's own word
+capture, comparison and eye code, and it is not a transistor figure.
 
 ## Layout of the repository
 
