@@ -130,7 +130,7 @@ pending:
 signoff: tools
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  signoff run $$config || status=1; \
 	done; exit $$status
 
 check: unit signoff pending

@@ -2,6 +2,7 @@
 // lane_measure.cpp   waveform measurements of the lane bench
 // ============================================================================
 #include "lane_measure.hpp"
+#include "lane_spice.hpp"
 
 #include <algorithm>
 #include <cerrno>
@@ -22,15 +23,6 @@ bool parse_double(const std::string& text, double& value)
     char* end = nullptr;
     value = std::strtod(text.c_str(), &end);
     return errno == 0 && end != text.c_str() && *end == '\0' && std::isfinite(value);
-}
-
-std::string read_file(const std::string& path)
-{
-    std::ifstream in(path, std::ios::binary);
-    if (!in) throw MeasureError("cannot open " + path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
 }
 
 }  // namespace
@@ -107,7 +99,7 @@ Table parse_table(const std::string& text, const std::string& origin)
 
 Table read_table(const std::string& path)
 {
-    return parse_table(read_file(path), path);
+    return parse_table(slurp(path), path);
 }
 
 // ----------------------------------------------------------------------------
@@ -180,7 +172,7 @@ bool symbol_lsb(int level)
 
 std::vector<int> read_symbols(const std::string& path)
 {
-    std::string text = read_file(path);
+    std::string text = slurp(path);
     std::istringstream lines(text);
     std::string line;
     std::vector<int> symbols;
