@@ -241,7 +241,8 @@ Each entry is a failure met while the design was built, with its cause and the f
    conditions on every node from block operating points with and without uic (with uic the device
    internal nodes start at 0 V and the first time point fails). A transient operating point (``optran 0 0 0 100p 100n 0``)
    finished in 282 s of CPU at tt, but at a state with both pads near 0 V and the CTLE off, which is
-   not the circuit's working point. The lane therefore has not run on transistors, and prbs_typical
+   not the circuit's working point. With a 20 ns supply ramp it had not finished after 25 minutes of
+   CPU. The lane therefore has not run on transistors, and prbs_typical
    stays pending. The lane bench stops today at its threshold deck, whose four slicers under rx_bias
    fail their operating point in the same way.
 

@@ -26,7 +26,7 @@ stated. Each names the run that made it.
 |---|---|---|
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code 9 | -11.5 dB | `signoff sim signoff/estiq.toml rl --corner tt` |
-| CTLE input common mode against vref, far end 0.3 to 1.5 V | 11.2 mV worst of 20 mismatch samples | `signoff sim signoff/estiq.toml shift --corner tt` |
+| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 11.2 mV tt, 10.1 mV slow, 10.8 mV fast, 14.9 mV cold | `signoff sim signoff/estiq.toml shift --corner CORNER` |
 | Slicer residual offset after trim | 0.9 mV worst of 19 samples; one sample failed its operating point | `signoff sim signoff/estiq.toml offset --corner tt` |
 | CTLE DC gain, peaking at 8 GHz (code 10) | -1.84 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
 | Slicer clock to output | 12.5 ps | `benches/blocks/slicer_tran.sp` |
@@ -56,6 +56,9 @@ in `signoff/pending`.
 The lane at the typical corner runs with
 
     make lane
+
+which today stops at its threshold deck, whose slicers find no operating point (doc/failures.rst,
+section 7.5).
 
 and the tests, which build everything, run the unit tests and then `signoff run` whole on each
 configuration in `signoff/`, run with
