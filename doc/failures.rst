@@ -243,7 +243,8 @@ Each entry is a failure met while the design was built, with its cause and the f
    finished in 282 s of CPU at tt, but at a state with both pads near 0 V and the CTLE off, which is
    not the circuit's working point. With a 20 ns supply ramp it had not finished after 25 minutes of
    CPU. The lane therefore has not run on transistors, and prbs_typical
-   stays pending. The lane bench stops today at its threshold deck, whose four slicers under rx_bias
+   stays pending. Resistor loads in place of the ideal emitter current sources of the threshold deck's decoder
+   copies did not help either. The lane bench stops today at its threshold deck, whose four slicers under rx_bias
    fail their operating point in the same way.
 
 7.6 Operating points that fail under mismatch
