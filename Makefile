@@ -73,7 +73,7 @@ lane-behavioural: tools
 	    --run-dir $(BEHAVIOURAL) > $(BEHAVIOURAL).out
 	grep -v '^OSDI' $(BEHAVIOURAL).out | grep ' = '
 	grep -qx 'symbol_errors = 0' $(BEHAVIOURAL).out
-	grep -qx 'symbols_compared = 448' $(BEHAVIOURAL).out
+	grep -qx 'symbols_compared = 256' $(BEHAVIOURAL).out
 	grep -qx 'monitor_errors = 0' $(BEHAVIOURAL).out
 
 # ----------------------------------------------------------------------------

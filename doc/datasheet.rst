@@ -65,6 +65,46 @@ Four corners are used by every bench. The far-end common mode is part of the cor
 Every HBT is held to Vce at most 1.4 V at fast and at least 0.4 V at cold, and to Vbe at most
 0.96 V at cold. No sg13_lv device sees more than 1.32 V between two terminals.
 
+The slice has four supply pins. The deserialiser (therm_dec, the CML 1:8 and the monitor retiming,
+the data converters and the CMOS 1:8) sits on its own pins so that its switching current stays off
+the front end's supply network. The word-clock path (the clock converter and the CMOS dividers) stays
+on vcc and vdd, so that the word clock runs whenever vcc, vdd, iref and the 16 GHz clock are present.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Nominal
+     - Blocks
+     - Rule
+   * - vcc
+     - 2.5 V
+     - pads, front end, rx_bias, slicers, clk_buf, CML dividers and their buffers, clock converter
+     - within 5 %
+   * - vdd
+     - 1.2 V
+     - front-end and bias control, DAC switches, CMOS dividers
+     - within 5 %
+   * - vccd
+     - 2.5 V
+     - therm_dec, cml_demux2, data cml2cmos
+     - from the same source as vcc, tied on the board; must never lag vcc
+   * - vddd
+     - 1.2 V
+     - data cml2cmos, cmos_demux2
+     - within 5 %
+   * - vss
+     - 0 V
+     - all
+     -
+
+Every crossing from the vcc domain into the vccd domain ends at an HBT base. With vcc up and vccd at
+0 V those base-collector junctions conduct and about 23 mA flows from vcc into vccd (lane operating
+point at tt, schematic), so vccd must come up with vcc. The lane bench starts with vccd and vddd at
+0 V at its operating point and ramps them from 0.1 to 0.6 ns. That is a simulation start, because the
+whole lane has no operating point that ngspice finds with the deserialiser powered, and not a
+product sequence.
+
 3 Block interfaces
 ==================
 

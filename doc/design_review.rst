@@ -72,8 +72,11 @@ not built yet, the row says so, and the item stands in the pending list.
    * - R8
      - A lane of 420 symbols compares only 256 symbols after the 135 UI pipeline.
      - minor
-     - 560 symbols with the dividers started by .ic.
-     - lane at tt prints symbols_compared and cpu_seconds.
+     - 560 symbols with the dividers started by .ic. Since the deserialiser review (D4) the dividers
+       start free and the lane runs 344 symbols and an 88 UI tail, which holds four whole words after
+       a 2 ns settle time at any divider phase.
+     - lane at tt prints symbols_compared and lane_cpu_seconds: 320 symbols and 5410 CPU-s for 30 ns
+       (hand run, schematic). The word window at the worst phase is a unit test of the comparison.
    * - R9
      - Vce of 1.6 V is the card's stated maximum, and Vbe at cold left the fitted range.
      - minor
@@ -176,3 +179,63 @@ and held.
      - rx_core sends the termination code in Gray code, so one step changes one input line, and the
        decoder is free of hazards for single-line changes.
      - Not built yet (logic). Pending: an rx_term run stepping 7 to 8 with skewed code lines.
+
+4 Review of the deserialiser supply
+===================================
+
+The deserialiser was moved to its own supply pins, vccd (2.5 V) and vddd (1.2 V), so that the whole
+lane has an operating point and the deserialiser's switching current stays off the front end's
+supply. The change was reviewed by a reviewer who had only the specification, the plan and the
+change. The reviewer worked cases by arithmetic on the kit's model cards and by short ngspice runs of
+single HBT pairs with ideal tails (not the project's blocks). Four faults were shown. The energy sum
+over all four supplies and the sg13_lv limits at the domain crossings were worked through and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - With the clock converter and the three CMOS dividers on vccd and vddd, the word clock needs
+       both new supplies. With vddd missing there is no word clock, rx_core stays in reset with no
+       time-out and no cause code, and the register bus is dead. A brown-out of vddd restarts the
+       dividers in any of eight phases.
+     - serious
+     - The clock converter and the CMOS dividers stay on vcc and vdd, so the word clock runs whenever
+       vcc, vdd, iref and the bench clock are present, as the bring-up sequence needs. A power-good
+       input for vddd into rx_core is part of the logic.
+     - The lane's operating point with vccd and vddd at 0 V and the word-clock path powered
+       converges at tt (about 2 CPU-min, KLU). The power-good input and its logic-bench cases are not
+       built yet (pending).
+   * - D2
+     - With vcc up and vccd held at 0 V, every crossing from the vcc domain into a vccd base
+       forward-biases a base-collector junction. One crossing carries 4.6 mA and collapses the
+       driver's swing from 300 to 36 mV; the lane as a whole draws about 23 mA from vcc into vccd.
+       With vccd left open it floats to 1.2 to 1.7 V.
+     - serious
+     - vccd and vcc are pins of the same 2.5 V supply, tied on the board; vccd must never lag vcc
+       in the product. The lane's start, in which vccd ramps from 0 V 0.1 to 0.6 ns after the
+       operating point, is a simulation start and no product sequence. The datasheet states the rule.
+     - Datasheet supply table. A DC bench of the back-feed with vccd at 0 V and open is not built
+       yet (pending).
+   * - D3
+     - Separate 2.5 V pins allow vcc at 2.625 V with vccd at 2.375 V. The decoder's upper pair then
+       sees Vce 0.26 V at 110 C, below the 0.4 V floor of the HBT card, and the demultiplexers' clock
+       pairs lose 0.25 V.
+     - minor
+     - vcc and vccd come from one source, so they differ only by the on-chip drop, which the
+       datasheet bounds.
+     - Datasheet supply table. Skewed-supply runs of therm_dec and cml_demux2 are not built yet
+       (pending).
+   * - D4
+     - The lane without divider initial conditions starts in any of 64 divider phases. With a 26 ns
+       run, four whole words are left only if every symbol after 1.56 ns is already clean, and the
+       row could flip with an unrelated change of the start-up.
+     - minor
+     - Every whole word whose symbols were all sent after a settle time of 2 ns is compared, with no
+       choice of words, and the lane simulates 30 ns (400 symbols and a 72 UI tail).
+     - lane at tt prints symbols_compared and the simulated time.

@@ -250,3 +250,36 @@ Each entry is a failure met while the design was built, with its cause and the f
 7.6 Operating points that fail under mismatch
    Four of 20 mismatch samples of the offset deck failed their operating point. A 10 Gohm shunt on
    every node brought this to one in 20.
+
+7.7 A start on the deserialiser's own supplies
+   The bisection of 7.5 ended at the latched blocks. The front end, bias, slicers and clock path
+   converge, therm_dec added to them fails until its floating emitter nodes get a DC path (1 Mohm on
+   every node mends it), and one cml_demux2 added to that fails again whatever shunt, node sets or
+   initial conditions are given. A powered CML latch with a static clock has two stable states and a
+   third at its metastable point, and gmin and source stepping do not pick one. Unpowered, the same
+   latch is a diode network with a single solution. The deserialiser (therm_dec, the fifteen
+   cml_demux2, the data converters and the CMOS 1:8) therefore moved to its own supply pins, vccd and
+   vddd. The lane bench holds them at 0 V at the operating point and ramps them from 0.1 to 0.6 ns.
+   The lane's operating point then converges by dynamic gmin stepping with KLU in about 2 CPU-min at
+   tt, and the deserialiser runs by 1 ns. The word-clock path (the clock converter and the CMOS
+   dividers) stays on vcc and vdd, which converges as well and keeps the word clock free of the new
+   supplies. The dividers start without initial conditions in whatever state the operating point
+   gives them, and the comparison finds the word alignment. Every bench run now fails if ngspice
+   falls back to a transient operating point.
+
+7.8 Aperture decisions that go either way
+   The aperture deck steps the data 1 ps apart through the sampling instant. At tt two steps near the
+   trip point (-5.7 and -4.7 ps) were missed and caught out of order, because the latch keeps a trace
+   of its last decision, and the bench stopped on non-monotonic decisions. The aperture is now the
+   midpoint between the earliest missed and the latest caught step, and a mixed span wider than 3 ps
+   still fails.
+
+7.9 No operating point for the DAC deck
+   The lane bench measured each slicer's DAC step with a DC sweep of four slicers whose clocks sat
+   on static sources through 50 ohm. Its operating point failed at tt after dynamic gmin, true gmin
+   and source stepping, also with the keep-alive bleeds tried on the latches. The same four slicers
+   in the aperture deck's clock group (clk_buf, the first divider and the bench clock) converge. The
+   DAC deck now uses that group with the bench clock held still, ramps the input up and back down
+   over 2 ns each way, and takes each threshold as the mean of the inputs at the two zero crossings
+   of the preamp output, which cancels the preamp's delay. At tt it gives 1.574 mV per code with a
+   largest residual of 0.89 mV from the line.

@@ -255,6 +255,49 @@ std::vector<int> test_symbols_list(std::size_t count)
     return symbols;
 }
 
+void test_ramp_threshold()
+{
+    // input up from -0.4 to +0.4 V and back over 2 ns each, output a delayed copy less 0.1 V
+    std::vector<double> time, input, output, inverted;
+    const double delay = 30e-12, threshold = 0.1;
+    auto ramp = [](double t) { return t < 2e-9 ? -0.4 + 0.4e9 * t : 0.4 - 0.4e9 * (t - 2e-9); };
+    for (int i = 0; i <= 4000; ++i) {
+        double t = i * 1e-12;
+        time.push_back(t);
+        input.push_back(ramp(t));
+        output.push_back(t < delay ? -0.5 : ramp(t - delay) - threshold);
+        inverted.push_back(-output.back());
+    }
+    near(ramp_threshold(time, input, output), threshold, 1e-6, "ramp threshold cancels the delay");
+    near(ramp_threshold(time, input, inverted), threshold, 1e-6, "ramp threshold of an inverted output");
+
+    std::vector<double> one_way(output.begin(), output.begin() + 2001);
+    std::vector<double> short_time(time.begin(), time.begin() + 2001);
+    std::vector<double> short_input(input.begin(), input.begin() + 2001);
+    throws([&] { ramp_threshold(short_time, short_input, one_way); }, "one crossing fails");
+    std::vector<double> flat(time.size(), 0.2);
+    throws([&] { ramp_threshold(time, input, flat); }, "no crossing fails");
+    throws([&] { ramp_threshold(time, input, one_way); }, "unequal columns fail");
+}
+
+void test_aperture()
+{
+    constexpr double ps = 1e-12;
+    std::vector<ApertureTrial> clean = {{-3 * ps, false}, {-9 * ps, true}, {-1 * ps, false}, {-7 * ps, true}};
+    near(aperture_from_trials(clean, 3 * ps), -5 * ps, 1e-18, "aperture between caught and missed steps");
+
+    // a step that went either way near the trip point
+    std::vector<ApertureTrial> mixed = {{-8 * ps, true}, {-6 * ps, false}, {-5 * ps, true}, {-2 * ps, false}};
+    near(aperture_from_trials(mixed, 3 * ps), -5.5 * ps, 1e-18, "aperture inside a narrow mixed band");
+    throws([&] { aperture_from_trials(mixed, 0.5 * ps); }, "mixed band wider than allowed fails");
+
+    std::vector<ApertureTrial> wide = {{-20 * ps, false}, {-10 * ps, true}, {0, false}};
+    throws([&] { aperture_from_trials(wide, 3 * ps); }, "a catch well after a miss fails");
+    throws([] { aperture_from_trials({{-1 * ps, true}, {1 * ps, true}}, 3 * ps); }, "no missed step fails");
+    throws([] { aperture_from_trials({{-1 * ps, false}, {1 * ps, false}}, 3 * ps); }, "no caught step fails");
+    throws([] { aperture_from_trials({}, 3 * ps); }, "no step fails");
+}
+
 void test_eyes()
 {
     auto symbols = test_symbols_list(300);
@@ -349,6 +392,26 @@ void test_words()
 // ----------------------------------------------------------------------------
 // Netlists and raw files
 // ----------------------------------------------------------------------------
+void test_word_window()
+{
+    // the lane's default run: 344 symbols, symbols before 24 not compared,
+    // and a word boundary at the worst phase, 63 symbols after the settle time
+    auto symbols = test_symbols_list(344);
+    Capture late = make_capture(symbols, 24 + 63 - 128, false, false, 7, 4);
+    Comparison result = compare_words(late, symbols, 24, 0.0, ui);
+    check(result.words == 4 && result.symbols_compared == 256, "four whole words at the worst phase");
+
+    // an error in the first whole word after the settle time counts
+    Capture broken = late;
+    broken.bits[0][result.first_word] = !broken.bits[0][result.first_word];
+    check(compare_words(broken, symbols, 24, 0.0, ui).symbol_errors == 1, "error in the first word counted");
+
+    // a wrong word before the settle time does not
+    Capture early = late;
+    early.bits[3][0] = !early.bits[3][0];
+    check(compare_words(early, symbols, 24, 0.0, ui).symbol_errors == 0, "words before the settle time left out");
+}
+
 void test_netlists()
 {
     std::string netlist =
@@ -403,8 +466,11 @@ int main()
     test_symbols();
     test_pulse();
     test_dac();
+    test_aperture();
+    test_ramp_threshold();
     test_eyes();
     test_words();
+    test_word_window();
     test_netlists();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

@@ -32,6 +32,16 @@ const double bench_edge    = 15e-12;
 // Every run stops a little past a round time. A run whose last step fell a
 // rounding error short of the stop time failed there with a vanishing step.
 const double stop_margin   = 3.7e-12;
+// The deserialiser supplies ramp over the first 0.6 ns. Only whole words
+// whose symbols were all sent after the settle time are compared. The
+// dividers start in any phase, so a word may begin up to 63 symbols after
+// the settle time. The default run of 344 symbols and an 88 UI tail (the
+// words reach the outputs about 80 UI after their last symbol) then holds
+// four whole words, 256 symbols, at any phase.
+const double settle_time   = 2e-9;
+// Steps that reach the slicer within a few ps of its trip point may go
+// either way, because the latch keeps a trace of its last decision.
+const double aperture_band = 3e-12;
 const int    code_lowest   = -256;
 const int    code_highest  = 255;
 
@@ -40,8 +50,8 @@ struct Options {
     std::string           run_dir;
     std::set<std::string> behavioural;
     std::string           prbs_tool   = "build/prbs_pwl";
-    long                  symbols     = 560;
-    long                  tail_ui     = 224;
+    long                  symbols     = 344;
+    long                  tail_ui     = 88;
     double                max_step    = 2e-12;
     bool                  lane        = true;
 };
@@ -87,6 +97,22 @@ std::map<std::string, double> echoed(const std::string& log)
         if (end != number.c_str() && *end == '\0') values[name] = value;
     }
     return values;
+}
+
+// Value of a line "Label text = number" that `rusage all` printed.
+double usage_value(const std::string& log, const std::string& label)
+{
+    std::istringstream in(log);
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.rfind(label + " = ", 0) != 0) continue;
+        std::string number = line.substr(label.size() + 3);
+        char* end = nullptr;
+        double value = std::strtod(number.c_str(), &end);
+        if (end == number.c_str()) break;
+        return value;
+    }
+    throw MeasureError("the lane log has no line '" + label + " = number'");
 }
 
 RunResult run(Context& context, const std::string& deck_name, const std::string& deck)
@@ -261,11 +287,13 @@ const char* decoder_input_load =
     ".ends decoder_input\n";
 
 std::string slicer_group(const std::string& tag, const std::vector<int>& codes,
-                         const std::vector<std::string>& data_p, const std::vector<std::string>& data_n)
+                         const std::vector<std::string>& data_p, const std::vector<std::string>& data_n,
+                         const std::string& clock_frequency = "16G")
 {
     std::ostringstream text;
     std::string ckp = "ck" + tag + "p", ckn = "ck" + tag + "n";
-    text << "xsrc" << tag << "  cin" << tag << "p cin" << tag << "n 0  clk_source phase=0\n"
+    text << "xsrc" << tag << "  cin" << tag << "p cin" << tag << "n 0  clk_source phase=0 freq="
+         << clock_frequency << "\n"
          << "xclk" << tag << "  cin" << tag << "p cin" << tag << "n " << ckp << " " << ckn
          << " ib_clk vcc 0  clk_buf\n"
          << "xdiv" << tag << "  " << ckn << " " << ckp << " dq" << tag << "p dq" << tag
@@ -296,49 +324,45 @@ std::string slicer_bench_head(Context& context, const std::string& title)
     return deck.str();
 }
 
-// The clocks rest with the master latch transparent, and each threshold is
-// the input at which the slicer's preamp output (nets prp, prn) crosses zero.
+// The slicers sit in the aperture deck's clock group with the bench clock
+// held still, because an operating point with static clock sources on the
+// latches does not converge. The input ramps up and back down, and each
+// threshold is the mean of the inputs at which the slicer's preamp output
+// (nets prp, prn) crosses zero on the two ramps, which cancels the preamp's
+// delay.
 DacFit measure_dac(Context& context, double common_mode)
 {
     const std::vector<int> codes = {-192, -64, 64, 192};
-    const double half = 0.42;
+    const double half = 0.42, start = 0.2e-9, ramp = 2e-9;
+    const double stop = start + 2 * ramp;
 
     std::ostringstream deck;
     deck << slicer_bench_head(context, "slicer threshold against DAC code")
-         << "* Static clocks come through 50 ohm, because the operating point of a latch\n"
-         << "* fails to converge with ideal sources on its clock bases.\n"
-         << "vckp  ckps  0  dc {vcc-1.15}\n"
-         << "vckn  ckns  0  dc {vcc-0.85}\n"
-         << "rckp  ckps  ckp  50\n"
-         << "rckn  ckns  ckn  50\n"
-         << "vinp  inp  0  dc " << fmt(common_mode) << "\n"
-         << "binn  inn  0  v = " << fmt(2 * common_mode) << " - v(inp)\n";
-    std::string columns;
+         << "vinp  sinp  0  pwl(0 " << fmt(common_mode - half / 2) << " " << fmt(start) << " "
+         << fmt(common_mode - half / 2) << " " << fmt(start + ramp) << " " << fmt(common_mode + half / 2)
+         << " " << fmt(stop) << " " << fmt(common_mode - half / 2) << ")\n"
+         << "binn  sinn  0  v = " << fmt(2 * common_mode) << " - v(sinp)\n"
+         << "rinp  sinp  inp  50\n"
+         << "rinn  sinn  inn  50\n"
+         << slicer_group("a", codes, {"inp", "inp", "inp", "inp"}, {"inn", "inn", "inn", "inn"}, "1k")
+         << control_head()
+         << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step * 5) << "\n"
+         << "let input = v(inp)-v(inn)\n";
+    std::string columns = " input";
     for (std::size_t s = 0; s < codes.size(); ++s) {
         std::string id = std::to_string(s);
-        deck << code_sources("c" + id + "_", codes[s])
-             << "xs" << id << "  inp inn ckp ckn o" << id << "p o" << id << "n " << code_nets("c" + id + "_")
-             << "ib_data vcc vdd 0  slicer\n";
+        deck << "let pre" << id << " = v(xsa_" << id << ".prp)-v(xsa_" << id << ".prn)\n";
         columns += " pre" + id;
-    }
-    deck << control_head()
-         << "dc vinp " << fmt(common_mode - half / 2) << " " << fmt(common_mode + half / 2) << " 0.25m\n";
-    for (std::size_t s = 0; s < codes.size(); ++s) {
-        std::string id = std::to_string(s);
-        deck << "let pre" << id << " = v(xs" << id << ".prp)-v(xs" << id << ".prn)\n";
     }
     deck << "wrdata dac.txt" << columns << "\n" << control_tail();
 
     run(context, "dac.sp", deck.str());
     Table table = read_table(context.setup.run_dir + "/dac.txt");
-    if (table.columns.size() != 1 + codes.size()) throw MeasureError("dac.txt: wrong column count");
+    if (table.columns.size() != 2 + codes.size()) throw MeasureError("dac.txt: wrong column count");
 
     std::vector<double> thresholds;
     for (std::size_t s = 0; s < codes.size(); ++s) {
-        auto found = crossings(table.time(), table.columns[1 + s], 0.0, 0);
-        if (found.size() != 1) throw MeasureError("dac: the preamp output of code " + std::to_string(codes[s])
-                                                  + " does not cross zero once");
-        double threshold = 2 * (found.front() - common_mode);
+        double threshold = ramp_threshold(table.time(), table.columns[1], table.columns[2 + s]);
         thresholds.push_back(threshold);
         figure("threshold_code_" + std::string(codes[s] < 0 ? "m" : "p") + std::to_string(std::abs(codes[s])) + "_mv",
                threshold * 1e3);
@@ -410,7 +434,7 @@ double measure_aperture(Context& context, double common_mode)
         return *next;
     };
 
-    std::vector<std::pair<double, bool>> trials;
+    std::vector<ApertureTrial> trials;
     for (int s = 0; s < slicers; ++s) {
         const auto& input  = table.columns[2 + 2 * s];
         const auto& output = table.columns[3 + 2 * s];
@@ -424,17 +448,7 @@ double measure_aperture(Context& context, double common_mode)
             trials.push_back({arrivals[m - 1] - crossing(period * m), caught});
         }
     }
-    std::sort(trials.begin(), trials.end());
-
-    // caught steps first, then missed ones
-    std::size_t first_missed = trials.size();
-    for (std::size_t i = 0; i < trials.size(); ++i)
-        if (!trials[i].second) { first_missed = i; break; }
-    for (std::size_t i = first_missed; i < trials.size(); ++i)
-        if (trials[i].second) throw MeasureError("aperture: decisions are not monotonic in the step time");
-    if (first_missed == 0) throw MeasureError("aperture: the earliest step was already too late");
-    if (first_missed == trials.size()) throw MeasureError("aperture: the latest step was still caught");
-    return 0.5 * (trials[first_missed - 1].first + trials[first_missed].first);
+    return aperture_from_trials(trials, aperture_band);
 }
 
 // ----------------------------------------------------------------------------
@@ -471,17 +485,22 @@ void run_lane(Context& context, const LaneSettings& settings)
          << parts_includes(setup, true)
          << ".include " << pattern << "\n"
          << supplies()
+         << deserialiser_supplies()
          << lane_stimulus(setup, context.cells, settings);
 
-    deck << control_head() << "save v(xlane.slp) v(xlane.sln) vvcc#branch vvdd#branch v(wordclk)";
+    deck << ".option klu\n"
+         << control_head()
+         << "save v(xlane.slp) v(xlane.sln) vvcc#branch vvdd#branch vvccd#branch vvddd#branch v(wordclk)";
     for (const auto& line : lines) deck << " v(" << line << ")";
     deck << "\ntran 25p " << fmt(stop + stop_margin) << " 0 " << fmt(options.max_step) << "\n"
-         << "rusage time\n"
+         << "rusage all\n"
          << "let slicer_p = v(xlane.slp)\n"
          << "let slicer_n = v(xlane.sln)\n"
          << "let supply_vcc = vvcc#branch\n"
          << "let supply_vdd = vvdd#branch\n"
-         << "wrdata lane_analog.txt slicer_p slicer_n supply_vcc supply_vdd\n"
+         << "let supply_vccd = vvccd#branch\n"
+         << "let supply_vddd = vvddd#branch\n"
+         << "wrdata lane_analog.txt slicer_p slicer_n supply_vcc supply_vdd supply_vccd supply_vddd\n"
          << "linearize v(wordclk)";
     for (const auto& line : lines) deck << " v(" << line << ")";
     deck << "\nwrdata lane_words.txt v(wordclk)";
@@ -490,6 +509,12 @@ void run_lane(Context& context, const LaneSettings& settings)
 
     RunResult result = run(context, "lane.sp", deck.str());
     figure("lane_cpu_seconds", result.cpu_seconds);
+    figure("simulated_ns", stop * 1e9);
+    figure("lane_time_points", usage_value(result.log, "Transient timepoints"));
+    figure("lane_rejected_points", usage_value(result.log, "Rejected timepoints"));
+    figure("lane_newton_iterations", usage_value(result.log, "Transient iterations"));
+    figure("lane_transient_seconds", usage_value(result.log, "Transient analysis time"));
+    figure("lane_load_seconds", usage_value(result.log, "Transient load time"));
 
     // words at the 250 MHz outputs
     Table words = read_table(setup.run_dir + "/lane_words.txt");
@@ -500,7 +525,8 @@ void run_lane(Context& context, const LaneSettings& settings)
     for (const auto& line : lines) named.names.push_back(line);
     named.columns = words.columns;
     Capture capture = capture_words(named, lines, "wordclk", setup.vdd / 2);
-    Comparison comparison = compare_words(capture, symbols, 8, settings.first_symbol, unit_interval);
+    const auto skip = static_cast<std::size_t>(std::ceil((settle_time - settings.first_symbol) / unit_interval));
+    Comparison comparison = compare_words(capture, symbols, skip, settings.first_symbol, unit_interval);
     MonitorComparison monitor = compare_monitor(capture, symbols, comparison, 3);
 
     figure("symbol_errors", comparison.symbol_errors);
@@ -516,11 +542,11 @@ void run_lane(Context& context, const LaneSettings& settings)
 
     // eyes at the slicer inputs
     Table analog = read_table(setup.run_dir + "/lane_analog.txt");
-    if (analog.columns.size() != 5) throw MeasureError("lane_analog.txt: expected 5 columns");
+    if (analog.columns.size() != 7) throw MeasureError("lane_analog.txt: expected 7 columns");
     std::vector<double> difference(analog.rows());
     for (std::size_t i = 0; i < analog.rows(); ++i) difference[i] = analog.columns[1][i] - analog.columns[2][i];
     EyeScan eyes = measure_eyes(analog.time(), difference, symbols, settings.first_symbol, unit_interval,
-                                settings.sample_delay, 8, 64);
+                                settings.sample_delay, skip, 64);
     figure("eye_height_mv", eyes.worst_height * 1e3);
     figure("eye_width_ui", eyes.width);
     figure("eye_lower_mv", eyes.heights[0] * 1e3);
@@ -530,7 +556,8 @@ void run_lane(Context& context, const LaneSettings& settings)
     // energy over the compared symbols, IP supplies only
     std::vector<double> power(analog.rows());
     for (std::size_t i = 0; i < analog.rows(); ++i)
-        power[i] = -(setup.vcc * analog.columns[3][i] + setup.vdd * analog.columns[4][i]);
+        power[i] = -(setup.vcc * (analog.columns[3][i] + analog.columns[5][i])
+                     + setup.vdd * (analog.columns[4][i] + analog.columns[6][i]));
     double from = settings.first_symbol + (comparison.latency + 64 * comparison.first_word) * unit_interval
                 + settings.sample_delay;
     double to = from + comparison.symbols_compared * unit_interval;

@@ -11,6 +11,8 @@
 namespace lane {
 
 const char* const done_marker = "lane_deck_done";
+const double deserialiser_ramp_start = 100e-12;
+const double deserialiser_ramp_end   = 600e-12;
 
 std::vector<bool> code_bits(int code)
 {
@@ -75,6 +77,16 @@ std::string supplies()
            "vcal    cal    0  dc 0\n";
 }
 
+std::string deserialiser_supplies()
+{
+    return "* The deserialiser rests unpowered at the operating point, where it is a\n"
+           "* diode network with no latch to decide, and its supplies ramp up after.\n"
+           "vvccd   vccd   0  pwl(0 0 " + format_number(deserialiser_ramp_start) + " 0 "
+           + format_number(deserialiser_ramp_end) + " {vcc})\n"
+           "vvddd   vddd   0  pwl(0 0 " + format_number(deserialiser_ramp_start) + " 0 "
+           + format_number(deserialiser_ramp_end) + " {vdd})\n";
+}
+
 std::vector<std::string> output_lines()
 {
     std::vector<std::string> lines;
@@ -100,7 +112,7 @@ std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const Lan
 
     deck << "xlane  padp padn cinp cinn iref en cal pk0 pk1 r0 r1 r2 r3\n+ "
          << code_nets("du") << code_nets("dm") << "\n+ " << code_nets("dl") << code_nets("dx")
-         << "\n+ cm_ok wordclk vcc vdd 0\n";
+         << "\n+ cm_ok wordclk vcc vdd vccd vddd 0\n";
     for (std::size_t i = 0; i < lines.size(); i += 16) {
         deck << "+";
         for (std::size_t j = i; j < std::min(lines.size(), i + 16); ++j) deck << " " << lines[j];
@@ -112,17 +124,6 @@ std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const Lan
     for (const auto& line : lines) deck << "cl" << line << "  " << line << "  0  8f\n";
     deck << "clwordclk  wordclk  0  8f\n";
 
-    // .ic takes no parameter expressions, so the levels are written out
-    bool cml_behavioural = cells.behavioural.count("cml_div2") > 0;
-    std::string high = format_number(setup.vcc), low = format_number(setup.vcc - 0.3);
-    for (const char* divider : {"8", "4", "2"}) {
-        std::string d = divider;
-        deck << ".ic v(xlane.xdiv" << d << ".master_p)=" << high << " v(xlane.xdiv" << d << ".master_n)=" << low << "\n";
-        if (!cml_behavioural)
-            deck << ".ic v(xlane.c" << d << "qp)=" << high << " v(xlane.c" << d << "qn)=" << low << "\n";
-    }
-    for (const char* divider : {"1g", "500m", "250m"})
-        deck << ".ic v(xlane.xcdiv" << divider << ".state)=0\n";
     return deck.str();
 }
 

@@ -11,6 +11,8 @@
 namespace lane {
 
 extern const char* const done_marker;
+extern const double deserialiser_ramp_start;
+extern const double deserialiser_ramp_end;
 
 struct LaneControls {
     int    rcode  = 8;
@@ -35,6 +37,9 @@ std::string parts_includes(const Setup& setup, bool channel);
 
 // IP supplies, bench bias from its own supply, en high and cal low.
 std::string supplies();
+
+// vccd and vddd of the deserialiser, 0 V at the operating point, then ramped.
+std::string deserialiser_supplies();
 
 // msb0..msb63, lsb0..lsb63, mon0..mon7
 std::vector<std::string> output_lines();

@@ -260,6 +260,37 @@ std::size_t best_pulse(const std::vector<Pulse>& pulses)
 // ----------------------------------------------------------------------------
 // Thresholds and DAC codes
 // ----------------------------------------------------------------------------
+double ramp_threshold(const std::vector<double>& time, const std::vector<double>& input,
+                      const std::vector<double>& output)
+{
+    if (time.size() != input.size() || time.size() != output.size())
+        throw MeasureError("ramp threshold: columns of unequal length");
+    auto found = crossings(time, output, 0.0, 0);
+    if (found.size() != 2)
+        throw MeasureError("ramp threshold: the output crosses zero " + std::to_string(found.size())
+                           + " times, not once on each ramp");
+    return 0.5 * (interpolate(time, input, found[0]) + interpolate(time, input, found[1]));
+}
+
+double aperture_from_trials(std::vector<ApertureTrial> trials, double band)
+{
+    if (trials.empty()) throw MeasureError("aperture: no steps");
+    std::sort(trials.begin(), trials.end());
+
+    std::size_t first_missed = trials.size(), last_caught = trials.size();
+    for (std::size_t i = 0; i < trials.size(); ++i) {
+        if (!trials[i].second && first_missed == trials.size()) first_missed = i;
+        if (trials[i].second) last_caught = i;
+    }
+    if (last_caught == trials.size()) throw MeasureError("aperture: the earliest step was already too late");
+    if (first_missed == trials.size()) throw MeasureError("aperture: the latest step was still caught");
+
+    double mixed = trials[last_caught].first - trials[first_missed].first;
+    if (mixed > band)
+        throw MeasureError("aperture: decisions go either way over " + std::to_string(mixed * 1e12) + " ps");
+    return 0.5 * (trials[first_missed].first + trials[last_caught].first);
+}
+
 Thresholds thresholds_from_pulse(const Pulse& pulse)
 {
     Thresholds t;

@@ -7,6 +7,7 @@
 #include <cstddef>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace lane {
@@ -97,8 +98,26 @@ struct DacFit {
 };
 
 DacFit fit_dac(const std::vector<int>& codes, const std::vector<double>& thresholds);
+
+// The input ramps up and back down once. The threshold is the mean of the
+// inputs at the two zero crossings of output, so a delay between input and
+// output cancels. Anything but two crossings throws.
+double ramp_threshold(const std::vector<double>& time, const std::vector<double>& input,
+                      const std::vector<double>& output);
 int    code_for_threshold(const DacFit& fit, double threshold, int lowest, int highest);
 
+
+// ----------------------------------------------------------------------------
+// Slicer aperture
+// ----------------------------------------------------------------------------
+// One data step: its arrival against the clock edge, s, and whether the
+// slicer took it at that edge.
+using ApertureTrial = std::pair<double, bool>;
+
+// Midpoint between the earliest missed and the latest caught step. Steps
+// that go either way may span at most band; a wider mixed span, or no
+// caught or no missed step, throws.
+double aperture_from_trials(std::vector<ApertureTrial> trials, double band);
 
 // ----------------------------------------------------------------------------
 // Eyes at the slicer inputs

@@ -92,7 +92,7 @@ int main(int argc, char** argv)
         deck << "lane operating point, HBT junctions\n"
              << includes << parts_includes(setup, true)
              << ".include " << setup.run_dir << "/op_pattern.sp\n"
-             << supplies() << lane_stimulus(setup, cells, LaneControls{})
+             << supplies() << deserialiser_supplies() << lane_stimulus(setup, cells, LaneControls{})
              << control_head()
              << "set filetype=ascii\n"
              << "op\n"
@@ -105,7 +105,7 @@ int main(int argc, char** argv)
 
         std::string top = "xlane padp padn cinp cinn iref en cal pk0 pk1 r0 r1 r2 r3 "
                         + code_nets("du") + code_nets("dm") + code_nets("dl") + code_nets("dx")
-                        + "cm_ok wordclk vcc vdd 0";
+                        + "cm_ok wordclk vcc vdd vccd vddd 0";
         for (const auto& line : output_lines()) top += " " + line;
         top += " rx_lane";
         auto hbts = find_hbts(included_text(includes, setup.header), top, "npn13G2");

@@ -365,6 +365,11 @@ RunResult run_ngspice(const Setup& setup, const std::string& deck, const std::st
     if (result.status != 0) fail("exit status " + std::to_string(result.status));
     for (const char* bad : {"Timestep too small", "simulation(s) aborted", "Error: ", "ERROR"})
         if (result.log.find(bad) != std::string::npos) fail(std::string("log reports '") + bad + "'");
+
+    // A transient operating point is ngspice's fallback when every stepping
+    // method failed, and the state it reaches is no start for a bench.
+    if (result.log.find("Transient op started") != std::string::npos)
+        fail("the operating point fell back to a transient operating point");
     if (result.log.find(marker) == std::string::npos) fail("the deck did not finish");
     return result;
 }

@@ -17,13 +17,23 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
 
 ## Results
 
-The transistor lane has not run yet: the whole lane has no operating point that ngspice finds
-(doc/failures.rst, section 7.5), so no row of the lane is met and each stands in `signoff/pending`.
-The block figures below come from the schematic (no layout exists yet), at the typical corner unless
-stated. Each names the run that made it.
+The whole transistor lane carries PRBS7 PAM4 at 16 GBd from the bench transmitter through the
+channel and pads to the 250 MHz outputs at tt without a symbol error. Every block of the data path is
+transistors, and the figures are from the schematic (no layout exists yet). The lane figures below
+come from one hand run of the lane bench at tt (30 simulated ns, 320 symbols compared, 90 CPU-min on
+a loaded machine). That run took the slicer DAC step as its nominal 1.586 mV per code, because the
+bench's own DAC deck had no operating point with static clocks (failure log, section 7.9). The deck
+now ramps the input with the clocks held still and gives 1.574 mV per code at tt, and the sign-off
+bench runs 27.5 ns. No other corner has run the lane to its end yet. A run of 320 symbols proves no
+low error rate. The block figures come from block benches at tt unless stated. Each names the run
+that made it.
 
 | Figure | Value | Run |
 |---|---|---|
+| Lane symbol errors, symbols compared | 0 of 320 (5 words), monitor 0 errors | lane bench at tt, hand run `lane_bench --corner tt` with the nominal DAC step |
+| Worst eye at the slicer inputs | 112 mV, 0.69 UI (lower 112, middle 113, upper 112 mV) | same run |
+| Energy, all four supplies | 300.5 mW, 9.39 pJ/bit | same run |
+| Lane CPU | 5410 s for 30 ns, 22277 time points, 4.07 Newton iterations each | same run, 8 cores shared with other runs |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code 9 | -11.5 dB | `signoff sim signoff/estiq.toml rl --corner tt` |
 | CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 11.2 mV tt, 10.1 mV slow, 10.8 mV fast, 14.9 mV cold | `signoff sim signoff/estiq.toml shift --corner CORNER` |
@@ -33,7 +43,6 @@ stated. Each names the run that made it.
 | First divider toggle with buffer and load, slow | 21.2 ps of 31.25 ps | `benches/blocks/div_toggle.sp` |
 | CMOS first-level margin, slow | 131 ps | `benches/blocks/cmos_window.sp` |
 | Word lines change after the capture edge, four corners | 2.17 to 2.38 ns | `benches/blocks/cmos_deser8.sp` |
-| Supply power, sum of block benches | about 280 mW (8.7 pJ/bit), an estimate, not a lane figure | block benches above and `clk_chain.sp`, `cml_demux2_tb.sp`, `cml2cmos_tb.sp` |
 
 The front end alone, with copies of the slicer preamp as its load, gives the eye below at the slicer
 inputs (`make deck DECK=benches/blocks/frontend_eye.sp CORNER=tt`, schematic, 184 symbols after
@@ -43,8 +52,11 @@ settling). It is a picture of the front end, not a lane figure. The channel loss
 ![Front-end eye at the slicer inputs](doc/img/frontend_eye.png)
 
 The lane bench sets first-cut thresholds, the termination code, the peaking code and the clock phase
-from its own block runs. Codes trained by the logic on the link model will replace them once the
-logic and the model exist.
+from its own block runs at the same corner. Codes trained by the logic on the link model will replace
+them once the logic and the model exist. The deserialiser sits on its own supply pins (vccd and
+vddd), which the bench holds at 0 V at the operating point and ramps up in the first 0.6 ns, because
+the whole lane has no operating point that ngspice finds with its latches powered (datasheet,
+section 2, and failure log, section 7.7).
 
 ## Set-up and use
 
@@ -57,9 +69,6 @@ The lane at the typical corner runs with
 
     make lane
 
-which today stops at its threshold deck, whose slicers find no operating point (doc/failures.rst,
-section 7.5).
-
 and the tests, which build everything, run the unit tests and then `signoff run` whole on each
 configuration in `signoff/`, run with
 
@@ -67,7 +76,7 @@ configuration in `signoff/`, run with
 
 `.ci/run` installs the packages it needs and calls `make check`. Before the sign-off run, `make check`
 also runs the lane bench end to end on the behavioural stand-ins in `benches/behavioural/` at the
-typical corner (448 symbols compared, about 3 CPU minutes). That run tests the bench's own word
+typical corner (256 symbols compared, about 2 CPU minutes). That run tests the bench's own word
 capture, comparison and eye code, and it is not a transistor figure.
 
 ## Layout of the repository
