@@ -283,3 +283,18 @@ Each entry is a failure met while the design was built, with its cause and the f
    over 2 ns each way, and takes each threshold as the mean of the inputs at the two zero crossings
    of the preamp output, which cancels the preamp's delay. At tt it gives 1.574 mV per code with a
    largest residual of 0.89 mV from the line.
+
+7.10 Vanishing step with a 5 ps maximum step
+   The lane with a 5 ps maximum step stopped at 1.41 ns with a step of 6e-24 s. The device ngspice
+   names (a shifter amplifier HBT, a decoder HBT) changes from deck to deck and is only the last one
+   still limited. The fragile nodes are the emitter nodes above switched-off clock pairs in
+   cml_demux2, which have no DC path and move up to 108 mV/ps, faster than any latch output. Each
+   part of the lane runs alone at 5 ps, and the lane with a few-uA rhigh bleed on each of those nodes
+   runs at 5 ps with 24 % fewer Newton iterations. The lane keeps its 2 ps step until the bleeds are
+   in the circuits (keep_alive_bleeds in the pending list).
+
+7.11 DAC deck step at slow
+   The DAC deck of 7.9 holds the bench clock still after one edge at the start of the run, and takes
+   a 10 ps maximum step. At slow that edge failed with a vanishing step at 26 ps in clk_buf, so the
+   lane bench stopped there. The clock should have no edge inside the run at all, which is not done
+   yet.

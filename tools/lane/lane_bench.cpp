@@ -49,7 +49,7 @@ struct Options {
     std::string           corner      = "tt";
     std::string           run_dir;
     std::set<std::string> behavioural;
-    std::string           prbs_tool   = "build/prbs_pwl";
+    std::string           prbs_tool   = "build/bin/prbs_pwl";
     long                  symbols     = 344;
     long                  tail_ui     = 88;
     double                max_step    = 2e-12;

@@ -35,7 +35,7 @@ that made it.
 | Energy, all four supplies | 300.5 mW, 9.39 pJ/bit | same run |
 | Lane CPU | 5410 s for 30 ns, 22277 time points, 4.07 Newton iterations each | same run, 8 cores shared with other runs |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
-| Return loss, 10 MHz to 8 GHz, code 9 | -11.5 dB | `signoff sim signoff/estiq.toml rl --corner tt` |
+| Return loss, 10 MHz to 8 GHz, code 9 | -11.5 dB at tt, -10.03 dB at slow (worst of four corners) | `signoff sim signoff/estiq.toml rl --corner tt`; `signoff run signoff/estiq.toml` |
 | CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 11.2 mV tt, 10.1 mV slow, 10.8 mV fast, 14.9 mV cold | `signoff sim signoff/estiq.toml shift --corner CORNER` |
 | Slicer residual offset after trim | 0.9 mV worst of 19 samples; one sample failed its operating point | `signoff sim signoff/estiq.toml offset --corner tt` |
 | CTLE DC gain, peaking at 8 GHz (code 10) | -1.84 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
@@ -57,6 +57,38 @@ them once the logic and the model exist. The deserialiser sits on its own supply
 vddd), which the bench holds at 0 V at the operating point and ramps up in the first 0.6 ns, because
 the whole lane has no operating point that ngspice finds with its latches powered (datasheet,
 section 2, and failure log, section 7.7).
+
+### Lane cost
+
+The lane is costly because ngspice evaluates every device at every Newton iteration, and the
+sg13_lv devices (PSP) dominate. The tables below come from hand runs at tt on the schematic: 200
+copies of one device in a 1 ns transient, and 3 ns runs of the lane and of parts of it with KLU and a
+2 ps step. CPU times of the parts varied by about 10 % on the shared machine. The iteration and
+time-point counts are exact.
+
+| Device | Load per device and iteration | Per device and time point |
+|---|---|---|
+| sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos | 9 to 10 us | 26 to 30 us |
+| npn13G2 | 5.3 to 5.7 us | 20 us |
+| rppd, rhigh, rsil | 0.9 to 1.5 us | 3.4 to 5.5 us |
+| cap_cmim | 0.05 us | 0.3 us |
+
+| Deck, 3 ns at tt | CPU-s | Time points | Newton iterations per point |
+|---|---|---|---|
+| whole lane | 652 | 2192 | 4.16 |
+| whole lane without the 119 cmos_demux2 | 278 | 2192 | 4.16 |
+| transmitter, channel, pads and front end | 33 | 1670 | 2.0 to 3.0 |
+| clock path (clk_buf, CML dividers and buffers) | 8 | 2027 | 3.8 |
+| slicers with their clock | 92 | 2192 | 3.7 |
+| deserialiser | 325 | 1670 | 3.8 |
+
+The 119 cmos_demux2 (2856 MOS) take 57 % of the lane's CPU and add no time points or iterations.
+th_dac and rx_term, which are static in the lane, hold another 890 MOS. Every switching HBT block
+needs 3.3 to 3.9 iterations per point. Most short steps follow the corners of the bench clock's and
+transmitter's piecewise-linear edges, after each of which ngspice restarts with a tenth of the step.
+A maximum step of 5 ps fails with a vanishing step at about 1.4 ns, at the emitter nodes above
+switched-off clock pairs in cml_demux2 (failure log, section 7.10). The default solver took 21 % more
+CPU than KLU on the same run.
 
 ## Set-up and use
 
