@@ -20,20 +20,20 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
 The whole transistor lane carries PRBS7 PAM4 at 16 GBd from the bench transmitter through the
 channel and pads to the 250 MHz outputs at tt without a symbol error. Every block of the data path is
 transistors, and the figures are from the schematic (no layout exists yet). The lane figures below
-come from one hand run of the lane bench at tt (30 simulated ns, 320 symbols compared, 90 CPU-min on
-a loaded machine). That run took the slicer DAC step as its nominal 1.586 mV per code, because the
-bench's own DAC deck had no operating point with static clocks (failure log, section 7.9). The deck
-now ramps the input with the clocks held still and gives 1.574 mV per code at tt, and the sign-off
-bench runs 27.5 ns. No other corner has run the lane to its end yet. A run of 320 symbols proves no
-low error rate. The block figures come from block benches at tt unless stated. Each names the run
-that made it.
+come from the lane bench at tt inside `signoff run signoff/estiq.toml` on a clean clone (27.5
+simulated ns, 256 symbols compared, 4739 CPU-s for the deck and 5128 CPU-s for the whole command,
+with the three other corners running beside it). A run of 256 symbols proves no low error rate. At
+slow the lane bench stops at its DAC deck (failure log, section 7.11), and at fast and cold the lane
+reached its 105-minute limit. The whole `.ci/run` took 108 minutes on 8 cores. The block figures come from block benches at tt unless
+stated. Each names the run that made it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Lane symbol errors, symbols compared | 0 of 320 (5 words), monitor 0 errors | lane bench at tt, hand run `lane_bench --corner tt` with the nominal DAC step |
-| Worst eye at the slicer inputs | 112 mV, 0.69 UI (lower 112, middle 113, upper 112 mV) | same run |
-| Energy, all four supplies | 300.5 mW, 9.39 pJ/bit | same run |
-| Lane CPU | 5410 s for 30 ns, 22277 time points, 4.07 Newton iterations each | same run, 8 cores shared with other runs |
+| Lane symbol errors, symbols compared | 0 of 256 (4 words), monitor 0 errors | lane bench at tt in `signoff run` |
+| Worst eye at the slicer inputs | 112 mV, 0.69 UI (lower 112, middle 113, upper 113 mV) | same run |
+| Energy, all four supplies | 302.1 mW, 9.44 pJ/bit | same run |
+| Lane deck CPU | 4739 s for 27.5 ns, 20303 time points, 4.06 Newton iterations each | same run |
+| Slicer DAC step | 1.574 mV per code, 0.89 mV largest residual | same run, DAC deck |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code 9 | -11.5 dB at tt, -10.03 dB at slow (worst of four corners) | `signoff sim signoff/estiq.toml rl --corner tt`; `signoff run signoff/estiq.toml` |
 | CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 11.2 mV tt, 10.1 mV slow, 10.8 mV fast, 14.9 mV cold | `signoff sim signoff/estiq.toml shift --corner CORNER` |
