@@ -13,7 +13,8 @@ CORNER   ?= tt
 # ----------------------------------------------------------------------------
 
 COMMON   := tools/common/spectrum.cpp tools/common/plot_columns.cpp
-LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp tools/lane/lane_deck.cpp
+LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp tools/lane/lane_deck.cpp \
+            tools/lane/block_runs.cpp
 
 TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
          $(BIN)/lane_op
@@ -51,8 +52,8 @@ $(BIN)/test_channel: tests/unit/test_channel.cpp $(COMMON) | $(BIN)
 $(BIN)/test_prbs: tests/unit/test_prbs.cpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-$(BIN)/test_lane_measure: tests/unit/test_lane_measure.cpp $(LANE_SRC) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ $^
+$(BIN)/test_lane_measure: tests/unit/test_lane_measure.cpp tests/unit/unit_check.hpp $(LANE_SRC) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ $(filter %.cpp,$^)
 
 # ----------------------------------------------------------------------------
 # Unit tests
@@ -75,6 +76,139 @@ lane-behavioural: tools
 	grep -qx 'symbol_errors = 0' $(BEHAVIOURAL).out
 	grep -qx 'symbols_compared = 256' $(BEHAVIOURAL).out
 	grep -qx 'monitor_errors = 0' $(BEHAVIOURAL).out
+
+# ----------------------------------------------------------------------------
+# Link model
+# ----------------------------------------------------------------------------
+# rx_core is Verilated into build/model/rx_core and linked into the model.
+# Modules below rx_core are found in rtl/ by name.
+VERILATOR      ?= verilator
+VERILATOR_ROOT ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+MODEL_RTL      := build/model/rx_core
+MODEL_SRC      := model/parameters.cpp model/link.cpp model/eye.cpp model/core_stub.cpp \
+                  model/slice.cpp
+MODEL_HDR      := $(wildcard model/*.hpp)
+MODEL_CASE     := tests/cases/model_tt_seed.txt
+
+.PHONY: model model-unit model-seed
+
+model: $(BIN)/model
+
+$(MODEL_RTL)/Vrx_core__ALL.a: $(wildcard rtl/*.sv)
+	rm -rf $(MODEL_RTL)
+	mkdir -p $(MODEL_RTL)
+	$(VERILATOR) --cc --build -O2 -Mdir $(MODEL_RTL) --top-module rx_core -y rtl rtl/rx_core.sv
+
+$(BIN)/model: model/model_main.cpp model/core_rtl.cpp $(MODEL_SRC) $(MODEL_HDR) \
+              $(MODEL_RTL)/Vrx_core__ALL.a | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -isystem $(MODEL_RTL) -isystem $(VERILATOR_ROOT)/include \
+	    -isystem $(VERILATOR_ROOT)/include/vltstd -o $@ model/model_main.cpp model/core_rtl.cpp \
+	    $(MODEL_SRC) $(MODEL_RTL)/Vrx_core__ALL.a $(MODEL_RTL)/libverilated.a -pthread
+
+$(BIN)/test_model: tests/unit/test_model.cpp tests/unit/unit_check.hpp $(MODEL_SRC) $(MODEL_HDR) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ tests/unit/test_model.cpp $(MODEL_SRC)
+
+model-unit: $(BIN)/test_model
+	$(BIN)/test_model --cases tests/cases
+
+unit: model-unit
+
+# The model on the test input, with rx_core and with the fixed-code stand-in
+model-seed: $(BIN)/model
+	$(BIN)/model --parameters $(MODEL_CASE) --core stub
+	$(BIN)/model --parameters $(MODEL_CASE)
+
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
+# model_params runs the block decks at one corner and writes the link model's
+# parameter file. The tt file of the logic bench is committed and rewritten
+# only by model-params-tt.
+MODEL_PARAMS_SRC := tools/model_params.cpp tools/lane/model_runs.cpp $(LANE_SRC) tools/common/spectrum.cpp
+MODEL_PARAMS_TT  := tests/cases/model_tt.txt
+MODEL_PARAMS_RUN ?= build/model_params
+
+.PHONY: model-params model-params-tt model-params-unit
+
+model-params: $(BIN)/model_params
+
+$(BIN)/model_params: $(MODEL_PARAMS_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -Itools/common -o $@ $(MODEL_PARAMS_SRC)
+
+$(BIN)/test_model_runs: tests/unit/test_model_runs.cpp tests/unit/unit_check.hpp tools/lane/model_runs.cpp \
+                        $(LANE_SRC) tools/common/spectrum.cpp model/parameters.cpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -Itools/common -Imodel -o $@ $(filter %.cpp,$^)
+
+model-params-unit: $(BIN)/test_model_runs
+	$(BIN)/test_model_runs
+
+unit: model-params-unit
+
+model-params-tt: $(BIN)/model_params
+	$(BIN)/model_params --corner tt --run-dir $(MODEL_PARAMS_RUN)/tt --make-target model-params-tt \
+	    --output $(MODEL_PARAMS_TT)
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+# The reset test runs the RTL from unknown flops and eight flattened copies
+# whose flops start from random values of fixed seeds.
+LOGIC       := build/logic
+LOGIC_RTL   := rtl/rx_core.sv rtl/word_stats.sv rtl/popcount.sv
+RESET_SEEDS := 1 2 3 4 5 6 7 8
+LATCHES     := t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*
+
+.PHONY: synth lint reset-test logic
+
+synth:
+	mkdir -p $(LOGIC)
+	yosys -q -l $(LOGIC)/synth.log -p "read_slang $(LOGIC_RTL); synth -top rx_core; \
+	    tee -q -o $(LOGIC)/synth_stat.txt stat; select -assert-none $(LATCHES)"
+	awk '$$2 == "cells" { print "synth_cells = " $$1; found = 1 } END { exit !found }' \
+	    $(LOGIC)/synth_stat.txt
+
+lint:
+	verilator --lint-only -Wall --top-module rx_core $(LOGIC_RTL)
+
+reset-test:
+	mkdir -p $(LOGIC)
+	for seed in $(RESET_SEEDS); do \
+	  yosys -q -p "read_slang $(LOGIC_RTL); hierarchy -top rx_core; proc; flatten; \
+	      opt_clean -purge; setundef -init -random $$seed; rename rx_core rx_core_seed$$seed; \
+	      write_verilog -noattr $(LOGIC)/rx_core_seed$$seed.v" || exit 1; \
+	done
+	iverilog -g2012 -o $(LOGIC)/reset_test.vvp tests/logic/reset_test.sv $(LOGIC_RTL) \
+	    $(foreach seed,$(RESET_SEEDS),$(LOGIC)/rx_core_seed$(seed).v)
+	vvp -n $(LOGIC)/reset_test.vvp > $(LOGIC)/reset_test.out
+	grep -E '^reset_unknown_outputs = [0-9]+$$' $(LOGIC)/reset_test.out
+
+# The logic bench runs rx_core, Verilated as for the model, through its
+# cases on the tt parameter file. Until the block runs write
+# tests/cases/model_tt.txt (make model-params-tt) it reads the test input.
+LOGIC_PARAMETERS ?= tests/cases/model_tt_seed.txt
+
+.PHONY: logic-bench logic-signoff
+
+$(BIN)/logic_bench: tests/logic/logic_bench.cpp model/core_rtl.cpp $(MODEL_SRC) $(MODEL_HDR) \
+                    $(MODEL_RTL)/Vrx_core__ALL.a | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -isystem $(MODEL_RTL) -isystem $(VERILATOR_ROOT)/include \
+	    -isystem $(VERILATOR_ROOT)/include/vltstd -o $@ tests/logic/logic_bench.cpp \
+	    model/core_rtl.cpp $(MODEL_SRC) $(MODEL_RTL)/Vrx_core__ALL.a $(MODEL_RTL)/libverilated.a \
+	    -pthread
+
+logic-bench: $(BIN)/logic_bench
+	$(BIN)/logic_bench --parameters $(LOGIC_PARAMETERS)
+
+# The sign-off bench: reset test and logic bench in one command. The builds
+# write to logs, so that only the figures reach the output.
+logic-signoff:
+	mkdir -p $(LOGIC)
+	$(MAKE) $(BIN)/logic_bench > $(LOGIC)/logic_bench_build.log 2>&1 \
+	    || { cat $(LOGIC)/logic_bench_build.log >&2; exit 1; }
+	$(MAKE) reset-test
+	$(BIN)/logic_bench --parameters $(LOGIC_PARAMETERS)
+
+logic: lint synth reset-test logic-bench
 
 # ----------------------------------------------------------------------------
 # Generated files
@@ -133,7 +267,7 @@ signoff: tools
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: unit signoff pending
+check: unit lint synth signoff pending
 
 clean:
 	rm -rf build

@@ -249,6 +249,95 @@ The common-mode shifter uses Rs = 800 ohm per side bypassed by Cb = 0.8 pF, and 
 its supply switch stay small on the pad. The error amplifier uses four parallel npn13G2 per side with
 5 kohm of degeneration, and its loop gain is at least 250 over the corners (shift bench, schematic).
 
+4.1 Termination calibration
+---------------------------
+
+term_cal holds a replica of one rx_term arm pair in which every resistor and switch of rx_term
+appears five times in series, so the replica is 500 ohm where the termination is 100 ohm. It has
+the same 15 segments, the same decoder, level shifters and gate rails, and it takes the same code
+r3..r0 as rx_term. The top of the replica sits on the pad common mode (padcm), because the
+on-resistance of the segment switches depends on it. A sink below the replica passes its current
+into the external rcal resistor (500 ohm to vss), so the replica and rcal carry the same current,
+about 75 uA at tt. A bridge of four equal 200 kohm resistors gives half the difference between the
+replica drop and the rcal drop, and a comparator turns its sign into cmp. The comparator is an
+sg13_lv pmos pair in its own well on a tail from vcc, since the bridge sits at half the pad common
+mode (0.18 to 0.75 V).
+
+cmp is high while the replica is above rcal. The termination is then too high, and the code must
+rise, because each code step switches one more segment into the termination. rx_core sets the
+code by a binary search of four steps from the top bit, keeping each bit while cmp is high, which
+leaves the highest code whose termination is still above 100 ohm.
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rcal
+     - analog
+     - external 500 ohm precision resistor to vss
+   * - padcm
+     - analog input
+     - pad common mode, driven by a source that delivers the replica current
+   * - r0 .. r3
+     - input
+     - termination code, decoded as in rx_term
+   * - iref
+     - input
+     - 20 uA reference current into a diode-connected sg13_hv nmos
+   * - cmp
+     - output
+     - high while the replica is above rcal (CMOS, vdd)
+   * - vcc, vdd, vss
+     - supply
+     - 2.5 V, 1.2 V and ground
+
+The table below gives the replica at the codes around the trip point and the code that the search
+picks at each corner, from the term_cal testbench (benches/blocks/term_cal.sp, schematic, rcal
+nominal, pads and replica at the pad common mode that the shifter leaves). The termination column
+is rx_term at the picked code in the same run. The block draws 173 to 201 uA, including iref and
+the replica current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Replica at code 0
+     - Picked code
+     - Replica at the picked code
+     - Termination at the picked code
+   * - tt
+     - 131.7 ohm
+     - 9
+     - 100.6 ohm
+     - 100.1 ohm
+   * - slow
+     - 187.0 ohm
+     - 13
+     - 101.2 ohm
+     - 100.8 ohm
+   * - fast
+     - 98.3 ohm
+     - 0
+     - 98.3 ohm
+     - 98.3 ohm
+   * - cold
+     - 127.0 ohm
+     - 10
+     - 101.6 ohm
+     - 102.0 ohm
+
+The replica follows rx_term within 0.5 ohm at every code and corner. The comparator trips within
+0.3 mV of zero bridge difference, and one code step moves the difference by 0.3 to 0.7 mV. The
+bridge divides the pad common mode, so a mismatch of one bridge resistor moves the trip point by a
+quarter of the pad common mode times the mismatch. The kit gives 0.9 % (sigma) for one such rhigh
+resistor, 2.1 mV at tt, several code steps, so the comparison must be rebuilt without the divider
+(design review, section 5, E2). At fast the replica is below rcal at every code, so TERM cannot
+find a change of sign there (E1). Mismatch runs of term_cal have not been made.
+
 5 Word interface
 ================
 
@@ -257,13 +346,28 @@ on which rx_core captures, so the lines change half a period away from the captu
 delays measured at each corner are given in the word interface note, and rx_core's input constraints
 take their minimum and maximum.
 
-6 Logic to come
-===============
+6 Logic
+=======
 
-rx_core is not built yet. Besides its bring-up sequence, it must keep the rules below, which come
-from the design review.
+rx_core runs on the 250 MHz word clock and is described with its ports, registers, states, time-outs
+and FAIL causes in the rx_core note. It captures the 136 lines on the rising edge of the word clock,
+trains the slice through POWER, TERM, OFFSET, LEVEL and LOCK, and holds it in TRACK. Its threshold
+codes leave in th_dac's own port format (d7 to d0 inverted with d8 set), and its termination code
+leaves in Gray code, which rx_term and term_cal do not decode yet (design review, section 5, E3).
+The figures below come from the logic's own checks.
 
-- In TRACK, the termination code moves only after the term_cal comparator has shown an error beyond a
-  dead band wider than one code step.
-- Inputs are captured on the rising edge of the word clock, constrained with the measured launch
-  delays and a propagated clock.
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Synthesis
+     - 13965 cells, no latch
+     - ``make synth`` (Yosys with read_slang)
+   * - Reset
+     - 0 unknown outputs after reset
+     - ``make reset-test`` (Icarus, all-unknown flops and eight random states)
+   * - Logic bench
+     - 14 cases, 0 failed checks
+     - ``make logic-bench`` (Verilated rx_core in the link model, hand-made test parameters)

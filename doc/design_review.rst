@@ -239,3 +239,162 @@ over all four supplies and the sg13_lv limits at the domain crossings were worke
      - Every whole word whose symbols were all sent after a settle time of 2 ns is compared, with no
        choice of words, and the lane simulates 30 ns (400 symbols and a 72 UI tail).
      - lane at tt prints symbols_compared and the simulated time.
+
+5 Review of the calibration, the logic and the operating-point repairs
+======================================================================
+
+The keep-alive bleeds, the CTLE and shifter changes for the HBT operating points, term_cal, rx_core
+and the link model were reviewed by a reviewer who had only the specification, the plan and the
+change. The reviewer worked cases by arithmetic, by ngspice runs of term_cal, the shifter, the CTLE
+and the first divider at the corners (schematic), and by runs of the Verilated rx_core in the model
+on hand-made parameter files. Five faults were shown. The divider toggle with the bleeds (23.4 ps
+of the 24 ps budget at slow), the CTLE input Vbe at cold, the shifter's loop gain and headroom with
+the fixed bench reference, the comparator's settling within TERM's wait, the DAC port format across
+rx_core, the model and the lane tools, and the state budgets were worked through and held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - At fast the replica reads 98.3 ohm at code 0, so term_cal's comparator is low at all 16 codes.
+       TERM sees no change of sign and ends in FAIL with its cause after 192 word clocks, and the
+       fast corner can never train.
+     - serious
+     - Widen the termination's range so that the crossing lies within codes 1 to 14 at every
+       corner with margin for the rcal tolerance: about 105 ohm or more at code 0 at fast and 95 ohm
+       or less at code 15 at slow, which needs stronger segments or a fifth code bit.
+     - Not built yet (pending). The term_cal bench at four corners with rcal at plus and minus 1 %,
+       and a logic-bench case on the fast block run's term_sense.
+   * - E2
+     - The bridge divides the pad common mode, so a mismatch of one bridge resistor moves the
+       comparison by padcm/4 of it. The kit gives 0.9 % (sigma) for one rhigh of this size, 2.1 mV
+       at tt against a code step of 0.5 to 0.6 mV. With one resistor 0.9 % long the search ends at
+       code 5 (112 ohm) in place of 9 (100 ohm).
+     - serious
+     - Compare the replica drop and the rcal drop without a divider on the common mode, for
+       example by a flying capacitor auto-zeroed before each decision.
+     - Not built yet (pending). The term_cal bench with the kit's mismatch over 20 fixed seeds at
+       four corners and far ends of 0.3 and 1.5 V, the termination within 100 ohm plus or minus 5 %.
+   * - E3
+     - rx_core sends the termination code in Gray code while rx_term and term_cal decode binary, and
+       the model converts the Gray code back before term_cmp, so it hides the mismatch. At tt the
+       search ends at code 7 in rx_core while the circuits decode 4 (115.5 ohm), and each TRACK
+       probe from 7 to 8 steps the live termination from 115.5 to 93.2 ohm.
+     - serious
+     - A decoder in rx_term and term_cal that takes the Gray code directly into the thermometer,
+       free of hazards for single-line changes, and the model feeding term_cmp through the same
+       decode as the circuits (review C4).
+     - Not built yet (pending). A logic-bench case whose core decodes the raw code bus as the
+       circuits do.
+   * - E4
+     - The shift bench holds vref at 1.33 V at every corner, while rx_bias gives 1.262 V at tt and
+       110 C. There, with a far end of 1.5 V, the input must sink 0.278 mA against a standing sink
+       of 0.283 mA, and the loop gain falls to 49 (plan at least 200). The row itself still holds
+       (3.5 mV).
+     - minor
+     - Raise the standing sink to about 0.4 mA and drive the shift bench's vref from rx_bias.
+     - Not built yet (pending). The shift bench with rx_bias's vref, tt at 110 C included.
+   * - E5
+     - TRACK probes the termination once every 65.5 us and moves one step a probe, while the
+       transistors move about 9 steps over one -20 to 110 C span of 100 us. The code lags by about
+       7 steps, and the model, whose termination code reaches term_cmp alone, reports no error.
+     - minor
+     - Probe again at once after each move, and let the code scale the pad level in the model
+       (Rt/(Rt + 100)), with the worst termination error printed by the drift run.
+     - Not built yet (pending). The model's drift run printing the worst termination error.
+
+6 Review of the work after the first landing
+============================================
+
+The plan's own record holds a review of the work that followed the first landing (findings N1 to
+N8) and the repairs it asked for. The table below gives each with its failing case as found in this
+project, what was done, and the run that covers it. N1 belongs to the drawn front end and is not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Start
+     - The whole lane failed direct Newton, both gmin steppings and source stepping, and fell into
+       ngspice's transient operating point (failure log 7.5).
+     - serious
+     - The deserialiser on its own supplies, unpowered at the operating point and ramped after
+       (section 4, D1 to D4), keep-alive bleeds on switchable emitter nodes, dividers without
+       initial conditions, and every bench run failing on a transient operating point.
+     - The lane at tt in every sign-off run, and its start at slow, fast and cold in the same run.
+   * - Cost (N2)
+     - The lane took 4739 CPU-s for 27.5 ns at tt with a 2 ps step (signoff run), against 20 min for
+       the deck and 30 min for the command; with the model's runs ahead of it the wall-clock limit
+       would cut it.
+     - serious
+     - KLU, a breakpoint-free sine bench clock, the bleeds and a 3 ps step (failure log 7.10). The
+       lane command holds block runs and the deck only; drift stays in the model.
+     - The lane prints lane_cpu_seconds, simulated_ns, time points and iterations at every corner
+       (pending lane_cpu while over budget).
+   * - R9 repair
+     - A slicer hold pair at Vce 0.363 V at tt, the shifter sink at 1.401 V, the CTLE pair at Vbe
+       0.9605 V at cold behind the channel, and the shifter amplifier at Vce 0.338 V at cold.
+     - minor
+     - CTLE pair and cascode at Nx=5, 1 kohm in the sink collectors. A shifter cascode bias of
+       0.92 vcc mended the amplifier pair but cost the shift deck its operating point in mismatch
+       samples, so it was taken back (failure log 7.15). The slicer reading was an off device with
+       a floating emitter, held by its bleed.
+     - ctle_channel.sp and shift.sp at four corners; lane_op reads every HBT over a powered window
+       of the lane (pending hbt_oppoint until run at fast and cold).
+   * - Offset search
+     - Samples of the offset run failed their operating point, and the residual was read by a
+       bisection biased by the latch's hysteresis.
+     - minor
+     - Trim and residual in one transient with stops, the trip point approached from both sides,
+       residual and hysteresis printed apart, and a sample without an operating point printing no
+       figure.
+     - offset at tt with 20 samples (pending slicer_offset: five samples still fail, failure log
+       7.13).
+   * - N3
+     - The outer thresholds set open loop from slicer X's scale land 16 mV off at three sigma of
+       DAC reference mismatch.
+     - serious
+     - U and L find their own medians in LEVEL (rx_core), the model draws per-slicer DAC gains.
+     - Logic bench at tt; the four-slicer mismatch run is not built (pending review_C2).
+   * - N4
+     - Supply steps of 5 % from the slow, cold and fast corners leave the specified range.
+     - serious
+     - The model's drift table holds supplies within 0.95 to 1.05 of nominal only; the parser
+       rejects any other.
+     - test_model (garbled and out-of-range parameter files).
+   * - N5
+     - The drawn block's configuration could not include the slice's limits.
+     - minor
+     - A locked limits file of its own for rx_frontend.
+     - signoff run on rx_frontend.toml, its lock check.
+   * - N6
+     - The model cannot place the sampling phase from the pulse alone.
+     - minor
+     - Each slicer's delay from the bench clock and its aperture are parameters of the model.
+     - model_params at tt (not finished, pending model); model_agreement later.
+   * - N7
+     - The logic bench had no source of model parameters.
+     - minor
+     - A committed tt parameter file written by a make target from the block runs.
+     - The logic bench runs on a hand-made test file until that file exists (pending model).
+   * - N8
+     - Plan budgets missed with no owner (converter match, decoder and clock-tree current, CTLE
+       input capacitance, offset CPU).
+     - minor
+     - Each stays in the pending list with its figure. None moves a row of the specification: the
+       converter mismatch is inside the CMOS margin (131 ps at slow), the currents are inside the
+       energy row, the input capacitance still meets return loss with the searched code, and the
+       offset CPU is about the budget.
+     - The block benches named in each pending row.

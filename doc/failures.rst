@@ -290,11 +290,65 @@ Each entry is a failure met while the design was built, with its cause and the f
    still limited. The fragile nodes are the emitter nodes above switched-off clock pairs in
    cml_demux2, which have no DC path and move up to 108 mV/ps, faster than any latch output. Each
    part of the lane runs alone at 5 ps, and the lane with a few-uA rhigh bleed on each of those nodes
-   runs at 5 ps with 24 % fewer Newton iterations. The lane keeps its 2 ps step until the bleeds are
-   in the circuits (keep_alive_bleeds in the pending list).
+   runs at 5 ps with 24 % fewer Newton iterations. With the bleeds in the circuits and the bench
+   clock a sine, the lane at 5 ps still stopped with a vanishing step, at 2.8 ns in a CTLE input
+   device and, with Gear integration, at 1.9 ns in clk_buf. At 4 ps and 3 ps the same 11 ns deck
+   ran to its end (hand runs at tt, 766 and 898 CPU-s of transient, 3469 and 4291 time points). The
+   lane takes 3 ps, one step of margin below the failing one.
 
 7.11 DAC deck step at slow
    The DAC deck of 7.9 holds the bench clock still after one edge at the start of the run, and takes
    a 10 ps maximum step. At slow that edge failed with a vanishing step at 26 ps in clk_buf, so the
-   lane bench stopped there. The clock should have no edge inside the run at all, which is not done
-   yet.
+   lane bench stopped there. The held clock's only edge now lies far beyond the run (a 1 kHz clock
+   whose rising edge starts at 0.4 ms), so the run holds no clock edge at all. The DAC deck then runs
+   at slow (1.684 mV per code, hand run of the lane bench without its lane deck).
+
+7.12 Held clocks and keep-alive bleeds
+   With keep-alive bleeds on the latch emitter nodes (section 7.10), the DAC deck lost its operating
+   point at tt. Dynamic gmin, true gmin and source stepping failed, and the transient operating point
+   failed too. With the clock held still one latch of the first divider holds a decision and is
+   bistable. Without the divider's bleeds the solver happened to find one of its states, and with
+   them it found none. Holding the clock at its zero crossing converged but stopped with a vanishing
+   step in clk_buf at 0.5 ns. The DAC deck now leaves the first divider out of its clock group, since
+   an idle clock's load does not matter there, and it converges with the slicers' own bleeds in
+   place. The offset deck's mismatch samples fail their operating point for another reason
+   (section 7.13).
+
+7.13 Offset deck operating point under mismatch
+   The offset deck runs its trim search and residual in one transient, and the transient's operating
+   point fails in five of 20 mismatch samples at tt (6, 8, 11, 15 and 16), with the keep-alive
+   bleeds in the slicer and the 10 Gohm shunt on every node. In this deck the failure is not the
+   choice of a latch state. Node sets on every latch output and emitter node at a converged solution
+   of the same sample still fail, while node sets on the two preamp emitters at that solution
+   converge. Newton steps into an undefined self-heating temperature of an input-pair HBT, and
+   dynamic gmin, true gmin and source stepping all fail after it. Which samples fail moves with any
+   small change of the start. Node sets on every slicer net at the mismatch-free solution left two
+   of 20 failing, node sets on the preamp emitters at vcc - 1.27 V six, and the clock held 0.4 V
+   lower two. No node set was kept.
+
+   An unpowered slicer (supply, clock and input common mode at 0 V, ramped up over 100 ps)
+   converges in every sample, but it is not a usable start. In sample 13 the slave output then
+   stayed at a 0.6 V difference that decayed over nanoseconds, so the trim search ended at code
+   -129. Sample 18 also ended with its residual out of range, the hysteresis read zero or below in
+   two more, and the DC sweep of the untrimmed offset failed its own operating point in two. The
+   deck therefore keeps its operating point at the working levels. A sample whose transient has no
+   operating point, or stops short of a stop, now prints no figure at all.
+
+7.14 Aperture deck operating point at slow
+   Once the DAC deck ran at slow (section 7.11), the lane bench stopped at its aperture deck there.
+   The deck's operating point failed dynamic gmin, true gmin and source stepping with the bench
+   clock at any phase, without the first divider, and with 200 gmin or source steps, and ngspice
+   reported a self-heating temperature that had become undefined on the way. With KLU it converged
+   at slow and failed at tt, so the operating point of four slicers on one clock group depends on
+   the path Newton takes. The whole lane's operating point at slow converges with KLU. The deck is
+   unchanged, and the slow corner stays in the pending list until the slicer group starts at every
+   corner with one solver.
+
+7.15 Shift deck operating point under mismatch at cold
+   With the shifter amplifier's cascode bias raised from 0.86 to 0.92 vcc, which lifts the
+   amplifier pair from Vce 0.338 V to 0.453 V at cold, the shift deck lost its operating point
+   between two sweep points in one of 20 mismatch samples at cold, each time in the amplifier's
+   input device and at a different far-end voltage (0.5 V in one sample, 0.4 V in another, 1.4 V
+   with the sweep reversed). With the bias back at 0.86 vcc and the far end swept downward in
+   0.05 V steps, all 20 samples ran (worst 16.2 mV against the 30 mV row). The low Vce at cold stays
+   in the pending list.

@@ -75,6 +75,8 @@ let vce_cas_p  = v(outn) - v(xctle.colp)
 let vce_cas_n  = v(outp) - v(xctle.coln)
 let vbe_pair_p = v(rxp) - v(xctle.emp)
 let vbe_pair_n = v(rxn) - v(xctle.emn)
+let vbe_cas_p  = v(xctle.vcas) - v(xctle.colp)
+let vbe_cas_n  = v(xctle.vcas) - v(xctle.coln)
 meas tran vce_pair_p_min min vce_pair_p from=1n to=10n
 meas tran vce_pair_n_min min vce_pair_n from=1n to=10n
 meas tran vce_pair_p_max max vce_pair_p from=1n to=10n
@@ -85,6 +87,8 @@ meas tran vce_cas_p_max  max vce_cas_p  from=1n to=10n
 meas tran vce_cas_n_max  max vce_cas_n  from=1n to=10n
 meas tran vbe_p_max      max vbe_pair_p from=1n to=10n
 meas tran vbe_n_max      max vbe_pair_n from=1n to=10n
+meas tran vbe_cas_p_max  max vbe_cas_p  from=1n to=10n
+meas tran vbe_cas_n_max  max vbe_cas_n  from=1n to=10n
 meas tran tail_p_min     min v(xctle.emp) from=1n to=10n
 meas tran tail_n_min     min v(xctle.emn) from=1n to=10n
 let vce_pair_min = min(vce_pair_p_min, vce_pair_n_min)
@@ -92,8 +96,9 @@ let vce_pair_max = max(vce_pair_p_max, vce_pair_n_max)
 let vce_cas_min  = min(vce_cas_p_min, vce_cas_n_min)
 let vce_cas_max  = max(vce_cas_p_max, vce_cas_n_max)
 let vbe_max      = max(vbe_p_max, vbe_n_max)
+let vbe_cas_max  = max(vbe_cas_p_max, vbe_cas_n_max)
 let vds_tail_min = min(tail_p_min, tail_n_min)
-print vce_pair_min vce_pair_max vce_cas_min vce_cas_max vbe_max vds_tail_min
+print vce_pair_min vce_pair_max vce_cas_min vce_cas_max vbe_max vbe_cas_max vds_tail_min
 
 * signal sizes
 let vin  = v(rxp) - v(rxn)

@@ -8,8 +8,8 @@ slicer offset, trim search and residual
 * ----------------------------------------------------------------------------
 .include ../corners/tt.spice
 
-* Emitter nodes above switched-off pairs float at the operating point, and
-* some mismatch samples then fail it. A 10 Gohm shunt on every node holds them.
+* Some mismatch samples find no operating point without a 10 Gohm shunt on
+* every node, with or without the latch keep-alive bleeds.
 .option rshunt=1e10
 
 * ----------------------------------------------------------------------------
@@ -102,110 +102,138 @@ Ipreset outn    0       pwl(0 50u 10p 50u 20p 0)
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Trim search
+* Levels
 * ----------------------------------------------------------------------------
-* Code v runs from -256 to 255. d8 high selects the negative side, where
-* the magnitude bits carry -(v + 1). Each trial code gets its own operating
-* point and transient, so the DAC has settled, and the decision is read
-* from the slave output just before the falling edge after the second
-* rising edge, so the slicer has already made one decision on the same
-* input. Every analysis opens a new plot, so the search variables live in
-* the const plot.
-op
-let supply  = v(vdd)
-let inputcm = v(sinn)
-set supplyvalue  = $&supply
-set inputcmvalue = $&inputcm
+* Every analysis opens a new plot, so the search variables live in the const
+* plot.
 setplot const
-let vddlevel   = $supplyvalue
-let commonmode = $inputcmvalue
+let vddlevel   = @Vvdd[dc]
+let commonmode = @Vinn[dc]
+let valid      = 1
+let reached    = 0
 
+* ----------------------------------------------------------------------------
+* Trim search and residual in one transient
+* ----------------------------------------------------------------------------
+* A new operating point after a transient starts from the latch state that
+* the transient left, and in some mismatch samples it does not converge. The
+* search therefore runs in one transient and changes the sources at stops,
+* each 3 ps before a falling clock edge. A run without an operating point,
+* or one that stops short of its next stop, voids every figure.
+*
+* Code v runs from -256 to 255. d8 high selects the negative side, where the
+* magnitude bits carry -(v + 1). Each trial code is held for three clock
+* cycles, so the DAC settles, and the third decision is read.
+*
+* The latch keeps a trace of its last decision, so each trial input follows
+* one cycle at a preset input 10 mV below or above the common mode, and its
+* second decision is read. One bisection over +-8 mV runs with the low preset
+* and one with the high preset. Their trip points lie the hysteresis apart,
+* and the residual is their midpoint. A trip point outside the range reads
+* as 8 mV.
 let accepted = 0
 let weight   = 256
-repeat 9
-  setplot const
-  let trial     = accepted + weight
-  let code      = trial - 256
-  let magnitude = code
-  let negative  = 0
-  if code < 0
-    let magnitude = -1 - code
-    let negative  = 1
-  end
-  foreach k 0 1 2 3 4 5 6 7
-    let level = vddlevel*(floor(magnitude/2^$k) - 2*floor(magnitude/2^($k + 1)))
-    alter Vd$k dc = $&level
-  end
-  let level = vddlevel*negative
-  alter Vd8 dc = $&level
-
-  tran 2p 122p
-  let decision = v(outp)[length(time) - 1] - v(outn)[length(time) - 1]
-  if decision > 0
-    setplot const
-    let accepted = trial
-  end
-  setplot const
-  let weight = weight/2
-end
-let trim_code = accepted - 256
-
-* ----------------------------------------------------------------------------
-* Residual
-* ----------------------------------------------------------------------------
-* With the trimmed code the input is bisected over +-8 mV in one transient.
-* Each window is 125 ps, two clock cycles. The input changes just before a
-* falling edge and the second decision after it is read 122 ps later. A
-* trip point outside the range reports 8 mV. The latch keeps about 2 mV of
-* hysteresis, so the trip found depends on the decisions before it, as it
-* does for the trim search on the chip.
-let code      = trim_code
-let magnitude = code
-let negative  = 0
-if code < 0
-  let magnitude = -1 - code
-  let negative  = 1
-end
-foreach k 0 1 2 3 4 5 6 7
-  let level = vddlevel*(floor(magnitude/2^$k) - 2*floor(magnitude/2^($k + 1)))
-  alter Vd$k dc = $&level
-end
-let level = vddlevel*negative
-alter Vd8 dc = $&level
-alter Vinp dc = $&commonmode
-alter Vinn dc = $&commonmode
-
+let code     = 0
+let trial    = 0
 let lowside  = -0.008
 let highside = 0.008
-let middle   = 0
-let window   = 0
-stop when time > 122e-12
-tran 2p 750p
+let preset   = -0.010
+let trip_low = 0
+let event    = 0
+let target   = 184.5e-12
+
+stop when time > 184.5e-12
+tran 2p 4062p
 set tranplot = $curplot
-while window < 6
+while event < 33
   setplot $tranplot
-  let decision = v(outp)[length(time) - 1] - v(outn)[length(time) - 1]
-  if decision > 0
-    setplot const
-    let highside = middle
-  else
-    setplot const
-    let lowside = middle
+  set nowvalue  = 0
+  set diffvalue = 0
+  if length(time) gt 1
+    let last = length(time) - 1
+    let now  = time[last]
+    let diff = v(outp)[last] - v(outn)[last]
+    set nowvalue  = $&now
+    set diffvalue = $&diff
   end
-  let window   = window + 1
-  let middle   = (lowside + highside)/2
-  let positive = commonmode + middle/2
-  let negative = commonmode - middle/2
+  setplot const
+  let reached  = $nowvalue
+  let decision = $diffvalue
+  if reached < target - 1e-12
+    let valid = 0
+    break
+  end
+
+* trim decisions at events 0 to 8
+  if event < 9
+    if decision > 0
+      let accepted = accepted + weight
+    end
+    let weight = weight/2
+    let code   = accepted + weight - 256
+    let step = 187.5e-12
+    if event eq 8
+      let trim_code = accepted - 256
+      let code      = trim_code
+    end
+    foreach k 0 1 2 3 4 5 6 7
+      let magnitude = code
+      if code < 0
+        let magnitude = -1 - code
+      end
+      let level = vddlevel*(floor(magnitude/2^$k) - 2*floor(magnitude/2^($k + 1)))
+      alter Vd$k dc = $&level
+    end
+    let level = 0
+    if code < 0
+      let level = vddlevel
+    end
+    alter Vd8 dc = $&level
+    let level = 0
+    if event eq 8
+      let level = preset
+    end
+  else
+
+* residual, odd events set the trial input and even ones read its decision
+    let phase = event - 9
+    if phase - 2*floor(phase/2) eq 0
+      let level = (lowside + highside)/2
+      let step  = 125e-12
+    else
+      if decision > 0
+        let highside = (lowside + highside)/2
+      else
+        let lowside = (lowside + highside)/2
+      end
+      if event eq 20
+        let trip_low = (lowside + highside)/2
+        let lowside  = -0.008
+        let highside = 0.008
+        let preset   = 0.010
+      end
+      let level = preset
+      let step  = 62.5e-12
+    end
+  end
+  let positive = commonmode + level/2
+  let negative = commonmode - level/2
   alter Vinp dc = $&positive
   alter Vinn dc = $&negative
-  delete all
-  if window < 6
-    let nextread = 125e-12*window + 122e-12
-    stop when time > $&nextread
+
+  let event  = event + 1
+  if event eq 33
+    break
   end
+  let target = target + step
+  setplot $tranplot
+  delete all
+  stop when time > $&target
   resume
 end
-let residual_mv = 1000*abs((lowside + highside)/2)
+let trip_high    = (lowside + highside)/2
+let residual_mv  = 1000*abs((trip_low + trip_high)/2)
+let hysteresis_mv = 1000*(trip_low - trip_high)
 
 * ----------------------------------------------------------------------------
 * Untrimmed offset
@@ -213,19 +241,34 @@ let residual_mv = 1000*abs((lowside + highside)/2)
 * The reset restores code zero and the input sources. Vclock holds the
 * clock low in a DC sweep, so the master latch is transparent and its
 * outputs cross where the preamp, gain stage and master track pair balance.
-reset
-alter Vclock dc = 0.4
-let sweepstart = commonmode - 0.05
-let sweepstop  = commonmode + 0.05
-dc Vinp $&sweepstart $&sweepstop 0.5m
-let indiff     = v(sinp) - v(sinn)
-let masterdiff = v(xdut.mp) - v(xdut.mn)
-meas dc offset_v find indiff when masterdiff = 0
-let offset_mv = 1000*offset_v
+if valid eq 1
+  reset
+  alter Vclock dc = 0.4
+  let sweepstart = commonmode - 0.05
+  let sweepstop  = commonmode + 0.05
+  dc Vinp $&sweepstart $&sweepstop 0.5m
+  set sweepplot = $curplot
+  setplot const
+  let valid = 0
+  setplot $sweepplot
+  if length(v(xdut.mp)) gt 1
+    let indiff     = v(sinp) - v(sinn)
+    let masterdiff = v(xdut.mp) - v(xdut.mn)
+    meas dc offset_v find indiff when masterdiff = 0
+    let offset_mv = 1000*offset_v
+    set offsetvalue = $&offset_mv
+    setplot const
+    let valid = 1
+  end
+end
 
-echo "trim_code = $&trim_code"
-echo "residual_mv = $&residual_mv"
-echo "offset_mv = $&offset_mv"
+setplot const
+if valid eq 1
+  echo "trim_code = $&const.trim_code"
+  echo "residual_mv = $&const.residual_mv"
+  echo "hysteresis_mv = $&const.hysteresis_mv"
+  echo "offset_mv = $offsetvalue"
+end
 .endc
 
 .end

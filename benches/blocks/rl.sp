@@ -19,14 +19,14 @@ rl: differential return loss at the receiver pads
 .include ../../circuits/frontend/rx_term.sp
 .include ../../circuits/frontend/cm_shifter.sp
 .include ../../circuits/frontend/ctle.sp
+.include ../../circuits/frontend/term_cal.sp
 
 * ----------------------------------------------------------------------------
 * bench settings
 * ----------------------------------------------------------------------------
-* rcode is the termination code, 9 being nominal at tt. A negative rcode makes
-* the deck pick the code whose differential resistance at 10 MHz is nearest
-* 100 ohm, as the calibration would.
-.param rcode=9 vref_bench=1.33
+* rcode is the termination code. The deck sets it by the term_cal search
+* against the bench's 500 ohm rcal before the sweep.
+.param rcode=8 vref_bench=1.33
 
 * ----------------------------------------------------------------------------
 * supplies, bias and controls
@@ -41,12 +41,10 @@ Ven     en     0      {vdd}
 Vcal    cal    0      0
 Vpk0    pk0    0      0
 Vpk1    pk1    0      {vdd}
-Vcode   code   0      {max(rcode,0)}
-Vr0     r0     0      {vdd*(max(rcode,0)-2*floor(max(rcode,0)/2))}
-Vr1     r1     0      {vdd*(floor(max(rcode,0)/2)-2*floor(max(rcode,0)/4))}
-Vr2     r2     0      {vdd*(floor(max(rcode,0)/4)-2*floor(max(rcode,0)/8))}
-Vr3     r3     0      {vdd*floor(max(rcode,0)/8)}
-Vsearch search 0      {rcode < 0 ? 1 : 0}
+Vr0     r0     0      {vdd*(rcode-2*floor(rcode/2))}
+Vr1     r1     0      {vdd*(floor(rcode/2)-2*floor(rcode/4))}
+Vr2     r2     0      {vdd*(floor(rcode/4)-2*floor(rcode/8))}
+Vr3     r3     0      {vdd*floor(rcode/8)}
 
 * ----------------------------------------------------------------------------
 * port: 50 ohm per side at the far-end common mode
@@ -70,34 +68,40 @@ Cloadp  outp   0      60f
 Cloadn  outn   0      60f
 
 * ----------------------------------------------------------------------------
+* termination calibration
+* ----------------------------------------------------------------------------
+* The replica takes the live pad common mode through an ideal buffer, so its
+* current does not load the pads.
+Bcm     padcm  0      v=(v(padp)+v(padn))/2
+Ical    vdd    iref   20u
+Rcal    rcal   0      500
+Xcal    rcal   padcm  r0 r1 r2 r3 iref cmp vcc vdd 0 term_cal
+
+* ----------------------------------------------------------------------------
 * code search, sweep and figure
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-op
-let searching = v(search)
-let code = v(code)
-set code = $&code
-if searching > 0.5
-  set bestdev = 1e9
-  set c = 0
-  while $c < 16
-    alterparam rcode = $c
-    reset
-    ac lin 1 10e6 10e6
-    let zd = real((v(padp) - v(padn))/(-i(Vportp)))
-    let dev = abs(zd - 100)
-    echo code $c rdiff $&zd
-    if dev < $bestdev
-      set bestdev = $&dev
-      set code = $c
-    end
-    let next = $c + 1
-    set c = $&next
-  end
-  alterparam rcode = $code
+
+* four steps from the top bit, kept while cmp says the termination is high
+set code = 0
+set weight = 8
+while $weight > 0
+  let trial = $code + $weight
+  set trial = $&trial
+  alterparam rcode = $trial
   reset
+  op
+  let high = v(cmp) gt v(vdd)/2
+  echo search trial $trial cmp $&high
+  if high
+    set code = $trial
+  end
+  let half = floor($weight/2)
+  set weight = $&half
 end
+alterparam rcode = $code
+reset
 echo rcode = $code
 
 ac dec 50 10e6 8e9

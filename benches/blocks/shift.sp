@@ -73,9 +73,11 @@ Cloadn  outn   0      60f
 * ----------------------------------------------------------------------------
 * sweep and figures
 * ----------------------------------------------------------------------------
+* Upward sweeps lost the operating point between two points near a 0.4 V far
+* end in mismatch samples at cold, so the sweep runs downward in 0.05 V steps.
 .control
 set num_threads=1
-dc Vfar 0.3 1.5 0.1
+dc Vfar 1.5 0.3 -0.05
 
 let err = (v(inp) + v(inn))/2 - v(vref)
 let ishift = abs(i(Vip))
@@ -98,7 +100,7 @@ let static = abs(err - offset)
 let gain = vector(npoints - 1)
 let k = 0
 while k < npoints - 1
-  let slope = abs(err[k+1] - err[k])/0.1
+  let slope = abs(err[k+1] - err[k])/0.05
   let gain[k] = 1/max(slope, 1e-9) - 1
   let k = k + 1
 end

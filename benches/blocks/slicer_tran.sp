@@ -139,7 +139,7 @@ let sensitivity_mv = 1000
 foreach level 0.04 0.02 0.01 0.006 0.004 0.002
   alterparam amp = $level
   reset
-  tran 1p 1500.0p
+  tran 1p 1523.7p
   let outdiff = v(outp) - v(outn)
   let errors = 0
   meas tran out3 find outdiff at=263.75p

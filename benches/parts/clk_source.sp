@@ -1,5 +1,5 @@
 * ============================================================================
-* clk_source.sp   bench differential clock with real edges
+* clk_source.sp   bench differential clocks, edged and sinusoidal
 * ============================================================================
 
 .subckt clk_source outp outn vss
@@ -24,3 +24,24 @@ rsourcep  openp  outp  {rsource}
 rsourcen  openn  outn  {rsource}
 
 .ends clk_source
+
+* ----------------------------------------------------------------------------
+* sinusoidal clock
+* ----------------------------------------------------------------------------
+
+.subckt clk_sine outp outn vss
++ params: freq=16G phase=0 amplitude=0.3 vcm={vcc-0.3} edge=15p rsource=50
+
+* The rising zero crossing of outp sits where clk_source with the same phase
+* crosses, half an edge after phase. A sine has no corners, so the
+* simulator takes no breakpoints from it.
+.param crossing = {phase + edge/2}
+.param degrees  = {-360*(crossing*freq - floor(crossing*freq))}
+
+vp        openp  vss   sin({vcm} {amplitude} {freq} 0 0 {degrees})
+vn        openn  vss   sin({vcm} {-amplitude} {freq} 0 0 {degrees})
+
+rsourcep  openp  outp  {rsource}
+rsourcen  openn  outn  {rsource}
+
+.ends clk_sine

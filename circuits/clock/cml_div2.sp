@@ -36,6 +36,12 @@ XQMCH master_hold   ckp   master_tail   vss  npn13G2  Nx={nx}  ; takes level L d
 XMMT  master_tail   ibias vss  vss  sg13_lv_nmos  w=4u  l=0.5u  m={units}
 +     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u                    ; unit tail device
 
+* The off clock device leaves its pair's emitter node without a DC path.
+* A few uA to vss hold it one Vbe below the pair's bases, for the
+* operating point and for a long time step.
+XRKMT master_track  vss  vss  rhigh  w=0.5u  l=130u        ; 390 kohm, 4 uA keep-alive
+XRKMH master_hold   vss  vss  rhigh  w=0.5u  l=130u        ; 390 kohm, 4 uA keep-alive
+
 * ----------------------------------------------------------------------------
 * slave latch, transparent while ckp is high
 * ----------------------------------------------------------------------------
@@ -56,6 +62,8 @@ XQSCT slave_track   ckp   slave_tail    vss  npn13G2  Nx={nx}  ; takes level L d
 XQSCH slave_hold    ckn   slave_tail    vss  npn13G2  Nx={nx}  ; takes level L directly
 XMST  slave_tail    ibias vss  vss  sg13_lv_nmos  w=4u  l=0.5u  m={units}
 +     as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u                    ; unit tail device
+XRKST slave_track   vss  vss  rhigh  w=0.5u  l=130u        ; 390 kohm, 4 uA keep-alive
+XRKSH slave_hold    vss  vss  rhigh  w=0.5u  l=130u        ; 390 kohm, 4 uA keep-alive
 
 * ----------------------------------------------------------------------------
 * wiring

@@ -11,6 +11,10 @@
 * cold with 1.2 mA in one device.
 .param nx = {1 + floor(unit/10)}
 
+* The off clock device of each latch leaves its pair's emitter node without
+* a DC path. A few uA to vss hold that node one Vbe below the pair's bases,
+* for the operating point and for a long time step.
+
 * ms path, first latch, open while ckp low
 XQAt1  an    dp    atrk  vss  npn13G2 Nx={nx}                 ; 0.6 mA/Nx or less
 XQAt2  ap    dn    atrk  vss  npn13G2 Nx={nx}                 ; 0.6 mA/Nx or less
@@ -21,6 +25,8 @@ XQAc2  ahld  ckp   atail vss  npn13G2 Nx={nx}                 ; Vce one Vbe
 XRAp   vcc   ap    vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XRAn   vcc   an    vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XMA    atail ibias vss   vss  sg13_lv_nmos w=4u l=0.5u m={unit} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail
+XRKAt  atrk  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
+XRKAh  ahld  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
 CwAp   ap    vss   5f                                        ; estimated wire load
 CwAn   an    vss   5f                                        ; estimated wire load
 
@@ -34,6 +40,8 @@ XQBc2  bhld  ckn   btail vss  npn13G2 Nx={nx}                 ; Vce one Vbe
 XRBp   vcc   d1p   vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XRBn   vcc   d1n   vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XMB    btail ibias vss   vss  sg13_lv_nmos w=4u l=0.5u m={unit} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail
+XRKBt  btrk  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
+XRKBh  bhld  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
 CwBp   d1p   vss   5f                                        ; estimated wire load
 CwBn   d1n   vss   5f                                        ; estimated wire load
 
@@ -50,6 +58,8 @@ XQCc2  chld  ckn   ctail vss  npn13G2 Nx={nx}                 ; Vce one Vbe
 XRCp   vcc   cp    vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XRCn   vcc   cn    vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XMC    ctail ibias vss   vss  sg13_lv_nmos w=4u l=0.5u m={unit} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail
+XRKCt  ctrk  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
+XRKCh  chld  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
 CwCp   cp    vss   5f                                        ; estimated wire load
 CwCn   cn    vss   5f                                        ; estimated wire load
 
@@ -63,6 +73,8 @@ XQDc2  dhld  ckp   dtail vss  npn13G2 Nx={nx}                 ; Vce one Vbe
 XRDp   vcc   fp    vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XRDn   vcc   fn    vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XMD    dtail ibias vss   vss  sg13_lv_nmos w=4u l=0.5u m={unit} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail
+XRKDt  dtrk  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
+XRKDh  dhld  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
 CwDp   fp    vss   5f                                        ; estimated wire load
 CwDn   fn    vss   5f                                        ; estimated wire load
 
@@ -76,6 +88,8 @@ XQEc2  ehld  ckn   etail vss  npn13G2 Nx={nx}                 ; Vce one Vbe
 XREp   vcc   d0p   vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XREn   vcc   d0n   vss   rppd w=2u l={lload}                  ; 0.3 V swing
 XME    etail ibias vss   vss  sg13_lv_nmos w=4u l=0.5u m={unit} as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; tail
+XRKEt  etrk  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
+XRKEh  ehld  vss   vss   rhigh w=0.5u l=130u                  ; 390 kohm, 4 uA keep-alive
 CwEp   d0p   vss   5f                                        ; estimated wire load
 CwEn   d0n   vss   5f                                        ; estimated wire load
 

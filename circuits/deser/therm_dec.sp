@@ -33,6 +33,11 @@ XRlp  vcc   lsbp  vss  rppd w=2u l=2.04u                     ; 300 ohm, 0.3 V sw
 XRln  vcc   lsbn  vss  rppd w=2u l=2.04u                     ; 300 ohm, 0.3 V swing
 XMl   el    ibias vss  vss  sg13_lv_nmos w=4u l=0.5u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 mA
 
+* Each off device of the lower pair leaves the emitter node above it without
+* a DC path. A few uA to vss hold it one Vbe below the bases over it.
+XRKu  nu    vss   vss  rhigh w=0.5u l=130u                   ; 390 kohm, 4 uA keep-alive
+XRKlc nlc   vss   vss  rhigh w=0.5u l=130u                   ; 390 kohm, 4 uA keep-alive
+
 * ----------------------------------------------------------------------------
 * MSB buffer, delay replica of the LSB gate
 * ----------------------------------------------------------------------------
@@ -46,6 +51,8 @@ XQc2  msbp  vcc   nm2  vss  npn13G2 Nx=2                     ; cascode
 XRmp  vcc   msbp  vss  rppd w=2u l=2.04u                     ; 300 ohm, 0.3 V swing
 XRmn  vcc   msbn  vss  rppd w=2u l=2.04u                     ; 300 ohm, 0.3 V swing
 XMm   em    ibias vss  vss  sg13_lv_nmos w=4u l=0.5u m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 1 mA
+XRKm1 nm1   vss   vss  rhigh w=0.5u l=130u                   ; 390 kohm, 4 uA keep-alive
+XRKm2 nm2   vss   vss  rhigh w=0.5u l=130u                   ; 390 kohm, 4 uA keep-alive
 
 * ----------------------------------------------------------------------------
 * wiring

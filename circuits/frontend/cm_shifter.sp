@@ -45,8 +45,12 @@ XQb2   cb     vrefi  emb   vss npn13G2 Nx=1
 XQb3   cb     vrefi  emb   vss npn13G2 Nx=1
 XQb4   cb     vrefi  emb   vss npn13G2 Nx=1
 XRdeg  ema    emb    vss   rhigh w=0.5u l=1.7u  ; 5 kohm, gm 0.2 mS for the loop bandwidth
+* With en low the tails are off and the emitters have no DC path. A few uA
+* to vss keep them one Vbe below the bases, here and at the window followers.
 XMta   ema    ibias  tswa  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
 XMtb   emb    ibias  tswb  vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 100 uA
+XRka   ema    vss    vss   rhigh w=0.5u l=40u   ; 120 kohm, 4 uA keep-alive with en low
+XRkb   emb    vss    vss   rhigh w=0.5u l=40u   ; 120 kohm, 4 uA keep-alive with en low
 XMtsa  tswa   en     vss   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtsb  tswb   en     vss   vss sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -85,13 +89,17 @@ XMpk2  n2     off    inp   vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.
 * ----------------------------------------------------------------------------
 * standing sink
 * ----------------------------------------------------------------------------
-* A fixed 0.8 mA sink on each input lets the source devices alone close the
+* A fixed 0.3 mA sink on each input lets the source devices alone close the
 * loop, so the output stage has no crossover for a far end above vref.
 XMsk   nr     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 100 uA copy
 XQr    nr     nr     er    vss npn13G2 Nx=1     ; mirror reference
 XRr    er     vss    vss   rppd w=0.5u l=3.7u   ; 2 kohm
-XQsp   inp    nr     esp   vss npn13G2 Nx=1     ; 0.8 mA sink, degenerated for a steady copy
-XQsn   inn    nr     esn   vss npn13G2 Nx=1
+XQsp   csp    nr     esp   vss npn13G2 Nx=1     ; 0.3 mA sink, degenerated for a steady copy
+XQsn   csn    nr     esn   vss npn13G2 Nx=1
+* The input rises to vref + 0.2 V with the top level, so the sink sees 1.41 V
+* collector-emitter at tt. A series resistor drops 0.3 V of it.
+XRscp  inp    csp    vss   rppd w=1u l=3.6u     ; 1 kohm, sink Vce under 1.3 V at fast
+XRscn  inn    csn    vss   rppd w=1u l=3.6u     ; 1 kohm
 XRsp2  esp    vss    vss   rppd w=1u l=1.0u     ; 330 ohm
 XRsn2  esn    vss    vss   rppd w=1u l=1.0u
 XMnro  nr     enb    vss   vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -101,6 +109,8 @@ XMnro  nr     enb    vss   vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 * ----------------------------------------------------------------------------
 XQws   vdd    sense  ws0   vss npn13G2 Nx=1     ; follower, collector on vdd for Vce
 XQwr   vdd    vrefi  wr0   vss npn13G2 Nx=1
+XRkws  ws0    vss    vss   rhigh w=0.5u l=40u   ; 120 kohm, 4 uA keep-alive with en low
+XRkwr  wr0    vss    vss   rhigh w=0.5u l=40u   ; 120 kohm, 4 uA keep-alive with en low
 XRwsa  ws0    ws1    vss   rppd w=1u l=5.5u     ; 1.5 kohm, drops both comparator inputs to 0.3 V
 XRwsb  ws1    ws2    vss   rppd w=2u l=1.65u    ; 240 ohm, 20 mV threshold
 XRwra  wr0    wr1    vss   rppd w=1u l=5.5u     ; 1.5 kohm

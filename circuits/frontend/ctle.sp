@@ -26,10 +26,15 @@ XCgcal   vgcal  vss    cap_cmim w=5u l=5u                                       
 * ----------------------------------------------------------------------------
 * input pair, split tails
 * ----------------------------------------------------------------------------
-XQinp    colp   inp    emp    vss   npn13G2 Nx=4                                        ; 0.85 mA/Nx, Vbe 0.95 V at cold and full input
-XQinn    coln   inn    emn    vss   npn13G2 Nx=4                                        ; as XQinp
+XQinp    colp   inp    emp    vss   npn13G2 Nx=5                                        ; 0.68 mA/Nx, Vbe 0.945 V at cold behind the channel
+XQinn    coln   inn    emn    vss   npn13G2 Nx=5                                        ; as XQinp
 XMtailp  emp    tgate  vss    vss   sg13_lv_nmos w=4u l=0.5u m=34 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.4 mA
 XMtailn  emn    tgate  vss    vss   sg13_lv_nmos w=4u l=0.5u m=34 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 3.4 mA
+
+* In cal the tails are off and the emitters have no DC path. A few uA to vss
+* keep the pair and its cascode just on.
+XRkp     emp    vss    vss    rhigh w=0.5u l=66u                                        ; 195 kohm, 3 uA keep-alive at 0.6 V
+XRkn     emn    vss    vss    rhigh w=0.5u l=66u                                        ; 195 kohm, 3 uA keep-alive
 
 * ----------------------------------------------------------------------------
 * degeneration, Re || Ce with two switched steps
@@ -53,8 +58,8 @@ XRpk1n   pk1n   vss    vss    rppd w=0.5u l=20u                                 
 * ----------------------------------------------------------------------------
 * cascode and loads, crossed so that the stage does not invert
 * ----------------------------------------------------------------------------
-XQcasp   outn   vcas   colp   vss   npn13G2 Nx=4                                        ; pair Vce 0.6 V at cold, 0.95 V at fast
-XQcasn   outp   vcas   coln   vss   npn13G2 Nx=4                                        ; as XQcasp
+XQcasp   outn   vcas   colp   vss   npn13G2 Nx=5                                        ; pair Vce 0.5 V at cold, density as the pair
+XQcasn   outp   vcas   coln   vss   npn13G2 Nx=5                                        ; as XQcasp
 XRloadp  outp   top    vss    rppd w=10u l=2.5u                                         ; 71 ohm
 XRloadn  outn   top    vss    rppd w=10u l=2.5u                                         ; 71 ohm
 XRtop    vcc    top    vss    rppd w=20u l=2u                                           ; 29 ohm, common-mode drop

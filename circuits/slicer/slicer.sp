@@ -63,6 +63,12 @@ XQmc2   mhd    ckp    mtl    vss  npn13G2 Nx=2
 XRmp    vcc    mp     vss  rppd w=4u l=2.1u                    ; 150 ohm, 0.15 V swing
 XRmn    vcc    mn     vss  rppd w=4u l=2.1u                    ; 150 ohm
 XMm     mtl    ibias  vss    vss  sg13_lv_nmos w=4u l=0.5u m=10 ad=1.16p as=1.16p pd=8.58u ps=8.58u  ; 1 mA
+
+* The off clock device leaves its pair's emitter node without a DC path. A
+* few uA to vss hold it one Vbe below the pair's bases, for the operating
+* point and for a long time step.
+XRkmt   mtr    vss    vss  rhigh w=0.5u l=130u                 ; 390 kohm, 4 uA keep-alive
+XRkmh   mhd    vss    vss  rhigh w=0.5u l=130u                 ; 390 kohm, 4 uA keep-alive
 Cwmp    mp     vss    5f                                       ; estimated wire load
 Cwmn    mn     vss    5f                                       ; estimated wire load
 
@@ -84,6 +90,8 @@ XQsc2   shd    ckn    stl    vss  npn13G2 Nx=2
 XRsop   vcc    outp   vss  rppd w=2u l=2.1u                    ; 300 ohm, 0.3 V swing
 XRson   vcc    outn   vss  rppd w=2u l=2.1u                    ; 300 ohm
 XMs     stl    ibias  vss    vss  sg13_lv_nmos w=4u l=0.5u m=10 ad=1.16p as=1.16p pd=8.58u ps=8.58u  ; 1 mA
+XRkst   str    vss    vss  rhigh w=0.5u l=130u                 ; 390 kohm, 4 uA keep-alive
+XRksh   shd    vss    vss  rhigh w=0.5u l=130u                 ; 390 kohm, 4 uA keep-alive
 Cwop    outp   vss    5f                                       ; estimated wire load
 Cwon    outn   vss    5f                                       ; estimated wire load
 

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "../../tools/lane/lane_measure.hpp"
 #include "../../tools/lane/lane_spice.hpp"
+#include "unit_check.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -18,35 +19,12 @@ using namespace lane;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::cout << "FAIL " << name << "\n";
-    }
-}
-
-void near(double value, double expected, double tolerance, const std::string& name)
-{
-    bool ok = std::fabs(value - expected) <= tolerance;
-    if (!ok) std::cout << "     " << name << ": got " << value << ", expected " << expected << "\n";
-    check(ok, name);
-}
+using unit::check;
+using unit::near;
 
 void throws(const std::function<void()>& action, const std::string& name)
 {
-    bool thrown = false;
-    try {
-        action();
-    } catch (const MeasureError&) {
-        thrown = true;
-    }
-    check(thrown, name);
+    unit::throws<MeasureError>(action, name);
 }
 
 std::string scratch(const std::string& name, const std::string& text)
@@ -455,6 +433,17 @@ void test_netlists()
     std::string garbled = raw;
     garbled.replace(garbled.find("1.5"), 3, "1.x");
     throws([&] { read_raw_point(scratch("garbled.raw", garbled)); }, "garbled raw value fails");
+
+    std::string window = "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\n"
+                         "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                         "Values:\n 0\t1e-9\n\t0.5\n 1\t2e-9\n\t0.7\n 2\t3e-9\n\t-0.1\n";
+    RawData data = read_raw(scratch("tran.raw", window));
+    check(data.points.size() == 3 && data.names.size() == 2 && data.names[1] == "a", "raw window shape");
+    near(data.points[1][1], 0.7, 1e-15, "raw window middle point");
+    near(data.points[2][1], -0.1, 1e-15, "raw window last point");
+    throws([&] { read_raw(scratch("short.raw", window.substr(0, window.rfind(" 2")))); }, "raw window with a point missing fails");
+    std::string extra = window + " 3\t4e-9\n\t0.2\n";
+    throws([&] { read_raw(scratch("extra.raw", extra)); }, "raw window with a point beyond its count fails");
 }
 
 }  // namespace
@@ -472,6 +461,5 @@ int main()
     test_words();
     test_word_window();
     test_netlists();
-    std::cout << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return unit::summary("");
 }

@@ -96,13 +96,29 @@ std::vector<std::string> output_lines()
     return lines;
 }
 
+std::string lane_instance()
+{
+    const auto lines = output_lines();
+    std::ostringstream text;
+    text << "xlane  padp padn cinp cinn iref en cal pk0 pk1 r0 r1 r2 r3\n+ "
+         << code_nets("du") << code_nets("dm") << "\n+ " << code_nets("dl") << code_nets("dx")
+         << "\n+ cm_ok wordclk vcc vdd vccd vddd 0\n";
+    for (std::size_t i = 0; i < lines.size(); i += 16) {
+        text << "+";
+        for (std::size_t j = i; j < std::min(lines.size(), i + 16); ++j) text << " " << lines[j];
+        text << "\n";
+    }
+    text << "+ rx_lane\n";
+    return text.str();
+}
+
 std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const LaneControls& controls)
 {
     const auto lines = output_lines();
     std::ostringstream deck;
     deck << "xtx   txp txn 0  tx_driver\n"
          << "xch   txp txn padp padn  channel\n"
-         << "xck   cinp cinn 0  clk_source phase=" << format_number(controls.phase) << "\n";
+         << "xck   cinp cinn 0  clk_sine phase=" << format_number(controls.phase) << "\n";
     for (int b = 0; b < 4; ++b)
         deck << "vr" << b << "  r" << b << "  0  dc " << (((controls.rcode >> b) & 1) ? "{vdd}" : "0") << "\n";
     deck << "vpk0  pk0  0  dc " << ((controls.pk & 1) ? "{vdd}" : "0") << "\n"
@@ -110,15 +126,7 @@ std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const Lan
          << code_sources("du", controls.code_u) << code_sources("dm", controls.code_m)
          << code_sources("dl", controls.code_l) << code_sources("dx", controls.code_x);
 
-    deck << "xlane  padp padn cinp cinn iref en cal pk0 pk1 r0 r1 r2 r3\n+ "
-         << code_nets("du") << code_nets("dm") << "\n+ " << code_nets("dl") << code_nets("dx")
-         << "\n+ cm_ok wordclk vcc vdd vccd vddd 0\n";
-    for (std::size_t i = 0; i < lines.size(); i += 16) {
-        deck << "+";
-        for (std::size_t j = i; j < std::min(lines.size(), i + 16); ++j) deck << " " << lines[j];
-        deck << "\n";
-    }
-    deck << "+ rx_lane\n";
+    deck << lane_instance();
 
     // next-stage loads of the word lines
     for (const auto& line : lines) deck << "cl" << line << "  " << line << "  0  8f\n";

@@ -44,6 +44,10 @@ std::string deserialiser_supplies();
 // msb0..msb63, lsb0..lsb63, mon0..mon7
 std::vector<std::string> output_lines();
 
+// The rx_lane instance xlane on the bench's net names, continuation lines
+// included.
+std::string lane_instance();
+
 // Transmitter, channel, bench clock, controls, the rx_lane instance xlane,
 // word-line loads and the divider start. The deck must include the pattern
 // (subckt tx_pattern) and the parts.

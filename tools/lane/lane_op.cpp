@@ -1,5 +1,5 @@
 // ============================================================================
-// lane_op.cpp   HBT junction check of the lane operating point
+// lane_op.cpp   HBT junction check of the powered lane
 // ============================================================================
 #include "lane_deck.hpp"
 #include "lane_measure.hpp"
@@ -10,6 +10,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <set>
 #include <sstream>
 #include <string>
@@ -26,6 +27,12 @@ namespace {
 const double vce_limit_fast = 1.4;
 const double vce_floor_cold = 0.4;
 const double vbe_limit_cold = 0.96;
+
+// ----------------------------------------------------------------------------
+// Window of the powered lane
+// ----------------------------------------------------------------------------
+const double window_start = 1.1e-9;
+const double window_end   = 1.6e-9;
 
 // Text of every file that a deck's .include lines name, the header excepted.
 std::string included_text(const std::string& includes, const std::string& header)
@@ -87,50 +94,54 @@ int main(int argc, char** argv)
         std::ofstream(setup.run_dir + "/op_pattern.sp")
             << ".subckt tx_pattern level vss\nvlevel  level  vss  dc 3\n.ends tx_pattern\n";
 
+        // The window starts after the deserialiser supplies have ramped and
+        // the latches have run for half a nanosecond, so every domain is
+        // powered and switching on the bench clock.
         std::string includes = deck_includes(setup, cells, true);
         std::ostringstream deck;
-        deck << "lane operating point, HBT junctions\n"
+        deck << "lane HBT junctions, powered and clocked\n"
              << includes << parts_includes(setup, true)
              << ".include " << setup.run_dir << "/op_pattern.sp\n"
              << supplies() << deserialiser_supplies() << lane_stimulus(setup, cells, LaneControls{})
+             << ".option klu\n"
              << control_head()
              << "set filetype=ascii\n"
-             << "op\n"
-             << "write op.raw\n"
+             << "tran 10p " << format_number(window_end) << " " << format_number(window_start) << " 2p\n"
+             << "write window.raw\n"
              << control_tail();
-        std::ofstream(setup.run_dir + "/op.sp") << deck.str();
+        std::ofstream(setup.run_dir + "/window.sp") << deck.str();
 
-        RunResult result = run_ngspice(setup, "op.sp", done_marker);
-        auto voltages = read_raw_point(setup.run_dir + "/op.raw");
+        RunResult result = run_ngspice(setup, "window.sp", done_marker);
+        RawData window = read_raw(setup.run_dir + "/window.raw");
+        std::map<std::string, std::size_t> column;
+        for (std::size_t v = 0; v < window.names.size(); ++v) column[window.names[v]] = v;
 
-        std::string top = "xlane padp padn cinp cinn iref en cal pk0 pk1 r0 r1 r2 r3 "
-                        + code_nets("du") + code_nets("dm") + code_nets("dl") + code_nets("dx")
-                        + "cm_ok wordclk vcc vdd vccd vddd 0";
-        for (const auto& line : output_lines()) top += " " + line;
-        top += " rx_lane";
-        auto hbts = find_hbts(included_text(includes, setup.header), top, "npn13G2");
+        auto hbts = find_hbts(included_text(includes, setup.header), lane_instance(), "npn13G2");
         if (hbts.empty()) throw MeasureError("no npn13G2 instance in the lane");
 
-        auto voltage = [&](const std::string& net) {
+        auto voltage = [&](const std::vector<double>& point, const std::string& net) {
             if (net == "0") return 0.0;
-            auto found = voltages.find(net);
-            if (found == voltages.end()) throw MeasureError("no operating-point voltage for net " + net);
-            return found->second;
+            auto found = column.find(net);
+            if (found == column.end()) throw MeasureError("no voltage for net " + net + " in the window");
+            return point[found->second];
         };
 
         const HbtInstance* vce_high = nullptr;
         const HbtInstance* vce_low  = nullptr;
         const HbtInstance* vbe_high = nullptr;
         double vce_max = -1e9, vce_min = 1e9, vbe_max = -1e9;
-        for (const auto& hbt : hbts) {
-            double vce = voltage(hbt.collector) - voltage(hbt.emitter);
-            double vbe = voltage(hbt.base) - voltage(hbt.emitter);
-            if (vce > vce_max) { vce_max = vce; vce_high = &hbt; }
-            if (vce < vce_min) { vce_min = vce; vce_low = &hbt; }
-            if (vbe > vbe_max) { vbe_max = vbe; vbe_high = &hbt; }
+        for (const auto& point : window.points) {
+            for (const auto& hbt : hbts) {
+                double vce = voltage(point, hbt.collector) - voltage(point, hbt.emitter);
+                double vbe = voltage(point, hbt.base) - voltage(point, hbt.emitter);
+                if (vce > vce_max) { vce_max = vce; vce_high = &hbt; }
+                if (vce < vce_min) { vce_min = vce; vce_low = &hbt; }
+                if (vbe > vbe_max) { vbe_max = vbe; vbe_high = &hbt; }
+            }
         }
 
         std::printf("hbt_count = %zu\n", hbts.size());
+        std::printf("window_points = %zu\n", window.points.size());
         std::printf("hbt_vce_max_v = %.4f\n", vce_max);
         std::printf("hbt_vce_min_v = %.4f\n", vce_min);
         std::printf("hbt_vbe_max_v = %.4f\n", vbe_max);

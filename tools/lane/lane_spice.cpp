@@ -377,15 +377,16 @@ RunResult run_ngspice(const Setup& setup, const std::string& deck, const std::st
 // ----------------------------------------------------------------------------
 // ASCII raw
 // ----------------------------------------------------------------------------
-std::map<std::string, double> read_raw_point(const std::string& path)
+RawData read_raw(const std::string& path)
 {
     std::istringstream in(slurp(path));
     std::string line;
-    long count = -1;
-    std::vector<std::string> names;
+    long count = -1, points = -1;
+    RawData raw;
 
     while (std::getline(in, line)) {
         if (line.rfind("No. Variables:", 0) == 0) count = std::atol(line.substr(14).c_str());
+        if (line.rfind("No. Points:", 0) == 0) points = std::atol(line.substr(11).c_str());
         if (line.rfind("Binary:", 0) == 0) throw MeasureError(path + ": raw file is binary");
         if (line.rfind("Variables:", 0) == 0) {
             if (count <= 0) throw MeasureError(path + ": no variable count");
@@ -397,24 +398,38 @@ std::map<std::string, double> read_raw_point(const std::string& path)
                 std::string name = lower(words[1]);
                 if (name.size() > 3 && name.rfind("v(", 0) == 0 && name.back() == ')')
                     name = name.substr(2, name.size() - 3);
-                names.push_back(name);
+                raw.names.push_back(name);
             }
         }
         if (line.rfind("Values:", 0) == 0) break;
     }
-    if (names.empty()) throw MeasureError(path + ": no variables");
+    if (raw.names.empty()) throw MeasureError(path + ": no variables");
+    if (points <= 0) throw MeasureError(path + ": no point count");
 
-    std::map<std::string, double> values;
     std::string word;
-    if (!(in >> word)) throw MeasureError(path + ": no values");
-    for (const auto& name : names) {
-        if (!(in >> word)) throw MeasureError(path + ": values cut short");
-        errno = 0;
-        char* end = nullptr;
-        double value = std::strtod(word.c_str(), &end);
-        if (errno != 0 || *end != '\0') throw MeasureError(path + ": unreadable value '" + word + "'");
-        values[name] = value;
+    for (long p = 0; p < points; ++p) {
+        if (!(in >> word) || std::atol(word.c_str()) != p)
+            throw MeasureError(path + ": point " + std::to_string(p) + " missing");
+        std::vector<double> values;
+        for (std::size_t v = 0; v < raw.names.size(); ++v) {
+            if (!(in >> word)) throw MeasureError(path + ": values cut short");
+            errno = 0;
+            char* end = nullptr;
+            double value = std::strtod(word.c_str(), &end);
+            if (errno != 0 || *end != '\0') throw MeasureError(path + ": unreadable value '" + word + "'");
+            values.push_back(value);
+        }
+        raw.points.push_back(std::move(values));
     }
+    if (in >> word) throw MeasureError(path + ": more values than points");
+    return raw;
+}
+
+std::map<std::string, double> read_raw_point(const std::string& path)
+{
+    RawData raw = read_raw(path);
+    std::map<std::string, double> values;
+    for (std::size_t v = 0; v < raw.names.size(); ++v) values[raw.names[v]] = raw.points.front()[v];
     return values;
 }
 
@@ -489,8 +504,10 @@ std::vector<HbtInstance> find_hbts(const std::string& netlist_text, const std::s
             expand(child, name + ".", inner, depth + 1);
     };
 
+    auto top_lines = logical_lines(top_line);
+    if (top_lines.size() != 1) throw MeasureError("the top instance must be one logical line");
     std::vector<std::string> top;
-    for (const auto& word : split(top_line)) {
+    for (const auto& word : split(top_lines.front())) {
         std::string w = lower(word);
         if (w == "params:" || w.find('=') != std::string::npos) break;
         top.push_back(w);

@@ -78,6 +78,14 @@ std::string format_number(double value);
 // ----------------------------------------------------------------------------
 // ASCII raw files and the HBT instances of a netlist
 // ----------------------------------------------------------------------------
+struct RawData {
+    std::vector<std::string>         names;    // node names without v( )
+    std::vector<std::vector<double>> points;   // one row per point, in names' order
+};
+
+// Every point of an ASCII raw file
+RawData read_raw(const std::string& path);
+
 // Values of the first point of an ASCII raw file, by lower-case vector name.
 std::map<std::string, double> read_raw_point(const std::string& path);
 

@@ -1,0 +1,272 @@
+// ============================================================================
+// model_main.cpp   link model run: training, eyes, drift and error ratio
+// ============================================================================
+#include "core.hpp"
+#include "eye.hpp"
+#include "link.hpp"
+#include "parameters.hpp"
+#include "slice.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <random>
+#include <string>
+
+using namespace model;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Options
+// ----------------------------------------------------------------------------
+struct Options {
+    std::string parameters;
+    std::string core           = "rtl";
+    unsigned    seed           = 1;
+    double      sweep_us       = 100;   // one -20 to 110 C span
+    double      settle_us      = 10;
+    double      training_limit = 200;   // us
+    int         pipeline_words = deserialiser_words;
+    int         phase_steps    = 64;
+    double      target_ratio   = 1e-12;
+    double      dac_mismatch   = 0;     // sigma of the per-slicer DAC gain draw, %
+    bool        trace          = false;
+};
+
+void usage()
+{
+    std::cerr << "usage: model --parameters FILE [--core rtl|stub] [--seed N] [--sweep-us T]\n"
+                 "             [--settle-us T] [--training-limit-us T] [--pipeline-words N]\n"
+                 "             [--dac-mismatch PCT] [--trace]\n";
+}
+
+bool parse_options(int argc, char** argv, Options& options)
+{
+    for (int i = 1; i < argc; ++i) {
+        std::string key = argv[i];
+        if (key == "-h" || key == "--help") { usage(); std::exit(0); }
+        if (key == "--trace") { options.trace = true; continue; }
+        if (i + 1 >= argc) {
+            std::cerr << "model: " << key << " needs a value\n";
+            return false;
+        }
+        std::string text = argv[++i];
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        bool numeric = end != text.c_str() && *end == '\0' && std::isfinite(value);
+
+        if (key == "--parameters")              options.parameters = text;
+        else if (key == "--core")               options.core = text;
+        else if (!numeric) {
+            std::cerr << "model: bad value '" << text << "' for " << key << "\n";
+            return false;
+        }
+        else if (key == "--seed" && value >= 1)              options.seed = static_cast<unsigned>(value);
+        else if (key == "--sweep-us" && value > 0)           options.sweep_us = value;
+        else if (key == "--settle-us" && value >= 0)         options.settle_us = value;
+        else if (key == "--training-limit-us" && value > 0)  options.training_limit = value;
+        else if (key == "--pipeline-words" && value >= 1)    options.pipeline_words = static_cast<int>(value);
+        else if (key == "--dac-mismatch" && value >= 0)      options.dac_mismatch = value;
+        else {
+            std::cerr << "model: unknown option or bad value: " << key << " " << text << "\n";
+            usage();
+            return false;
+        }
+    }
+    if (options.parameters.empty()) {
+        std::cerr << "model: --parameters is needed\n";
+        return false;
+    }
+    if (options.core != "rtl" && options.core != "stub") {
+        std::cerr << "model: --core must be rtl or stub\n";
+        return false;
+    }
+    return true;
+}
+
+void figure(const std::string& name, double value, int decimals)
+{
+    std::printf("%s = %.*f\n", name.c_str(), decimals, value);
+}
+
+void figure(const std::string& name, const std::string& value)
+{
+    std::printf("%s = %s\n", name.c_str(), value.c_str());
+}
+
+long words_for(double microseconds) { return std::lround(microseconds / word_period_us); }
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    Options options;
+    if (!parse_options(argc, argv, options)) return 2;
+
+    try {
+        Parameters parameters = read_parameters(options.parameters);
+        const Condition& nominal = parameters.nominal;
+
+        // DAC gain mismatch, one draw per slicer kept through the drift run
+        std::array<double, slicer_count> draw{1, 1, 1, 1};
+        if (options.dac_mismatch > 0) {
+            std::mt19937_64 random(options.seed + 1000);
+            std::normal_distribution<double> gauss(0.0, options.dac_mismatch / 100);
+            for (double& factor : draw) factor = 1 + gauss(random);
+            for (int s = 0; s < slicer_count; ++s) {
+                parameters.nominal.gain[s] *= draw[s];
+                for (Condition& condition : parameters.drift) condition.gain[s] *= draw[s];
+            }
+        }
+
+        figure("parameters", options.parameters + " (" + parameters.generator + ")");
+        figure("corner", parameters.corner);
+        figure("noise_mv_rms", parameters.noise, 3);
+        figure("jitter_ps_rms", parameters.jitter, 3);
+        if (options.dac_mismatch > 0) {
+            figure("dac_mismatch_pct", options.dac_mismatch, 2);
+            figure("dac_draw_upper", draw[upper], 4);
+            figure("dac_draw_middle", draw[middle], 4);
+            figure("dac_draw_lower", draw[lower], 4);
+            figure("dac_draw_monitor", draw[monitor], 4);
+        }
+
+        // rx_core and the bench clock phase
+        int peaking = parameters.pulses.begin()->first;
+        std::unique_ptr<Core> core;
+        double phase = 0;
+        if (options.core == "rtl") {
+            core    = make_rtl_core();
+            peaking = core->outputs().peaking;
+            phase   = best_phase(parameters, nominal, peaking, options.phase_steps);
+        } else {
+            phase = best_phase(parameters, nominal, peaking, options.phase_steps);
+            Channel channel = make_channel(parameters, nominal, peaking, phase);
+            auto centres = channel.centres();
+            std::array<int, 4> codes{};
+            auto code_for = [&](int slicer, double level) {
+                return static_cast<int>(std::lround((level - nominal.offset[slicer]) /
+                                                    (nominal.gain[slicer] * nominal.step[slicer])));
+            };
+            codes[upper]  = code_for(upper, centres[2]);
+            codes[middle] = code_for(middle, centres[1]);
+            codes[lower]  = code_for(lower, centres[0]);
+            const Taps& x = channel.taps[monitor];
+            codes[monitor] = code_for(monitor, channel.compression(3 * x.cursor()) + channel.ctle_offset);
+            int term = 0;
+            for (int c = 1; c < term_codes; ++c)
+                if (std::fabs(nominal.term_sense[c]) < std::fabs(nominal.term_sense[term])) term = c;
+            core = make_stub_core(codes, peaking, term);
+        }
+        figure("core", core->kind());
+        figure("phase_ps", phase, 2);
+
+        Slice slice(parameters, *core, options.seed, phase, options.pipeline_words);
+        slice.set_condition(nominal);
+        slice.trace = options.trace;
+
+        // reset and training
+        for (int i = 0; i < 8; ++i) slice.step();
+        slice.reset_n   = true;
+        slice.vddd_good = true;
+        long start = slice.words;
+        long limit = words_for(options.training_limit);
+        while (core->outputs().state != state_track && core->outputs().state != state_fail &&
+               slice.words - start < limit)
+            slice.step();
+
+        CoreOutputs trained = core->outputs();
+        if (trained.state != state_track) {
+            figure("training_state", state_name(trained.state));
+            figure("fail_cause", trained.fail_cause, 0);
+            std::cerr << "model: training did not reach TRACK within "
+                      << options.training_limit << " us\n";
+            return 1;
+        }
+        if (core->kind() == "rtl")
+            figure("training_us", (slice.words - start) * word_period_us, 3);
+        figure("peaking_code", trained.peaking, 0);
+        figure("term_code", trained.term_code, 0);
+        auto codes = trained.codes();
+        figure("code_upper", codes[upper], 0);
+        figure("code_middle", codes[middle], 0);
+        figure("code_lower", codes[lower], 0);
+        figure("code_monitor", codes[monitor], 0);
+
+        // eyes at the trained point
+        const Channel& channel = slice.link().channel(trained.peaking);
+        auto prbs = prbs_heights(channel);
+        figure("eye_lower_mv", prbs[0], 2);
+        figure("eye_middle_mv", prbs[1], 2);
+        figure("eye_upper_mv", prbs[2], 2);
+        figure("eye_height_mv", *std::min_element(prbs.begin(), prbs.end()), 2);
+
+        StatisticalEye eye(channel, parameters.noise, parameters.jitter);
+        auto stat = eye.heights(options.target_ratio);
+        figure("stat_eye_lower_mv", stat[0], 2);
+        figure("stat_eye_middle_mv", stat[1], 2);
+        figure("stat_eye_upper_mv", stat[2], 2);
+        std::array<double, 3> thresholds = {threshold(nominal, lower, codes[lower]),
+                                            threshold(nominal, middle, codes[middle]),
+                                            threshold(nominal, upper, codes[upper])};
+        char basis[128];
+        std::snprintf(basis, sizeof basis,
+                      "estimate from the statistical eye at %.3f mV rms noise and %.3f ps rms jitter",
+                      parameters.noise, parameters.jitter);
+        figure("ser_basis", basis);
+        figure("ser_log10", eye.ser_log10(thresholds), 2);
+
+        // drift run
+        slice.counting = true;
+        double temperature = nominal.temperature;
+        double rate        = 130.0 / options.sweep_us * word_period_us;   // C per word
+        auto run_to = [&](double target, double vdd, double vcc) {
+            while (true) {
+                slice.set_condition(parameters.at(temperature, vdd, vcc));
+                slice.step();
+                if (core->outputs().state != state_track) return false;
+                if (temperature == target) return true;
+                temperature = temperature < target ? std::min(target, temperature + rate)
+                                                   : std::max(target, temperature - rate);
+            }
+        };
+        auto settle = [&](double vdd, double vcc) {
+            for (long i = 0; i < words_for(options.settle_us); ++i) {
+                slice.set_condition(parameters.at(temperature, vdd, vcc));
+                slice.step();
+                if (core->outputs().state != state_track) return false;
+            }
+            return true;
+        };
+
+        bool tracking = settle(nominal.vdd, nominal.vcc);
+        auto settings = parameters.supply_settings();
+        for (const auto& [vdd, vcc] : settings) {
+            tracking = tracking && run_to(drift_temperatures.front(), vdd, vcc) &&
+                       run_to(drift_temperatures.back(), vdd, vcc) &&
+                       run_to(nominal.temperature, vdd, vcc);
+            if (!tracking) break;
+        }
+        tracking = tracking && settle(nominal.vdd, nominal.vcc);
+
+        figure("drift_supply_settings", static_cast<double>(settings.size()), 0);
+        figure("drift_us", slice.symbols / word_symbols * word_period_us, 1);
+        figure("drift_symbols", static_cast<double>(slice.symbols), 0);
+        figure("drift_threshold_error_mv", slice.worst_threshold_error, 2);
+        figure("drift_symbol_errors", static_cast<double>(slice.symbol_errors), 0);
+        if (!tracking) {
+            CoreOutputs out = core->outputs();
+            figure("drift_state", state_name(out.state));
+            figure("fail_cause", out.fail_cause, 0);
+            std::cerr << "model: rx_core left TRACK during the drift run\n";
+            return 1;
+        }
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "model: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,262 @@
+// ============================================================================
+// test_model_runs.cpp   tests of the model parameter measurements
+// ============================================================================
+#include "../../tools/lane/model_runs.hpp"
+#include "../../model/parameters.hpp"
+#include "unit_check.hpp"
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+using namespace lane;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+using unit::check;
+using unit::near;
+
+void throws(const std::function<void()>& action, const std::string& name)
+{
+    unit::throws<MeasureError>(action, name);
+}
+
+std::vector<double> grid()
+{
+    std::vector<double> frequency;
+    for (int k = 1; k < frequency_bins; ++k) frequency.push_back(k * frequency_step);
+    return frequency;
+}
+
+// Pure delay of tau with a DC gain of gain
+Spectrum delay_line(double gain, double tau)
+{
+    Spectrum response;
+    for (double f : grid()) response.push_back(gain * std::polar(1.0, -2 * pi * f * tau));
+    return response;
+}
+
+// ----------------------------------------------------------------------------
+// Pulse from the transfer function
+// ----------------------------------------------------------------------------
+void test_pulse()
+{
+    // A delay line returns the symbol itself, 200 ps later, with the ringing
+    // of a transform cut off at 32 GHz.
+    const double tau = 200e-12, spacing = unit_interval / phases_per_ui;
+    SampledPulse pulse = pulse_from_response(0.5, grid(), delay_line(0.5, tau), 10);
+    double top = pulse.samples[pulse.cursor];
+    double middle = tau + bench_edge / 2 + unit_interval / 2;
+    near(pulse.samples[static_cast<std::size_t>(std::lround(middle / spacing))], 0.5, 0.05,
+         "pulse plateau of a delay line");
+    check(top > 0.5 && top < 0.56, "pulse overshoot of the cut transform");
+    check(pulse.cursor * spacing > tau + bench_edge && pulse.cursor * spacing < tau + unit_interval,
+          "pulse cursor inside the delayed symbol");
+    near(pulse.samples[static_cast<std::size_t>(std::lround((tau - 30e-12) / spacing))], 0, 0.01,
+         "pulse quiet before the delay");
+    near(pulse.samples[static_cast<std::size_t>(std::lround((tau + 2 * unit_interval) / spacing))], 0, 0.01,
+         "pulse quiet after the symbol");
+    double sum = 0;
+    for (double v : pulse.samples) sum += v;
+    near(sum / phases_per_ui, 0.5, 0.005, "pulse samples sum to the DC gain");
+    check(pulse.samples.size() % phases_per_ui == 0, "pulse whole UIs");
+    check(pulse.inner_eye < 2 * top && pulse.inner_eye > 2 * top - 0.3, "pulse inner eye with ringing alone");
+
+    // garbled inputs
+    auto short_grid = grid();
+    short_grid.pop_back();
+    throws([&] { pulse_from_response(1, short_grid, delay_line(1, tau), 10); }, "pulse short grid fails");
+    auto shifted = grid();
+    shifted[5] *= 1.01;
+    throws([&] { pulse_from_response(1, shifted, delay_line(1, tau), 10); }, "pulse off-grid frequency fails");
+    throws([&] { pulse_from_response(1, grid(), delay_line(-1, tau), 10); }, "pulse without positive cursor fails");
+    throws([&] { pulse_from_response(1, grid(), delay_line(1, 28e-9), 10); }, "pulse that wraps fails");
+}
+
+void test_best_peaking()
+{
+    SampledPulse small, large;
+    small.inner_eye = 0.05;
+    large.inner_eye = 0.08;
+    check(best_peaking({{0, small}, {1, large}}) == 1, "best peaking, larger second");
+    check(best_peaking({{0, large}, {1, small}}) == 0, "best peaking, larger first");
+    check(best_peaking({{2, small}, {3, small}}) == 2, "best peaking, tie to the lower code");
+    throws([] { best_peaking({}); }, "best peaking of none fails");
+}
+
+// ----------------------------------------------------------------------------
+// Scale, width, crossing and levels
+// ----------------------------------------------------------------------------
+void test_scale()
+{
+    std::vector<double> reference = {0, 1, 3, 2, 0.5};
+    std::vector<double> other;
+    for (double v : reference) other.push_back(0.9 * v);
+    near(fit_scale(reference, other), 0.9, 1e-12, "scale of a scaled copy");
+    throws([] { fit_scale({0, 0}, {1, 1}); }, "scale against zero fails");
+}
+
+void test_width()
+{
+    // single pole: h = exp(-t/tau)/tau has (int h)^2 / int h^2 = 2 tau
+    const double corner = 10e9, tau = 1 / (2 * pi * corner);
+    std::vector<double> frequency;
+    Spectrum response;
+    for (double f = 1e6; f < 2e13; f *= 1.02) {
+        frequency.push_back(f);
+        response.push_back(1.0 / std::complex<double>(1, f / corner));
+    }
+    near(equivalent_width(frequency, response), 2 * tau, 0.01 * 2 * tau, "width of a single pole");
+
+    std::vector<double> narrow(frequency.begin(), frequency.begin() + 100);
+    Spectrum cut(response.begin(), response.begin() + 100);
+    throws([&] { equivalent_width(narrow, cut); }, "width before roll-off fails");
+}
+
+void test_crossing()
+{
+    std::vector<double> input = {-0.3, -0.2, -0.1, 0.0};
+    std::vector<double> output = {-2, -1, 1, 3};
+    near(sweep_crossing(input, output), -0.15, 1e-12, "sweep crossing interpolated");
+    throws([&] { sweep_crossing(input, {1, 2, 3, 4}); }, "sweep without crossing fails");
+    throws([&] { sweep_crossing(input, {-1, 1, -1, 1}); }, "sweep with three crossings fails");
+}
+
+void test_levels()
+{
+    // d = a tanh(x / b) + offset
+    const double a = 0.4, b = 2.5, offset = 0.003;
+    std::vector<double> level, difference, common_mode;
+    for (int i = 0; i <= 24; ++i) {
+        double x = -3 + 0.25 * i;
+        level.push_back(x);
+        difference.push_back(a * std::tanh(x / b) + offset);
+        common_mode.push_back(2.0 + 0.01 * x * x);
+    }
+    LevelSweep sweep = level_sweep(level, difference, common_mode);
+    double slope = a * std::tanh(0.25 / b) / 0.25;
+    near(sweep.offset, offset, 1e-12, "levels offset");
+    near(sweep.slope, slope, 1e-12, "levels slope");
+    near(sweep.common_mode, 2.0, 1e-12, "levels common mode");
+    near(sweep.compression[3], a * std::tanh(3 / b) / (3 * slope), 1e-12, "levels compression at +3");
+    near(sweep.compression[0], sweep.compression[3], 1e-12, "levels compression symmetric");
+    check(sweep.compression[1] > sweep.compression[3], "levels compress more at the outer level");
+
+    std::vector<double> gap_level = level, gap_difference = difference, gap_cm = common_mode;
+    gap_level.erase(gap_level.begin() + 12);
+    gap_difference.erase(gap_difference.begin() + 12);
+    gap_cm.erase(gap_cm.begin() + 12);
+    throws([&] { level_sweep(gap_level, gap_difference, gap_cm); }, "levels without level 0 fail");
+    std::vector<double> falling;
+    for (double d : difference) falling.push_back(-d);
+    throws([&] { level_sweep(level, falling, common_mode); }, "levels with negative gain fail");
+}
+
+void test_term_search()
+{
+    std::vector<double> sense;
+    for (int code = 0; code < 16; ++code) sense.push_back(5.8 - 0.6 * code);   // crosses between 9 and 10
+    check(term_search(sense) == 9, "term search picks the last positive code");
+    std::vector<double> high(16, 1.0), low(16, -1.0);
+    check(term_search(high) == 15, "term search at the top");
+    check(term_search(low) == 0, "term search at the bottom");
+    throws([] { term_search(std::vector<double>(15, 1.0)); }, "term search of 15 codes fails");
+}
+
+// ----------------------------------------------------------------------------
+// Drift points and the parameter file
+// ----------------------------------------------------------------------------
+void test_drift_points()
+{
+    auto typical = drift_points(1.2, 2.5, 27);
+    check(typical.size() == 9, "tt has nine drift points");
+    near(typical.front().temperature, 27, 0, "tt first point is its own");
+    auto slow = drift_points(1.14, 2.375, 110);
+    check(slow.size() == 6, "slow has six drift points");
+    bool inside = true;
+    for (const auto& p : slow) inside = inside && p.vdd <= 1.2 + 1e-9 && p.vcc <= 2.5 + 1e-9;
+    check(inside, "slow steps only up to nominal");
+    auto fast = drift_points(1.26, 2.625, -20);
+    bool above = true;
+    for (const auto& p : fast) above = above && p.vdd >= 1.2 - 1e-9;
+    check(fast.size() == 6 && above, "fast steps only down to nominal");
+    throws([] { drift_points(1.3, 2.7, 27); }, "supplies beyond 1.05 fail");
+    throws([] { drift_points(1.2, 2.375, 27); }, "supplies at unequal fractions fail");
+}
+
+void test_temperature_runs()
+{
+    auto points = drift_points(1.2, 2.5, 27);
+    auto runs = temperature_runs(points, 0);
+    check(runs.size() == 3, "tt drift points fall into three temperature runs");
+    check(runs.front().points.front() == 0, "the corner's own point opens the first run");
+    std::size_t covered = 0;
+    bool alike = true;
+    for (const auto& run : runs) {
+        covered += run.points.size();
+        for (std::size_t i : run.points) alike = alike && points[i].temperature == run.temperature;
+    }
+    check(covered == points.size() && alike, "every point runs once at its own temperature");
+    auto later = temperature_runs(points, 1);
+    check(later.size() == 3 && later.front().points.front() == 1, "runs may start past the corner's own point");
+    check(temperature_runs(points, points.size()).empty(), "no points, no runs");
+}
+
+void test_parameter_text()
+{
+    ParameterSet set;
+    set.corner = "nokit_tt";
+    set.pulses[1] = pulse_from_response(0.09, grid(), delay_line(0.09, 300e-12), 20);
+    set.aperture = 12;
+    set.cm_ok    = true;
+    set.noise    = 1.1;
+    set.jitter   = 0.3;
+    for (const auto& point : drift_points(1.2, 2.5, 27)) {
+        ConditionFigures c;
+        c.point       = point;
+        c.compression = {0.97, 0.99, 0.99, 0.97};
+        c.offset      = {0.1, -0.1, 0.2, 0};
+        c.step        = {1.6, 1.6, 1.6, 1.6};
+        c.gain        = {1, 1.01, 0.99, 1};
+        c.delay       = {-4, -4, -4, -4};
+        for (int code = 0; code < 16; ++code) c.term_sense.push_back(6 - 0.6 * code);
+        set.conditions.push_back(c);
+    }
+    std::string text = parameter_text(set, "# test set, written by test_model_runs");
+    model::Parameters parsed = model::parse_parameters(text, "written");
+    check(parsed.generator == "test_model_runs", "written file names its generator");
+    check(parsed.drift.size() == 9, "written file holds every drift point");
+    near(parsed.pulse(1).samples[parsed.pulse(1).cursor], 1e3 * set.pulses[1].samples[set.pulses[1].cursor], 0.01,
+         "written pulse in mV");
+    near(parsed.nominal.gain[1], 1.01, 1e-9, "written gain");
+
+    set.conditions.front().term_sense.pop_back();
+    bool rejected = false;
+    try {
+        model::parse_parameters(parameter_text(set, "# test set, written by test_model_runs"), "short");
+    } catch (const model::ParameterError&) {
+        rejected = true;
+    }
+    check(rejected, "a short term_sense row does not parse");
+}
+
+}  // namespace
+
+int main()
+{
+    test_pulse();
+    test_best_peaking();
+    test_scale();
+    test_width();
+    test_crossing();
+    test_levels();
+    test_term_search();
+    test_drift_points();
+    test_temperature_runs();
+    test_parameter_text();
+    return unit::summary("");
+}

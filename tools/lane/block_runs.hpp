@@ -1,0 +1,86 @@
+// ============================================================================
+// block_runs.hpp   block decks that feed the lane and the link model
+// ============================================================================
+#pragma once
+
+#include "lane_deck.hpp"
+#include "lane_measure.hpp"
+#include "lane_spice.hpp"
+
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace lane {
+
+// ----------------------------------------------------------------------------
+// Constants of the bench
+// ----------------------------------------------------------------------------
+constexpr double unit_interval = 62.5e-12;
+constexpr double bench_edge    = 15e-12;
+
+// Every run stops a little past a round time. A run whose last step fell a
+// rounding error short of the stop time failed there with a vanishing step.
+constexpr double stop_margin   = 3.7e-12;
+
+// Steps that reach the slicer within a few ps of its trip point may go
+// either way, because the latch keeps a trace of its last decision.
+constexpr double aperture_band = 3e-12;
+constexpr int    code_lowest   = -256;
+constexpr int    code_highest  = 255;
+
+struct Options {
+    std::string           corner      = "tt";
+    std::string           run_dir;
+    std::set<std::string> behavioural;
+    std::string           prbs_tool   = "build/bin/prbs_pwl";
+    long                  symbols     = 344;
+    long                  tail_ui     = 88;
+    double                max_step    = 2e-12;   // block decks
+    double                lane_step   = 3e-12;   // the whole lane, see failures 7.10
+    bool                  lane        = true;
+};
+
+struct Context {
+    Setup      setup;
+    CellChoice cells;
+    Options    options;
+    double     cpu_seconds = 0;
+};
+
+void                          figure(const std::string& name, double value);
+void                          write_text(const std::string& path, const std::string& text);
+std::string                   fmt(double value);
+
+// `name = value` lines that a deck echoed into its log
+std::map<std::string, double> echoed(const std::string& log);
+
+// Value of a line "Label text = number" that `rusage all` printed
+double                        usage_value(const std::string& log, const std::string& label);
+
+RunResult run(Context& context, const std::string& deck_name, const std::string& deck);
+
+// ----------------------------------------------------------------------------
+// Block runs
+// ----------------------------------------------------------------------------
+// Termination code whose differential resistance at DC is nearest 100 ohm
+int termination_code(Context& context);
+
+struct FrontEnd {
+    std::vector<Pulse> pulses;        // one per peaking code
+    std::size_t        pk = 0;
+    double             common_mode = 0;
+};
+
+// Pulse responses at the slicer inputs, one loaded front end per peaking code
+FrontEnd measure_front_end(Context& context, int rcode);
+
+// Threshold against DAC code, four slicers in the lane's clock group
+DacFit measure_dac(Context& context, double common_mode);
+
+// Delay from the bench clock crossing to the latest data step that still
+// reaches the decision
+double measure_aperture(Context& context, double common_mode);
+
+}  // namespace lane

@@ -1,0 +1,871 @@
+// ============================================================================
+// model_runs.cpp   block runs that write the link model parameters
+// ============================================================================
+#include "model_runs.hpp"
+
+#include "spectrum.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <numeric>
+#include <sstream>
+
+namespace lane {
+
+// ----------------------------------------------------------------------------
+// Conditions
+// ----------------------------------------------------------------------------
+std::vector<DriftPoint> drift_points(double vdd, double vcc, double temperature)
+{
+    const double ratio = vdd / vdd_nominal;
+    if (std::fabs(vcc / vcc_nominal - ratio) > 1e-6)
+        throw MeasureError("vdd and vcc are not at the same fraction of nominal");
+    if (ratio < 0.95 - 1e-9 || ratio > 1.05 + 1e-9)
+        throw MeasureError("the corner's supplies lie outside 0.95 to 1.05 of nominal");
+
+    std::vector<double> ratios = {ratio};
+    for (double next : {ratio - 0.05, ratio + 0.05})
+        if (next > 0.95 - 1e-9 && next < 1.05 + 1e-9) ratios.push_back(next);
+
+    std::vector<DriftPoint> points;
+    points.push_back({temperature, vdd, vcc});
+    for (double r : ratios)
+        for (double t : {-20.0, 27.0, 110.0}) {
+            DriftPoint p{t, vdd_nominal * r, vcc_nominal * r};
+            bool own = std::fabs(t - temperature) < 1e-9 && std::fabs(r - ratio) < 1e-9;
+            if (!own) points.push_back(p);
+        }
+    return points;
+}
+
+std::vector<TemperatureRun> temperature_runs(const std::vector<DriftPoint>& points, std::size_t first)
+{
+    std::vector<TemperatureRun> runs;
+    for (std::size_t i = first; i < points.size(); ++i) {
+        auto same = [&](const TemperatureRun& run) { return std::fabs(run.temperature - points[i].temperature) < 1e-9; };
+        auto found = std::find_if(runs.begin(), runs.end(), same);
+        if (found == runs.end()) runs.push_back({points[i].temperature, {i}});
+        else found->points.push_back(i);
+    }
+    return runs;
+}
+
+// ----------------------------------------------------------------------------
+// Measurements
+// ----------------------------------------------------------------------------
+SampledPulse pulse_from_response(double dc_response, const std::vector<double>& frequency,
+                                 const Spectrum& response, int tail_ui)
+{
+    if (frequency.size() != static_cast<std::size_t>(frequency_bins - 1) ||
+        response.size() != frequency.size())
+        throw MeasureError("pulse: expected " + std::to_string(frequency_bins - 1) + " frequencies");
+    for (std::size_t k = 0; k < frequency.size(); ++k)
+        if (std::fabs(frequency[k] - (k + 1) * frequency_step) > 1e-6 * frequency_step)
+            throw MeasureError("pulse: frequency " + std::to_string(k + 1) + " is off the grid");
+
+    // response times the spectrum of one symbol
+    std::vector<spectrum::Complex> one_sided(frequency_bins);
+    one_sided[0] = dc_response * spectrum::trapezoid_spectrum(0, 1, 0, bench_edge, unit_interval);
+    for (int k = 1; k < frequency_bins; ++k)
+        one_sided[k] = response[k - 1] *
+                       spectrum::trapezoid_spectrum(k * frequency_step, 1, 0, bench_edge, unit_interval);
+
+    std::vector<double> waveform;
+    if (!spectrum::inverse_real(one_sided, frequency_step, transform_size, waveform))
+        throw MeasureError("pulse: inverse transform failed");
+
+    // The last quarter of the window stands for negative time and must be quiet.
+    const std::size_t half = transform_size / 2;
+    auto peak = std::max_element(waveform.begin(), waveform.begin() + half);
+    if (!(*peak > 0)) throw MeasureError("pulse: no positive main cursor");
+    double wrapped = 0;
+    for (std::size_t n = 3 * transform_size / 4; n < waveform.size(); ++n)
+        wrapped = std::max(wrapped, std::fabs(waveform[n]));
+    if (wrapped > 0.02 * *peak) throw MeasureError("pulse: the response does not settle in the window");
+
+    SampledPulse pulse;
+    pulse.cursor  = static_cast<int>(peak - waveform.begin());
+    pulse.dc_gain = dc_response;
+    std::size_t count = phases_per_ui * (pulse.cursor / phases_per_ui + 1 + tail_ui);
+    if (count > half) throw MeasureError("pulse: tail longer than half the window");
+    pulse.samples.assign(waveform.begin(), waveform.begin() + count);
+
+    double distortion = 0;
+    for (int n = pulse.cursor % phases_per_ui; n < static_cast<int>(count); n += phases_per_ui)
+        if (n != pulse.cursor) distortion += std::fabs(pulse.samples[n]);
+    pulse.inner_eye = 2 * pulse.samples[pulse.cursor] - 6 * distortion;
+    return pulse;
+}
+
+int best_peaking(const std::map<int, SampledPulse>& pulses)
+{
+    if (pulses.empty()) throw MeasureError("no pulse responses to choose from");
+    int best = pulses.begin()->first;
+    for (const auto& [peaking, pulse] : pulses)
+        if (pulse.inner_eye > pulses.at(best).inner_eye) best = peaking;
+    return best;
+}
+
+double fit_scale(const std::vector<double>& reference, const std::vector<double>& other)
+{
+    std::size_t count = std::min(reference.size(), other.size());
+    double cross = 0, energy = 0;
+    for (std::size_t i = 0; i < count; ++i) {
+        cross  += reference[i] * other[i];
+        energy += reference[i] * reference[i];
+    }
+    if (!(energy > 0)) throw MeasureError("scale fit against an empty reference");
+    return cross / energy;
+}
+
+double equivalent_width(const std::vector<double>& frequency, const Spectrum& response)
+{
+    if (frequency.size() < 2 || frequency.size() != response.size())
+        throw MeasureError("equivalent width: no response");
+    for (std::size_t k = 1; k < frequency.size(); ++k)
+        if (!(frequency[k] > frequency[k - 1])) throw MeasureError("equivalent width: frequencies not rising");
+
+    // flat below the first point, trapezoids above
+    double energy = std::norm(response[0]) * frequency[0];
+    for (std::size_t k = 1; k < frequency.size(); ++k)
+        energy += 0.5 * (std::norm(response[k - 1]) + std::norm(response[k])) * (frequency[k] - frequency[k - 1]);
+    if (std::abs(response.back()) > 0.05 * std::abs(response.front()))
+        throw MeasureError("equivalent width: the response has not rolled off at the last frequency");
+    return std::norm(response[0]) / (2 * energy);
+}
+
+double sweep_crossing(const std::vector<double>& input, const std::vector<double>& output)
+{
+    if (input.size() != output.size() || input.size() < 2) throw MeasureError("sweep: unequal columns");
+    auto found = crossings(input, output, 0.0, 0);
+    if (found.size() != 1)
+        throw MeasureError("sweep: the output crosses zero " + std::to_string(found.size()) + " times, not once");
+    return found.front();
+}
+
+LevelSweep level_sweep(const std::vector<double>& level, const std::vector<double>& difference,
+                       const std::vector<double>& common_mode)
+{
+    if (level.size() != difference.size() || level.size() != common_mode.size() || level.size() < 5)
+        throw MeasureError("level sweep: unequal columns");
+    if (level.front() > -3 + 1e-9 || level.back() < 3 - 1e-9)
+        throw MeasureError("level sweep: does not span -3 to +3");
+    for (double held : {-0.25, 0.0, 0.25})
+        if (std::none_of(level.begin(), level.end(), [&](double x) { return std::fabs(x - held) < 1e-9; }))
+            throw MeasureError("level sweep: no point at level " + std::to_string(held));
+
+    LevelSweep sweep;
+    sweep.offset      = interpolate(level, difference, 0.0);
+    sweep.common_mode = interpolate(level, common_mode, 0.0);
+    sweep.slope       = (interpolate(level, difference, 0.25) - interpolate(level, difference, -0.25)) / 0.5;
+    if (!(sweep.slope > 0)) throw MeasureError("level sweep: no positive gain at level 0");
+    const double levels[4] = {-3, -1, 1, 3};
+    for (int k = 0; k < 4; ++k)
+        sweep.compression[k] = (interpolate(level, difference, levels[k]) - sweep.offset) / (levels[k] * sweep.slope);
+    return sweep;
+}
+
+int term_search(const std::vector<double>& sense)
+{
+    if (sense.size() != 16) throw MeasureError("term search needs 16 codes");
+    int code = 0;
+    for (int weight = 8; weight > 0; weight /= 2)
+        if (sense[code + weight] > 0) code += weight;
+    return code;
+}
+
+// ----------------------------------------------------------------------------
+// Parameter file
+// ----------------------------------------------------------------------------
+namespace {
+
+std::string join(const double* values, std::size_t count, const char* format = "%.5g")
+{
+    std::string text;
+    char buffer[64];
+    for (std::size_t i = 0; i < count; ++i) {
+        std::snprintf(buffer, sizeof buffer, format, values[i]);
+        text += (i ? " " : "") + std::string(buffer);
+    }
+    return text;
+}
+
+template <typename Array>
+std::string join(const Array& values)
+{
+    return join(values.data(), values.size());
+}
+
+}  // namespace
+
+std::string parameter_text(const ParameterSet& set, const std::string& generator_line)
+{
+    if (set.conditions.empty()) throw MeasureError("no conditions to write");
+    const ConditionFigures& own = set.conditions.front();
+
+    std::ostringstream text;
+    text << generator_line << "\n"
+         << "# Every figure is from a schematic run of the blocks at this corner.\n\n";
+    char line[160];
+    std::snprintf(line, sizeof line, "%-14s%s\n", "corner", set.corner.c_str());
+    text << line;
+    std::snprintf(line, sizeof line, "%-14s%g\n", "temperature", own.point.temperature);
+    text << line;
+    std::snprintf(line, sizeof line, "%-14s%g %g\n", "supplies", own.point.vdd, own.point.vcc);
+    text << line;
+    std::snprintf(line, sizeof line, "%-14s%g\n\n", "ui", unit_interval * 1e12);
+    text << line;
+
+    text << "# peaking code, cursor index, 16 samples per UI (mV per level unit)\n";
+    for (const auto& [peaking, pulse] : set.pulses) {
+        std::vector<double> millivolts;
+        for (double v : pulse.samples) millivolts.push_back(v * 1e3);
+        text << "pulse         " << peaking << " " << pulse.cursor << " "
+             << join(millivolts.data(), millivolts.size(), "%.4g") << "\n";
+    }
+
+    auto row = [&](const char* key, const std::string& values) {
+        char head[32];
+        std::snprintf(head, sizeof head, "%-14s", key);
+        text << head << values << "\n";
+    };
+    text << "\n# slicer order U M L X\n";
+    row("delay", join(own.delay));
+    row("aperture", join(&set.aperture, 1));
+    row("compression", join(own.compression));
+    row("ctle_offset", join(&own.ctle_offset, 1));
+    row("offset", join(own.offset));
+    row("step", join(own.step));
+    row("gain", join(own.gain));
+    row("term_sense", join(own.term_sense.data(), own.term_sense.size()));
+    row("cm_ok", set.cm_ok ? "1" : "0");
+    row("noise", join(&set.noise, 1));
+    row("jitter", join(&set.jitter, 1));
+
+    text << "\n# drift at -20, 27 and 110 C, each supply pair\n";
+    for (std::size_t i = 1; i < set.conditions.size(); ++i) {
+        const ConditionFigures& c = set.conditions[i];
+        char head[64];
+        std::snprintf(head, sizeof head, "drift  %4g %-5g %-6g", c.point.temperature, c.point.vdd, c.point.vcc);
+        auto drift = [&](const char* quantity, const std::string& values) {
+            char name[32];
+            std::snprintf(name, sizeof name, " %-13s", quantity);
+            text << head << name << values << "\n";
+        };
+        drift("pulse_scale", join(&c.pulse_scale, 1));
+        drift("ctle_offset", join(&c.ctle_offset, 1));
+        drift("compression", join(c.compression));
+        drift("offset", join(c.offset));
+        drift("step", join(c.step));
+        drift("gain", join(c.gain));
+        drift("delay", join(c.delay));
+        drift("term_sense", join(c.term_sense.data(), c.term_sense.size()));
+    }
+    return text.str();
+}
+
+// ----------------------------------------------------------------------------
+// Deck pieces
+// ----------------------------------------------------------------------------
+namespace {
+
+// Every logic high is tied to vdd through hi, so that it follows the supply
+// steps of the drift table. The bench reference keeps its own supply.
+std::string stepped_supplies(const std::string& bench_parameters)
+{
+    return "* Emitter nodes above switched-off pairs float at the operating point.\n"
+           ".option rshunt=1e10\n"
+           "vvcc    vcc    0    dc {vcc}\n"
+           "vvdd    vdd    0    dc {vdd}\n"
+           "vhi     hi     vdd  dc 0\n"
+           "vbench  vbench 0    dc {vdd}\n"
+           "xbench  iref   rcal vbench 0  bench_bias " + bench_parameters + "\n"
+           "ven     en     hi   dc 0\n"
+           "vcal    cal    0    dc 0\n";
+}
+
+// A reset brings back the deck's own sources, so every altered source is set
+// after it.
+std::string set_supplies(const DriftPoint& point)
+{
+    return "reset\n"
+           "alter vvcc dc = " + fmt(point.vcc) + "\n"
+           "alter vvdd dc = " + fmt(point.vdd) + "\n";
+}
+
+// Each temperature has its own run. Its .temp line follows the header's and
+// overrides it.
+std::string temperature_card(double temperature)
+{
+    return ".temp " + fmt(temperature) + "\n";
+}
+
+// Deck name for one temperature, e.g. front_end_drift_m20.sp
+std::string deck_at(const std::string& stem, double temperature)
+{
+    std::string degrees = fmt(std::fabs(temperature));
+    return stem + "_" + (temperature < 0 ? "m" : "") + degrees + ".sp";
+}
+
+std::string termination_sources(int rcode)
+{
+    std::ostringstream text;
+    for (int b = 0; b < 4; ++b)
+        text << "vr" << b << "  r" << b << "  " << (((rcode >> b) & 1) ? "hi" : "0") << "  dc 0\n";
+    return text.str();
+}
+
+const char* const follower_load =
+    ".subckt decoder_input inp inn vcc vss\n"
+    "xqp  vcc  inp  ep  vss  npn13G2 Nx=2\n"
+    "xqn  vcc  inn  en  vss  npn13G2 Nx=2\n"
+    "isp  ep   vss  0.3m\n"
+    "isn  en   vss  0.3m\n"
+    "cwp  inp  vss  10f\n"
+    "cwn  inn  vss  10f\n"
+    ".ends decoder_input\n";
+
+std::string bias_instance()
+{
+    return "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n";
+}
+
+Spectrum complex_columns(const Table& table, std::size_t real, std::size_t imaginary)
+{
+    Spectrum values;
+    for (std::size_t i = 0; i < table.rows(); ++i)
+        values.emplace_back(table.columns[real][i], table.columns[imaginary][i]);
+    return values;
+}
+
+double echoed_value(const std::map<std::string, double>& values, const std::string& name)
+{
+    auto found = values.find(name);
+    if (found == values.end()) throw MeasureError("the deck printed no value for " + name);
+    return found->second;
+}
+
+void report_cpu(const std::string& deck, const RunResult& result)
+{
+    std::string stem = deck.substr(0, deck.rfind(".sp"));
+    figure("cpu_" + stem + "_seconds", result.cpu_seconds);
+}
+
+// The operating point of the front end with whole slicers as its loads
+// failed every stepping method, so each load is the slicer's preamp as
+// circuits/slicer/slicer.sp draws it, which must be kept in step with it.
+const char* const preamp_load =
+    ".subckt slicer_preamp inp inn prp prn ibias vcc vss\n"
+    "xqp1  prn  inp  pep  vss  npn13G2 Nx=2\n"
+    "xqp2  prp  inn  pen  vss  npn13G2 Nx=2\n"
+    "xre   pep  pen  vss  rppd w=2u l=7.66u\n"
+    "xrlp  vcc  prp  vss  rppd w=4u l=4.44u\n"
+    "xrln  vcc  prn  vss  rppd w=4u l=4.44u\n"
+    "cwpp  prp  vss  5f\n"
+    "cwpn  prn  vss  5f\n"
+    "xrsp  pep  ptp  vss  rppd w=2u l=4.28u\n"
+    "xrsn  pen  ptn  vss  rppd w=2u l=4.28u\n"
+    "xmtp  ptp  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=6 ad=1.16p as=1.16p pd=8.58u ps=8.58u\n"
+    "xmtn  ptn  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=6 ad=1.16p as=1.16p pd=8.58u ps=8.58u\n"
+    ".ends slicer_preamp\n";
+
+// Loaded front end. The transmitter level is the global net tx_level, which
+// one source drives for DC, AC and noise analyses alike.
+std::string front_end_deck(Context& context, const std::string& title, int rcode)
+{
+    std::ostringstream deck;
+    deck << title << "\n"
+         << deck_includes(context.setup, context.cells, false)
+         << parts_includes(context.setup, true)
+         << preamp_load
+         << ".global tx_level\n"
+         << ".subckt tx_pattern level vss\n"
+         << "elevel  level  vss  tx_level 0  1\n"
+         << ".ends tx_pattern\n"
+         << "vlevel  tx_level 0  dc 0  ac 1\n"
+         << stepped_supplies("")
+         << bias_instance()
+         << termination_sources(rcode)
+         << "vpk0  pk0  0  dc 0\n"
+         << "vpk1  pk1  0  dc 0\n"
+         << "xtx   tp tn 0  tx_driver\n"
+         << "xch   tp tn padp padn  channel\n"
+         << "xpadp padp vcc 0  rx_pad\n"
+         << "xpadn padn vcc 0  rx_pad\n"
+         << "xfe   padp padn op on r0 r1 r2 r3 vref ib_data en cal cmok pk0 pk1 vcc vdd 0  rx_frontend\n"
+         << "cwp   op  0  20f\n"
+         << "cwn   on  0  20f\n";
+    for (int s = 0; s < 4; ++s)
+        deck << "xs" << s << "  op on pr" << s << "p pr" << s << "n ib_data vcc 0  slicer_preamp\n";
+    return deck.str();
+}
+
+std::string peaking_levels(int peaking, double vdd)
+{
+    return "alter vpk0 dc = " + std::string((peaking & 1) ? fmt(vdd) : "0") + "\n"
+           "alter vpk1 dc = " + std::string((peaking & 2) ? fmt(vdd) : "0") + "\n";
+}
+
+// The grid must land on k * frequency_step exactly, so it is written in full.
+std::string ac_grid()
+{
+    char text[96];
+    std::snprintf(text, sizeof text, "ac lin %d %.12g %.12g\n", frequency_bins - 1, frequency_step,
+                  (frequency_bins - 1) * frequency_step);
+    return text;
+}
+
+// The response at 1 kHz stands for DC.
+std::string dc_response(const std::string& name)
+{
+    return "ac lin 1 1e3 1e3\n"
+           "let h0 = mean(real(v(op)-v(on)))\n"
+           "echo " + name + " = $&h0\n";
+}
+
+std::string level_sweep_commands(const std::string& file)
+{
+    return "dc vlevel -3 3 0.25\n"
+           "let diff = v(op)-v(on)\n"
+           "let cm = (v(op)+v(on))/2\n"
+           "wrdata " + file + " diff cm\n";
+}
+
+LevelSweep read_level_sweep(const std::string& path)
+{
+    Table table = read_table(path);
+    if (table.columns.size() != 3) throw MeasureError(path + ": expected 3 columns");
+    return level_sweep(table.time(), table.columns[1], table.columns[2]);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// term_cal code table
+// ----------------------------------------------------------------------------
+std::vector<std::vector<double>> measure_term_sense(Context& context, const std::vector<DriftPoint>& points)
+{
+    // The code is a swept voltage that the bits follow, so the whole table at
+    // one condition is one sweep. Each operating point on its own took two
+    // gmin steppings, and bits moving linearly between codes saved nothing.
+    std::ostringstream circuit;
+    circuit << "term_cal comparator input per termination code\n"
+            << deck_includes(context.setup, context.cells, false)
+            << parts_includes(context.setup, false)
+            << "vvcc    vcc    0  dc {vcc}\n"
+            << "vvdd    vdd    0  dc {vdd}\n"
+            << "vbench  vbench 0  dc {vdd}\n"
+            << "xbench  iref   rcal  vbench 0  bench_bias current=20u resistance=500\n"
+            << "* The replica sits at the pad common mode that the shifter leaves, the\n"
+            << "* far-end common mode plus 55 ohm times the shift current.\n"
+            << "vcm     padcm  0  dc {0.936*vcm_far+0.085}\n"
+            << "vcode   code   0  dc 0\n";
+    for (int b = 0; b < 4; ++b) {
+        int weight = 1 << b;
+        circuit << "br" << b << "  r" << b << "  0  v = v(vdd)*(floor(v(code)/" << weight << "+0.01)-2*floor(v(code)/"
+                << 2 * weight << "+0.01))\n";
+    }
+    circuit << "xcal  rcal padcm r0 r1 r2 r3 iref cmp vcc vdd 0  term_cal\n";
+
+    for (const TemperatureRun& group : temperature_runs(points, 0)) {
+        std::ostringstream deck;
+        deck << circuit.str() << temperature_card(group.temperature) << control_head();
+        for (std::size_t i : group.points)
+            deck << set_supplies(points[i])
+                 << "dc vcode 0 15 1\n"
+                 << "let sense = 1000*(v(xcal.s1)-v(xcal.s2))\n"
+                 << "wrdata term_sense_" << i << ".txt sense\n";
+        deck << control_tail();
+
+        std::string name = deck_at("term_sense", group.temperature);
+        report_cpu(name, run(context, name, deck.str()));
+    }
+
+    std::vector<std::vector<double>> table;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        Table sweep = read_table(context.setup.run_dir + "/term_sense_" + std::to_string(i) + ".txt");
+        if (sweep.columns.size() != 2 || sweep.rows() != 16) throw MeasureError("term_sense: expected 16 codes");
+        for (int code = 0; code < 16; ++code)
+            if (std::fabs(sweep.time()[code] - code) > 1e-6) throw MeasureError("term_sense: codes out of order");
+        table.push_back(sweep.columns[1]);
+    }
+    return table;
+}
+
+// ----------------------------------------------------------------------------
+// Front end at the corner's own condition
+// ----------------------------------------------------------------------------
+FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
+{
+    const double vdd = context.setup.vdd;
+    std::ostringstream deck;
+    deck << front_end_deck(context, "loaded front end, transfer and noise per peaking code", rcode)
+         << control_head()
+         << "op\n"
+         << "let cmok_high = v(cmok) gt v(vdd)/2\n"
+         << "echo cm_ok = $&cmok_high\n";
+    for (int pk = 0; pk < 4; ++pk) {
+        std::string p = std::to_string(pk);
+        deck << peaking_levels(pk, vdd)
+             << ac_grid()
+             << "let hr = real(v(op)-v(on))\n"
+             << "let hi = imag(v(op)-v(on))\n"
+             << "let gr = real(v(pr0p)-v(pr0n))\n"
+             << "let gi = imag(v(pr0p)-v(pr0n))\n"
+             << "wrdata front_ac_pk" << p << ".txt hr hi gr gi\n"
+             << dc_response("dc_response_pk" + p)
+             << "noise v(pr0p,pr0n) vlevel dec 10 10meg 32g\n"
+             << "echo noise_preamp_pk" << p << " = $&onoise_total\n";
+    }
+    deck << peaking_levels(0, vdd) << level_sweep_commands("front_levels.txt") << control_tail();
+
+    RunResult result = run(context, "front_end.sp", deck.str());
+    report_cpu("front_end", result);
+    auto values = echoed(result.log);
+
+    FrontEndNominal front;
+    front.cm_ok  = echoed_value(values, "cm_ok") > 0.5;
+    front.levels = read_level_sweep(context.setup.run_dir + "/front_levels.txt");
+    for (int pk = 0; pk < 4; ++pk) {
+        std::string p = std::to_string(pk);
+        Table table = read_table(context.setup.run_dir + "/front_ac_pk" + p + ".txt");
+        if (table.columns.size() != 5) throw MeasureError("front_ac_pk" + p + ".txt: expected 5 columns");
+        Spectrum front_end = complex_columns(table, 1, 2);
+        Spectrum preamp    = complex_columns(table, 3, 4);
+        front.pulses[pk] = pulse_from_response(echoed_value(values, "dc_response_pk" + p), table.time(),
+                                               front_end, 40);
+
+        // preamp output noise referred to its input by the gain at the lowest frequency
+        double preamp_gain = std::abs(preamp.front()) / std::abs(front_end.front());
+        if (!(preamp_gain > 0.1)) throw MeasureError("preamp gain below 0.1 at the lowest frequency");
+        front.noise[pk] = echoed_value(values, "noise_preamp_pk" + p) / preamp_gain;
+    }
+    return front;
+}
+
+// ----------------------------------------------------------------------------
+// Front end over the drift points
+// ----------------------------------------------------------------------------
+FrontEndDrift measure_front_end_drift(Context& context, int rcode, int peaking,
+                                      const std::vector<DriftPoint>& points)
+{
+    std::map<std::string, double> values;
+    for (const TemperatureRun& group : temperature_runs(points, 1)) {
+        std::ostringstream deck;
+        deck << front_end_deck(context, "loaded front end over supplies at one temperature", rcode)
+             << temperature_card(group.temperature) << control_head();
+        // At -20 C the level sweep left the HBT self-heating state at NaN, and
+        // the AC analysis after it crashed ngspice. Each point therefore runs
+        // its AC analyses first and its level sweep last.
+        for (std::size_t i : group.points) {
+            std::string id = std::to_string(i);
+            deck << set_supplies(points[i])
+                 << peaking_levels(peaking, points[i].vdd)
+                 << ac_grid()
+                 << "let hr = real(v(op)-v(on))\n"
+                 << "let hi = imag(v(op)-v(on))\n"
+                 << "wrdata drift_ac_" << id << ".txt hr hi\n"
+                 << dc_response("dc_response_" + id)
+                 << level_sweep_commands("drift_levels_" + id + ".txt");
+        }
+        deck << control_tail();
+
+        std::string name = deck_at("front_end_drift", group.temperature);
+        RunResult result = run(context, name, deck.str());
+        report_cpu(name, result);
+        for (const auto& [key, value] : echoed(result.log)) values[key] = value;
+    }
+
+    FrontEndDrift drift;
+    for (std::size_t i = 1; i < points.size(); ++i) {
+        std::string id = std::to_string(i);
+        drift.levels.push_back(read_level_sweep(context.setup.run_dir + "/drift_levels_" + id + ".txt"));
+        Table table = read_table(context.setup.run_dir + "/drift_ac_" + id + ".txt");
+        if (table.columns.size() != 3) throw MeasureError("drift_ac_" + id + ".txt: expected 3 columns");
+        drift.pulses.push_back(pulse_from_response(echoed_value(values, "dc_response_" + id), table.time(),
+                                                   complex_columns(table, 1, 2), 40));
+    }
+    return drift;
+}
+
+// ----------------------------------------------------------------------------
+// Slicer thresholds at two codes, and the slicer's input window
+// ----------------------------------------------------------------------------
+namespace {
+
+// One clk_buf with a first divider as its other load, four slicers whose
+// outputs drive follower pairs, as in the lane's clock group. Every slicer
+// takes its DAC bits from the same nets.
+std::string slicer_group(const std::string& clock, const std::vector<std::string>& data_p,
+                         const std::vector<std::string>& data_n, const std::string& code_nets, bool divider)
+{
+    std::ostringstream text;
+    text << "xsrc  cinp cinn 0  " << clock << "\n"
+         << "xclk  cinp cinn ckp ckn ib_clk vcc 0  clk_buf\n";
+    if (divider) text << "xdiv  ckn ckp dqp dqn ib_clk vcc 0  cml_div2 units=15\n";
+    for (int s = 0; s < 4; ++s) {
+        std::string id = std::to_string(s);
+        text << "xs" << id << "  " << data_p[s] << " " << data_n[s] << " ckp ckn o" << id << "p o" << id
+             << "n " << code_nets << " ib_data vcc vdd 0  slicer\n"
+             << "xin" << id << "  o" << id << "p o" << id << "n vcc 0  decoder_input\n";
+    }
+    return text.str();
+}
+
+// The DAC runs at code -128 and then at +128. At each code the input ramps
+// from far below the threshold to past it and back, and the threshold is the
+// mean of the inputs at which the preamp output (nets prp, prn) crosses zero
+// on the two ramps, which cancels the preamp's delay.
+const int    ramp_code    = 128;
+const double ramp_near    = 0.08;                    // V, differential
+const double ramp_time    = 1e-9;
+const double code_switch  = 2.3e-9;                  // between the two codes
+const double held_step    = 10e-12;
+
+// The operating point of this deck is fragile: the self-heating of the bias
+// replica HBT went to NaN in some runs and not in others that differed by
+// 40 uV of common mode or 0.1 K. Each transient starts 120 mV or more from
+// the threshold, and a run whose operating point fails is repeated with the
+// input starting elsewhere, which leaves the thresholds unchanged. The AC
+// analysis needs a preamp near balance and takes its operating point 40 mV
+// above the threshold at code -128, before any transient.
+const std::vector<double> ramp_far = {0.32, 0.33, 0.34};
+const double window_bias  = -0.16;
+
+}  // namespace
+
+SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& points,
+                             const std::vector<double>& common_mode)
+{
+    if (common_mode.size() != points.size()) throw MeasureError("one common mode per drift point is needed");
+
+    // input ramps: up and down at -128, a jump, up and down at +128
+    auto input_source = [&](double far) {
+        std::vector<std::pair<double, double>> ramp = {
+            {0, -far}, {0.2e-9, -far}, {0.2e-9 + ramp_time, -ramp_near}, {0.2e-9 + 2 * ramp_time, -far},
+            {code_switch + 0.1e-9, -far}, {code_switch + 0.2e-9, ramp_near}, {code_switch + 0.3e-9, ramp_near},
+            {code_switch + 0.3e-9 + ramp_time, far}, {code_switch + 0.3e-9 + 2 * ramp_time, ramp_near}};
+        std::ostringstream text;
+        text << "vd      sd     0  dc " << fmt(-far) << "  ac 1  pwl(";
+        for (std::size_t k = 0; k < ramp.size(); ++k)
+            text << (k ? " " : "") << fmt(ramp[k].first) << " " << fmt(ramp[k].second);
+        text << ")\n";
+        return text.str();
+    };
+    const double stop = code_switch + 0.3e-9 + 2 * ramp_time;
+
+    // Each DAC bit follows vdd and the code switch, so it tracks the supply steps.
+    auto low = code_bits(-ramp_code), high = code_bits(ramp_code);
+    std::ostringstream bits;
+    std::string nets;
+    for (int b = 0; b < 9; ++b) {
+        std::string net = "cb" + std::to_string(b);
+        std::string level = low[b] == high[b] ? (low[b] ? "1" : "0") : (high[b] ? "v(phase)" : "(1-v(phase))");
+        bits << "bc" << b << "  " << net << "  0  v = v(vdd)*" << level << "\n";
+        nets += (b ? " " : "") + net;
+    }
+
+    // The clock is held still, because the latches have no operating point
+    // with equal clock inputs. Its only edge lies far beyond the run. The
+    // first divider is left out: with a still clock one of its latches holds
+    // a decision and has no operating point with its keep-alive bleeds. An
+    // idle clock's load does not matter.
+    std::ostringstream circuit;
+    circuit << "slicer thresholds at codes -128 and +128\n"
+            << deck_includes(context.setup, context.cells, false)
+            << parts_includes(context.setup, false)
+            << follower_load
+            << stepped_supplies("")
+            << bias_instance()
+            << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
+            << "vphase  phase  0  dc 0  pwl(0 0 " << fmt(code_switch) << " 0 " << fmt(code_switch + 50e-12)
+            << " 1)\n"
+            << bits.str()
+            << "ep      sinp   sc  sd 0  0.5\n"
+            << "en      sinn   sc  sd 0  -0.5\n"
+            << "rinp    sinp   inp  50\n"
+            << "rinn    sinn   inn  50\n"
+            << slicer_group("clk_source phase=0.4m freq=1k", {"inp", "inp", "inp", "inp"},
+                            {"inn", "inn", "inn", "inn"}, nets, false);
+
+    for (const TemperatureRun& group : temperature_runs(points, 0)) {
+        for (std::size_t attempt = 0; attempt < ramp_far.size(); ++attempt) {
+            std::ostringstream deck;
+            deck << circuit.str() << input_source(ramp_far[attempt]) << temperature_card(group.temperature)
+                 << control_head();
+
+            // input window at the corner's own condition
+            if (group.points.front() == 0) {
+                deck << "alter vd dc = " << fmt(window_bias) << "\n"
+                     << "ac dec 20 10meg 300g\n";
+                std::string columns;
+                for (int s = 0; s < 4; ++s) {
+                    std::string id = std::to_string(s);
+                    deck << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
+                         << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
+                    columns += " gr" + id + " gi" + id;
+                }
+                deck << "wrdata slicer_ac.txt" << columns << "\n";
+            }
+
+            for (std::size_t i : group.points) {
+                deck << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n"
+                     << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(held_step) << "\n"
+                     << "let input = v(inp)-v(inn)\n";
+                std::string pre;
+                for (int s = 0; s < 4; ++s) {
+                    std::string sid = std::to_string(s);
+                    deck << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
+                    pre += " pre" + sid;
+                }
+                deck << "wrdata dac_" << i << ".txt input" << pre << "\n";
+            }
+            deck << control_tail();
+
+            std::string name = deck_at("slicer_dac", group.temperature);
+            try {
+                report_cpu(name, run(context, name, deck.str()));
+                break;
+            } catch (const MeasureError& error) {
+                if (attempt + 1 == ramp_far.size()) throw;
+                std::fprintf(stderr, "model_params: %s, run again with the input starting at %g V\n", error.what(),
+                             -ramp_far[attempt + 1]);
+                figure("retry_" + name.substr(0, name.size() - 3) + "_input_start_v", -ramp_far[attempt + 1]);
+            }
+        }
+    }
+
+    SlicerDac dac;
+    Table ac = read_table(context.setup.run_dir + "/slicer_ac.txt");
+    if (ac.columns.size() != 9) throw MeasureError("slicer_ac.txt: expected 9 columns");
+    double width = 0;
+    for (int s = 0; s < 4; ++s) width += equivalent_width(ac.time(), complex_columns(ac, 1 + 2 * s, 2 + 2 * s)) / 4;
+    dac.aperture = width;
+
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        Table table = read_table(context.setup.run_dir + "/dac_" + std::to_string(i) + ".txt");
+        if (table.columns.size() != 6) throw MeasureError("dac table: expected 6 columns");
+        auto split = std::lower_bound(table.time().begin(), table.time().end(), code_switch) - table.time().begin();
+        auto part = [&](std::size_t column, bool second) {
+            const auto& values = table.columns[column];
+            return second ? std::vector<double>(values.begin() + split, values.end())
+                          : std::vector<double>(values.begin(), values.begin() + split);
+        };
+        PerSlicer offset{}, step{};
+        for (int s = 0; s < 4; ++s) {
+            double at_low  = ramp_threshold(part(0, false), part(1, false), part(2 + s, false));
+            double at_high = ramp_threshold(part(0, true), part(1, true), part(2 + s, true));
+            step[s]   = (at_high - at_low) / (2 * ramp_code);
+            offset[s] = (at_high + at_low) / 2;
+        }
+        dac.offset.push_back(offset);
+        dac.step.push_back(step);
+    }
+    return dac;
+}
+
+// ----------------------------------------------------------------------------
+// Sampling instant of each slicer
+// ----------------------------------------------------------------------------
+// Each slicer sees a step every fourth clock, each one spacing later against
+// its clock edge than the one before, and each slicer covers its own part of
+// the span. The four slicers are alike and share one clock, so their trials
+// are pooled into one instant, which every slicer takes.
+std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<DriftPoint>& points,
+                                            const std::vector<double>& common_mode)
+{
+    if (common_mode.size() != points.size()) throw MeasureError("one common mode per drift point is needed");
+    const int steps = 5, period = 4;
+    const double first_offset = -14e-12, spacing = 1e-12, half = 0.075;
+    auto crossing = [](long edge) { return bench_edge / 2 + edge * unit_interval; };
+    auto arrival  = [&](int s, int m) {
+        return crossing(period * m) + first_offset + spacing * (s * steps + m - 1);
+    };
+    const double stop = crossing(period * steps + 2);
+
+    std::ostringstream circuit;
+    circuit << "slicer sampling instants against the bench clock\n"
+            << deck_includes(context.setup, context.cells, false)
+            << parts_includes(context.setup, false)
+            << follower_load
+            << stepped_supplies("")
+            << bias_instance()
+            << "vcm   sc  0  dc " << fmt(common_mode.front()) << "\n";
+    std::vector<std::string> data_p, data_n;
+    for (int s = 0; s < 4; ++s) {
+        std::string id = std::to_string(s);
+        double level = -half;
+        circuit << "vd" << id << "  sd" << id << "  0  pwl(0 " << fmt(2 * level);
+        for (int m = 1; m <= steps; ++m) {
+            double at = arrival(s, m);
+            circuit << " " << fmt(at - bench_edge / 2) << " " << fmt(2 * level) << " " << fmt(at + bench_edge / 2)
+                    << " " << fmt(-2 * level);
+            level = -level;
+        }
+        circuit << ")\n"
+                << "ep" << id << "  sp" << id << "  sc  sd" << id << " 0  0.5\n"
+                << "en" << id << "  sn" << id << "  sc  sd" << id << " 0  -0.5\n"
+                << "rstp" << id << "  sp" << id << "  dp" << id << "  50\n"
+                << "rstn" << id << "  sn" << id << "  dn" << id << "  50\n";
+        data_p.push_back("dp" + id);
+        data_n.push_back("dn" + id);
+    }
+    circuit << slicer_group("clk_sine phase=0 freq=16G", data_p, data_n, "0 0 0 0 0 0 0 0 0", true);
+
+    for (const TemperatureRun& group : temperature_runs(points, 0)) {
+        std::ostringstream deck;
+        deck << circuit.str() << temperature_card(group.temperature) << control_head();
+        for (std::size_t i : group.points) {
+            std::string id = std::to_string(i);
+            deck << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n"
+                 << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
+                 << "let clock = v(ckp)-v(ckn)\n";
+            std::string columns = " clock";
+            for (int s = 0; s < 4; ++s) {
+                std::string sid = std::to_string(s);
+                deck << "let in" << sid << " = v(dp" << sid << ")-v(dn" << sid << ")\n"
+                     << "let out" << sid << " = v(o" << sid << "p)-v(o" << sid << "n)\n";
+                columns += " in" + sid + " out" + sid;
+            }
+            deck << "wrdata delay_" << id << ".txt" << columns << "\n";
+        }
+        deck << control_tail();
+
+        std::string name = deck_at("slicer_delay", group.temperature);
+        report_cpu(name, run(context, name, deck.str()));
+    }
+
+    std::vector<PerSlicer> delays;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        Table table = read_table(context.setup.run_dir + "/delay_" + std::to_string(i) + ".txt");
+        if (table.columns.size() != 10) throw MeasureError("delay table: expected 10 columns");
+
+        // the slicer clock edge that follows each bench edge
+        auto edges = crossings(table.time(), table.columns[1], 0.0, +1);
+        auto slicer_edge = [&](long edge) {
+            auto next = std::upper_bound(edges.begin(), edges.end(), crossing(edge));
+            if (next == edges.end()) throw MeasureError("delay: too few clock edges at the slicers");
+            return *next;
+        };
+
+        std::vector<ApertureTrial> trials;
+        for (int s = 0; s < 4; ++s) {
+            const auto& input  = table.columns[2 + 2 * s];
+            const auto& output = table.columns[3 + 2 * s];
+            auto arrivals = crossings(table.time(), input, 0.0, 0);
+            if (arrivals.size() != static_cast<std::size_t>(steps))
+                throw MeasureError("delay: a data input did not cross once per step");
+            for (int m = 1; m <= steps; ++m) {
+                bool rising = m % 2 == 1;
+                double judged = interpolate(table.time(), output, slicer_edge(period * m + 1) + 2e-12);
+                trials.push_back({arrivals[m - 1] - crossing(period * m), rising ? judged > 0 : judged < 0});
+            }
+        }
+        double instant = aperture_from_trials(trials, aperture_band);
+        delays.push_back({instant, instant, instant, instant});
+    }
+    return delays;
+}
+
+}  // namespace lane

@@ -20,29 +20,40 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
 The whole transistor lane carries PRBS7 PAM4 at 16 GBd from the bench transmitter through the
 channel and pads to the 250 MHz outputs at tt without a symbol error. Every block of the data path is
 transistors, and the figures are from the schematic (no layout exists yet). The lane figures below
-come from the lane bench at tt inside `signoff run signoff/estiq.toml` on a clean clone (27.5
-simulated ns, 256 symbols compared, 4739 CPU-s for the deck and 5128 CPU-s for the whole command,
-with the three other corners running beside it). A run of 256 symbols proves no low error rate. At
-slow the lane bench stops at its DAC deck (failure log, section 7.11), and at fast and cold the lane
-reached its 105-minute limit. The whole `.ci/run` took 108 minutes on 8 cores. The block figures come from block benches at tt unless
-stated. Each names the run that made it.
+come from a hand run of the lane bench at tt (`build/bin/lane_bench --corner tt`, 27.5 simulated ns,
+256 symbols compared, a 3 ps maximum step) beside the fast and cold lanes and other runs on a fully
+loaded 8-core machine. A run of 256 symbols proves no low error rate. The lane's thresholds, codes
+and clock phase are the bench's own first cut from its block runs, not yet the codes that rx_core
+finds on the link model. At slow the lane bench stops at its aperture deck (failure log, section
+7.14). The block figures come from block benches at tt unless stated. Each names the run that made
+it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Lane symbol errors, symbols compared | 0 of 256 (4 words), monitor 0 errors | lane bench at tt in `signoff run` |
-| Worst eye at the slicer inputs | 112 mV, 0.69 UI (lower 112, middle 113, upper 113 mV) | same run |
-| Energy, all four supplies | 302.1 mW, 9.44 pJ/bit | same run |
-| Lane deck CPU | 4739 s for 27.5 ns, 20303 time points, 4.06 Newton iterations each | same run |
-| Slicer DAC step | 1.574 mV per code, 0.89 mV largest residual | same run, DAC deck |
+| Lane symbol errors, symbols compared | 0 of 256 (4 words), monitor 0 errors | lane bench at tt, hand run |
+| Worst eye at the slicer inputs | 109 mV, 0.67 UI (lower 109, middle 110, upper 112 mV) | same run |
+| Energy, all four supplies | 303.5 mW, 9.48 pJ/bit | same run |
+| Lane deck CPU | 2528 s for 27.5 ns, 10845 time points, 4.78 Newton iterations each; 2819 s for the whole command | same run |
+| Slicer DAC step | 1.574 mV per code at tt, 1.684 mV at slow, 0.89 mV largest residual at tt | lane bench, DAC deck |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
-| Return loss, 10 MHz to 8 GHz, code 9 | -11.5 dB at tt, -10.03 dB at slow (worst of four corners) | `signoff sim signoff/estiq.toml rl --corner tt`; `signoff run signoff/estiq.toml` |
-| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 11.2 mV tt, 10.1 mV slow, 10.8 mV fast, 14.9 mV cold | `signoff sim signoff/estiq.toml shift --corner CORNER` |
-| Slicer residual offset after trim | 0.9 mV worst of 19 samples; one sample failed its operating point | `signoff sim signoff/estiq.toml offset --corner tt` |
-| CTLE DC gain, peaking at 8 GHz (code 10) | -1.84 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
-| Slicer clock to output | 12.5 ps | `benches/blocks/slicer_tran.sp` |
-| First divider toggle with buffer and load, slow | 21.2 ps of 31.25 ps | `benches/blocks/div_toggle.sp` |
+| Return loss, 10 MHz to 8 GHz, code from the term_cal search | -11.37 dB at tt (code 9), -10.89 dB at slow (13), -11.87 dB at fast (0), -10.79 dB at cold (10) | `make deck DECK=benches/blocks/rl.sp CORNER=...` |
+| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 12.3 mV tt, 11.0 mV slow, 11.8 mV fast, 16.2 mV cold | `signoff sim signoff/estiq.toml shift --corner CORNER --samples 20` |
+| Slicer residual offset after trim | 4.25 mV worst of 15 samples, hysteresis 3.25 to 4.75 mV; 5 of 20 samples find no operating point | `signoff sim signoff/estiq.toml offset --corner tt --samples 20` |
+| CTLE DC gain, peaking at 8 GHz (code 3) | -1.64 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
+| CTLE input pair, largest Vbe at cold behind the channel | 0.945 V (limit 0.96 V) | `benches/blocks/ctle_channel.sp` at cold |
+| Slicer clock to output | 12.9 ps | `benches/blocks/slicer_tran.sp` |
+| First divider toggle with buffer and load, slow | 23.4 ps of the 24 ps budget | `benches/blocks/div_toggle.sp` at slow |
 | CMOS first-level margin, slow | 131 ps | `benches/blocks/cmos_window.sp` |
 | Word lines change after the capture edge, four corners | 2.17 to 2.38 ns | `benches/blocks/cmos_deser8.sp` |
+| Termination picked by the term_cal search | 100.1 ohm tt, 100.8 ohm slow, 98.3 ohm fast, 102.0 ohm cold | `benches/blocks/term_cal.sp` at four corners |
+| rx_core synthesis | 13965 cells, no latch | `make synth` |
+| rx_core reset test | 0 unknown outputs after reset, from all-unknown flops and eight random states | `make reset-test` |
+| Logic bench | 14 cases, 0 failed checks, on a hand-made test parameter file | `make logic-bench` |
+
+The logic bench closes rx_core's loops around the link model on `tests/cases/model_tt_seed.txt`, a
+test input with made-up round values, so its training times and codes are no product figures. The
+link model's own figures wait for the parameter file that the block runs are to write
+(`make model-params-tt`, not finished).
 
 The front end alone, with copies of the slicer preamp as its load, gives the eye below at the slicer
 inputs (`make deck DECK=benches/blocks/frontend_eye.sp CORNER=tt`, schematic, 184 symbols after
@@ -61,10 +72,10 @@ section 2, and failure log, section 7.7).
 ### Lane cost
 
 The lane is costly because ngspice evaluates every device at every Newton iteration, and the
-sg13_lv devices (PSP) dominate. The tables below come from hand runs at tt on the schematic: 200
-copies of one device in a 1 ns transient, and 3 ns runs of the lane and of parts of it with KLU and a
-2 ps step. CPU times of the parts varied by about 10 % on the shared machine. The iteration and
-time-point counts are exact.
+sg13_lv devices (PSP) dominate. The two tables below come from hand runs at tt on the schematic
+with the edged bench clock and before the bleeds: 200 copies of one device in a 1 ns transient, and
+3 ns runs of the lane and of parts of it with KLU and a 2 ps step. CPU times of the parts varied
+by about 10 % on the shared machine. The iteration and time-point counts are exact.
 
 | Device | Load per device and iteration | Per device and time point |
 |---|---|---|
@@ -86,14 +97,33 @@ The 119 cmos_demux2 (2856 MOS) take 57 % of the lane's CPU and add no time point
 th_dac and rx_term, which are static in the lane, hold another 890 MOS. Every switching HBT block
 needs 3.3 to 3.9 iterations per point. Most short steps follow the corners of the bench clock's and
 transmitter's piecewise-linear edges, after each of which ngspice restarts with a tenth of the step.
-A maximum step of 5 ps fails with a vanishing step at about 1.4 ns, at the emitter nodes above
-switched-off clock pairs in cml_demux2 (failure log, section 7.10). The default solver took 21 % more
-CPU than KLU on the same run.
+Before the bleeds, a maximum step of 5 ps failed with a vanishing step at about 1.4 ns, at the
+emitter nodes above switched-off clock pairs in cml_demux2 (failure log, section 7.10). The default
+solver took 21 % more CPU than KLU on the same run.
+
+The whole lane at tt was then run over its full 27.5 ns with three changes taken one at a time:
+a sinusoidal bench clock, which has no corners for ngspice to break at; the keep-alive bleeds on
+switchable emitter nodes; and the larger maximum step that the bleeds allow. The table gives the
+lane deck of each hand run at tt, all with KLU. CPU times come from a shared machine whose load grew
+from the first run to the last, so the time points and iterations compare better than the seconds.
+
+| Lane deck, 27.5 ns at tt | CPU-s | Time points | Newton iterations per point | Symbol errors |
+|---|---|---|---|---|
+| edged bench clock, 2 ps (signoff run before these changes) | 4739 | 20303 | 4.06 | 0 of 256 |
+| sine bench clock, 2 ps | 3321 | 15227 | 4.45 | 0 of 256 |
+| sine bench clock, bleeds and operating-point repairs, 2 ps | 3168 | 15229 | 4.41 | 0 of 256 |
+| sine bench clock, bleeds and operating-point repairs, 3 ps | 2528 | 10845 | 4.78 | 0 of 256 |
+
+A 5 ps step still stops with a vanishing step (failure log, section 7.10). The lane command at tt
+now takes 2819 CPU-s, against the budget of 30 CPU-min for the command and 20 for the deck. The
+device evaluations set the rest of the cost, as the 3 ns runs above show.
 
 ## Set-up and use
 
 The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT`, g++
-with libpng and zlib, GNU make, and `signoff`, the project's sign-off tool. Only a last line of
+with libpng and zlib, GNU make, Verilator 5 (the link model and the logic bench run the Verilated
+rx_core), Yosys with read_slang (synthesis without latches, and the random flop states of the reset
+test), Icarus Verilog (the reset test), and `signoff`, the project's sign-off tool. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item stands
 in `signoff/pending`.
 
@@ -107,8 +137,10 @@ configuration in `signoff/`, run with
     make check
 
 `.ci/run` installs the packages it needs and calls `make check`. Before the sign-off run, `make check`
-also runs the lane bench end to end on the behavioural stand-ins in `benches/behavioural/` at the
-typical corner (256 symbols compared, about 2 CPU minutes). That run tests the bench's own word
+runs the unit tests (lane measurements, the link model, the model's block-run measurements, the
+channel and the PRBS writer), Verilator's lint and Yosys synthesis of rx_core, and the lane bench end
+to end on the behavioural stand-ins in `benches/behavioural/` at the typical corner (256 symbols
+compared, about 1 CPU minute). That run tests the bench's own word
 capture, comparison and eye code, and it is not a transistor figure.
 
 ## Layout of the repository
@@ -116,8 +148,10 @@ capture, comparison and eye code, and it is not a transistor figure.
 | Folder | Content |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, grouped as frontend, slicer, clock, deser and bias, and the top parent rx_lane |
+| rtl/ | rx_core in SystemVerilog: final 1:2, PRBS7 checker, registers, offset trim, level loop, sequencer (doc/rx_core.rst) |
+| model/ | the symbol-by-symbol link model around the Verilated rx_core |
 | benches/ | plain ngspice decks: block benches, device sweeps, bench parts (transmitter, channel, clock source, bias) |
 | tools/ | C++ command benches, the channel generator, the PRBS pattern writer and the plot tool |
-| tests/ | unit tests, cases written by the project, fixtures from elsewhere |
+| tests/ | unit tests, the logic bench and reset test, planted faults, cases written by the project, fixtures from elsewhere |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review record, failure log, device tables, plots |
