@@ -18,26 +18,26 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
 ## Results
 
 The whole transistor lane carries PRBS7 PAM4 at 16 GBd from the bench transmitter through the
-channel and pads to the 250 MHz outputs at tt without a symbol error. Every block of the data path is
-transistors, and the figures are from the schematic (no layout exists yet). The lane figures below
-come from a hand run of the lane bench at tt (`build/bin/lane_bench --corner tt`, 27.5 simulated ns,
-256 symbols compared, a 3 ps maximum step) beside the fast and cold lanes and other runs on a fully
-loaded 8-core machine. A run of 256 symbols proves no low error rate. The lane's thresholds, codes
-and clock phase are the bench's own first cut from its block runs, not yet the codes that rx_core
-finds on the link model. At slow the lane bench stops at its aperture deck (failure log, section
-7.14). The block figures come from block benches at tt unless stated. Each names the run that made
-it.
+channel and pads to the 250 MHz outputs at tt, fast and cold without a symbol error. Every block of
+the data path is transistors, and the figures are from the schematic (no layout exists yet). The lane
+figures below come from the lane bench inside `signoff run signoff/estiq.toml` on a clean clone (27.5
+simulated ns, 256 symbols compared at each corner, a 3 ps maximum step), with the corners running
+side by side. A run of 256 symbols proves no low error rate. The lane's thresholds, codes and clock
+phase are the bench's own first cut from its block runs, not yet the codes that rx_core finds on the
+link model. At slow the lane bench stops at its aperture deck (failure log, section 7.14). The whole
+`.ci/run` took 58 minutes of wall time on 8 cores. The block figures come from block benches at tt
+unless stated. Each names the run that made it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Lane symbol errors, symbols compared | 0 of 256 (4 words), monitor 0 errors | lane bench at tt, hand run |
-| Worst eye at the slicer inputs | 109 mV, 0.67 UI (lower 109, middle 110, upper 112 mV) | same run |
-| Energy, all four supplies | 303.5 mW, 9.48 pJ/bit | same run |
-| Lane deck CPU | 2528 s for 27.5 ns, 10845 time points, 4.78 Newton iterations each; 2819 s for the whole command | same run |
+| Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, fast and cold, monitor 0 errors | lane bench in `signoff run` |
+| Worst eye at the slicer inputs | 109 mV, 0.67 UI at tt (lower 109, middle 110, upper 112 mV); 113 mV, 0.64 UI at fast; 122 mV, 0.66 UI at cold | same run |
+| Energy, all four supplies | 303.5 mW, 9.48 pJ/bit at tt | same run |
+| Lane deck CPU | 2320 s for 27.5 ns at tt, 10845 time points, 4.78 Newton iterations each; 2565 s for the whole command; 3090 s (deck) and 3325 s (command) at fast, 2941 s and 3187 s at cold | same run |
 | Slicer DAC step | 1.574 mV per code at tt, 1.684 mV at slow, 0.89 mV largest residual at tt | lane bench, DAC deck |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
-| Return loss, 10 MHz to 8 GHz, code from the term_cal search | -11.37 dB at tt (code 9), -10.89 dB at slow (13), -11.87 dB at fast (0), -10.79 dB at cold (10) | `make deck DECK=benches/blocks/rl.sp CORNER=...` |
-| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 12.3 mV tt, 11.0 mV slow, 11.8 mV fast, 16.2 mV cold | `signoff sim signoff/estiq.toml shift --corner CORNER --samples 20` |
+| Return loss, 10 MHz to 8 GHz, code from the term_cal search | -11.37 dB at tt (code 9), -10.89 dB at slow (13), -11.87 dB at fast (0), -10.79 dB at cold (10) | `signoff run signoff/estiq.toml` (rl); codes from `make deck DECK=benches/blocks/rl.sp CORNER=...` |
+| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 12.3 mV tt, 11.0 mV slow, 11.8 mV fast, 16.2 mV cold | `signoff run signoff/estiq.toml` (shift) |
 | Slicer residual offset after trim | 4.25 mV worst of 15 samples, hysteresis 3.25 to 4.75 mV; 5 of 20 samples find no operating point | `signoff sim signoff/estiq.toml offset --corner tt --samples 20` |
 | CTLE DC gain, peaking at 8 GHz (code 3) | -1.64 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
 | CTLE input pair, largest Vbe at cold behind the channel | 0.945 V (limit 0.96 V) | `benches/blocks/ctle_channel.sp` at cold |
@@ -114,8 +114,9 @@ from the first run to the last, so the time points and iterations compare better
 | sine bench clock, bleeds and operating-point repairs, 2 ps | 3168 | 15229 | 4.41 | 0 of 256 |
 | sine bench clock, bleeds and operating-point repairs, 3 ps | 2528 | 10845 | 4.78 | 0 of 256 |
 
-A 5 ps step still stops with a vanishing step (failure log, section 7.10). The lane command at tt
-now takes 2819 CPU-s, against the budget of 30 CPU-min for the command and 20 for the deck. The
+A 5 ps step still stops with a vanishing step (failure log, section 7.10). In the sign-off run the
+lane deck at tt took 2320 CPU-s and the command 2565 CPU-s, against the budget of 30 CPU-min for the
+command and 20 for the deck. The
 device evaluations set the rest of the cost, as the 3 ns runs above show.
 
 ## Set-up and use
