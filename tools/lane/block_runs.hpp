@@ -73,6 +73,9 @@ struct FrontEnd {
     double             common_mode = 0;
 };
 
+// Follower pair that loads each slicer output like a decoder input
+extern const char* decoder_input_load;
+
 // Pulse responses at the slicer inputs, one loaded front end per peaking code
 FrontEnd measure_front_end(Context& context, int rcode);
 

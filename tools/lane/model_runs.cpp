@@ -316,16 +316,6 @@ std::string termination_sources(int rcode)
     return text.str();
 }
 
-const char* const follower_load =
-    ".subckt decoder_input inp inn vcc vss\n"
-    "xqp  vcc  inp  ep  vss  npn13G2 Nx=2\n"
-    "xqn  vcc  inn  en  vss  npn13G2 Nx=2\n"
-    "isp  ep   vss  0.3m\n"
-    "isn  en   vss  0.3m\n"
-    "cwp  inp  vss  10f\n"
-    "cwn  inn  vss  10f\n"
-    ".ends decoder_input\n";
-
 std::string bias_instance()
 {
     return "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n";
@@ -626,11 +616,10 @@ const double held_step    = 10e-12;
 // The operating point of this deck is fragile: the self-heating of the bias
 // replica HBT went to NaN in some runs and not in others that differed by
 // 40 uV of common mode or 0.1 K. Each transient starts 120 mV or more from
-// the threshold, and a run whose operating point fails is repeated with the
-// input starting elsewhere, which leaves the thresholds unchanged. The AC
+// the threshold. The AC
 // analysis needs a preamp near balance and takes its operating point 40 mV
 // above the threshold at code -128, before any transient.
-const std::vector<double> ramp_far = {0.32, 0.33, 0.34};
+const double ramp_far     = 0.32;
 const double window_bias  = -0.16;
 
 }  // namespace
@@ -675,7 +664,7 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
     circuit << "slicer thresholds at codes -128 and +128\n"
             << deck_includes(context.setup, context.cells, false)
             << parts_includes(context.setup, false)
-            << follower_load
+            << decoder_input_load
             << stepped_supplies("")
             << bias_instance()
             << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
@@ -690,50 +679,40 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
                             {"inn", "inn", "inn", "inn"}, nets, false);
 
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
-        for (std::size_t attempt = 0; attempt < ramp_far.size(); ++attempt) {
-            std::ostringstream deck;
-            deck << circuit.str() << input_source(ramp_far[attempt]) << temperature_card(group.temperature)
-                 << control_head();
+        std::ostringstream deck;
+        deck << circuit.str() << input_source(ramp_far) << temperature_card(group.temperature)
+             << control_head();
 
-            // input window at the corner's own condition
-            if (group.points.front() == 0) {
-                deck << "alter vd dc = " << fmt(window_bias) << "\n"
-                     << "ac dec 20 10meg 300g\n";
-                std::string columns;
-                for (int s = 0; s < 4; ++s) {
-                    std::string id = std::to_string(s);
-                    deck << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
-                         << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
-                    columns += " gr" + id + " gi" + id;
-                }
-                deck << "wrdata slicer_ac.txt" << columns << "\n";
+        // input window at the corner's own condition
+        if (group.points.front() == 0) {
+            deck << "alter vd dc = " << fmt(window_bias) << "\n"
+                 << "ac dec 20 10meg 300g\n";
+            std::string columns;
+            for (int s = 0; s < 4; ++s) {
+                std::string id = std::to_string(s);
+                deck << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
+                     << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
+                columns += " gr" + id + " gi" + id;
             }
-
-            for (std::size_t i : group.points) {
-                deck << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n"
-                     << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(held_step) << "\n"
-                     << "let input = v(inp)-v(inn)\n";
-                std::string pre;
-                for (int s = 0; s < 4; ++s) {
-                    std::string sid = std::to_string(s);
-                    deck << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
-                    pre += " pre" + sid;
-                }
-                deck << "wrdata dac_" << i << ".txt input" << pre << "\n";
-            }
-            deck << control_tail();
-
-            std::string name = deck_at("slicer_dac", group.temperature);
-            try {
-                report_cpu(name, run(context, name, deck.str()));
-                break;
-            } catch (const MeasureError& error) {
-                if (attempt + 1 == ramp_far.size()) throw;
-                std::fprintf(stderr, "model_params: %s, run again with the input starting at %g V\n", error.what(),
-                             -ramp_far[attempt + 1]);
-                figure("retry_" + name.substr(0, name.size() - 3) + "_input_start_v", -ramp_far[attempt + 1]);
-            }
+            deck << "wrdata slicer_ac.txt" << columns << "\n";
         }
+
+        for (std::size_t i : group.points) {
+            deck << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n"
+                 << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(held_step) << "\n"
+                 << "let input = v(inp)-v(inn)\n";
+            std::string pre;
+            for (int s = 0; s < 4; ++s) {
+                std::string sid = std::to_string(s);
+                deck << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
+                pre += " pre" + sid;
+            }
+            deck << "wrdata dac_" << i << ".txt input" << pre << "\n";
+        }
+        deck << control_tail();
+
+        std::string name = deck_at("slicer_dac", group.temperature);
+        report_cpu(name, run(context, name, deck.str()));
     }
 
     SlicerDac dac;
@@ -788,7 +767,7 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
     circuit << "slicer sampling instants against the bench clock\n"
             << deck_includes(context.setup, context.cells, false)
             << parts_includes(context.setup, false)
-            << follower_load
+            << decoder_input_load
             << stepped_supplies("")
             << bias_instance()
             << "vcm   sc  0  dc " << fmt(common_mode.front()) << "\n";
