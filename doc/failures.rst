@@ -352,3 +352,21 @@ Each entry is a failure met while the design was built, with its cause and the f
    with the sweep reversed). With the bias back at 0.86 vcc and the far end swept downward in
    0.05 V steps, all 20 samples ran (worst 16.2 mV against the 30 mV row). The low Vce at cold stays
    in the pending list.
+
+7.16 Block runs of the link model
+   model_params crashed ngspice (a heap error or a segmentation fault) in its front-end drift deck.
+   The cause was not the change of temperature inside one run: at -20 C the DC level sweep left the
+   HBT self-heating state undefined, and the AC analysis that followed it crashed. The deck now runs
+   its AC analyses first and the level sweep last, and each deck runs once per temperature with the
+   supply steps looped inside the run. The slicer DAC deck still finds no operating point at -20 C
+   and 110 C (the same undefined self-heating temperature, reported at the bias replica), and at
+   95 % supply its ramp at code +128 crosses zero four times, which gives thresholds about 35 mV
+   off. Neither is mended, so no parameter file from block runs exists yet.
+
+7.17 Level loop on a constant symbol
+   With a transmitter stuck on one symbol, the slices see no spread, yet the level loop kept slicer
+   X sawing by +28 and -4 codes a window and measured top - bottom as 92 codes (about 147 mV), so
+   the span rule of the sequencer (FAIL below 100 mV) never fired. The stuck input still ends in
+   FAIL, one window later, through the LOCK window's ones density (cause 12), which the logic bench
+   now expects. A span rule that holds for a dead input needs the loops to settle first; it is not
+   built.
