@@ -364,7 +364,7 @@ Each entry is a failure met while the design was built, with its cause and the f
    off. Neither is mended, so no parameter file from block runs exists yet.
 
 7.17 Level loop on a constant symbol
-   With a transmitter stuck on one symbol, the slices see no spread, yet the level loop kept slicer
+   With a transmitter stuck on one symbol, the slicers see no spread, yet the level loop kept slicer
    X sawing by +28 and -4 codes a window and measured top - bottom as 92 codes (about 147 mV), so
    the span rule of the sequencer (FAIL below 100 mV) never fired. The stuck input still ends in
    FAIL, one window later, through the LOCK window's ones density (cause 12), which the logic bench
