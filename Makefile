@@ -17,7 +17,7 @@ LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp tools/lane/lan
             tools/lane/block_runs.cpp
 
 TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
-         $(BIN)/lane_op
+         $(BIN)/lane_op $(BIN)/model_params $(BIN)/model
 TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
 
 .PHONY: all tools tests unit lane-behavioural lane deck oppoint channel signoff check pending clean
@@ -40,8 +40,11 @@ $(BIN)/plot: tools/plot/plot_main.cpp tools/plot/plot.cpp tools/plot/font.cpp \
              tools/common/plot_columns.cpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/common -Itools/plot -o $@ $^ -lpng -lz
 
-$(BIN)/lane_bench: tools/lane/lane_bench.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_bench.cpp $(LANE_SRC)
+# The lane trains rx_core on the link model, which it runs as build/bin/model.
+$(BIN)/lane_bench: tools/lane/lane_bench.cpp tools/lane/model_runs.cpp tools/common/spectrum.cpp $(LANE_SRC) \
+                   $(wildcard tools/lane/*.hpp) $(BIN)/model | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -Itools/common -o $@ tools/lane/lane_bench.cpp tools/lane/model_runs.cpp \
+	    tools/common/spectrum.cpp $(LANE_SRC)
 
 $(BIN)/lane_op: tools/lane/lane_op.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_op.cpp $(LANE_SRC)
@@ -148,6 +151,17 @@ model-params-tt: $(BIN)/model_params
 	$(BIN)/model_params --corner tt --run-dir $(MODEL_PARAMS_RUN)/tt --make-target model-params-tt \
 	    --output $(MODEL_PARAMS_TT)
 
+# The sign-off bench `model`: block runs at the corner of SIGNOFF_CORNER, the
+# parameter file in SIGNOFF_DIR, and the model with its drift run on it. The
+# builds write to a log, so that only the figures reach the output.
+.PHONY: model-bench
+
+model-bench:
+	mkdir -p build/model
+	$(MAKE) $(BIN)/model_params $(BIN)/model > build/model/model_bench_build.log 2>&1 \
+	    || { cat build/model/model_bench_build.log >&2; exit 1; }
+	$(BIN)/model_params --corner $(CORNER) --run-dir $(MODEL_PARAMS_RUN)/$(CORNER) --model $(BIN)/model
+
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
@@ -252,6 +266,49 @@ oppoint: tools
 
 sim-%: tools
 	$(SIGNOFF) sim signoff/estiq.toml $* --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------------
+# Corners inside the specified ranges that the four locked ones do not reach.
+# Each block's shortest bench runs once at each, outside CI. The far end at
+# 0.3 V makes corners of its own for the benches that read vcm_far.
+# make -k -j2 crossed, then read build/crossed/CORNER/BENCH.log. The same rule
+# runs a bench at a locked corner too (build/crossed/slow/ctle_ac.log).
+TEMP_cross_slow_cold          := -20
+TEMP_cross_fast_hot           := 110
+TEMP_cross_fast_hot_low_cm    := 110
+TEMP_cross_ff_wcs_hot         := 110
+TEMP_cross_ss_bcs_cold        := -20
+TEMP_cross_slow_low_cm        := 110
+TEMP_cross_ff_wcs_hot_low_cm  := 110
+
+CROSSED_CORNERS     := cross_slow_cold cross_fast_hot cross_ff_wcs_hot cross_ss_bcs_cold
+CROSSED_BENCHES     := rx_term_table shift cm_shifter_window ctle_ac th_dac_dc slicer_op \
+                       slicer_tran clk_buf_drive div_toggle therm_dec_tb cml_demux2_tb \
+                       cml2cmos_tb cmos_deser8 rx_bias_op term_cal rl
+CROSSED_FAR_CORNERS := cross_fast_hot_low_cm cross_slow_low_cm cross_ff_wcs_hot_low_cm
+CROSSED_FAR_BENCHES := rx_term_table term_cal rl
+CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),\
+                  $(foreach bench,$(CROSSED_BENCHES),build/crossed/$(corner)/$(bench).log)) \
+                $(foreach corner,$(CROSSED_FAR_CORNERS),\
+                  $(foreach bench,$(CROSSED_FAR_BENCHES),build/crossed/$(corner)/$(bench).log))
+
+.PHONY: crossed
+crossed: $(CROSSED_LOGS)
+
+# Each run gets its own folder, so two runs at one corner never share a
+# .spiceinit. A failed run leaves its log as .failed, and the target fails.
+# ngspice exits with status 0 after a failed operating point inside .control,
+# so the log is searched for one as well.
+build/crossed/%.log:
+	mkdir -p $(dir $@)
+	$(MAKE) --no-print-directory deck DECK=benches/blocks/$(notdir $*).sp \
+	    CORNER=$(notdir $(patsubst %/,%,$(dir $*))) HAND=build/hand/$* > $@.run 2>&1 \
+	    || { mv $@.run $@.failed; exit 1; }
+	! grep -q 'could not be simulated\|simulation(s) aborted' $@.run \
+	    || { mv $@.run $@.failed; exit 1; }
+	mv $@.run $@
 
 # ----------------------------------------------------------------------------
 # Sign-off

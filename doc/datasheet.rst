@@ -208,41 +208,56 @@ its own th_dac) and rx_lane (the whole slice).
 4 Termination
 =============
 
-rsil has a temperature coefficient of 3100 ppm/K, so an untrimmed 100 ohm spans 73 to 143 ohm over
-process and temperature. rx_term therefore holds main arms in parallel with 15 equal segments,
-switched at the differential midpoint. Each switch is an sg13_lv PMOS whose well sits on the centre
-tap, with gate rails at 0.24 V and 0.58 vcc, beside a small sg13_hv NMOS, because sg13_hv transmission
-gates could not trim at a pad common mode of 1.5 V. The 4-bit code r3..r0 is decoded
-into a thermometer code inside the block, so one code step switches exactly one segment. A binary
-code stepping between 7 and 8 would switch every segment at once, and a skew between them would leave
-the termination far from 100 ohm on live data.
+Each main arm of rx_term is an rsil resistor in series with an rhigh resistor of about the same
+value. rsil rises by about 3100 ppm/K and rhigh falls by about 2300 ppm/K, so the untrimmed
+termination spans only 106 to 153 ohm over process, temperature and far-end common mode, where
+rsil alone spanned 98 to 207 ohm. Fifteen segments in parallel with the arms trim it down to
+100 ohm. Segments 1 and 2 carry half weight, for finer steps where the fast corner lands, and
+segments 3 to 15 are about 160 ohm rppd pairs. Each segment is switched at its differential
+midpoint by an sg13_lv PMOS whose well sits on the centre tap, beside an sg13_hv NMOS that carries
+the segment at a low common mode. The PMOS gate rails are divided from the centre tap by rhigh
+resistors, on at a quarter of the tap voltage and off 0.4 of the way from the tap to vcc, so no
+sg13_lv terminal pair exceeds 1.264 V with the pads at the top signal level.
 
-The table below gives the code nearest to 100 ohm at each corner, from the rx_term code table
-bench (benches/blocks/rx_term_table.sp, schematic, pad common mode as the shifter leaves it).
+The code r3..r0 arrives in Gray code from rx_core, and a tree of two-input gates decodes it directly
+into the thermometer code. A single-line change therefore switches exactly one segment, and every
+gate has at most one input that such a change can move, so no other segment glitches.
+
+The table below gives the termination at codes 0 and 15 and the code that term_cal picks at each
+corner's own far-end common mode, from the rx_term code table and term_cal testbenches
+(benches/blocks/rx_term_table.sp and term_cal.sp, schematic, rcal nominal). Over far ends from 0.3
+to 1.5 V, code 0 stays at 106.2 ohm or more and code 15 at 92.7 ohm or less at all four corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code 0
-     - Nearest code
+     - Picked code
      - Code 15
    * - tt
-     - 131.7 ohm
-     - 9 (100.1 ohm)
-     - 86.3 ohm
+     - 128.8 ohm
+     - 5 (103.0 ohm)
+     - 68.6 ohm
    * - slow
-     - 187.0 ohm
-     - 13 (100.8 ohm)
-     - 94.1 ohm
+     - 152.4 ohm
+     - 10 (100.0 ohm)
+     - 84.0 ohm
    * - fast
-     - 98.3 ohm
-     - 0 (98.3 ohm)
-     - 71.9 ohm
+     - 106.6 ohm
+     - 2 (99.5 ohm)
+     - 53.5 ohm
    * - cold
-     - 127.0 ohm
-     - 11 (100.0 ohm)
-     - 92.8 ohm
+     - 148.7 ohm
+     - 7 (101.3 ohm)
+     - 71.1 ohm
+
+A code step moves the termination by 3.3 to 3.5 % where the code lands at fast, 3.8 % at slow,
+4.8 % at tt and up to 5.6 % at cold. The search keeps the highest code still above rcal, so the
+termination can sit up to one step high (design review, section 7). The off capacitance is 36.8 to
+37.9 fF per side at code 0, over the plan's 25 fF for everything on the pad beyond pad and ESD.
+Return loss at the picked code is -10.84 dB at tt, -10.45 dB at slow, -11.48 dB at fast and
+-10.49 dB at cold (benches/blocks/rl.sp by hand, schematic), against the -10 dB row.
 
 The common-mode shifter uses Rs = 800 ohm per side bypassed by Cb = 0.8 pF, and sense resistors of
 52 kohm. The larger Rs keeps the largest shift current at 1.34 mA per side, so the source device and
@@ -284,7 +299,7 @@ The ports are listed below.
      - pad common mode, driven by a source that delivers the replica current
    * - r0 .. r3
      - input
-     - termination code, decoded as in rx_term
+     - termination code in Gray code, decoded as in rx_term
    * - iref
      - input
      - 20 uA reference current into a diode-connected sg13_hv nmos
@@ -295,48 +310,41 @@ The ports are listed below.
      - supply
      - 2.5 V, 1.2 V and ground
 
-The table below gives the replica at the codes around the trip point and the code that the search
-picks at each corner, from the term_cal testbench (benches/blocks/term_cal.sp, schematic, rcal
-nominal, pads and replica at the pad common mode that the shifter leaves). The termination column
-is rx_term at the picked code in the same run. The block draws 173 to 201 uA, including iref and
-the replica current.
+The table below gives the code that the search picks at each corner with rcal at its nominal value
+and 1 % either side, from the term_cal testbench (benches/blocks/term_cal.sp, schematic, pads and
+replica at the pad common mode that the shifter leaves), and the termination at that code. The
+gate rails of the replica are divided from padcm, because a current into the replica's own centre
+tap would add about 1 % to the replica current.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Replica at code 0
-     - Picked code
-     - Replica at the picked code
-     - Termination at the picked code
+     - Picked code, rcal -1 %, nominal, +1 %
+     - Termination at the nominal code
+     - Codes over far ends 0.3 to 1.5 V
    * - tt
-     - 131.7 ohm
-     - 9
-     - 100.6 ohm
-     - 100.1 ohm
+     - 5, 5, 5
+     - 103.0 ohm
+     - 5
    * - slow
-     - 187.0 ohm
-     - 13
-     - 101.2 ohm
-     - 100.8 ohm
+     - 10, 10, 9
+     - 100.0 ohm
+     - 10 to 12
    * - fast
-     - 98.3 ohm
-     - 0
-     - 98.3 ohm
-     - 98.3 ohm
+     - 2, 2, 1
+     - 99.5 ohm
+     - 1 to 2
    * - cold
-     - 127.0 ohm
-     - 10
-     - 101.6 ohm
-     - 102.0 ohm
+     - 7, 7, 6
+     - 101.3 ohm
+     - 7 to 9
 
-The replica follows rx_term within 0.5 ohm at every code and corner. The comparator trips within
-0.3 mV of zero bridge difference, and one code step moves the difference by 0.3 to 0.7 mV. The
-bridge divides the pad common mode, so a mismatch of one bridge resistor moves the trip point by a
-quarter of the pad common mode times the mismatch. The kit gives 0.9 % (sigma) for one such rhigh
-resistor, 2.1 mV at tt, several code steps, so the comparison must be rebuilt without the divider
-(design review, section 5, E2). At fast the replica is below rcal at every code, so TERM cannot
-find a change of sign there (E1). Mismatch runs of term_cal have not been made.
+The replica follows rx_term within 0.75 % at every code, corner and far end. The bridge divides the
+pad common mode, so a mismatch of one bridge resistor moves the trip point by a quarter of the pad
+common mode times the mismatch. The kit gives 0.9 % (sigma) for one such rhigh resistor, 2.1 mV at
+tt, several code steps, so the comparison must be rebuilt without the divider (design review,
+section 5, E2). Mismatch runs of term_cal have not been made.
 
 5 Word interface
 ================
@@ -353,7 +361,8 @@ rx_core runs on the 250 MHz word clock and is described with its ports, register
 and FAIL causes in the rx_core note. It captures the 136 lines on the rising edge of the word clock,
 trains the slice through POWER, TERM, OFFSET, LEVEL and LOCK, and holds it in TRACK. Its threshold
 codes leave in th_dac's own port format (d7 to d0 inverted with d8 set), and its termination code
-leaves in Gray code, which rx_term and term_cal do not decode yet (design review, section 5, E3).
+leaves in Gray code, which rx_term and term_cal decode directly (section 4). The peaking code is a
+register that the host writes.
 The figures below come from the logic's own checks.
 
 .. list-table::

@@ -398,3 +398,49 @@ built yet.
        energy row, the input capacitance still meets return loss with the searched code, and the
        offset CPU is about the budget.
      - The block benches named in each pending row.
+
+8 Review of the thermometer decoder's cascode bases
+===================================================
+
+To lift the Vce of the decoder's off cascodes at cold (0.288 V in the lane window), their bases
+were moved from vcc to a node 0.2 V below it, set by the four level-shift followers' 1.2 mA through
+150 ohm. The lane window at cold then read 0.527 V. A reviewer who had only the specification, the
+plan and the change worked the decoder at four corners with therm_dec_tb.sp and found three faults.
+Because the first is serious and its fix is a new change, the change was withdrawn and the decoder
+stays as it was, with the cold Vce miss in the pending list (hbt_oppoint).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The followers' Vce becomes their Vbe less the 0.2 V drop, so the minimum moves to slow:
+       0.555 V static and 0.449 V at a t1 edge (0.765 V before). A vccd 49 mV below vcc, about
+       1.2 ohm of grid at the deserialiser's 40 mA, takes them below 0.4 V, where the lane window
+       checks the floor only at cold.
+     - serious
+     - Keep the followers on vccd and give the cascode base node its own bleed (about 0.2 mA
+       through 1 kohm) with a MIM bypass, or lower the drop to what the cascode needs (0.15 V).
+     - Change withdrawn. The Vce floor at slow in lane_op and therm_dec_tb, and the skewed-supply
+       run of review D3, are not built (pending review_D3).
+   * - V2
+     - XQu2, off at symbol 0 with its 4 uA bleed, sits at Vce 0.3986 V at cold, 0.224 V at slow
+       and 0.345 V at tt (therm_dec_tb, before and after the change). The lane window holds the
+       transmitter at +3, where XQu2 is on, so it never sees this state.
+     - serious
+     - Return slicer U's loads 0.2 V below vcc, or another level for t3, and check it on the
+       slicer bench.
+     - Not built (pending hbt_oppoint). A lane window with the transmitter held at the lowest
+       symbol as well.
+   * - V3
+     - The new node has no bypass, so each t2 edge pulls it 57 to 72 mV down and it has not
+       recovered within a UI. The MSB delay grows 0.3 to 0.4 ps at every corner, and the LSB
+       delay at slow is 14.79 ps against 15 ps.
+     - minor
+     - A MIM bypass on the node, settling well inside the supply ramp.
+     - Change withdrawn.

@@ -370,3 +370,62 @@ Each entry is a failure met while the design was built, with its cause and the f
    FAIL, one window later, through the LOCK window's ones density (cause 12), which the logic bench
    now expects. A span rule that holds for a dead input needs the loops to settle first; it is not
    built.
+
+7.18 Slicer start at 110 C
+   The operating point of a slicer deck at slow fails in its start, not in one part. Direct Newton
+   fails for a single diode-connected npn13G2 (a VBIC card with a thermal node) at 72 C and above,
+   with self-heating on or off and at any bias current from 1 uA to 0.3 mA, while the gmin ladder
+   solves it at once. The simulator seems to start each junction at a critical voltage computed from
+   the saturation current at the nominal temperature, so at 110 C the first iterate carries amperes
+   (a reading of the simulator's source, not a measurement). Source stepping fails at its first,
+   zero-supply solve for the same reason, which leaves dynamic gmin stepping as the only route. On
+   the way the node shunt starves the bias line (about 50 gate nodes at 0.03 V, every MOS tail
+   off) and drives 0.15 to 0.3 mA through the off latch pairs, whose loop gain then exceeds one.
+   The latch and load temperatures jump between branches near a shunt of 5e-5 S and the stepping
+   stalls. In slicer_op.sp at slow the two conditions with the clock high fail and the two with
+   the clock low converge. With self-heating off in every HBT (a diagnostic only) all eight
+   conditions converge at slow. Removing the bench loads or pulls, raising the latch bleeds from 4
+   to 40 uA, and node sets taken from the 27 C operating point of the same deck only move which
+   conditions fail. A differential resistor small enough to remove the bistable state along the
+   gmin path (about 870 ohm) would cut the slave swing from 0.3 to 0.18 V, so it was not made. No
+   circuit change was kept, and the slow corner stays in the pending list.
+
+7.19 Slicer DAC deck at 95 % supply and at fast
+   At 95 % supply the DAC deck read thresholds about 35 mV off because its input jumped 100 ps after
+   the code switch, while the DAC at that supply takes about 200 ps to settle, so the jump crossed
+   the still-moving threshold twice (at -25 and +82 mV on slicer U at 27 C). The input now waits
+   0.5 ns after the switch, and thresholds are read only inside the two ramp windows. The supply
+   steps had also reached only the two supply sources, so every part written in vdd or vcc stayed
+   at nominal (the bench clock's common mode sat at 2.2 V with vcc at 2.375 V, which put the clock
+   buffer's bases above its supply). The steps now set the parameters themselves with alterparam
+   and reset. With the trained termination code, the term_cal sense sweep lost its operating point
+   at -20 C at count 10, and a 10 Gohm shunt on every node of that deck mended it. Once the lane
+   took its block runs from the link model, its DAC deck at fast stopped with a vanishing step in
+   the held clock buffer 0.12 ns into the run. Gear integration in that deck runs it to the end.
+   The operating point of the same deck at tt and -20 C with nominal supplies still fails (the
+   same start as section 7.18, reported at the bias replica), while the 95 % and 105 % points of
+   that run converge, and at cold the 105 % point at -20 C loses its step 0.13 ns into the run.
+   With the clock buffer replaced by held sources through 50 ohm, the tt point at -20 C ran but
+   the tt point at 27 C lost its step 0.15 ns into the run, so that variant was not kept. The tt
+   parameter file from block runs is not written yet.
+
+7.20 Termination range over the far-end common mode
+   With rsil main arms alone, the untrimmed termination spanned 98 to 207 ohm over process and
+   temperature. At slow (110 C) the 15 segments could bring it to 100 ohm only with a far end near
+   1.5 V: with the far end at 0.3 to 1.2 V code 15 stayed at 102 to 141 ohm, because each segment
+   is about 6 kohm there, mostly its hv nmos, and the lv pmos is off below about 0.6 V of pad common
+   mode. TERM then saw no change of sign and ended in FAIL. The locked corners never showed it,
+   since slow carries a 1.5 V far end. Wider switches did not help (2.5 times wider still left
+   103.9 ohm at 0.6 V and doubled the off capacitance). Each arm is now rsil in series with rhigh,
+   whose temperature coefficients nearly cancel, so the span to trim is 106 to 153 ohm, and the
+   pmos gate rails are divided from the centre tap, which also keeps the lv pmos under 1.32 V with
+   signal (it reached 1.38 V before).
+
+7.21 Block benches that printed figures after a failed analysis
+   slicer_tran.sp printed zero errors and a sensitivity of 2 to 4 mV when its transients found no
+   operating point, slicer_op.sp printed figures of a false state at 110 C, cml2cmos_tb.sp asked
+   for 14 data crossings where its pattern has 12 and reused the old values of four failed
+   measures, and rx_term_table.sp printed stale values after a failed operating point. Each now
+   checks that its analyses ran to their end and its measures ran, prints no figure or a failed one
+   otherwise, and ends with an error status, so make deck and the crossed-corner runs see the
+   failure.

@@ -33,6 +33,8 @@ struct Options {
     int         phase_steps    = 64;
     double      target_ratio   = 1e-12;
     double      dac_mismatch   = 0;     // sigma of the per-slicer DAC gain draw, %
+    int         peaking        = -1;    // written to the peaking register after reset, -1 leaves it
+    bool        drift          = true;
     bool        trace          = false;
 };
 
@@ -40,7 +42,7 @@ void usage()
 {
     std::cerr << "usage: model --parameters FILE [--core rtl|stub] [--seed N] [--sweep-us T]\n"
                  "             [--settle-us T] [--training-limit-us T] [--pipeline-words N]\n"
-                 "             [--dac-mismatch PCT] [--trace]\n";
+                 "             [--dac-mismatch PCT] [--peaking CODE] [--no-drift] [--trace]\n";
 }
 
 bool parse_options(int argc, char** argv, Options& options)
@@ -49,6 +51,7 @@ bool parse_options(int argc, char** argv, Options& options)
         std::string key = argv[i];
         if (key == "-h" || key == "--help") { usage(); std::exit(0); }
         if (key == "--trace") { options.trace = true; continue; }
+        if (key == "--no-drift") { options.drift = false; continue; }
         if (i + 1 >= argc) {
             std::cerr << "model: " << key << " needs a value\n";
             return false;
@@ -70,6 +73,8 @@ bool parse_options(int argc, char** argv, Options& options)
         else if (key == "--training-limit-us" && value > 0)  options.training_limit = value;
         else if (key == "--pipeline-words" && value >= 1)    options.pipeline_words = static_cast<int>(value);
         else if (key == "--dac-mismatch" && value >= 0)      options.dac_mismatch = value;
+        else if (key == "--peaking" && value >= 0 && value <= 3 && value == std::floor(value))
+            options.peaking = static_cast<int>(value);
         else {
             std::cerr << "model: unknown option or bad value: " << key << " " << text << "\n";
             usage();
@@ -109,6 +114,8 @@ int main(int argc, char** argv)
     try {
         Parameters parameters = read_parameters(options.parameters);
         const Condition& nominal = parameters.nominal;
+        if (options.drift && !parameters.has_drift())
+            throw ParameterError(options.parameters + ": no drift table for the drift run (--no-drift trains alone)");
 
         // DAC gain mismatch, one draw per slicer kept through the drift run
         std::array<double, slicer_count> draw{1, 1, 1, 1};
@@ -140,7 +147,7 @@ int main(int argc, char** argv)
         double phase = 0;
         if (options.core == "rtl") {
             core    = make_rtl_core();
-            peaking = core->outputs().peaking;
+            peaking = options.peaking >= 0 ? options.peaking : core->outputs().peaking;
             phase   = best_phase(parameters, nominal, peaking, options.phase_steps);
         } else {
             phase = best_phase(parameters, nominal, peaking, options.phase_steps);
@@ -173,6 +180,17 @@ int main(int argc, char** argv)
         slice.reset_n   = true;
         slice.vddd_good = true;
         long start = slice.words;
+
+        // host writes the peaking register (address 1) once the reset
+        // synchroniser has released the core, while POWER waits
+        if (options.peaking >= 0 && core->kind() == "rtl") {
+            for (int i = 0; i < 4; ++i) slice.step();
+            slice.address    = 1;
+            slice.write_data = options.peaking;
+            slice.write      = true;
+            slice.step();
+            slice.write = false;
+        }
         long limit = words_for(options.training_limit);
         while (core->outputs().state != state_track && core->outputs().state != state_fail &&
                slice.words - start < limit)
@@ -204,6 +222,11 @@ int main(int argc, char** argv)
         figure("eye_upper_mv", prbs[2], 2);
         figure("eye_height_mv", *std::min_element(prbs.begin(), prbs.end()), 2);
 
+        // instant of slicer M after the start of its symbol at the transmitter
+        double instant = sampling_instants(parameters.pulse(trained.peaking), parameters.unit_interval, phase,
+                                           nominal.delay)[middle];
+        figure("sample_instant_ps", instant, 2);
+
         StatisticalEye eye(channel, parameters.noise, parameters.jitter);
         auto stat = eye.heights(options.target_ratio);
         figure("stat_eye_lower_mv", stat[0], 2);
@@ -218,6 +241,8 @@ int main(int argc, char** argv)
                       parameters.noise, parameters.jitter);
         figure("ser_basis", basis);
         figure("ser_log10", eye.ser_log10(thresholds), 2);
+
+        if (!options.drift) return 0;
 
         // drift run
         slice.counting = true;

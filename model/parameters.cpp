@@ -272,6 +272,7 @@ Parameters parse_parameters(const std::string& text, const std::string& origin)
             throw ParameterError(origin + ": drift repeats the corner's own condition " + name);
         parameters.drift.push_back(condition);
     }
+    if (!parameters.has_drift()) return parameters;
     for (const auto& [vdd, vcc] : parameters.supply_settings())
         for (double temperature : drift_temperatures)
             if (std::none_of(parameters.drift.begin(), parameters.drift.end(),

@@ -59,7 +59,9 @@
 // supply pair listed must appear at -20, 27 and 110 C (the corner's own
 // condition is taken from the keys above and is not repeated), and every
 // supply must lie within 0.95 to 1.05 of nominal. pulse_scale multiplies the
-// pulse response; its shape is taken as fixed.
+// pulse response; its shape is taken as fixed. A file without drift lines
+// holds the corner's own condition alone, which serves training but no drift
+// run.
 
 namespace model {
 
@@ -114,6 +116,8 @@ struct Parameters {
     std::vector<Condition> drift;              // every condition, nominal included
 
     const Pulse& pulse(int peaking) const;
+
+    bool has_drift() const { return drift.size() > 1; }
 
     // Supply pairs of the drift table, the corner's own first
     std::vector<std::pair<double, double>> supply_settings() const;

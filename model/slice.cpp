@@ -26,7 +26,9 @@ CoreInputs Slice::inputs(const CoreOutputs& out, const Word& word) const
     in.msb       = word.msb;
     in.lsb       = word.lsb;
     in.monitor   = word.monitor;
-    in.address   = address;
+    in.address    = address;
+    in.write_data = write_data;
+    in.write      = write;
     return in;
 }
 

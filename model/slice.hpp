@@ -27,9 +27,11 @@ public:
     Link& link() { return link_; }
 
     // host and supply inputs
-    bool reset_n   = false;
-    bool vddd_good = false;
-    int  address   = 0;
+    bool reset_n    = false;
+    bool vddd_good  = false;
+    int  address    = 0;
+    int  write_data = 0;
+    bool write      = false;
 
     bool counting = false;   // symbol errors and threshold error
     bool trace    = false;

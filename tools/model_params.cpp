@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -15,23 +16,22 @@ using namespace lane;
 
 namespace {
 
-// The bench clock is an ideal sine in every deck. The model takes the
-// random jitter of a good laboratory synthesiser in its place.
-constexpr double bench_clock_jitter_ps = 0.3;
-
 struct Arguments {
     std::string corner = "tt";
     std::string run_dir;
     std::string output;
     std::string make_target;
+    std::string model_tool;
     bool        check_transient = false;
 };
 
 void usage()
 {
-    std::cerr << "usage: model_params --corner tt|slow|fast|cold [--run-dir DIR] --output FILE\n"
-                 "                    [--make-target NAME] [--check-transient]\n"
-                 "  Under signoff the corner and folders come from SIGNOFF_*.\n";
+    std::cerr << "usage: model_params --corner tt|slow|fast|cold [--run-dir DIR] [--output FILE]\n"
+                 "                    [--make-target NAME] [--check-transient] [--model PATH]\n"
+                 "  Under signoff the corner and folders come from SIGNOFF_*. The file goes to\n"
+                 "  model_parameters.txt in the run folder unless --output names one, and\n"
+                 "  --model runs the link model with its drift run on it.\n";
 }
 
 Arguments parse(int argc, char** argv)
@@ -48,6 +48,7 @@ Arguments parse(int argc, char** argv)
         else if (arg == "--output") arguments.output = value();
         else if (arg == "--make-target") arguments.make_target = value();
         else if (arg == "--check-transient") arguments.check_transient = true;
+        else if (arg == "--model") arguments.model_tool = value();
         else if (arg == "--help" || arg == "-h") {
             usage();
             std::exit(0);
@@ -55,9 +56,25 @@ Arguments parse(int argc, char** argv)
             throw MeasureError("unknown option " + arg);
         }
     }
-    if (arguments.output.empty()) throw MeasureError("--output FILE is needed");
     if (arguments.run_dir.empty()) arguments.run_dir = "build/model_params/" + arguments.corner;
     return arguments;
+}
+
+// The model's figures go to the output after those of the block runs. A model
+// that fails to train or leaves TRACK in the drift run fails the command. The
+// host writes the peaking code that the block runs rate best, whose pulse the
+// drift points were measured with.
+void run_model(const std::string& tool, const std::string& parameters, const std::string& run_dir,
+               int peaking)
+{
+    std::string log = run_dir + "/model.out";
+    std::string command = tool + " --parameters " + parameters + " --core rtl --peaking " +
+                          std::to_string(peaking) + " > " + log + " 2>&1";
+    int status = std::system(command.c_str());
+    std::string text = slurp(log);
+    std::fputs(text.c_str(), stdout);
+    std::fflush(stdout);
+    if (status != 0) throw MeasureError("the link model failed on " + parameters);
 }
 
 // ----------------------------------------------------------------------------
@@ -111,6 +128,9 @@ int main(int argc, char** argv)
             throw MeasureError("a circuit file is missing, and a stand-in gives no model parameters");
 
         const Setup& setup = context.setup;
+        if (arguments.output.empty()) arguments.output = setup.run_dir + "/model_parameters.txt";
+        if (!arguments.model_tool.empty())
+            arguments.model_tool = std::filesystem::absolute(arguments.model_tool).string();
         auto points = drift_points(setup.vdd, setup.vcc, setup.temp);
         figure("drift_points", static_cast<double>(points.size()));
 
@@ -145,32 +165,7 @@ int main(int argc, char** argv)
         SlicerDac dac = measure_slicer_dac(context, points, common_mode);
         auto delays = measure_slicer_delay(context, points, common_mode);
 
-        // parameter set
-        ParameterSet set;
-        set.corner   = setup.corner;
-        set.pulses   = front.pulses;
-        set.aperture = dac.aperture * 1e12;
-        set.cm_ok    = front.cm_ok;
-        set.noise    = front.noise.at(peaking) * 1e3;
-        set.jitter   = bench_clock_jitter_ps;
-        for (std::size_t i = 0; i < points.size(); ++i) {
-            ConditionFigures c;
-            c.point       = points[i];
-            c.pulse_scale = i == 0 ? 1.0 : fit_scale(pulse.samples, drift.pulses[i - 1].samples);
-            c.ctle_offset = levels[i].offset * 1e3;
-            c.compression = levels[i].compression;
-            c.common_mode = levels[i].common_mode;
-            double mean_step = 0;
-            for (int s = 0; s < 4; ++s) mean_step += dac.step[i][s] / 4;
-            for (int s = 0; s < 4; ++s) {
-                c.offset[s] = dac.offset[i][s] * 1e3;
-                c.step[s]   = mean_step * 1e3;
-                c.gain[s]   = dac.step[i][s] / mean_step;
-                c.delay[s]  = delays[i][s] * 1e12;
-            }
-            c.term_sense = sense[i];
-            set.conditions.push_back(c);
-        }
+        ParameterSet set = parameter_set(setup.corner, points, front, drift, dac, delays, sense);
 
         // main figures at the corner's own condition
         const ConditionFigures& own = set.conditions.front();
@@ -201,6 +196,7 @@ int main(int argc, char** argv)
 
         if (arguments.check_transient) check_transient(context, rcode, peaking, pulse);
         figure("model_params_cpu_seconds", context.cpu_seconds);
+        if (!arguments.model_tool.empty()) run_model(arguments.model_tool, arguments.output, setup.run_dir, peaking);
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "model_params: " << error.what() << "\n";

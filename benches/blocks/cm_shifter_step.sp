@@ -16,7 +16,9 @@ cm_shifter_step: common-mode loop response to far-end steps
 .include ../../circuits/frontend/cm_shifter.sp
 .include ../../circuits/frontend/ctle.sp
 
-.param rcode=9 vref_bench=1.33 rchannel=5
+.func bit(n, i)  {floor(n/pow(2, i)) - 2*floor(n/pow(2, i+1))}
+.func gray(n, i) {abs(bit(n, i) - bit(n, i+1))}
+.param rcode=10 vref_bench=1.33 rchannel=5
 
 * ----------------------------------------------------------------------------
 * supplies, bias and controls
@@ -30,10 +32,10 @@ Vvref   vref   0      {vref_bench}
 Vcal    cal    0      0
 Vpk0    pk0    0      0
 Vpk1    pk1    0      {vdd}
-Vr0     r0     0      {vdd*(rcode-2*floor(rcode/2))}
-Vr1     r1     0      {vdd*(floor(rcode/2)-2*floor(rcode/4))}
-Vr2     r2     0      {vdd*(floor(rcode/4)-2*floor(rcode/8))}
-Vr3     r3     0      {vdd*floor(rcode/8)}
+Vr0     r0     0      {vdd*gray(rcode, 0)}
+Vr1     r1     0      {vdd*gray(rcode, 1)}
+Vr2     r2     0      {vdd*gray(rcode, 2)}
+Vr3     r3     0      {vdd*gray(rcode, 3)}
 
 * enable at 20 ns, far end 0.3 V, steps to 1.5 V at 100 ns and back at 200 ns
 Ven     en     0      pwl(0 0 20n 0 20.1n {vdd})

@@ -39,7 +39,18 @@ XMlc2   cl      cout    vdd  vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps
 
 .control
 set num_threads=1
+set failed = 0
+
+* A failed transient leaves an empty or short plot, and a failed measure
+* keeps its old value, so both are checked and print no figure.
+setplot const
+let tranend = 0
 tran 1p 10.5n 0 2p
+let tranend = time[length(time)-1]
+if tranend < 10.4999e-9
+  echo "cml2cmos_tb: transient failed, no figures"
+  quit 1
+end
 let half = mean(v(vdd))/2
 let vin = v(inp)-v(inn)
 let vck = v(ckp)-v(ckn)
@@ -47,46 +58,78 @@ let vck = v(ckp)-v(ckn)
 * data: every edge from the input crossing to the output crossing
 let dmax = 0
 let dmin = 1
+let dmissed = 0
 let k = 1
-while k <= 14
+while k <= 12
+  let tin = -1
+  let tout = -1
   meas tran tin when vin=0 cross=$&k
   meas tran tout when v(dout)=$&half cross=$&k
-  let d = tout - tin
-  if d > dmax
-    let dmax = d
-  end
-  if d < dmin
-    let dmin = d
+  if (tin lt 0) + (tout lt 0) > 0
+    let dmissed = dmissed + 1
+  else
+    let d = tout - tin
+    if d > dmax
+      let dmax = d
+    end
+    if d < dmin
+      let dmin = d
+    end
   end
   let k = k + 1
 end
-let dmax_ps = dmax*1e12
-let dmin_ps = dmin*1e12
-echo "data_delay_max_ps = $&dmax_ps"
-echo "data_delay_min_ps = $&dmin_ps"
+if dmissed > 0
+  echo "cml2cmos_tb: $&dmissed of 12 data edges not measured"
+  echo "data_delay_max_ps = failed"
+  echo "data_delay_min_ps = failed"
+  set failed = 1
+else
+  let dmax_ps = dmax*1e12
+  let dmin_ps = dmin*1e12
+  echo "data_delay_max_ps = $&dmax_ps"
+  echo "data_delay_min_ps = $&dmin_ps"
+end
 
 * clock: the same over 20 edges
 let cmax = 0
 let cmin = 1
+let cmissed = 0
 let k = 1
 while k <= 20
+  let tin = -1
+  let tout = -1
   meas tran tin when vck=0 cross=$&k
   meas tran tout when v(cout)=$&half cross=$&k
-  let d = tout - tin
-  if d > cmax
-    let cmax = d
-  end
-  if d < cmin
-    let cmin = d
+  if (tin lt 0) + (tout lt 0) > 0
+    let cmissed = cmissed + 1
+  else
+    let d = tout - tin
+    if d > cmax
+      let cmax = d
+    end
+    if d < cmin
+      let cmin = d
+    end
   end
   let k = k + 1
 end
-let cmax_ps = cmax*1e12
-let cmin_ps = cmin*1e12
-echo "clock_delay_max_ps = $&cmax_ps"
-echo "clock_delay_min_ps = $&cmin_ps"
-let match = max(abs(dmax - cmin), abs(cmax - dmin))*1e12
-echo "data_clock_mismatch_ps = $&match"
+if cmissed > 0
+  echo "cml2cmos_tb: $&cmissed of 20 clock edges not measured"
+  echo "clock_delay_max_ps = failed"
+  echo "clock_delay_min_ps = failed"
+  set failed = 1
+else
+  let cmax_ps = cmax*1e12
+  let cmin_ps = cmin*1e12
+  echo "clock_delay_max_ps = $&cmax_ps"
+  echo "clock_delay_min_ps = $&cmin_ps"
+end
+if (dmissed + cmissed) > 0
+  echo "data_clock_mismatch_ps = failed"
+else
+  let match = max(abs(dmax - cmin), abs(cmax - dmin))*1e12
+  echo "data_clock_mismatch_ps = $&match"
+end
 
 * operating limits over the run, every HBT and lv MOS of the block
 * Vce max is held at fast, Vce min and Vbe max at cold, MOS stress everywhere
@@ -261,5 +304,8 @@ meas tran gatemax max v(xdata.bp) from=1n to=10.5n
 meas tran gatemin min v(xdata.bp) from=1n to=10.5n
 meas tran icc avg i(Vccd) from=1n to=10.5n
 meas tran idd avg i(Vddd) from=1n to=10.5n
+if $failed = 1
+  quit 1
+end
 .endc
 .end

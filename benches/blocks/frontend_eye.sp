@@ -48,12 +48,12 @@ ven     en     0  dc {vdd}
 vcal    cal    0  dc 0
 xbias   iref   en  vref  ib_clk  ib_data  ib_dac  vcc  vdd  0  rx_bias
 
-* termination code 9 and peaking code 1, the lane bench's choice at tt
+* termination count 10 (Gray 1111) and peaking code 0, as rx_core trains at tt
 vr0     r0     0  dc {vdd}
-vr1     r1     0  dc 0
-vr2     r2     0  dc 0
+vr1     r1     0  dc {vdd}
+vr2     r2     0  dc {vdd}
 vr3     r3     0  dc {vdd}
-vpk0    pk0    0  dc {vdd}
+vpk0    pk0    0  dc 0
 vpk1    pk1    0  dc 0
 
 * ----------------------------------------------------------------------------

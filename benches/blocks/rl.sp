@@ -24,8 +24,11 @@ rl: differential return loss at the receiver pads
 * ----------------------------------------------------------------------------
 * bench settings
 * ----------------------------------------------------------------------------
-* rcode is the termination code. The deck sets it by the term_cal search
-* against the bench's 500 ohm rcal before the sweep.
+* rcode is the termination count, which r3..r0 carry in Gray code as rx_core
+* sends it. The deck sets it by the term_cal search against the bench's
+* 500 ohm rcal before the sweep.
+.func bit(n, i)  {floor(n/pow(2, i)) - 2*floor(n/pow(2, i+1))}
+.func gray(n, i) {abs(bit(n, i) - bit(n, i+1))}
 .param rcode=8 vref_bench=1.33
 
 * ----------------------------------------------------------------------------
@@ -41,10 +44,10 @@ Ven     en     0      {vdd}
 Vcal    cal    0      0
 Vpk0    pk0    0      0
 Vpk1    pk1    0      {vdd}
-Vr0     r0     0      {vdd*(rcode-2*floor(rcode/2))}
-Vr1     r1     0      {vdd*(floor(rcode/2)-2*floor(rcode/4))}
-Vr2     r2     0      {vdd*(floor(rcode/4)-2*floor(rcode/8))}
-Vr3     r3     0      {vdd*floor(rcode/8)}
+Vr0     r0     0      {vdd*gray(rcode, 0)}
+Vr1     r1     0      {vdd*gray(rcode, 1)}
+Vr2     r2     0      {vdd*gray(rcode, 2)}
+Vr3     r3     0      {vdd*gray(rcode, 3)}
 
 * ----------------------------------------------------------------------------
 * port: 50 ohm per side at the far-end common mode

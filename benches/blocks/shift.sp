@@ -23,10 +23,14 @@ shift: CTLE input common mode against vref over the far-end common mode
 * ----------------------------------------------------------------------------
 * bench settings
 * ----------------------------------------------------------------------------
-* rcode is the termination code (7 is nominal at tt); it carries no common-mode
-* current, so the figures here do not depend on it. vref_bench stands for the
-* rx_bias reference, which spans 1.31 to 1.41 V over the corners.
-.param rcode=7 vref_bench=1.33 rchannel=5
+* rcode is the termination count (10 is nominal at tt), which r3..r0 carry in
+* Gray code. It carries no common-mode current, so the figures here do not
+* depend on it. vref_bench stands for the rx_bias reference, which spans 1.31
+* to 1.41 V over the four locked corners and falls to 1.21 V with fast HBTs
+* at 110 C.
+.func bit(n, i)  {floor(n/pow(2, i)) - 2*floor(n/pow(2, i+1))}
+.func gray(n, i) {abs(bit(n, i) - bit(n, i+1))}
+.param rcode=10 vref_bench=1.33 rchannel=5
 
 * ----------------------------------------------------------------------------
 * supplies, bias and controls
@@ -41,10 +45,10 @@ Ven     en     0      {vdd}
 Vcal    cal    0      0
 Vpk0    pk0    0      0
 Vpk1    pk1    0      {vdd}
-Vr0     r0     0      {vdd*(rcode-2*floor(rcode/2))}
-Vr1     r1     0      {vdd*(floor(rcode/2)-2*floor(rcode/4))}
-Vr2     r2     0      {vdd*(floor(rcode/4)-2*floor(rcode/8))}
-Vr3     r3     0      {vdd*floor(rcode/8)}
+Vr0     r0     0      {vdd*gray(rcode, 0)}
+Vr1     r1     0      {vdd*gray(rcode, 1)}
+Vr2     r2     0      {vdd*gray(rcode, 2)}
+Vr3     r3     0      {vdd*gray(rcode, 3)}
 
 * ----------------------------------------------------------------------------
 * far end: 50 ohm source and the channel's DC resistance per side

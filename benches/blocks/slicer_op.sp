@@ -75,7 +75,17 @@ set num_threads=1
 * low and high, at zero input and code zero. Vce low counts only devices
 * with Vbe above 0.7 V, because an off device has no Vce limit. Every
 * analysis opens a new plot, so the running limits live in the const plot.
+* A failed operating point leaves an empty plot, and the ones after it can
+* settle in a false state, so any failure ends the run without figures.
+set failed = 0
+setplot const
+let opdone = 0
 op
+let opdone = length(v(vcc))
+if opdone = 0
+  echo "slicer_op: start operating point failed, no figures"
+  quit 1
+end
 let top = v(vcc)
 set topvalue = $&top
 setplot const
@@ -95,7 +105,16 @@ while condition < 4
   alter Vinn dc = $&inlevel
   alter Vckp dc = $&ckplevel
   alter Vckn dc = $&cknlevel
+  let opdone = 0
   op
+  let opdone = length(v(vcc))
+  if opdone = 0
+    setplot const
+    echo "slicer_op: operating point failed in condition $&condition"
+    set failed = 1
+    let condition = condition + 1
+    continue
+  end
   let vbehigh = 0
   let vcehigh = 0
   let vcelow  = 9
@@ -202,6 +221,10 @@ while condition < 4
   let condition = condition + 1
 end
 
+if $failed = 1
+  echo "slicer_op: no figures"
+  quit 1
+end
 echo "vbe_max_v = $&vbemax"
 echo "vce_max_v = $&vcemax"
 echo "vce_min_on_v = $&vcemin"

@@ -98,35 +98,58 @@ Ipreset outn    0       pwl(0 50u 10p 50u 20p 0)
 
 .control
 set num_threads=1
+set failed = 0
+set sensfailed = 0
 
 * ----------------------------------------------------------------------------
 * Clock to output and output level
 * ----------------------------------------------------------------------------
 * 400 mV input. The delay runs from the rising clock crossing to the output
 * crossing that follows it, averaged over three output transitions.
+* A failed transient leaves an empty or short plot, and a failed measure
+* keeps its old value, so both are checked and print no figure.
 alterparam amp = 0.4
 reset
+setplot const
+let tranend = 0
 tran 1p 1500.0p
-let clock   = v(ckp) - v(ckn)
-let outdiff = v(outp) - v(outn)
-let outcm   = (v(outp) + v(outn))/2
-meas tran clockedge when clock=0 rise=3
-meas tran outa when outdiff=0 cross=3
-meas tran outb when outdiff=0 cross=4
-meas tran outc when outdiff=0 cross=5
-let shift = clockedge - 156.25e-12
-let tcqa  = outa - 31.25e-12 - 62.5e-12*floor((outa - 31.25e-12 - shift)/62.5e-12) - shift
-let tcqb  = outb - 31.25e-12 - 62.5e-12*floor((outb - 31.25e-12 - shift)/62.5e-12) - shift
-let tcqc  = outc - 31.25e-12 - 62.5e-12*floor((outc - 31.25e-12 - shift)/62.5e-12) - shift
-let tcq_ps = 1e12*(tcqa + tcqb + tcqc)/3
-meas tran swing pp outdiff from=300p to=1500.0p
-meas tran common avg outcm from=300p to=1500.0p
-let swing_mv = 1000*swing/4
-let vccvalue = v(vcc)[0]
-let cm_below_vcc_mv = 1000*(vccvalue - common)
-echo "tcq_ps = $&tcq_ps"
-echo "out_swing_se_mv = $&swing_mv"
-echo "out_cm_below_vcc_mv = $&cm_below_vcc_mv"
+let tranend = time[length(time)-1]
+let missed = 1
+if tranend > 1.4999e-9
+  let clock   = v(ckp) - v(ckn)
+  let outdiff = v(outp) - v(outn)
+  let outcm   = (v(outp) + v(outn))/2
+  let clockedge = -1
+  let outa = -1
+  let outb = -1
+  let outc = -1
+  meas tran clockedge when clock=0 rise=3
+  meas tran outa when outdiff=0 cross=3
+  meas tran outb when outdiff=0 cross=4
+  meas tran outc when outdiff=0 cross=5
+  let missed = (clockedge lt 0) + (outa lt 0) + (outb lt 0) + (outc lt 0)
+end
+if missed = 0
+  let shift = clockedge - 156.25e-12
+  let tcqa  = outa - 31.25e-12 - 62.5e-12*floor((outa - 31.25e-12 - shift)/62.5e-12) - shift
+  let tcqb  = outb - 31.25e-12 - 62.5e-12*floor((outb - 31.25e-12 - shift)/62.5e-12) - shift
+  let tcqc  = outc - 31.25e-12 - 62.5e-12*floor((outc - 31.25e-12 - shift)/62.5e-12) - shift
+  let tcq_ps = 1e12*(tcqa + tcqb + tcqc)/3
+  meas tran swing pp outdiff from=300p to=1500.0p
+  meas tran common avg outcm from=300p to=1500.0p
+  let swing_mv = 1000*swing/4
+  let vccvalue = v(vcc)[0]
+  let cm_below_vcc_mv = 1000*(vccvalue - common)
+  echo "tcq_ps = $&tcq_ps"
+  echo "out_swing_se_mv = $&swing_mv"
+  echo "out_cm_below_vcc_mv = $&cm_below_vcc_mv"
+else
+  echo "slicer_tran: transient or clock-to-output measure failed at 400 mV"
+  echo "tcq_ps = failed"
+  echo "out_swing_se_mv = failed"
+  echo "out_cm_below_vcc_mv = failed"
+  set failed = 1
+end
 
 * ----------------------------------------------------------------------------
 * Sensitivity
@@ -139,7 +162,17 @@ let sensitivity_mv = 1000
 foreach level 0.04 0.02 0.01 0.006 0.004 0.002
   alterparam amp = $level
   reset
+  setplot const
+  let tranend = 0
   tran 1p 1523.7p
+  let tranend = time[length(time)-1]
+  if tranend < 1.5236e-9
+    setplot const
+    echo "slicer_tran: transient failed at $level"
+    echo "errors_at_$level = failed"
+    set sensfailed = 1
+    continue
+  end
   let outdiff = v(outp) - v(outn)
   let errors = 0
   meas tran out3 find outdiff at=263.75p
@@ -191,7 +224,14 @@ foreach level 0.04 0.02 0.01 0.006 0.004 0.002
   end
   echo "errors_at_$level = $errortext"
 end
+if $sensfailed = 1
+  echo "sensitivity_mv = failed"
+  quit 1
+end
 echo "sensitivity_mv = $&sensitivity_mv"
+if $failed = 1
+  quit 1
+end
 
 .endc
 

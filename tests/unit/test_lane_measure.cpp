@@ -346,6 +346,19 @@ void test_words()
     MonitorComparison monitor = compare_monitor(capture, symbols, result, 3);
     check(monitor.offset == 4 && monitor.errors == 0, "monitor offset found");
 
+    // X on the bottom level's centre: symbol -3 decided by noise, the rest high
+    Capture bottom = capture;
+    for (long n = 0; n < 10; ++n)
+        for (int i = 0; i < 8; ++i) {
+            long k = -131 + 64 * n + 8 * (i ^ 7) + 4;
+            bool valid = k >= 0 && k < static_cast<long>(symbols.size());
+            bottom.bits[128 + i][n] = valid && (symbols[k] >= -1 || (n + i) % 2 == 0);
+        }
+    MonitorComparison centre = compare_monitor(bottom, symbols, result, -1, -3);
+    check(centre.offset == 4 && centre.errors == 0, "monitor on a level centre leaves that level out");
+    MonitorComparison counted = compare_monitor(bottom, symbols, result, -1);
+    check(counted.errors > 0, "monitor counts the noisy level without own_level");
+
     // one wrong symbol, both of its bits
     Capture broken = capture;
     long n = result.first_word + 2;

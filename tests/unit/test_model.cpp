@@ -120,6 +120,17 @@ void test_parameters(const std::string& cases)
     rejects(text + "drift 60 1.2 2.5 pulse_scale 1\n", "drift at an untabled temperature");
     rejects(text + "drift 27 1.2 2.5 pulse_scale 1\n", "drift repeats the corner condition");
     rejects(text + "drift -20 1.2 2.5 pulse_scale 1\n", "drift quantity repeated");
+
+    // the corner's own condition alone
+    std::string own;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("drift", 0) != 0) own += line + "\n";
+    Parameters alone = parse_parameters(own, "own condition");
+    check(!alone.has_drift() && alone.drift.size() == 1, "a file without drift lines holds one condition");
+    check(p.has_drift(), "the seed file has a drift table");
+    near(alone.at(27, 1.2, 2.5).offset[upper], 3, 1e-9, "own condition read back");
+    rejects(own + "drift -20 1.2 2.5 pulse_scale 1\n", "a drift table of one quantity");
 }
 
 // ----------------------------------------------------------------------------

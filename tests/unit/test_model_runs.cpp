@@ -167,6 +167,27 @@ void test_term_search()
     throws([] { term_search(std::vector<double>(15, 1.0)); }, "term search of 15 codes fails");
 }
 
+void test_term_gray()
+{
+    const int expected[16] = {0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8};
+    bool all = true;
+    for (int count = 0; count < 16; ++count) all = all && term_gray(count) == expected[count];
+    check(all, "term gray of every count");
+    bool one_bit = true;
+    for (int count = 1; count < 16; ++count) {
+        int change = term_gray(count) ^ term_gray(count - 1);
+        one_bit = one_bit && change != 0 && (change & (change - 1)) == 0;
+    }
+    check(one_bit, "term gray moves one bit a count");
+    std::string sources = term_sources(11);   // gray 1110
+    check(sources.find("vr0  r0  0  dc 0\n") != std::string::npos &&
+              sources.find("vr1  r1  0  dc {vdd}\n") != std::string::npos &&
+              sources.find("vr3  r3  0  dc {vdd}\n") != std::string::npos,
+          "term sources carry the gray code");
+    throws([] { term_gray(16); }, "term gray of 16 fails");
+    throws([] { term_gray(-1); }, "term gray of -1 fails");
+}
+
 // ----------------------------------------------------------------------------
 // Drift points and the parameter file
 // ----------------------------------------------------------------------------
@@ -244,6 +265,38 @@ void test_parameter_text()
     check(rejected, "a short term_sense row does not parse");
 }
 
+void test_parameter_set()
+{
+    const std::vector<DriftPoint> own = {{27, 1.2, 2.5}};
+    FrontEndNominal front;
+    front.pulses[0] = pulse_from_response(0.08, grid(), delay_line(0.08, 300e-12), 20);
+    front.pulses[1] = pulse_from_response(0.09, grid(), delay_line(0.09, 300e-12), 20);
+    front.noise     = {{0, 1.0e-3}, {1, 1.2e-3}};
+    front.levels.compression = {0.97, 0.99, 0.99, 0.97};
+    front.levels.offset      = 2e-3;
+    front.cm_ok              = true;
+    SlicerDac dac;
+    dac.offset   = {{1e-3, -1e-3, 0, 2e-3}};
+    dac.step     = {{1.5e-3, 1.6e-3, 1.7e-3, 1.6e-3}};
+    dac.aperture = 11e-12;
+    std::vector<PerSlicer> delays = {{-4e-12, -4e-12, -4e-12, -4e-12}};
+    std::vector<std::vector<double>> sense = {std::vector<double>(16, 1.0)};
+
+    ParameterSet set = parameter_set("nokit_tt", own, front, FrontEndDrift{}, dac, delays, sense);
+    check(set.conditions.size() == 1, "parameter set of the own condition alone");
+    near(set.noise, 1.2, 1e-9, "parameter set takes the noise of the best peaking code");
+    near(set.conditions[0].step[0], 1.6, 1e-9, "parameter set step is the mean of four");
+    near(set.conditions[0].gain[2], 1.7 / 1.6, 1e-9, "parameter set gain against the mean step");
+    model::Parameters parsed =
+        model::parse_parameters(parameter_text(set, "# own set, written by test_model_runs"), "own");
+    check(!parsed.has_drift(), "own-condition file parses without a drift table");
+
+    auto two = drift_points(1.2, 2.5, 27);
+    two.resize(2);
+    throws([&] { parameter_set("nokit_tt", two, front, FrontEndDrift{}, dac, delays, sense); },
+           "parameter set with a drift point but no drift runs fails");
+}
+
 }  // namespace
 
 int main()
@@ -255,8 +308,10 @@ int main()
     test_crossing();
     test_levels();
     test_term_search();
+    test_term_gray();
     test_drift_points();
     test_temperature_runs();
     test_parameter_text();
+    test_parameter_set();
     return unit::summary("");
 }

@@ -106,7 +106,7 @@ int termination_code(Context& context)
         std::string c = std::to_string(code);
         for (int b = 0; b < 4; ++b)
             deck << "vr" << c << "_" << b << "  r" << c << "_" << b << "  0  dc "
-                 << (((code >> b) & 1) ? "{vdd}" : "0") << "\n";
+                 << (((term_gray(code) >> b) & 1) ? "{vdd}" : "0") << "\n";
         deck << "xterm" << c << "  p" << c << " n" << c << " r" << c << "_0 r" << c << "_1 r" << c
              << "_2 r" << c << "_3 vcc vdd 0  rx_term\n"
              << "rfarp" << c << "  p" << c << "  far  100k\n"
@@ -168,10 +168,7 @@ FrontEnd measure_front_end(Context& context, int rcode)
          << slicer_input_load
          << supplies()
          << "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n"
-         << "vr0  r0  0  dc " << ((rcode & 1) ? "{vdd}" : "0") << "\n"
-         << "vr1  r1  0  dc " << ((rcode & 2) ? "{vdd}" : "0") << "\n"
-         << "vr2  r2  0  dc " << ((rcode & 4) ? "{vdd}" : "0") << "\n"
-         << "vr3  r3  0  dc " << ((rcode & 8) ? "{vdd}" : "0") << "\n"
+         << term_sources(rcode)
          << "vhi  hi  0  dc {vdd}\n"
          << "vlo  lo  0  dc 0\n";
     for (int pk = 0; pk < 4; ++pk) {

@@ -35,6 +35,7 @@ struct Options {
     std::string           run_dir;
     std::set<std::string> behavioural;
     std::string           prbs_tool   = "build/bin/prbs_pwl";
+    std::string           model_tool  = "build/bin/model";
     long                  symbols     = 344;
     long                  tail_ui     = 88;
     double                max_step    = 2e-12;   // block decks

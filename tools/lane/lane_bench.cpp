@@ -2,6 +2,7 @@
 // lane_bench.cpp   lane command bench, front end to 250 MHz words
 // ============================================================================
 #include "block_runs.hpp"
+#include "model_runs.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -11,6 +12,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <string>
@@ -30,14 +32,121 @@ namespace {
 const double settle_time = 2e-9;
 
 // ----------------------------------------------------------------------------
-// (d) the whole lane
+// Lane settings
 // ----------------------------------------------------------------------------
 struct LaneSettings : LaneControls {
     double sample_delay = 0;   // symbol start to sampling instant at the slicer inputs
     double first_symbol = 0.5e-9;
 };
 
-void run_lane(Context& context, const LaneSettings& settings)
+// Bench clock phase of the deck for a clock crossing at crossing after the
+// start of a symbol at the transmitter
+double bench_phase(const LaneSettings& settings, double crossing)
+{
+    double phase = settings.first_symbol + crossing - bench_edge / 2;
+    return phase - std::floor(phase / unit_interval) * unit_interval;
+}
+
+// ----------------------------------------------------------------------------
+// (a) rx_core trained on the link model
+// ----------------------------------------------------------------------------
+// The model's block runs at the corner's own condition alone, then the model
+// with the Verilated rx_core, trained and without a drift run.
+struct Trained {
+    std::map<std::string, double> figures;
+
+    double at(const std::string& name) const
+    {
+        auto found = figures.find(name);
+        if (found == figures.end()) throw MeasureError("the model printed no " + name);
+        return found->second;
+    }
+};
+
+Trained train_on_model(Context& context)
+{
+    const Setup& setup = context.setup;
+    const std::vector<DriftPoint> own = {{setup.temp, setup.vdd, setup.vcc}};
+
+    auto sense = measure_term_sense(context, own);
+    int rcode = term_search(sense.front());
+    figure("term_search_code", rcode);
+
+    FrontEndNominal front = measure_front_end_nominal(context, rcode);
+    for (const auto& [pk, pulse] : front.pulses)
+        figure("pulse_inner_eye_pk" + std::to_string(pk) + "_mv", pulse.inner_eye * 1e3);
+    figure("slicer_input_cm_v", front.levels.common_mode);
+    SlicerDac dac = measure_slicer_dac(context, own, {front.levels.common_mode});
+    auto delays = measure_slicer_delay(context, own, {front.levels.common_mode});
+
+    ParameterSet set = parameter_set(setup.corner, own, front, FrontEndDrift{}, dac, delays, sense);
+    const ConditionFigures& c = set.conditions.front();
+    figure("dac_step_mv", c.step[0]);
+    figure("aperture_ps", set.aperture);
+    figure("slicer_delay_ps", c.delay[0]);
+
+    std::string parameters = setup.run_dir + "/model_parameters.txt";
+    write_text(parameters, parameter_text(set, "# ESTIQ link model parameters at " + setup.corner +
+                                                   ", own condition, written by lane_bench"));
+    // the host sets the peaking code that the block runs rate best
+    const int peaking = best_peaking(front.pulses);
+    figure("host_peaking_code", peaking);
+    std::string log = setup.run_dir + "/model.out";
+    std::string command = context.options.model_tool + " --parameters " + parameters +
+                          " --core rtl --no-drift --peaking " + std::to_string(peaking) + " > " + log + " 2>&1";
+    int status = std::system(command.c_str());
+    Trained trained;
+    trained.figures = echoed(slurp(log));
+    if (status != 0) throw MeasureError("the model did not train rx_core (" + log + ")");
+    return trained;
+}
+
+// ----------------------------------------------------------------------------
+// (a) first-cut codes on behavioural stand-ins
+// ----------------------------------------------------------------------------
+// A stand-in gives no model parameters, so a lane with stand-ins takes its
+// thresholds and clock phase from its own pulse, DAC and aperture decks.
+void first_cut(Context& context, LaneSettings& settings)
+{
+    // termination, pulse and peaking code
+    settings.rcode = termination_code(context);
+
+    FrontEnd front = measure_front_end(context, settings.rcode);
+    for (std::size_t pk = 0; pk < front.pulses.size(); ++pk)
+        figure("pulse_inner_eye_pk" + std::to_string(pk) + "_mv", front.pulses[pk].inner_eye * 1e3);
+    const Pulse& pulse = front.pulses[front.pk];
+    settings.pk = static_cast<int>(front.pk);
+    figure("pulse_cursor_mv", pulse.cursor * 1e3);
+    figure("pulse_dc_gain_mv", pulse.dc_gain * 1e3);
+    figure("pulse_peak_delay_ps", pulse.peak_delay * 1e12);
+    figure("slicer_input_cm_v", front.common_mode);
+
+    // DAC step and aperture of the slicer
+    DacFit dac = measure_dac(context, front.common_mode);
+    figure("dac_step_mv", dac.step * 1e3);
+    figure("dac_offset_mv", dac.offset * 1e3);
+    figure("dac_residual_mv", dac.worst_residual * 1e3);
+    double aperture = measure_aperture(context, front.common_mode);
+    figure("aperture_ps", aperture * 1e12);
+
+    // first-cut thresholds and clock phase
+    Thresholds levels = thresholds_from_pulse(pulse);
+    figure("threshold_u_mv", levels.upper * 1e3);
+    figure("threshold_m_mv", levels.middle * 1e3);
+    figure("threshold_l_mv", levels.lower * 1e3);
+    settings.code_u = code_for_threshold(dac, levels.upper, code_lowest, code_highest);
+    settings.code_m = code_for_threshold(dac, levels.middle, code_lowest, code_highest);
+    settings.code_l = code_for_threshold(dac, levels.lower, code_lowest, code_highest);
+    settings.code_x = settings.code_u;
+    settings.sample_delay = pulse.peak_delay;
+    settings.phase = bench_phase(settings, pulse.peak_delay - aperture);
+}
+
+// ----------------------------------------------------------------------------
+// (b) the whole lane
+// ----------------------------------------------------------------------------
+
+double run_lane(Context& context, const LaneSettings& settings)
 {
     const Setup& setup = context.setup;
     const Options& options = context.options;
@@ -105,7 +214,14 @@ void run_lane(Context& context, const LaneSettings& settings)
     Capture capture = capture_words(named, lines, "wordclk", setup.vdd / 2);
     const auto skip = static_cast<std::size_t>(std::ceil((settle_time - settings.first_symbol) / unit_interval));
     Comparison comparison = compare_words(capture, symbols, skip, settings.first_symbol, unit_interval);
-    MonitorComparison monitor = compare_monitor(capture, symbols, comparison, 3);
+    // slicer X on a threshold, or on the centre of the bottom or top level
+    // (symbols -3, -1, 1, 3; 5 means none lies above X)
+    int monitor_level = 3, own_level = 0;
+    if (settings.code_x < settings.code_l)      { monitor_level = -1; own_level = -3; }
+    else if (settings.code_x > settings.code_u) { monitor_level = 5; own_level = 3; }
+    else if (settings.code_x == settings.code_m) monitor_level = 1;
+    else if (settings.code_x == settings.code_l) monitor_level = -1;
+    MonitorComparison monitor = compare_monitor(capture, symbols, comparison, monitor_level, own_level);
 
     figure("symbol_errors", comparison.symbol_errors);
     figure("symbols_compared", comparison.symbols_compared);
@@ -116,6 +232,7 @@ void run_lane(Context& context, const LaneSettings& settings)
     figure("cml_d1_earlier", comparison.cml_flip);
     figure("cmos_q1_earlier", comparison.cmos_flip);
     figure("monitor_errors", monitor.errors);
+    figure("monitor_level", monitor_level);
     figure("monitor_symbol_offset", monitor.offset);
 
     // eyes at the slicer inputs
@@ -144,6 +261,7 @@ void run_lane(Context& context, const LaneSettings& settings)
     double watts = average(analog.time(), power, from, to);
     figure("power_mw", watts * 1e3);
     figure("energy_pj_per_bit", watts / 32e9 * 1e12);
+    return eyes.worst_height * 1e3;
 }
 
 // ----------------------------------------------------------------------------
@@ -154,6 +272,7 @@ void usage()
     std::cerr << "usage: lane_bench [--corner tt|slow|fast|cold] [--run-dir DIR]\n"
                  "                  [--behavioural CELL,CELL|all] [--prbs-pwl PATH]\n"
                  "                  [--symbols N] [--tail-ui N] [--max-step SECONDS] [--lane-step SECONDS] [--no-lane]\n"
+                 "                  [--model PATH]\n"
                  "  Under signoff the corner and folders come from SIGNOFF_*.\n";
 }
 
@@ -169,6 +288,7 @@ Options parse(int argc, char** argv)
         if (arg == "--corner") options.corner = value();
         else if (arg == "--run-dir") options.run_dir = value();
         else if (arg == "--prbs-pwl") options.prbs_tool = value();
+        else if (arg == "--model") options.model_tool = value();
         else if (arg == "--symbols") options.symbols = std::stol(value());
         else if (arg == "--tail-ui") options.tail_ui = std::stol(value());
         else if (arg == "--max-step") options.max_step = std::stod(value());
@@ -204,7 +324,8 @@ int main(int argc, char** argv)
         Context context;
         context.options = parse(argc, argv);
         context.setup   = make_setup(context.options.corner, context.options.run_dir);
-        context.options.prbs_tool = fs::absolute(context.options.prbs_tool).string();
+        context.options.prbs_tool  = fs::absolute(context.options.prbs_tool).string();
+        context.options.model_tool = fs::absolute(context.options.model_tool).string();
         write_spiceinit(context.setup);
         context.cells = choose_cells(context.setup, context.options.behavioural);
 
@@ -213,49 +334,39 @@ int main(int argc, char** argv)
         if (!list.empty()) std::cerr << "behavioural stand-ins:" << list << "\n";
         figure("behavioural_cells", static_cast<double>(context.cells.behavioural.size()));
 
-        // termination, pulse and peaking code
+        std::optional<double> model_eye_height;
         LaneSettings settings;
-        settings.rcode = termination_code(context);
+        if (context.cells.behavioural.empty()) {
+            Trained trained = train_on_model(context);
+            settings.rcode  = static_cast<int>(trained.at("term_code"));
+            settings.pk     = static_cast<int>(trained.at("peaking_code"));
+            settings.code_u = static_cast<int>(trained.at("code_upper"));
+            settings.code_m = static_cast<int>(trained.at("code_middle"));
+            settings.code_l = static_cast<int>(trained.at("code_lower"));
+            settings.code_x = static_cast<int>(trained.at("code_monitor"));
+            settings.phase  = bench_phase(settings, trained.at("phase_ps") * 1e-12);
+            settings.sample_delay = trained.at("sample_instant_ps") * 1e-12;
+            model_eye_height = trained.at("eye_height_mv");
+            figure("training_us", trained.at("training_us"));
+            figure("model_eye_height_mv", *model_eye_height);
+        } else {
+            first_cut(context, settings);
+        }
         figure("termination_code", settings.rcode);
-
-        FrontEnd front = measure_front_end(context, settings.rcode);
-        for (std::size_t pk = 0; pk < front.pulses.size(); ++pk)
-            figure("pulse_inner_eye_pk" + std::to_string(pk) + "_mv", front.pulses[pk].inner_eye * 1e3);
-        const Pulse& pulse = front.pulses[front.pk];
-        settings.pk = static_cast<int>(front.pk);
         figure("pk_code", settings.pk);
-        figure("pulse_cursor_mv", pulse.cursor * 1e3);
-        figure("pulse_dc_gain_mv", pulse.dc_gain * 1e3);
-        figure("pulse_peak_delay_ps", pulse.peak_delay * 1e12);
-        figure("slicer_input_cm_v", front.common_mode);
-
-        // DAC step and aperture of the slicer
-        DacFit dac = measure_dac(context, front.common_mode);
-        figure("dac_step_mv", dac.step * 1e3);
-        figure("dac_offset_mv", dac.offset * 1e3);
-        figure("dac_residual_mv", dac.worst_residual * 1e3);
-        double aperture = measure_aperture(context, front.common_mode);
-        figure("aperture_ps", aperture * 1e12);
-
-        // first-cut thresholds and clock phase
-        Thresholds levels = thresholds_from_pulse(pulse);
-        figure("threshold_u_mv", levels.upper * 1e3);
-        figure("threshold_m_mv", levels.middle * 1e3);
-        figure("threshold_l_mv", levels.lower * 1e3);
-        settings.code_u = code_for_threshold(dac, levels.upper, code_lowest, code_highest);
-        settings.code_m = code_for_threshold(dac, levels.middle, code_lowest, code_highest);
-        settings.code_l = code_for_threshold(dac, levels.lower, code_lowest, code_highest);
-        settings.code_x = settings.code_u;
-        settings.sample_delay = pulse.peak_delay;
-        double phase = settings.first_symbol + pulse.peak_delay - aperture - bench_edge / 2;
-        settings.phase = phase - std::floor(phase / unit_interval) * unit_interval;
         figure("code_u", settings.code_u);
         figure("code_m", settings.code_m);
         figure("code_l", settings.code_l);
         figure("code_x", settings.code_x);
         figure("clock_phase_ps", settings.phase * 1e12);
 
-        if (context.options.lane) run_lane(context, settings);
+        if (context.options.lane) {
+            double lane_eye_height = run_lane(context, settings);
+            if (model_eye_height) {
+                if (!(lane_eye_height > 0)) throw MeasureError("the lane eye is closed, so the model is not compared");
+                figure("eye_height_error_pct", 100 * std::fabs(*model_eye_height - lane_eye_height) / lane_eye_height);
+            }
+        }
         figure("cpu_seconds", context.cpu_seconds);
         return 0;
     } catch (const std::exception& error) {

@@ -14,6 +14,21 @@ const char* const done_marker = "lane_deck_done";
 const double deserialiser_ramp_start = 100e-12;
 const double deserialiser_ramp_end   = 600e-12;
 
+int term_gray(int count)
+{
+    if (count < 0 || count > 15) throw MeasureError("termination count out of range");
+    return count ^ (count >> 1);
+}
+
+std::string term_sources(int count)
+{
+    std::ostringstream text;
+    int gray = term_gray(count);
+    for (int b = 0; b < 4; ++b)
+        text << "vr" << b << "  r" << b << "  0  dc " << (((gray >> b) & 1) ? "{vdd}" : "0") << "\n";
+    return text.str();
+}
+
 std::vector<bool> code_bits(int code)
 {
     if (code < -256 || code > 255) throw MeasureError("DAC code out of range");
@@ -119,9 +134,8 @@ std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const Lan
     deck << "xtx   txp txn 0  tx_driver\n"
          << "xch   txp txn padp padn  channel\n"
          << "xck   cinp cinn 0  clk_sine phase=" << format_number(controls.phase) << "\n";
-    for (int b = 0; b < 4; ++b)
-        deck << "vr" << b << "  r" << b << "  0  dc " << (((controls.rcode >> b) & 1) ? "{vdd}" : "0") << "\n";
-    deck << "vpk0  pk0  0  dc " << ((controls.pk & 1) ? "{vdd}" : "0") << "\n"
+    deck << term_sources(controls.rcode)
+         << "vpk0  pk0  0  dc " << ((controls.pk & 1) ? "{vdd}" : "0") << "\n"
          << "vpk1  pk1  0  dc " << ((controls.pk & 2) ? "{vdd}" : "0") << "\n"
          << code_sources("du", controls.code_u) << code_sources("dm", controls.code_m)
          << code_sources("dl", controls.code_l) << code_sources("dx", controls.code_x);

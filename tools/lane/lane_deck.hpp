@@ -24,6 +24,13 @@ struct LaneControls {
     double phase  = 0;   // bench clock phase, s
 };
 
+// r3..r0 for a termination count: rx_term and term_cal turn on the
+// gray-to-binary value of that code, so a count n is sent as n ^ (n >> 1).
+int term_gray(int count);
+
+// DC sources r0..r3 for a termination count, each high at vdd
+std::string term_sources(int count);
+
 // d0..d8 of a DAC code. With d8 set the threshold is -(magnitude + 1) steps.
 std::vector<bool> code_bits(int code);
 

@@ -482,7 +482,7 @@ Comparison compare_words(const Capture& capture, const std::vector<int>& symbols
 }
 
 MonitorComparison compare_monitor(const Capture& capture, const std::vector<int>& symbols,
-                                  const Comparison& data, int level)
+                                  const Comparison& data, int level, int own_level)
 {
     if (capture.bits.size() < 136) throw MeasureError("monitor: fewer than eight monitor lines");
     const long count = static_cast<long>(symbols.size());
@@ -493,16 +493,18 @@ MonitorComparison compare_monitor(const Capture& capture, const std::vector<int>
         long errors = 0, used = 0, words = 0;
         for (long n = data.first_word; n < data.first_word + data.words; ++n) {
             bool whole = true;
-            long word_errors = 0;
+            long word_errors = 0, word_used = 0;
             for (int i = 0; i < 8; ++i) {
                 int position = 8 * (i ^ (data.cmos_flip ? 7 : 0));
                 long k = data.latency + 64 * n + position + offset;
                 if (k < 0 || k >= count) { whole = false; break; }
+                if (symbols[k] == own_level) continue;
                 word_errors += capture.bits[128 + i][n] != (symbols[k] >= level);
+                ++word_used;
             }
             if (!whole) continue;
             errors += word_errors;
-            used += 8;
+            used += word_used;
             ++words;
         }
         if (used == 0) continue;

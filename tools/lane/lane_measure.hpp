@@ -178,9 +178,11 @@ struct MonitorComparison {
     long errors  = 0;
 };
 
-// The monitor's expected decision is (symbol >= level). The latency of the
-// data comparison fixes the words.
+// The monitor's expected decision is (symbol >= level), symbols being -3,
+// -1, 1 and 3. The latency of the data comparison fixes the words. With
+// slicer X on the centre of a level, noise decides that level's symbols, and
+// own_level leaves them out (0, no symbol, leaves none out).
 MonitorComparison compare_monitor(const Capture& capture, const std::vector<int>& symbols,
-                                  const Comparison& data, int level);
+                                  const Comparison& data, int level, int own_level = 0);
 
 }  // namespace lane

@@ -265,33 +265,77 @@ std::string parameter_text(const ParameterSet& set, const std::string& generator
     return text.str();
 }
 
+ParameterSet parameter_set(const std::string& corner, const std::vector<DriftPoint>& points,
+                           const FrontEndNominal& front, const FrontEndDrift& drift, const SlicerDac& dac,
+                           const std::vector<PerSlicer>& delays, const std::vector<std::vector<double>>& sense)
+{
+    const std::size_t count = points.size();
+    if (count == 0 || drift.levels.size() + 1 != count || drift.pulses.size() + 1 != count ||
+        dac.offset.size() != count || dac.step.size() != count || delays.size() != count || sense.size() != count)
+        throw MeasureError("block runs and drift points do not match");
+
+    const SampledPulse& pulse = front.pulses.at(best_peaking(front.pulses));
+    std::vector<LevelSweep> levels = {front.levels};
+    levels.insert(levels.end(), drift.levels.begin(), drift.levels.end());
+
+    ParameterSet set;
+    set.corner   = corner;
+    set.pulses   = front.pulses;
+    set.aperture = dac.aperture * 1e12;
+    set.cm_ok    = front.cm_ok;
+    set.noise    = front.noise.at(best_peaking(front.pulses)) * 1e3;
+    set.jitter   = bench_clock_jitter_ps;
+    for (std::size_t i = 0; i < count; ++i) {
+        ConditionFigures c;
+        c.point       = points[i];
+        c.pulse_scale = i == 0 ? 1.0 : fit_scale(pulse.samples, drift.pulses[i - 1].samples);
+        c.ctle_offset = levels[i].offset * 1e3;
+        c.compression = levels[i].compression;
+        c.common_mode = levels[i].common_mode;
+        double mean_step = 0;
+        for (int s = 0; s < 4; ++s) mean_step += dac.step[i][s] / 4;
+        for (int s = 0; s < 4; ++s) {
+            c.offset[s] = dac.offset[i][s] * 1e3;
+            c.step[s]   = mean_step * 1e3;
+            c.gain[s]   = dac.step[i][s] / mean_step;
+            c.delay[s]  = delays[i][s] * 1e12;
+        }
+        c.term_sense = sense[i];
+        set.conditions.push_back(c);
+    }
+    return set;
+}
+
 // ----------------------------------------------------------------------------
 // Deck pieces
 // ----------------------------------------------------------------------------
 namespace {
 
 // Every logic high is tied to vdd through hi, so that it follows the supply
-// steps of the drift table. The bench reference keeps its own supply.
-std::string stepped_supplies(const std::string& bench_parameters)
+// steps of the drift table. The bench reference keeps the corner's supply.
+std::string stepped_supplies(const Setup& setup, const std::string& bench_parameters)
 {
     return "* Emitter nodes above switched-off pairs float at the operating point.\n"
            ".option rshunt=1e10\n"
            "vvcc    vcc    0    dc {vcc}\n"
            "vvdd    vdd    0    dc {vdd}\n"
            "vhi     hi     vdd  dc 0\n"
-           "vbench  vbench 0    dc {vdd}\n"
+           "vbench  vbench 0    dc " + fmt(setup.vdd) + "\n"
            "xbench  iref   rcal vbench 0  bench_bias " + bench_parameters + "\n"
            "ven     en     hi   dc 0\n"
            "vcal    cal    0    dc 0\n";
 }
 
-// A reset brings back the deck's own sources, so every altered source is set
-// after it.
+// The supplies step as the parameters vdd and vcc, so that every source and
+// part written in them follows, the bench clock's common mode among them
+// (clk_source takes vcc - 0.3 V). A source altered alone left that common
+// mode at the nominal vcc, above the lowered supply. A reset brings back the
+// deck's own sources, so every altered source is set after it.
 std::string set_supplies(const DriftPoint& point)
 {
-    return "reset\n"
-           "alter vvcc dc = " + fmt(point.vcc) + "\n"
-           "alter vvdd dc = " + fmt(point.vdd) + "\n";
+    return "alterparam vdd = " + fmt(point.vdd) + "\n"
+           "alterparam vcc = " + fmt(point.vcc) + "\n"
+           "reset\n";
 }
 
 // Each temperature has its own run. Its .temp line follows the header's and
@@ -308,11 +352,12 @@ std::string deck_at(const std::string& stem, double temperature)
     return stem + "_" + (temperature < 0 ? "m" : "") + degrees + ".sp";
 }
 
-std::string termination_sources(int rcode)
+std::string termination_sources(int count)
 {
     std::ostringstream text;
+    int gray = term_gray(count);
     for (int b = 0; b < 4; ++b)
-        text << "vr" << b << "  r" << b << "  " << (((rcode >> b) & 1) ? "hi" : "0") << "  dc 0\n";
+        text << "vr" << b << "  r" << b << "  " << (((gray >> b) & 1) ? "hi" : "0") << "  dc 0\n";
     return text.str();
 }
 
@@ -374,7 +419,7 @@ std::string front_end_deck(Context& context, const std::string& title, int rcode
          << "elevel  level  vss  tx_level 0  1\n"
          << ".ends tx_pattern\n"
          << "vlevel  tx_level 0  dc 0  ac 1\n"
-         << stepped_supplies("")
+         << stepped_supplies(context.setup, "")
          << bias_instance()
          << termination_sources(rcode)
          << "vpk0  pk0  0  dc 0\n"
@@ -443,19 +488,24 @@ std::vector<std::vector<double>> measure_term_sense(Context& context, const std:
     circuit << "term_cal comparator input per termination code\n"
             << deck_includes(context.setup, context.cells, false)
             << parts_includes(context.setup, false)
+            << "* The nodes between switched-off segments float, and without a shunt the\n"
+            << "* sweep at -20 C lost its operating point at count 10.\n"
+            << ".option rshunt=1e10\n"
             << "vvcc    vcc    0  dc {vcc}\n"
             << "vvdd    vdd    0  dc {vdd}\n"
-            << "vbench  vbench 0  dc {vdd}\n"
+            << "vbench  vbench 0  dc " << fmt(context.setup.vdd) << "\n"
             << "xbench  iref   rcal  vbench 0  bench_bias current=20u resistance=500\n"
             << "* The replica sits at the pad common mode that the shifter leaves, the\n"
             << "* far-end common mode plus 55 ohm times the shift current.\n"
             << "vcm     padcm  0  dc {0.936*vcm_far+0.085}\n"
             << "vcode   code   0  dc 0\n";
-    for (int b = 0; b < 4; ++b) {
-        int weight = 1 << b;
-        circuit << "br" << b << "  r" << b << "  0  v = v(vdd)*(floor(v(code)/" << weight << "+0.01)-2*floor(v(code)/"
-                << 2 * weight << "+0.01))\n";
-    }
+    // bit b of the swept count, and the Gray code of the count on r0..r3
+    auto bit = [](int b) {
+        return "(floor(v(code)/" + std::to_string(1 << b) + "+0.01)-2*floor(v(code)/" + std::to_string(2 << b) +
+               "+0.01))";
+    };
+    for (int b = 0; b < 4; ++b)
+        circuit << "br" << b << "  r" << b << "  0  v = v(vdd)*abs(" << bit(b) << "-" << bit(b + 1) << ")\n";
     circuit << "xcal  rcal padcm r0 r1 r2 r3 iref cmp vcc vdd 0  term_cal\n";
 
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
@@ -606,11 +656,17 @@ std::string slicer_group(const std::string& clock, const std::vector<std::string
 // The DAC runs at code -128 and then at +128. At each code the input ramps
 // from far below the threshold to past it and back, and the threshold is the
 // mean of the inputs at which the preamp output (nets prp, prn) crosses zero
-// on the two ramps, which cancels the preamp's delay.
+// on the two ramps, which cancels the preamp's delay. The DAC takes about
+// 200 ps to settle after the code switch at 95 % supply. The input jump that
+// followed the switch by 100 ps then crossed the moving threshold twice, so
+// the input now waits code_settle and only the ramps are read.
 const int    ramp_code    = 128;
 const double ramp_near    = 0.08;                    // V, differential
 const double ramp_time    = 1e-9;
+const double first_ramp   = 0.2e-9;
 const double code_switch  = 2.3e-9;                  // between the two codes
+const double code_settle  = 0.5e-9;
+const double second_ramp  = code_switch + code_settle + 0.2e-9;
 const double held_step    = 10e-12;
 
 // The operating point of this deck is fragile: the self-heating of the bias
@@ -632,9 +688,10 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
     // input ramps: up and down at -128, a jump, up and down at +128
     auto input_source = [&](double far) {
         std::vector<std::pair<double, double>> ramp = {
-            {0, -far}, {0.2e-9, -far}, {0.2e-9 + ramp_time, -ramp_near}, {0.2e-9 + 2 * ramp_time, -far},
-            {code_switch + 0.1e-9, -far}, {code_switch + 0.2e-9, ramp_near}, {code_switch + 0.3e-9, ramp_near},
-            {code_switch + 0.3e-9 + ramp_time, far}, {code_switch + 0.3e-9 + 2 * ramp_time, ramp_near}};
+            {0, -far}, {first_ramp, -far}, {first_ramp + ramp_time, -ramp_near},
+            {first_ramp + 2 * ramp_time, -far}, {code_switch + code_settle, -far},
+            {second_ramp - 0.1e-9, ramp_near}, {second_ramp, ramp_near}, {second_ramp + ramp_time, far},
+            {second_ramp + 2 * ramp_time, ramp_near}};
         std::ostringstream text;
         text << "vd      sd     0  dc " << fmt(-far) << "  ac 1  pwl(";
         for (std::size_t k = 0; k < ramp.size(); ++k)
@@ -642,7 +699,7 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
         text << ")\n";
         return text.str();
     };
-    const double stop = code_switch + 0.3e-9 + 2 * ramp_time;
+    const double stop = second_ramp + 2 * ramp_time;
 
     // Each DAC bit follows vdd and the code switch, so it tracks the supply steps.
     auto low = code_bits(-ramp_code), high = code_bits(ramp_code);
@@ -665,8 +722,10 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
             << deck_includes(context.setup, context.cells, false)
             << parts_includes(context.setup, false)
             << decoder_input_load
-            << stepped_supplies("")
+            << stepped_supplies(context.setup, "")
             << bias_instance()
+            << "* Gear steps: trapezoidal steps lost the step in this deck at fast.\n"
+            << ".option method=gear\n"
             << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
             << "vphase  phase  0  dc 0  pwl(0 0 " << fmt(code_switch) << " 0 " << fmt(code_switch + 50e-12)
             << " 1)\n"
@@ -725,11 +784,13 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
     for (std::size_t i = 0; i < points.size(); ++i) {
         Table table = read_table(context.setup.run_dir + "/dac_" + std::to_string(i) + ".txt");
         if (table.columns.size() != 6) throw MeasureError("dac table: expected 6 columns");
-        auto split = std::lower_bound(table.time().begin(), table.time().end(), code_switch) - table.time().begin();
+        const auto& time = table.time();
+        auto index = [&](double at) { return std::lower_bound(time.begin(), time.end(), at) - time.begin(); };
+        const std::ptrdiff_t window[2][2] = {{index(first_ramp), index(first_ramp + 2 * ramp_time)},
+                                             {index(second_ramp), index(second_ramp + 2 * ramp_time)}};
         auto part = [&](std::size_t column, bool second) {
             const auto& values = table.columns[column];
-            return second ? std::vector<double>(values.begin() + split, values.end())
-                          : std::vector<double>(values.begin(), values.begin() + split);
+            return std::vector<double>(values.begin() + window[second][0], values.begin() + window[second][1]);
         };
         PerSlicer offset{}, step{};
         for (int s = 0; s < 4; ++s) {
@@ -768,7 +829,7 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
             << deck_includes(context.setup, context.cells, false)
             << parts_includes(context.setup, false)
             << decoder_input_load
-            << stepped_supplies("")
+            << stepped_supplies(context.setup, "")
             << bias_instance()
             << "vcm   sc  0  dc " << fmt(common_mode.front()) << "\n";
     std::vector<std::string> data_p, data_n;

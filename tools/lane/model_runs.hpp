@@ -122,6 +122,21 @@ struct ParameterSet {
 
 std::string parameter_text(const ParameterSet& set, const std::string& generator_line);
 
+// The bench clock is an ideal sine in every deck. The model takes the
+// random jitter of a good laboratory synthesiser in its place.
+constexpr double bench_clock_jitter_ps = 0.3;
+
+struct FrontEndNominal;
+struct FrontEndDrift;
+struct SlicerDac;
+
+// Parameter set from the block runs over points, the corner's own first.
+// The drift runs cover the points after the first and may be empty when
+// points holds the corner's own condition alone.
+ParameterSet parameter_set(const std::string& corner, const std::vector<DriftPoint>& points,
+                           const FrontEndNominal& front, const FrontEndDrift& drift, const SlicerDac& dac,
+                           const std::vector<PerSlicer>& delays, const std::vector<std::vector<double>>& sense);
+
 // ----------------------------------------------------------------------------
 // Decks
 // ----------------------------------------------------------------------------

@@ -1,0 +1,14 @@
+* ============================================================================
+* cross_fast_hot_low_cm.spice   fast models, 110 C, low supplies, far end 0.3 V
+* ============================================================================
+.lib cornerMOSlv.lib mos_ff
+.lib cornerMOShv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.lib cornerHBT.lib hbt_bcs
+.lib cornerDIO.lib dio_ff
+.include sg13g2_bondpad.lib
+.param vdd=1.14
+.param vcc=2.375
+.param vcm_far=0.3
+* hand runs at this corner add .temp 110 in the run folder's copy; decks carry no .temp
