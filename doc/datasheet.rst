@@ -105,6 +105,262 @@ point at tt, schematic), so vccd must come up with vcc. The lane bench starts wi
 whole lane has no operating point that ngspice finds with the deserialiser powered, and not a
 product sequence.
 
+2.1 Crossed corners
+-------------------
+
+The four locked corners tie each process end to one temperature, one supply level and one far-end
+common mode. The crossings below combine ends of the specified ranges that those four leave out.
+Each block's shortest bench that judges its function was run once at each crossing, outside CI. The
+transistor-against-passive crossings take the low supplies and the far end of the locked corner at
+the same temperature, and the diodes follow the MOS process. The crossings are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - hbt
+     - res, cap
+     - vdd
+     - vcc
+     - Temperature
+     - Far-end CM
+     - Nearest locked corner
+   * - slow_cold
+     - ss
+     - wcs
+     - wcs
+     - 1.14 V
+     - 2.375 V
+     - -20 C
+     - 1.5 V
+     - cold
+   * - fast_hot
+     - ff
+     - bcs
+     - bcs
+     - 1.14 V
+     - 2.375 V
+     - 110 C
+     - 1.5 V
+     - slow
+   * - fast_hot_low_cm
+     - ff
+     - bcs
+     - bcs
+     - 1.14 V
+     - 2.375 V
+     - 110 C
+     - 0.3 V
+     - slow
+   * - ff_wcs_hot
+     - ff
+     - bcs
+     - wcs
+     - 1.14 V
+     - 2.375 V
+     - 110 C
+     - 1.5 V
+     - slow
+   * - ss_bcs_cold
+     - ss
+     - wcs
+     - bcs
+     - 1.14 V
+     - 2.375 V
+     - -20 C
+     - 0.3 V
+     - cold
+   * - slow_low_cm
+     - ss
+     - wcs
+     - wcs
+     - 1.14 V
+     - 2.375 V
+     - 110 C
+     - 0.3 V
+     - slow
+   * - ff_wcs_hot_low_cm
+     - ff
+     - bcs
+     - wcs
+     - 1.14 V
+     - 2.375 V
+     - 110 C
+     - 0.3 V
+     - slow
+
+Each crossing is a corner file (benches/corners/cross_NAME.spice), and ``make -k -j2 crossed``
+runs the list with the temperature from the Makefile. Only rx_term_table, term_cal and rl read the
+far-end common mode, so the 0.3 V crossings run those three benches alone, and slow_cold gives the
+same deck as cold for every other bench. The same rule ran each bench at slow and the three far-end
+benches at cold for comparison. rx_term_table and term_cal also sweep the far end from 0.3 to 1.5 V
+in 0.2 V steps, so a 0.3 V crossing repeats the sweep of its 1.5 V crossing and changes only the
+code table at the corner's own far end. For the same reason the sweep at slow_cold is the sweep at
+cold, and the sweep at slow_low_cm is the sweep at slow.
+
+The rx_term, term_cal and rl rows come from the termination with rsil and rhigh arms, gate rails
+from the centre tap and Gray decoders, run before its replica was made to round to the nearer code
+and before its rail dividers were compensated (section 4), so a picked code can differ by one from
+the present design's. Their comparison figures at slow and cold come from the same design. Every other row comes from commit 11a6126 (11a61265b3f7e535f1bce6df42ea7d167712d360) and
+holds the termination of that commit. Every figure is from one nominal run of the schematic, with
+no mismatch and no layout. No run needed more than 10 CPU minutes.
+
+The results are given below. A budget is a figure of the plan (ESTIQ receiver slice architecture),
+cited as plan and section number, or a row of the specification, named. The plan states currents
+at tt, so currents at a crossing are listed but not judged. Section 3.1 is the signal-level table of
+this datasheet.
+
+.. csv-table::
+   :header: "Block", "Bench", "Crossing", "Figure", "Nearest locked corner", "Budget", "Result"
+   :widths: 10, 10, 10, 22, 18, 18, 8
+
+   "rx_term", "rx_term_table", "slow_cold", "code 0 at least 148.3 ohm, code 15 at most 81.8 ohm, lv pair 1.26 V, 99.2 ohm at code 9", "cold: same sweep, 101.3 ohm at code 7", "code 0 above 105 ohm and code 15 below 95 ohm at every far end (100 ohm +-5 %, plan 4), lv pair 1.32 V (plan 2)", "pass"
+   "rx_term", "rx_term_table", "fast_hot", "112.6 ohm, 68.0 ohm, 1.26 V, 99.7 ohm at code 3", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
+   "rx_term", "rx_term_table", "ff_wcs_hot", "152.4 ohm, 81.4 ohm, 1.25 V, 101.4 ohm at code 7", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
+   "rx_term", "rx_term_table", "ss_bcs_cold", "106.2 ohm, 66.7 ohm, 1.26 V, 100.8 ohm at code 2", "cold: 148.3 ohm, 81.8 ohm, 1.26 V, 101.3 ohm at code 7", "as above", "pass"
+   "rx_term", "rx_term_table", "fast_hot_low_cm", "112.6 ohm, 68.0 ohm, 1.26 V, 99.0 ohm at code 4", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
+   "rx_term", "rx_term_table", "slow_low_cm", "152.4 ohm, 92.7 ohm, 1.26 V, 100.3 ohm at code 11", "slow: same sweep, 100.0 ohm at code 10", "as above", "pass"
+   "rx_term", "rx_term_table", "ff_wcs_hot_low_cm", "152.4 ohm, 81.4 ohm, 1.25 V, 101.8 ohm at code 9", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
+   "cm_shifter", "shift", "slow_cold", "1.4 mV, loop gain 424", "cold: same deck", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "fast_hot", "3.0 mV, loop gain 40", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
+   "cm_shifter", "shift", "ff_wcs_hot", "2.6 mV, loop gain 87", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
+   "cm_shifter", "shift", "ss_bcs_cold", "1.0 mV, loop gain 326", "cold: 1.4 mV, loop gain 424", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift, vref 1.206 V", "fast_hot", "75.1 mV at a 1.5 V far end, loop gain 0.1", "slow: 1.7 mV at vref 1.33 V", "30 mV (cm_tracking)", "fail"
+   "cm_shifter", "shift, vref 1.294 V", "ff_wcs_hot", "3.5 mV, loop gain 46", "slow: 1.7 mV at vref 1.33 V", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
+   "cm_shifter", "cm_shifter_window", "slow_cold", "cm_ok from -21.5 to +17.0 mV", "cold: same deck", "inside +-30 mV (cm_tracking)", "pass"
+   "cm_shifter", "cm_shifter_window", "fast_hot", "-13.0 to +11.5 mV", "slow: -19.0 to +13.5 mV", "inside +-30 mV (cm_tracking)", "pass"
+   "cm_shifter", "cm_shifter_window", "ff_wcs_hot", "-20.0 to +16.0 mV", "slow: -19.0 to +13.5 mV", "inside +-30 mV (cm_tracking)", "pass"
+   "cm_shifter", "cm_shifter_window", "ss_bcs_cold", "-15.0 to +13.0 mV", "cold: -21.5 to +17.0 mV", "inside +-30 mV (cm_tracking)", "pass"
+   "ctle", "ctle_ac", "slow_cold", "Vbe 0.907 V, peaking 5.3 to 9.0 dB, DC -1.44 dB, Cin 26.9 fF", "cold: same deck", "Vbe 0.96 V (plan 2), 7 dB at 8 GHz, Cin 15 fF (plan 4)", "fail (Cin)"
+   "ctle", "ctle_ac", "fast_hot", "Vbe 0.774 V, peaking 4.0 to 7.1 dB, DC -1.91 dB, Cin 22.3 fF", "slow: 0.802 V, 5.2 to 8.6 dB, 32.7 fF", "as above", "fail (Cin)"
+   "ctle", "ctle_ac", "ff_wcs_hot", "Vbe 0.776 V, peaking 5.3 to 9.0 dB, DC -1.38 dB, Cin 23.7 fF", "slow: 0.802 V, 5.2 to 8.6 dB, 32.7 fF", "as above", "fail (Cin)"
+   "ctle", "ctle_ac", "ss_bcs_cold", "Vbe 0.905 V, peaking 3.9 to 7.1 dB, DC -2.01 dB, Cin 25.2 fF", "cold: 0.907 V, 5.3 to 9.0 dB, 26.9 fF", "as above", "fail (Cin)"
+   "th_dac", "th_dac_dc", "slow_cold", "1.391 uA per code, widest step 1.63 LSB, 0.80 mA", "cold: same deck", "monotonic, 1 mA (plan 3)", "pass"
+   "th_dac", "th_dac_dc", "fast_hot", "1.487 uA, 1.48 LSB, 0.86 mA", "slow: 1.393 uA, 1.83 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
+   "th_dac", "th_dac_dc", "ff_wcs_hot", "1.484 uA, 1.47 LSB, 0.86 mA", "slow: 1.393 uA, 1.83 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
+   "th_dac", "th_dac_dc", "ss_bcs_cold", "1.393 uA, 1.62 LSB, 0.81 mA", "cold: 1.391 uA, 1.63 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
+   "slicer", "slicer_op, slicer_tran", "slow_cold", "Vbe 0.931 V, Vce 0.416 to 1.264 V, 4.75 mA, clock to output 14.1 ps", "cold: same decks", "Vbe 0.96 V, Vce 0.4 to 1.4 V (plan 2), 5 mA (plan 3), 20 ps (plan 5)", "pass"
+   "slicer", "slicer_op, slicer_tran", "fast_hot", "no operating point", "slow: no operating point in part of both decks", "as above", "fail"
+   "slicer", "slicer_op, slicer_tran", "ff_wcs_hot", "no operating point", "slow: no operating point in part of both decks", "as above", "fail"
+   "slicer", "slicer_op, slicer_tran", "ss_bcs_cold", "Vbe 0.895 V, Vce 0.680 to 1.261 V, 4.79 mA, 13.4 ps", "cold: 0.931 V, 0.416 to 1.264 V, 14.1 ps", "as above", "pass"
+   "clk_buf", "clk_buf_drive", "slow_cold", "354 mV single-ended, 10.0 mA", "cold: same deck", "level L, 0.25 V (section 3.1)", "pass"
+   "clk_buf", "clk_buf_drive", "fast_hot", "315 mV, 10.7 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "clk_buf", "clk_buf_drive", "ff_wcs_hot", "369 mV, 10.5 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "clk_buf", "clk_buf_drive", "ss_bcs_cold", "309 mV, 10.3 mA", "cold: 354 mV, 10.0 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "cml_div2", "div_toggle", "slow_cold", "toggle 20.1 ps", "cold: same deck", "24 ps (plan 5)", "pass"
+   "cml_div2", "div_toggle", "fast_hot", "16.6 ps", "slow: 23.4 ps", "24 ps (plan 5)", "pass"
+   "cml_div2", "div_toggle", "ff_wcs_hot", "17.8 ps", "slow: 23.4 ps", "24 ps (plan 5)", "pass"
+   "cml_div2", "div_toggle", "ss_bcs_cold", "18.8 ps", "cold: 20.1 ps", "24 ps (plan 5)", "pass"
+   "cml_clkbuf", "div_toggle", "slow_cold", "8 GHz net 363 mV single-ended, 6.0 mA", "cold: same deck", "level L, 0.25 V (section 3.1)", "pass"
+   "cml_clkbuf", "div_toggle", "fast_hot", "318 mV, 6.5 mA", "slow: 353 mV, 6.2 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "cml_clkbuf", "div_toggle", "ff_wcs_hot", "368 mV, 6.3 mA", "slow: 353 mV, 6.2 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "cml_clkbuf", "div_toggle", "ss_bcs_cold", "315 mV, 6.2 mA", "cold: 363 mV, 6.0 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "therm_dec", "therm_dec_tb", "slow_cold", "0 table errors, 11.8 ps, Vce down to 0.3997 V", "cold: same deck", "15 ps (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
+   "therm_dec", "therm_dec_tb", "fast_hot", "0 errors, 10.5 ps, Vce down to 0.263 V", "slow: 14.8 ps, 0.223 V", "15 ps (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
+   "therm_dec", "therm_dec_tb", "ff_wcs_hot", "0 errors, 11.3 ps, Vce down to 0.190 V", "slow: 14.8 ps, 0.223 V", "15 ps (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
+   "therm_dec", "therm_dec_tb", "ss_bcs_cold", "0 errors, 10.9 ps, Vce down to 0.464 V", "cold: 11.8 ps, 0.3997 V", "15 ps (plan 5), Vce 0.4 V (plan 2)", "pass"
+   "cml_demux2", "cml_demux2_tb", "slow_cold", "0 errors, setup 26.6 ps, hold 32.8 ps, Vce down to 0.420 V", "cold: same deck", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "pass"
+   "cml_demux2", "cml_demux2_tb", "fast_hot", "0 errors, 29.7 ps, 29.7 ps, Vce down to 0.282 V", "slow: 28.1 ps, 31.3 ps, 0.244 V", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
+   "cml_demux2", "cml_demux2_tb", "ff_wcs_hot", "0 errors, 28.1 ps, 31.3 ps, Vce down to 0.210 V", "slow: 28.1 ps, 31.3 ps, 0.244 V", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
+   "cml_demux2", "cml_demux2_tb", "ss_bcs_cold", "0 errors, 28.1 ps, 31.3 ps, Vce down to 0.481 V", "cold: 26.6 ps, 32.8 ps, 0.420 V", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "pass"
+   "cml2cmos", "cml2cmos_tb", "slow_cold", "data against clock 45.5 ps", "cold: same deck", "30 ps (plan 5)", "fail"
+   "cml2cmos", "cml2cmos_tb", "fast_hot", "17.3 ps", "slow: 38.4 ps", "30 ps (plan 5)", "pass"
+   "cml2cmos", "cml2cmos_tb", "ff_wcs_hot", "15.0 ps", "slow: 38.4 ps", "30 ps (plan 5)", "pass"
+   "cml2cmos", "cml2cmos_tb", "ss_bcs_cold", "45.9 ps", "cold: 45.5 ps", "30 ps (plan 5)", "fail"
+   "cmos_demux2, cmos_div2", "cmos_deser8", "slow_cold", "0 of 176 bits wrong, first-level margin 141 ps", "cold: same deck", "0 errors, 100 ps (plan 5)", "pass"
+   "cmos_demux2, cmos_div2", "cmos_deser8", "fast_hot", "0 of 176, 241 ps", "slow: 0 of 176, 126 ps", "0 errors, 100 ps (plan 5)", "pass"
+   "cmos_demux2, cmos_div2", "cmos_deser8", "ff_wcs_hot", "0 of 176, 241 ps", "slow: 0 of 176, 126 ps", "0 errors, 100 ps (plan 5)", "pass"
+   "cmos_demux2, cmos_div2", "cmos_deser8", "ss_bcs_cold", "0 of 176, 141 ps", "cold: 0 of 176, 141 ps", "0 errors, 100 ps (plan 5)", "pass"
+   "rx_bias", "rx_bias_op", "slow_cold", "units 97.3 to 100.0 uA, 1.33 mA, vref 1.412 V", "cold: same deck", "2 mA (plan 3), data nets and vref off with en low", "pass"
+   "rx_bias", "rx_bias_op", "fast_hot", "99.5 to 100.0 uA, 1.39 mA, vref 1.206 V", "slow: 97.0 to 100.0 uA, 1.33 mA, 1.309 V", "as above", "pass"
+   "rx_bias", "rx_bias_op", "ff_wcs_hot", "98.4 to 100.0 uA, 1.36 mA, vref 1.294 V", "slow: 97.0 to 100.0 uA, 1.33 mA, 1.309 V", "as above", "pass"
+   "rx_bias", "rx_bias_op", "ss_bcs_cold", "98.1 to 100.0 uA, 1.35 mA, vref 1.326 V", "cold: 97.3 to 100.0 uA, 1.33 mA, 1.412 V", "as above", "pass"
+   "term_cal", "term_cal", "slow_cold", "cmp changes sign from code 8 to 9, code 8 at 103.5 ohm, 99.2 ohm at code 9 with rcal 1 % low, 100.4 to 104.995 ohm over the sweep", "cold: sign change 7 to 8, code 7 at 101.3 ohm, 107.0 ohm at code 6 with rcal 1 % high, 100.4 to 104.995 ohm over the sweep", "cmp changes sign, 100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "fast_hot", "sign change 3 to 4, code 3 at 99.7 ohm, 105.7 ohm at code 2 with rcal 1 % high, 99.0 to 103.2 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "fail (rcal 1 % high)"
+   "term_cal", "term_cal", "ff_wcs_hot", "sign change 7 to 8, code 7 at 101.4 ohm with rcal anywhere in its band, 97.7 to 103.8 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
+   "term_cal", "term_cal", "ss_bcs_cold", "sign change 2 to 3, code 2 at 100.8 ohm, 103.6 ohm at code 1 with rcal 1 % high, 100.8 to 102.0 ohm over the sweep", "cold: sign change 7 to 8, code 7 at 101.3 ohm, 107.0 ohm at code 6 with rcal 1 % high, 100.4 to 104.995 ohm over the sweep", "as above", "pass"
+   "term_cal", "term_cal", "fast_hot_low_cm", "sign change 4 to 5, code 4 at 99.0 ohm with rcal anywhere in its band, 99.0 to 103.2 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
+   "term_cal", "term_cal", "slow_low_cm", "sign change 11 to 12, code 11 at 100.3 ohm with rcal anywhere in its band, 100.0 to 102.4 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
+   "term_cal", "term_cal", "ff_wcs_hot_low_cm", "sign change 10 to 11, code 10 at 97.7 ohm with rcal anywhere in its band, 97.7 to 103.8 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
+   "rx_term, cm_shifter, ctle", "rl", "slow_cold", "SDD11 -10.55 dB, code 8", "cold: -10.49 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_term, cm_shifter, ctle", "rl", "fast_hot", "-11.41 dB, code 3", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
+   "rx_term, cm_shifter, ctle", "rl", "ff_wcs_hot", "-10.66 dB, code 7", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
+   "rx_term, cm_shifter, ctle", "rl", "ss_bcs_cold", "-11.13 dB, code 2", "cold: -10.49 dB, code 7", "-10 dB (return_loss, schematic)", "pass"
+   "rx_term, cm_shifter, ctle", "rl", "fast_hot_low_cm", "-11.22 dB, code 4", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
+   "rx_term, cm_shifter, ctle", "rl", "slow_low_cm", "-10.24 dB, code 11", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
+   "rx_term, cm_shifter, ctle", "rl", "ff_wcs_hot_low_cm", "-10.59 dB, code 10", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
+
+The termination covers the band at every crossing. Over far ends of 0.3 to 1.5 V, code 0 stays at
+or above 106.2 ohm (ss_bcs_cold) and code 15 at or below 92.7 ohm (slow and slow_low_cm, at 0.7 V).
+No sg13_lv terminal pair of a segment pmos sees more than 1.26 V with the pads at the top signal
+level, which it reaches with code 15 at a 1.5 V far end. cmp changes sign at every crossing and at
+every far end of the sweep. The nearest approach to the band edge is at slow_cold and cold with the
+far end at 0.5 V, where the search picks code 7 at 104.995 ohm. The return loss meets the
+specification's -10 dB row on the schematic at the code that the search picks, with the least
+margin at slow_low_cm (-10.24 dB at code 11).
+
+At 110 C with a 0.3 V far end the bridge nodes sit near 0.18 V, and the comparator trips below
+zero bridge difference. cmp still reads high with the replica 0.5 % (slow_low_cm), 1.4 %
+(fast_hot_low_cm) and 2.6 % (ff_wcs_hot_low_cm) under rcal, and one code further it reads 0.04 to
+0.13 of vdd rather than a clean low. The search therefore keeps the first code under rcal instead of
+the last code above it, and a 1 % change of rcal does not move it. Every code picked there still
+lies inside the band (97.7 to 100.3 ohm).
+
+The failures and their likely causes are these.
+
+Termination with rcal at the top of its band (term_cal).
+   The search keeps the last code at which cmp is high, so it settles up to one step above rcal.
+   Near code 2 at fast_hot one step is 5.7 % (99.7 to 105.7 ohm). With rcal 1 % high, code 3 reads
+   low, so TERM stops at code 2 and leaves the termination at 105.7 ohm, 0.7 ohm outside the band.
+   The locked cold corner fails in the same way (code 6 at 107.0 ohm with rcal 1 % high, where one
+   step is 5.6 %). rl holds rcal at exactly 500 ohm and does not show it. The replica now reads
+   half a step high so that the search rounds to the nearer code (section 4.1), and at the four
+   locked corners term_cal leaves 96.0 to 102.1 ohm with rcal within 1 %. The crossings were not
+   run again with it.
+
+Shifter at 110 C with fast HBTs (cm_shifter).
+   rx_bias sets vref to 1.206 V at fast_hot (1.294 V at ff_wcs_hot), below the 1.31 to 1.41 V that
+   the shift bench assumes with its fixed 1.33 V. The pull-down is the standing sink of 0.28 mA per
+   side, which through Rs and the 55 ohm of source and channel moves the inputs at most about 0.22 V
+   below a 1.5 V far end at this crossing. With vref 1.206 V the error reaches 75 mV at the 1.5 V
+   end (29 mV at 1.45 V), and cm_ok falls, so POWER would end in FAIL there. With the bench's 1.33 V
+   the error stays at 3 mV, but the loop gain falls to 40 at the same end (design review, section 5,
+   E4). The vref runs were hand copies of the shift deck with vref_bench set to the rx_bias figure
+   of the same crossing.
+
+Slicer at 110 C (slicer).
+   At fast_hot and ff_wcs_hot the operating point fails in slicer_tran, and slicer_op settles after
+   a failed first point at 1.6 mA with a Vce of 2.27 V, which is not a valid state. The HBT
+   self-heating model receives NaN during the search, as at the locked slow corner. With selft=0 on
+   the slicer's HBTs the same decks converge at fast_hot (5.03 mA, Vbe 0.769 V, Vce 0.464 to
+   1.119 V, clock to output 12.5 ps, 4 mV sensitivity), so the fault is in convergence rather than
+   in bias. That diagnostic drops self-heating and is no pass.
+
+Converter delay match at ss and low vdd (cml2cmos).
+   The data delay alone spreads from 232 to 269 ps with the pattern at slow_cold, so the 45.5 ps is
+   mostly the converter's pattern-dependent delay. The same deck gives 45.5 ps at cold and 38.4 ps
+   at slow, so the crossings add about 0.4 ps.
+
+HBT Vce below 0.4 V in therm_dec and cml_demux2.
+   Both benches take the lowest Vce of any HBT at any instant, on or off. It falls from 0.40 to
+   0.48 V at the cold crossings to 0.19 to 0.28 V at the 110 C crossings, against 0.22 to 0.24 V at
+   slow, 0.35 to 0.37 V at tt and 0.43 V at fast. The lowest Vce of these two blocks is set at
+   110 C, not at cold as the plan assumes. The device that sets it was not traced.
+
+CTLE input capacitance.
+   Cin is 22 to 27 fF at the crossings and 33 fF at slow, against 15 fF, as already listed at the
+   locked corners.
+
+The following were not run. The mismatch samples of shift (20 per corner) and the offset bench did
+not run at any crossing, and rl ran on the schematic only, because no extracted front end exists.
+term_cal ran without the kit's mismatch, so its rows leave out the bridge mismatch (design review,
+section 5, E2). shift and the other benches that hold rx_term did not run with the changed
+termination. cm_shifter_window holds its inputs at a fixed 1.33 V and did not run at the crossing's
+vref. clk_loads.sp is a library of clock loads and not a bench, so cml_clkbuf was judged from
+div_toggle. The lane and the link model did not run at any crossing. Of the other locked corners,
+fast and tt ran therm_dec_tb and cml_demux2_tb alone.
+
 3 Block interfaces
 ==================
 
@@ -217,47 +473,50 @@ segments 3 to 15 are about 160 ohm rppd pairs. Each segment is switched at its d
 midpoint by an sg13_lv PMOS whose well sits on the centre tap, beside an sg13_hv NMOS that carries
 the segment at a low common mode. The PMOS gate rails are divided from the centre tap by rhigh
 resistors, on at a quarter of the tap voltage and off 0.4 of the way from the tap to vcc, so no
-sg13_lv terminal pair exceeds 1.264 V with the pads at the top signal level.
+sg13_lv terminal pair exceeds 1.264 V with the pads at the top signal level. Each rhigh part of an
+arm is two w=50u l=0.5u resistors in series, for about 0.6 % mismatch a part.
 
 The code r3..r0 arrives in Gray code from rx_core, and a tree of two-input gates decodes it directly
 into the thermometer code. A single-line change therefore switches exactly one segment, and every
 gate has at most one input that such a change can move, so no other segment glitches.
 
-The table below gives the termination at codes 0 and 15 and the code that term_cal picks at each
-corner's own far-end common mode, from the rx_term code table and term_cal testbenches
-(benches/blocks/rx_term_table.sp and term_cal.sp, schematic, rcal nominal). Over far ends from 0.3
-to 1.5 V, code 0 stays at 106.2 ohm or more and code 15 at 92.7 ohm or less at all four corners.
+The table below gives the termination at codes 0 and 15 over far ends from 0.3 to 1.5 V, and the
+code that term_cal picks at the corner's own far end with the termination there, from the rx_term
+code table and term_cal testbenches (benches/blocks/rx_term_table.sp and term_cal.sp, schematic,
+rcal nominal).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code 0
+     - Code 0, lowest
      - Picked code
-     - Code 15
+     - Code 15, highest
    * - tt
-     - 128.8 ohm
-     - 5 (103.0 ohm)
-     - 68.6 ohm
+     - 128.5 ohm
+     - 6 (98.0 ohm)
+     - 70.0 ohm
    * - slow
-     - 152.4 ohm
-     - 10 (100.0 ohm)
-     - 84.0 ohm
+     - 152.3 ohm
+     - 11 (96.3 ohm)
+     - 92.7 ohm
    * - fast
-     - 106.6 ohm
-     - 2 (99.5 ohm)
-     - 53.5 ohm
+     - 106.2 ohm
+     - 2 (99.4 ohm)
+     - 54.7 ohm
    * - cold
-     - 148.7 ohm
+     - 148.2 ohm
      - 7 (101.3 ohm)
-     - 71.1 ohm
+     - 81.8 ohm
 
 A code step moves the termination by 3.3 to 3.5 % where the code lands at fast, 3.8 % at slow,
-4.8 % at tt and up to 5.6 % at cold. The search keeps the highest code still above rcal, so the
-termination can sit up to one step high (design review, section 7). The off capacitance is 36.8 to
-37.9 fF per side at code 0, over the plan's 25 fF for everything on the pad beyond pad and ESD.
-Return loss at the picked code is -10.84 dB at tt, -10.45 dB at slow, -11.48 dB at fast and
--10.49 dB at cold (benches/blocks/rl.sp by hand, schematic), against the -10 dB row.
+4.8 % at tt and up to 5.6 % at cold, and term_cal rounds to the nearer code (section 4.1). The
+off capacitance is 36.8 to 38.3 fF per side at code 0, over the plan's 25 fF for everything on the
+pad beyond pad and ESD. Return loss at the picked code is -11.03 dB at tt, -10.58 dB at slow,
+-11.43 dB at fast and -10.44 dB at cold (benches/blocks/rl.sp by hand, schematic), against the
+-10 dB row. The pmos gate rails carry capacitors from the centre tap, so they follow a
+common-mode step, and the worst lv pair reaches 1.270 V after a 0.3 ns step from 0.37 to 1.49 V at
+slow.
 
 The common-mode shifter uses Rs = 800 ohm per side bypassed by Cb = 0.8 pF, and sense resistors of
 52 kohm. The larger Rs keeps the largest shift current at 1.34 mA per side, so the source device and
@@ -280,8 +539,10 @@ mode (0.18 to 0.75 V).
 
 cmp is high while the replica is above rcal. The termination is then too high, and the code must
 rise, because each code step switches one more segment into the termination. rx_core sets the
-code by a binary search of four steps from the top bit, keeping each bit while cmp is high, which
-leaves the highest code whose termination is still above 100 ohm.
+code by a binary search of four steps from the top bit, keeping each bit while cmp is high. A fifth
+of a main arm (rsil and rhigh) sits below the replica, and the sink and the bridge tap the node
+beneath it, so the replica reads about half a code step high and the search ends on the code
+nearer to 100 ohm rather than on the last one above it.
 
 The ports are listed below.
 
@@ -312,9 +573,10 @@ The ports are listed below.
 
 The table below gives the code that the search picks at each corner with rcal at its nominal value
 and 1 % either side, from the term_cal testbench (benches/blocks/term_cal.sp, schematic, pads and
-replica at the pad common mode that the shifter leaves), and the termination at that code. The
-gate rails of the replica are divided from padcm, because a current into the replica's own centre
-tap would add about 1 % to the replica current.
+replica at the pad common mode that the shifter leaves), and the termination that the search
+leaves over far ends from 0.3 to 1.5 V and rcal within 1 %. The gate rails of the replica are
+divided from padcm, because a current into the replica's own centre tap would add about 1 % to
+the replica current.
 
 .. list-table::
    :header-rows: 1
@@ -322,23 +584,23 @@ tap would add about 1 % to the replica current.
    * - Corner
      - Picked code, rcal -1 %, nominal, +1 %
      - Termination at the nominal code
-     - Codes over far ends 0.3 to 1.5 V
+     - Termination over far ends and rcal
    * - tt
-     - 5, 5, 5
-     - 103.0 ohm
-     - 5
+     - 6, 6, 6
+     - 98.0 ohm
+     - 96.8 to 102.1 ohm
    * - slow
-     - 10, 10, 9
-     - 100.0 ohm
-     - 10 to 12
+     - 11, 11, 10
+     - 96.3 ohm
+     - 96.0 to 100.6 ohm
    * - fast
-     - 2, 2, 1
-     - 99.5 ohm
-     - 1 to 2
+     - 2, 2, 2
+     - 99.4 ohm
+     - 98.6 to 99.7 ohm
    * - cold
-     - 7, 7, 6
+     - 7, 7, 7
      - 101.3 ohm
-     - 7 to 9
+     - 96.5 to 101.3 ohm
 
 The replica follows rx_term within 0.75 % at every code, corner and far end. The bridge divides the
 pad common mode, so a mismatch of one bridge resistor moves the trip point by a quarter of the pad

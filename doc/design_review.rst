@@ -399,6 +399,91 @@ built yet.
        offset CPU is about the budget.
      - The block benches named in each pending row.
 
+7 Reviews of the termination
+============================
+
+Two reviews of rx_term and term_cal followed each other. The first read the change that widened
+the trim range for the fast corner (review E1) and put a Gray decoder into both blocks (E3). Its
+faults T1 and T2 led to arms of rsil in series with rhigh and to pmos gate rails divided from the
+centre tap, and the second review read that change (T6 to T9). Each reviewer had only the
+specification, the plan and the change, and worked the blocks by ngspice runs at the four corners
+over far ends of 0.3 to 1.5 V. Both found the Gray decoder free of hazards for every single-line
+change. The figures in the last column come from hand runs of rx_term_table.sp, term_cal.sp and
+rl.sp at tt, slow, fast and cold (schematic) after the last repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At slow, with rsil arms of 207 ohm untrimmed, code 15 gave 135 / 141 / 119 / 102 ohm at far
+       ends of 0.3 / 0.6 / 0.9 / 1.2 V, so TERM found no crossing except near a 1.5 V far end.
+     - serious
+     - Arms of rsil in series with rhigh, whose temperature coefficients nearly cancel (106 to
+       153 ohm untrimmed), and segments sized for slow at a low common mode (failure log 7.20).
+     - rx_term_table.sp with its far-end sweep: code 0 at 106.2 ohm or more and code 15 at
+       92.7 ohm or less at every corner and far end.
+   * - T2
+     - With the pads at the top signal level and a 1.5 V far end the lv pmos switch saw 1.33 to
+       1.38 V from drain to gate, and 1.342 V off at fast with a 0.3 V far end.
+     - serious
+     - pmos gate rails divided from the centre tap (on at a quarter of it, off 0.4 of the way to
+       vcc).
+     - rx_term_table.sp: worst lv pair 1.264 V static.
+   * - T3
+     - The off capacitance of rx_term alone reached 33 fF per side at code 0, over the plan's
+       25 fF for everything on a pad beyond pad and ESD.
+     - minor
+     - A capacitance budget for the termination and narrower switches.
+     - Not mended; it grew to 36.8 to 38.3 fF with T1's repair (pending review_T3).
+   * - T4
+     - TERM keeps the last code still above rcal, so it ends up to one step high, and a step was
+       6 % near code 1 at fast.
+     - minor
+     - Round to the nearer code, or finer steps where the code lands.
+     - Half-weight segments 1 and 2 (3.3 to 3.5 % at fast), and T6's repair.
+   * - T5
+     - The term_cal bridge divides the pad common mode, so one bridge resistor's mismatch moves the
+       comparison by several code steps (review E2), and about 28 % of parts would read high at
+       every code.
+     - serious
+     - An auto-zeroed comparison without a divider.
+     - Not mended (pending review_E2).
+   * - T6
+     - At cold with rcal 1 % high and a 0.3 V far end, the search stopped at code 6, 107.0 ohm,
+       outside 100 ohm plus or minus 5 %.
+     - serious
+     - The replica reads half a step high: a fifth of a main arm below it, which the sink and the
+       bridge tap, so the comparator trips between codes.
+     - term_cal.sp at rcal -1 %, 0 and +1 % over far ends 0.3 to 1.5 V: 96.0 to 102.1 ohm at the
+       four corners, no case outside 95 to 105 ohm.
+   * - T7
+     - The larger segments cost 0.3 to 0.5 dB of return loss, which leaves only 4 to 9 fF per side
+       for the drawn front end's wiring.
+     - serious
+     - Win back switch width, for example with an on rail nearer 0 V at mid common mode, and trim
+       the spare range at code 15.
+     - Not mended. rl.sp at the picked code gives -11.03 (tt), -10.58 (slow), -11.43 (fast) and
+       -10.44 dB (cold); the row is judged after extraction (pending return_loss_extracted).
+   * - T8
+     - The short rhigh part of each arm (w=25u l=0.5u) has about 1.2 % sigma mismatch, which doubles
+       the arm mismatch and gives 2 ohm at three sigma between termination and replica.
+     - minor
+     - Two rhigh w=50u l=0.5u in series, equal in value at every corner.
+     - A kit mismatch run of 60 instances gave 0.59 to 0.63 % per part; it had no fixed seed, and
+       the fixed-seed run of term_cal is not built (pending review_T8).
+   * - T9
+     - The rail dividers had capacitors to vss only, so after a 0.3 ns common-mode step from 0.37
+       to 1.49 V at slow an lv pair reached 1.332 V for 3 ns.
+     - minor
+     - Compensation capacitors from the centre tap to both rails.
+     - rx_term_table.sp's step transient at codes 10 and 15: 1.270 V worst at slow.
+
 8 Review of the thermometer decoder's cascode bases
 ===================================================
 

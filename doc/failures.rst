@@ -400,14 +400,17 @@ Each entry is a failure met while the design was built, with its cause and the f
    buffer's bases above its supply). The steps now set the parameters themselves with alterparam
    and reset. With the trained termination code, the term_cal sense sweep lost its operating point
    at -20 C at count 10, and a 10 Gohm shunt on every node of that deck mended it. Once the lane
-   took its block runs from the link model, its DAC deck at fast stopped with a vanishing step in
-   the held clock buffer 0.12 ns into the run. Gear integration in that deck runs it to the end.
-   The operating point of the same deck at tt and -20 C with nominal supplies still fails (the
-   same start as section 7.18, reported at the bias replica), while the 95 % and 105 % points of
-   that run converge, and at cold the 105 % point at -20 C loses its step 0.13 ns into the run.
-   With the clock buffer replaced by held sources through 50 ohm, the tt point at -20 C ran but
-   the tt point at 27 C lost its step 0.15 ns into the run, so that variant was not kept. The tt
-   parameter file from block runs is not written yet.
+   took its block runs from the link model, its DAC deck stopped with a vanishing step 0.12 to
+   0.13 ns into the run, at fast with trapezoidal and at cold with Gear integration, each time in
+   the held clock buffer's input pair. The printed nodes showed a disturbance at the buffer's
+   emitter-follower outputs growing tenfold with every 10 ps step from 1e-9 V, so the deck's own
+   10 ps maximum step, five times that of the other block decks, made a fast mode of the followers
+   and their slicer load numerically unstable. At the block decks' 2 ps the deck runs at fast and
+   cold with either method. The operating point of the same deck at tt and -20 C with nominal
+   supplies still fails (the same start as section 7.18, reported at the bias replica), while the
+   95 % and 105 % points of that run converge. With the clock buffer replaced by held sources
+   through 50 ohm, the tt point at -20 C ran but the tt point at 27 C lost its step, so that variant
+   was not kept. The tt parameter file from block runs is not written yet.
 
 7.20 Termination range over the far-end common mode
    With rsil main arms alone, the untrimmed termination spanned 98 to 207 ohm over process and

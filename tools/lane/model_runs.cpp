@@ -667,7 +667,6 @@ const double first_ramp   = 0.2e-9;
 const double code_switch  = 2.3e-9;                  // between the two codes
 const double code_settle  = 0.5e-9;
 const double second_ramp  = code_switch + code_settle + 0.2e-9;
-const double held_step    = 10e-12;
 
 // The operating point of this deck is fragile: the self-heating of the bias
 // replica HBT went to NaN in some runs and not in others that differed by
@@ -724,8 +723,6 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
             << decoder_input_load
             << stepped_supplies(context.setup, "")
             << bias_instance()
-            << "* Gear steps: trapezoidal steps lost the step in this deck at fast.\n"
-            << ".option method=gear\n"
             << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
             << "vphase  phase  0  dc 0  pwl(0 0 " << fmt(code_switch) << " 0 " << fmt(code_switch + 50e-12)
             << " 1)\n"
@@ -758,7 +755,7 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
 
         for (std::size_t i : group.points) {
             deck << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n"
-                 << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(held_step) << "\n"
+                 << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
                  << "let input = v(inp)-v(inn)\n";
             std::string pre;
             for (int s = 0; s < 4; ++s) {
