@@ -48,12 +48,13 @@ ven     en     0  dc {vdd}
 vcal    cal    0  dc 0
 xbias   iref   en  vref  ib_clk  ib_data  ib_dac  vcc  vdd  0  rx_bias
 
-* termination count 10 (Gray 1111) and peaking code 0, as rx_core trains at tt
+* termination count 6 (Gray 0101) from the term_cal search and peaking code 1,
+* which the host writes at tt from the block runs
 vr0     r0     0  dc {vdd}
-vr1     r1     0  dc {vdd}
+vr1     r1     0  dc 0
 vr2     r2     0  dc {vdd}
-vr3     r3     0  dc {vdd}
-vpk0    pk0    0  dc 0
+vr3     r3     0  dc 0
+vpk0    pk0    0  dc {vdd}
 vpk1    pk1    0  dc 0
 
 * ----------------------------------------------------------------------------

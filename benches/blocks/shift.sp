@@ -23,9 +23,9 @@ shift: CTLE input common mode against vref over the far-end common mode
 * ----------------------------------------------------------------------------
 * bench settings
 * ----------------------------------------------------------------------------
-* rcode is the termination count (10 is nominal at tt), which r3..r0 carry in
-* Gray code. It carries no common-mode current, so the figures here do not
-* depend on it. vref_bench stands for the rx_bias reference, which spans 1.31
+* rcode is a termination count near the middle of the range, which r3..r0
+* carry in Gray code. It carries no common-mode current, so the figures here
+* do not depend on it. vref_bench stands for the rx_bias reference, which spans 1.31
 * to 1.41 V over the four locked corners and falls to 1.21 V with fast HBTs
 * at 110 C.
 .func bit(n, i)  {floor(n/pow(2, i)) - 2*floor(n/pow(2, i+1))}

@@ -18,26 +18,32 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
 ## Results
 
 The whole transistor lane carries PRBS7 PAM4 at 16 GBd from the bench transmitter through the
-channel and pads to the 250 MHz outputs at tt, fast and cold without a symbol error. Every block of
-the data path is transistors, and the figures are from the schematic (no layout exists yet). The lane
-figures below come from the lane bench inside `signoff run signoff/estiq.toml` on a clean clone (27.5
-simulated ns, 256 symbols compared at each corner, a 3 ps maximum step), with the corners running
-side by side. A run of 256 symbols proves no low error rate. The lane's thresholds, codes and clock
-phase are the bench's own first cut from its block runs, not yet the codes that rx_core finds on the
-link model. At slow the lane bench stops at its aperture deck (failure log, section 7.14). The whole
-`.ci/run` took 58 minutes of wall time on 8 cores. The block figures come from block benches at tt
-unless stated. Each names the run that made it.
+channel and pads to the 250 MHz outputs at tt, fast and cold without a symbol error, on the codes
+that rx_core finds. At each corner the lane bench first runs the block decks that the link model
+needs at that corner's own condition (the term_cal replica's sense, the front-end pulses, the slicer
+DAC and sampling instant), trains the Verilated rx_core on the model, and then runs the transistor
+deck with the termination, threshold codes and clock phase that rx_core found and the peaking code
+that the host writes from the block runs. Every block of the data path is transistors, and the
+figures are from the schematic (no layout exists yet). The lane figures below come from the lane
+bench inside `signoff run signoff/estiq.toml` on a clean clone (27.5 simulated ns, 256 symbols
+compared at each corner, a 3 ps maximum step), with the corners running side by side. A run of 256
+symbols proves no low error rate. At slow the lane bench stops at its slicer DAC deck, which finds no
+operating point at 110 C (failure log, sections 7.18 and 7.19). The whole `.ci/run` took 54 minutes
+of wall time and 195 CPU minutes on 8 cores. The block figures come from block benches at tt unless
+stated. Each names the run that made it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, fast and cold, monitor 0 errors | lane bench in `signoff run` |
-| Worst eye at the slicer inputs | 109 mV, 0.67 UI at tt (lower 109, middle 110, upper 112 mV); 113 mV, 0.64 UI at fast; 122 mV, 0.66 UI at cold | same run |
-| Energy, all four supplies | 303.5 mW, 9.48 pJ/bit at tt | same run |
-| Lane deck CPU | 2320 s for 27.5 ns at tt, 10845 time points, 4.78 Newton iterations each; 2565 s for the whole command; 3090 s (deck) and 3325 s (command) at fast, 2941 s and 3187 s at cold | same run |
-| Slicer DAC step | 1.574 mV per code at tt, 1.684 mV at slow, 0.89 mV largest residual at tt | lane bench, DAC deck |
+| Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, fast and cold; monitor slicer 0 errors on the symbols off its own level | lane bench in `signoff run` |
+| Worst eye at the slicer inputs | 111.8 mV, 0.67 UI at tt (lower 111.8, middle 112.4, upper 113.8 mV); 114.6 mV, 0.64 UI at fast; 124.2 mV, 0.66 UI at cold | same run |
+| Energy, all four supplies | 304.1 mW, 9.50 pJ/bit at tt | same run |
+| Link model against the lane, worst-eye height | 6.45 % at tt (model 119.0 mV), 0.71 % at fast (115.4 mV), 5.72 % at cold (117.1 mV) | same run, model on the lane's own block runs |
+| Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at fast; codes U, M, L, X 100, -1, -104, -154 at tt | same run, Verilated rx_core on the model |
+| Lane deck CPU | 2261 s for 27.5 ns at tt, 10841 time points, 4.85 Newton iterations each; 2383 s for the whole command with its block runs and training; 2895 s (deck) and 3018 s (command) at fast, 2818 s and 2940 s at cold | same run |
+| Slicer DAC step | 1.571 mV per code at tt, 1.464 mV at fast, 1.570 mV at cold | lane bench, DAC deck of its block runs |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
-| Return loss, 10 MHz to 8 GHz, code from the term_cal search | -11.37 dB at tt (code 9), -10.89 dB at slow (13), -11.87 dB at fast (0), -10.79 dB at cold (10) | `signoff run signoff/estiq.toml` (rl); codes from `make deck DECK=benches/blocks/rl.sp CORNER=...` |
-| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 12.3 mV tt, 11.0 mV slow, 11.8 mV fast, 16.2 mV cold | `signoff run signoff/estiq.toml` (shift) |
+| Return loss, 10 MHz to 8 GHz, code from the term_cal search | -11.03 dB at tt, -10.58 dB at slow, -11.43 dB at fast, -10.44 dB at cold | `signoff run signoff/estiq.toml` (rl) |
+| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 16.1 mV tt, 13.2 mV slow, 15.9 mV fast, 22.3 mV cold | `signoff run signoff/estiq.toml` (shift) |
 | Slicer residual offset after trim | 4.25 mV worst of 15 samples, hysteresis 3.25 to 4.75 mV; 5 of 20 samples find no operating point | `signoff sim signoff/estiq.toml offset --corner tt --samples 20` |
 | CTLE DC gain, peaking at 8 GHz (code 3) | -1.64 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
 | CTLE input pair, largest Vbe at cold behind the channel | 0.945 V (limit 0.96 V) | `benches/blocks/ctle_channel.sp` at cold |
@@ -45,15 +51,19 @@ unless stated. Each names the run that made it.
 | First divider toggle with buffer and load, slow | 23.4 ps of the 24 ps budget | `benches/blocks/div_toggle.sp` at slow |
 | CMOS first-level margin, slow | 131 ps | `benches/blocks/cmos_window.sp` |
 | Word lines change after the capture edge, four corners | 2.17 to 2.38 ns | `benches/blocks/cmos_deser8.sp` |
-| Termination picked by the term_cal search | 100.1 ohm tt, 100.8 ohm slow, 98.3 ohm fast, 102.0 ohm cold | `benches/blocks/term_cal.sp` at four corners |
+| Termination picked by the term_cal search, rcal nominal | 98.0 ohm tt (code 6), 96.3 ohm slow (11), 99.4 ohm fast (2), 101.3 ohm cold (7); 96.0 to 102.1 ohm over far ends 0.3 to 1.5 V and rcal within 1 % | `benches/blocks/term_cal.sp` at four corners by hand |
 | rx_core synthesis | 13965 cells, no latch | `make synth` |
 | rx_core reset test | 0 unknown outputs after reset, from all-unknown flops and eight random states | `make reset-test` |
 | Logic bench | 14 cases, 0 failed checks, on a hand-made test parameter file | `make logic-bench` |
 
 The logic bench closes rx_core's loops around the link model on `tests/cases/model_tt_seed.txt`, a
-test input with made-up round values, so its training times and codes are no product figures. The
-link model's own figures wait for the parameter file that the block runs are to write
-(`make model-params-tt`, not finished).
+test input with made-up round values, so its training times and codes are no product figures. Bench
+`model` (`make model-bench` at each corner in the sign-off run) writes the parameter file from block
+runs over -20, 27 and 110 C and the stepped supplies and runs the model's drift run on it, but its
+slicer DAC deck finds no operating point at one drift temperature at each corner (failure log,
+sections 7.18 and 7.19), so the drift rows, `training_time` and the tt parameter file for the logic
+bench (`make model-params-tt`) are still open. The training times in the table come from the lane's
+own model runs at the corner's nominal condition, with no drift.
 
 The front end alone, with copies of the slicer preamp as its load, gives the eye below at the slicer
 inputs (`make deck DECK=benches/blocks/frontend_eye.sp CORNER=tt`, schematic, 184 symbols after
@@ -62,12 +72,11 @@ settling). It is a picture of the front end, not a lane figure. The channel loss
 
 ![Front-end eye at the slicer inputs](doc/img/frontend_eye.png)
 
-The lane bench sets first-cut thresholds, the termination code, the peaking code and the clock phase
-from its own block runs at the same corner. Codes trained by the logic on the link model will replace
-them once the logic and the model exist. The deserialiser sits on its own supply pins (vccd and
-vddd), which the bench holds at 0 V at the operating point and ramps up in the first 0.6 ns, because
-the whole lane has no operating point that ngspice finds with its latches powered (datasheet,
-section 2, and failure log, section 7.7).
+The deserialiser sits on its own supply pins (vccd and vddd), which the bench holds at 0 V at the
+operating point and ramps up in the first 0.6 ns, because the whole lane has no operating point that
+ngspice finds with its latches powered (datasheet, section 2, and failure log, section 7.7). The
+crossed corners (datasheet, section 2.1) run each block's shortest bench outside CI with
+`make -k -j2 crossed`.
 
 ### Lane cost
 
@@ -114,10 +123,10 @@ from the first run to the last, so the time points and iterations compare better
 | sine bench clock, bleeds and operating-point repairs, 2 ps | 3168 | 15229 | 4.41 | 0 of 256 |
 | sine bench clock, bleeds and operating-point repairs, 3 ps | 2528 | 10845 | 4.78 | 0 of 256 |
 
-A 5 ps step still stops with a vanishing step (failure log, section 7.10). In the sign-off run the
-lane deck at tt took 2320 CPU-s and the command 2565 CPU-s, against the budget of 30 CPU-min for the
-command and 20 for the deck. The
-device evaluations set the rest of the cost, as the 3 ns runs above show.
+A 5 ps step still stops with a vanishing step (failure log, section 7.10). In the latest sign-off run
+the lane deck at tt took 2261 CPU-s and the command 2383 CPU-s, block runs and training included,
+against the budget of 30 CPU-min for the command and 20 for the deck. The device evaluations set the
+rest of the cost, as the 3 ns runs above show.
 
 ## Set-up and use
 
