@@ -102,7 +102,7 @@ Trained train_on_model(Context& context)
 }
 
 // ----------------------------------------------------------------------------
-// (a) first-cut codes on behavioural stand-ins
+// (b) first-cut codes on behavioural stand-ins
 // ----------------------------------------------------------------------------
 // A stand-in gives no model parameters, so a lane with stand-ins takes its
 // thresholds and clock phase from its own pulse, DAC and aperture decks.
@@ -143,7 +143,7 @@ void first_cut(Context& context, LaneSettings& settings)
 }
 
 // ----------------------------------------------------------------------------
-// (b) the whole lane
+// (c) the whole lane
 // ----------------------------------------------------------------------------
 
 double run_lane(Context& context, const LaneSettings& settings)

@@ -352,15 +352,6 @@ std::string deck_at(const std::string& stem, double temperature)
     return stem + "_" + (temperature < 0 ? "m" : "") + degrees + ".sp";
 }
 
-std::string termination_sources(int count)
-{
-    std::ostringstream text;
-    int gray = term_gray(count);
-    for (int b = 0; b < 4; ++b)
-        text << "vr" << b << "  r" << b << "  " << (((gray >> b) & 1) ? "hi" : "0") << "  dc 0\n";
-    return text.str();
-}
-
 std::string bias_instance()
 {
     return "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n";
@@ -421,7 +412,7 @@ std::string front_end_deck(Context& context, const std::string& title, int rcode
          << "vlevel  tx_level 0  dc 0  ac 1\n"
          << stepped_supplies(context.setup, "")
          << bias_instance()
-         << termination_sources(rcode)
+         << term_sources(rcode)
          << "vpk0  pk0  0  dc 0\n"
          << "vpk1  pk1  0  dc 0\n"
          << "xtx   tp tn 0  tx_driver\n"
@@ -488,8 +479,9 @@ std::vector<std::vector<double>> measure_term_sense(Context& context, const std:
     circuit << "term_cal comparator input per termination code\n"
             << deck_includes(context.setup, context.cells, false)
             << parts_includes(context.setup, false)
-            << "* The nodes between switched-off segments float, and without a shunt the\n"
-            << "* sweep at -20 C lost its operating point at count 10.\n"
+            << "* The islands between the off switches of a term_cal replica segment have\n"
+            << "* no DC path, and without a shunt the sweep at -20 C lost its operating\n"
+            << "* point at count 10.\n"
             << ".option rshunt=1e10\n"
             << "vvcc    vcc    0  dc {vcc}\n"
             << "vvdd    vdd    0  dc {vdd}\n"
