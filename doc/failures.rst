@@ -432,3 +432,13 @@ Each entry is a failure met while the design was built, with its cause and the f
    checks that its analyses ran to their end and its measures ran, prints no figure or a failed one
    otherwise, and ends with an error status, so make deck and the crossed-corner runs see the
    failure.
+
+7.22 Operating-point repairs that were taken back
+   Lowering therm_dec's cascode bases 0.2 V below vcc, through the level-shift followers' 1.2 mA in
+   150 ohm, lifted the off cascode at cold from Vce 0.288 to 0.527 V in the lane window (lane_op,
+   schematic). Its review (design review, section 8) showed that the followers' Vce became their
+   Vbe less the drop, 0.449 V at a t1 edge at slow, so that a vccd 49 mV below vcc takes them under
+   0.4 V, and the change was withdrawn. Slicer X's slave track pair at Nx=2, with larger
+   neutralisation capacitors, brought its Vbe at cold from 0.988 to 0.933 V, but slicer_threshold.sp
+   then lost its operating point at tt from code -128 on, so it was not applied. Both misses stay in
+   the pending list (hbt_oppoint).
