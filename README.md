@@ -40,7 +40,7 @@ stated. Each names the run that made it.
 | Link model against the lane, worst-eye height | 6.45 % at tt (model 119.0 mV), 0.71 % at fast (115.4 mV), 5.72 % at cold (117.1 mV) | same run, model on the lane's own block runs |
 | Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at fast; codes U, M, L, X 100, -1, -104, -154 at tt | same run, Verilated rx_core on the model |
 | Lane deck CPU | 2261 s for 27.5 ns at tt, 10841 time points, 4.85 Newton iterations each; 2383 s for the whole command with its block runs and training; 2895 s (deck) and 3018 s (command) at fast, 2818 s and 2940 s at cold | same run |
-| Slicer DAC step | 1.571 mV per code at tt, 1.464 mV at fast, 1.570 mV at cold | lane bench, DAC deck of its block runs |
+| Slicer DAC step | 1.571 mV per code at tt, 1.464 mV at fast, 1.570 mV at cold | lane bench in `signoff run`, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code from the term_cal search | -11.03 dB at tt, -10.58 dB at slow, -11.43 dB at fast, -10.44 dB at cold | `signoff run signoff/estiq.toml` (rl) |
 | CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 16.1 mV tt, 13.2 mV slow, 15.9 mV fast, 22.3 mV cold | `signoff run signoff/estiq.toml` (shift) |
