@@ -108,6 +108,15 @@ module rx_core (
         return (value >= CODE_MAX) || (value <= CODE_MIN);
     endfunction
 
+    // A coarse step of X moves a median by up to 112 codes when every
+    // decision falls on one side, so in the coarse gear a code may lie that
+    // far beyond its end before the level counts as out of range.
+    localparam logic signed [13:0] COARSE_REACH = 14'sd112;
+
+    function automatic logic beyond_reach(input logic signed [13:0] value);
+        return (value > CODE_MAX + COARSE_REACH) || (value < CODE_MIN - COARSE_REACH);
+    endfunction
+
     // offset binary of the search to two's complement
     function automatic logic [8:0] to_code(input logic [8:0] search);
         return search ^ 9'h100;
@@ -118,6 +127,17 @@ module rx_core (
     // its own inverse and turns the port back into two's complement.
     function automatic logic [8:0] dac_port(input logic [8:0] code);
         return {code[8], code[7:0] ^ {8{code[8]}}};
+    endfunction
+
+    // Sums of up to 20 bits that must settle in one word clock split at bit
+    // 8 and add the upper part for both carries, to shorten the carry chain.
+    function automatic logic [19:0] quick_add(input logic [19:0] a, input logic [19:0] b);
+        logic [8:0]  low;
+        logic [11:0] high, high_up;
+        low     = 9'(a[7:0]) + 9'(b[7:0]);
+        high    = a[19:8] + b[19:8];
+        high_up = a[19:8] + b[19:8] + 12'd1;
+        return {low[8] ? high_up : high, low[7:0]};
     endfunction
 
     // ------------------------------------------------------------------------
@@ -198,10 +218,11 @@ module rx_core (
     // Word statistics
     // ------------------------------------------------------------------------
 
-    logic       stats_valid, transitions;
-    logic [7:0] msb_ones, lsb_ones, upper_hits, lower_hits;
+    logic       stats_valid, transitions, level_view;
+    logic [7:0] msb_ones, lsb_ones;
     logic [4:0] mon_ones;
     logic [8:0] errors;
+    logic       error_seen;
 
     word_stats stats (
         .clk         (wordclk),
@@ -209,13 +230,15 @@ module rx_core (
         .word_valid  (word_valid),
         .word_msb    (word_msb),
         .word_lsb    (word_lsb),
+        .early_msb   ({msb_in, msb_early}),
+        .early_lsb   ({lsb_in, lsb_early}),
         .word_mon    (word_mon),
+        .level_view  (level_view),
         .stats_valid (stats_valid),
         .msb_ones    (msb_ones),
         .lsb_ones    (lsb_ones),
-        .upper_hits  (upper_hits),
-        .lower_hits  (lower_hits),
         .mon_ones    (mon_ones),
+        .error_seen  (error_seen),
         .errors      (errors),
         .transitions (transitions)
     );
@@ -283,12 +306,19 @@ module rx_core (
     logic        state_entry;
     logic [4:0]  dwell_count;
     logic        window_done;
-    logic [11:0] sum_msb, sum_lsb, sum_upper, sum_lower;
+    logic [11:0] sum_msb, sum_lsb;
     logic [8:0]  sum_mon;
-    logic [12:0] sum_errors;
+    logic        sum_errors;
     logic        sum_changes;
 
     assign state_entry = (seq_state != previous_state);
+
+    // The view follows the state a clock late, which the uncounted words
+    // after every state change cover.
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) level_view <= 1'b0;
+        else             level_view <= (seq_state == LEVEL);
+    end
 
     always_ff @(posedge wordclk or negedge core_rst_n) begin
         if (!core_rst_n) begin
@@ -296,10 +326,8 @@ module rx_core (
             window_done <= 1'b0;
             sum_msb     <= '0;
             sum_lsb     <= '0;
-            sum_upper   <= '0;
-            sum_lower   <= '0;
             sum_mon     <= '0;
-            sum_errors  <= '0;
+            sum_errors  <= 1'b0;
             sum_changes <= 1'b0;
         end else begin
             window_done <= 1'b0;
@@ -311,18 +339,14 @@ module rx_core (
                     dwell_count <= dwell_count + 5'd1;
                     sum_msb     <= '0;
                     sum_lsb     <= '0;
-                    sum_upper   <= '0;
-                    sum_lower   <= '0;
                     sum_mon     <= '0;
-                    sum_errors  <= '0;
+                    sum_errors  <= 1'b0;
                     sum_changes <= 1'b0;
                 end else begin
                     sum_msb     <= sum_msb + 12'(msb_ones);
                     sum_lsb     <= sum_lsb + 12'(lsb_ones);
-                    sum_upper   <= sum_upper + 12'(upper_hits);
-                    sum_lower   <= sum_lower + 12'(lower_hits);
                     sum_mon     <= sum_mon + 9'(mon_ones);
-                    sum_errors  <= sum_errors + 13'(errors);
+                    sum_errors  <= sum_errors | error_seen;
                     sum_changes <= sum_changes | transitions;
 
                     if (dwell_count == 5'(WAIT_WORDS + COUNT_WORDS - 1)) begin
@@ -347,35 +371,142 @@ module rx_core (
     logic signed [8:0]  trim_u, trim_m, trim_l, trim_x;
     logic signed [15:0] top_x, bottom_x;
     logic signed [17:0] top_u, bottom_l;
-    logic signed [15:0] delta_u, delta_l;
     logic               level_side;
 
-    logic signed [13:0] top_x_int, bottom_x_int, top_u_int, bottom_l_int, mid_int;
-    logic signed [16:0] mid_eighths;
-    logic signed [16:0] upper_eighths, lower_eighths;
-    logic signed [31:0] upper_scaled, lower_scaled;
-    logic signed [13:0] upper_rel, lower_rel;
+    logic signed [13:0] top_x_int, bottom_x_int, top_u_int, bottom_l_int;
 
     assign top_x_int    = 14'(top_x >>> 3);
     assign bottom_x_int = 14'(bottom_x >>> 3);
     assign top_u_int    = 14'(top_u >>> 6);
     assign bottom_l_int = 14'(bottom_l >>> 6);
-    assign mid_eighths  = (17'(top_x) + 17'(bottom_x)) >>> 1;
-    assign mid_int      = 14'((17'(top_x) + 17'(bottom_x) + 17'sd8) >>> 4);
+
+    // Sums that step with X's medians hold X's codes and M's code, so both
+    // reach their ports one clock after a step, as the medians do.
+    logic signed [17:0] top_code8, bottom_code8;       // 8 trim_x + median
+    logic signed [16:0] level_sum;                     // top_x + bottom_x
+    logic signed [18:0] mid_code16;                    // 16 trim_m + level_sum + 8
+    logic signed [16:0] upper_eighths, lower_eighths;  // outer medians in eighths
 
     // outer thresholds at two thirds from mid, 683/2048 standing for 1/3
-    always_comb begin
-        if (seq_state == LEVEL) begin
-            upper_eighths = 17'(top_u >>> 3);
-            lower_eighths = 17'(bottom_l >>> 3);
-        end else begin
-            upper_eighths = 17'(top_x) + 17'(delta_u);
-            lower_eighths = 17'(bottom_x) + 17'(delta_l);
+    // The code trim + ((2 outer + mid) 683 + 8192) / 16384 is reduced to two
+    // carry-save rows in one clock and added in the next, the upper half for
+    // both values of the lower half's carry. U and L thus reach their ports
+    // three clocks after a step, which the six words left uncounted after a
+    // code change cover. In LEVEL the outer median is U's (L's) own.
+    localparam int SCALED = 28;
+
+    function automatic logic [2*SCALED-1:0] compress(input logic [SCALED-1:0] a, b, c);
+        return {(a & b | a & c | b & c) << 1, a ^ b ^ c};
+    endfunction
+
+    function automatic logic [2*SCALED-1:0] scaled_rows(input logic signed [16:0] outer,
+                                                        input logic signed [16:0] mid,
+                                                        input logic signed [8:0]  trim);
+        logic [SCALED-1:0]   terms [13];
+        logic [SCALED-1:0]   first [9];
+        logic [SCALED-1:0]   second [6];
+        logic [SCALED-1:0]   third [4];
+        logic [SCALED-1:0]   fourth [3];
+        logic [2*SCALED-1:0] rows;
+
+        // 1366 outer + 683 mid + 16384 trim + 8192
+        terms[0]  = SCALED'(outer) << 1;
+        terms[1]  = SCALED'(outer) << 2;
+        terms[2]  = SCALED'(outer) << 4;
+        terms[3]  = SCALED'(outer) << 6;
+        terms[4]  = SCALED'(outer) << 8;
+        terms[5]  = SCALED'(outer) << 10;
+        terms[6]  = SCALED'(mid);
+        terms[7]  = SCALED'(mid) << 1;
+        terms[8]  = SCALED'(mid) << 3;
+        terms[9]  = SCALED'(mid) << 5;
+        terms[10] = SCALED'(mid) << 7;
+        terms[11] = SCALED'(mid) << 9;
+        terms[12] = {14'(trim), 14'd8192};
+
+        // carry-save tree, 13 rows to 2
+        for (int i = 0; i < 4; i++) begin
+            rows = compress(terms[3*i], terms[3*i + 1], terms[3*i + 2]);
+            first[2*i]     = rows[SCALED-1:0];
+            first[2*i + 1] = rows[2*SCALED-1:SCALED];
         end
-        upper_scaled = (32'(upper_eighths) * 2 + 32'(mid_eighths)) * 683 + 32'sd8192;
-        lower_scaled = (32'(lower_eighths) * 2 + 32'(mid_eighths)) * 683 + 32'sd8192;
-        upper_rel    = 14'(upper_scaled >>> 14);
-        lower_rel    = 14'(lower_scaled >>> 14);
+        first[8] = terms[12];
+        for (int i = 0; i < 3; i++) begin
+            rows = compress(first[3*i], first[3*i + 1], first[3*i + 2]);
+            second[2*i]     = rows[SCALED-1:0];
+            second[2*i + 1] = rows[2*SCALED-1:SCALED];
+        end
+        for (int i = 0; i < 2; i++) begin
+            rows = compress(second[3*i], second[3*i + 1], second[3*i + 2]);
+            third[2*i]     = rows[SCALED-1:0];
+            third[2*i + 1] = rows[2*SCALED-1:SCALED];
+        end
+        rows = compress(third[0], third[1], third[2]);
+        fourth[0] = rows[SCALED-1:0];
+        fourth[1] = rows[2*SCALED-1:SCALED];
+        fourth[2] = third[3];
+        return compress(fourth[0], fourth[1], fourth[2]);
+    endfunction
+
+    logic [SCALED-1:0]  upper_sum, upper_carry, lower_sum, lower_carry;
+    logic [13:0]        upper_high, upper_high_up, lower_high, lower_high_up;
+    logic               upper_low_carry, lower_low_carry;
+    logic signed [13:0] upper_code, lower_code;
+
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            upper_sum       <= '0;
+            upper_carry     <= '0;
+            lower_sum       <= '0;
+            lower_carry     <= '0;
+            upper_high      <= '0;
+            upper_high_up   <= '0;
+            lower_high      <= '0;
+            lower_high_up   <= '0;
+            upper_low_carry <= 1'b0;
+            lower_low_carry <= 1'b0;
+        end else begin
+            {upper_carry, upper_sum} <= scaled_rows(upper_eighths, level_sum >>> 1, trim_u);
+            {lower_carry, lower_sum} <= scaled_rows(lower_eighths, level_sum >>> 1, trim_l);
+
+            upper_high      <= upper_sum[27:14] + upper_carry[27:14];
+            upper_high_up   <= upper_sum[27:14] + upper_carry[27:14] + 14'd1;
+            lower_high      <= lower_sum[27:14] + lower_carry[27:14];
+            lower_high_up   <= lower_sum[27:14] + lower_carry[27:14] + 14'd1;
+            upper_low_carry <= 1'((15'(upper_sum[13:0]) + 15'(upper_carry[13:0])) >> 14);
+            lower_low_carry <= 1'((15'(lower_sum[13:0]) + 15'(lower_carry[13:0])) >> 14);
+        end
+    end
+
+    assign upper_code = $signed(upper_low_carry ? upper_high_up : upper_high);
+    assign lower_code = $signed(lower_low_carry ? lower_high_up : lower_high);
+
+    // window of 1/8 of X's median plus 8 codes, against about 3 % DAC mismatch
+    // The bounds follow top_x by two clocks and top_x follows the step by
+    // one, so the clamp a clock after a step still sees the window of the
+    // median before it.
+    logic signed [17:0] top_wide, bottom_wide, top_window, bottom_window;
+    logic signed [17:0] upper_low, upper_high_bound, lower_low, lower_high_bound;
+
+    assign top_wide    = 18'(top_x) <<< 3;
+    assign bottom_wide = 18'(bottom_x) <<< 3;
+
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            top_window       <= '0;
+            bottom_window    <= '0;
+            upper_low        <= '0;
+            upper_high_bound <= '0;
+            lower_low        <= '0;
+            lower_high_bound <= '0;
+        end else begin
+            top_window       <= 18'(top_x < 0 ? -17'(top_x) : 17'(top_x)) + 18'sd512;
+            bottom_window    <= 18'(bottom_x < 0 ? -17'(bottom_x) : 17'(bottom_x)) + 18'sd512;
+            upper_low        <= top_wide - top_window;
+            upper_high_bound <= top_wide + top_window;
+            lower_low        <= bottom_wide - bottom_window;
+            lower_high_bound <= bottom_wide + bottom_window;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -384,45 +515,84 @@ module rx_core (
 
     logic [8:0]         search_u, search_m, search_l, search_x;
     logic               offset_phase;
+    logic signed [13:0] base_u, base_l;
     logic signed [13:0] target_u, target_m, target_l, target_x;
-    logic signed [13:0] x_top_code, x_bottom_code;
+    logic signed [13:0] x_top_code, x_bottom_code, mid_int, mid_upper, mid_lower;
+    logic               range_end, range_far, span_short, order_wrong;
+    logic [4:0]         code_ends, code_far;
 
-    assign x_top_code    = 14'(trim_x) + top_x_int;
-    assign x_bottom_code = 14'(trim_x) + bottom_x_int;
+    assign x_top_code    = 14'(top_code8 >>> 3);
+    assign x_bottom_code = 14'(bottom_code8 >>> 3);
+
+    // U and L outside LOCK and TRACK, one clock behind their sources
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            base_u <= '0;
+            base_l <= '0;
+        end else begin
+            case (seq_state)
+                OFFSET: begin
+                    base_u <= offset_phase ? CODE_MAX : 14'($signed(to_code(search_u)));
+                    base_l <= offset_phase ? 14'($signed(to_code(search_l))) : CODE_MIN;
+                end
+                LEVEL: begin
+                    base_u <= 14'(trim_u) + top_u_int;
+                    base_l <= 14'(trim_l) + bottom_l_int;
+                end
+                default: begin
+                    base_u <= '0;
+                    base_l <= '0;
+                end
+            endcase
+        end
+    end
 
     always_comb begin
-        target_u = '0;
         target_m = '0;
-        target_l = '0;
         target_x = '0;
-
         case (seq_state)
             OFFSET: begin
-                if (!offset_phase) begin
-                    target_u = 14'($signed(to_code(search_u)));
-                    target_m = 14'($signed(to_code(search_m)));
-                    target_l = CODE_MIN;
-                end else begin
-                    target_u = CODE_MAX;
-                    target_m = 14'(trim_m);
-                    target_l = 14'($signed(to_code(search_l)));
-                    target_x = 14'($signed(to_code(search_x)));
-                end
+                target_m = offset_phase ? 14'(trim_m) : 14'($signed(to_code(search_m)));
+                target_x = offset_phase ? 14'($signed(to_code(search_x))) : 14'd0;
             end
-            LEVEL: begin
-                target_u = 14'(trim_u) + top_u_int;
-                target_m = 14'(trim_m) + mid_int;
-                target_l = 14'(trim_l) + bottom_l_int;
-                target_x = level_side ? x_bottom_code : x_top_code;
-            end
-            LOCK, TRACK, FAIL: begin
-                target_u = 14'(trim_u) + upper_rel;
-                target_m = 14'(trim_m) + mid_int;
-                target_l = 14'(trim_l) + lower_rel;
+            LEVEL, LOCK, TRACK, FAIL: begin
+                target_m = 14'(mid_code16 >>> 4);
                 target_x = level_side ? x_bottom_code : x_top_code;
             end
             default: ;
         endcase
+    end
+
+    assign target_u = (seq_state == LOCK || seq_state == TRACK || seq_state == FAIL) ? upper_code : base_u;
+    assign target_l = (seq_state == LOCK || seq_state == TRACK || seq_state == FAIL) ? lower_code : base_l;
+
+    // The checks of LEVEL and TRACK read these flags once per window, long
+    // after the last step has passed through the pipeline. The order of the
+    // outer thresholds and mid is compared on each outer slicer's own trim.
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            code_ends   <= '0;
+            code_far    <= '0;
+            range_end   <= 1'b0;
+            range_far   <= 1'b0;
+            span_short  <= 1'b0;
+            mid_int     <= '0;
+            mid_upper   <= '0;
+            mid_lower   <= '0;
+            order_wrong <= 1'b0;
+        end else begin
+            code_ends   <= {at_end(x_top_code), at_end(x_bottom_code),
+                            at_end(target_u), at_end(target_l), at_end(target_m)};
+            code_far    <= {beyond_reach(x_top_code), beyond_reach(x_bottom_code),
+                            beyond_reach(target_u), beyond_reach(target_l), beyond_reach(target_m)};
+            range_end   <= |code_ends;
+            range_far   <= |code_far;
+            span_short  <= x_top_code - x_bottom_code < 14'(SPAN_MIN);
+            mid_int     <= 14'((level_sum + 17'sd8) >>> 4);
+            mid_upper   <= 14'(trim_u) + mid_int;
+            mid_lower   <= 14'(trim_l) + mid_int;
+            order_wrong <= upper_code <= mid_upper || mid_lower <= lower_code;
+        end
     end
 
     // ------------------------------------------------------------------------
@@ -448,12 +618,14 @@ module rx_core (
 
     logic        level_coarse;
     logic [3:0]  settle_pairs;
+    logic [1:0]  fine_turns_top, fine_turns_bottom;
     logic        falling_top, falling_bottom, falling_u, falling_l;
     logic [1:0]  turns_top, turns_bottom, turns_u, turns_l;
     logic        turned_enough;
-    logic signed [16:0] x_step, u_step, l_step;
+    logic signed [11:0] x_step, top_step, bottom_step;
+    logic signed [12:0] u_step, l_step;
+    logic        timer_full;
 
-    logic [12:0] window_ones;
     logic [12:0] lock_ones;
 
     probe_t      probe;
@@ -470,8 +642,16 @@ module rx_core (
         endcase
     end
 
-    assign timed_out = !state_entry && (seq_state != TRACK) && (seq_state != FAIL)
-                    && (state_timer >= state_budget - 13'd1);
+    // The time-out is compared a clock ahead. A state that changes in that
+    // clock masks it through state_entry, so the budget of the old state is
+    // the right one.
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) timer_full <= 1'b0;
+        else             timer_full <= !state_entry && (seq_state != TRACK) && (seq_state != FAIL)
+                                    && (state_timer >= state_budget - 13'd2);
+    end
+
+    assign timed_out = !state_entry && timer_full;
 
     // comparator votes over TERM_SAMPLES word clocks
     assign term_ones_next   = term_ones + 5'(cmp_s);
@@ -479,22 +659,52 @@ module rx_core (
     assign term_rise_vote   = term_ones_next > 5'(TERM_SAMPLES / 2);
     assign term_fall_vote   = term_ones_next < 5'(TERM_SAMPLES / 2);
 
-    // OFFSET decisions, true when the threshold is still below zero input
-    assign high_m = sum_msb > 12'd1024;
-    assign high_u = sum_lsb < 12'd1024;
-    assign high_l = sum_lsb > 12'd1024;
-    assign high_x = sum_mon > 9'd128;
+    // Steps and OFFSET decisions are taken with the last word of a window,
+    // from the sums as they will stand, so that the loops use them in the
+    // next clock. X's step is kept once for each median and once for both.
+    logic [8:0]  mon_total;
+    logic [11:0] msb_total, lsb_total;
 
-    // level steps, +7 per hit and -1 per miss scaled by 1/8
-    always_comb begin
-        if (!level_side) x_step = 17'(sum_mon) - 17'sd32;
-        else             x_step = 17'(sum_mon) - 17'sd224;
-        u_step = 17'(sum_upper) - 17'sd256;
-        l_step = 17'sd256 - 17'(sum_lower);
-        if (level_coarse) begin
-            x_step = x_step <<< 2;
-            u_step = u_step <<< 1;
-            l_step = l_step <<< 1;
+    assign mon_total = sum_mon + 9'(mon_ones);
+    assign msb_total = sum_msb + 12'(msb_ones);
+    assign lsb_total = sum_lsb + 12'(lsb_ones);
+
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            x_step      <= '0;
+            top_step    <= '0;
+            bottom_step <= '0;
+            u_step      <= '0;
+            l_step      <= '0;
+            high_u      <= 1'b0;
+            high_m      <= 1'b0;
+            high_l      <= 1'b0;
+            high_x      <= 1'b0;
+        end else if (stats_valid) begin
+            logic signed [11:0] x_next;
+            logic signed [12:0] u_next, l_next;
+
+            // level steps, +7 per hit and -1 per miss scaled by 1/8
+            if (!level_side) x_next = 12'(mon_total) - 12'sd32;
+            else             x_next = 12'(mon_total) - 12'sd224;
+            u_next = 13'(msb_total) - 13'sd256;
+            l_next = 13'sd256 - 13'(lsb_total);
+            if (level_coarse) begin
+                x_next = x_next <<< 2;
+                u_next = u_next <<< 1;
+                l_next = l_next <<< 1;
+            end
+            x_step      <= x_next;
+            top_step    <= level_side ? 12'sd0 : x_next;
+            bottom_step <= level_side ? x_next : 12'sd0;
+            u_step      <= u_next;
+            l_step      <= l_next;
+
+            // OFFSET decisions, true when the threshold is still below zero input
+            high_m <= msb_total > 12'd1024;
+            high_u <= lsb_total < 12'd1024;
+            high_l <= lsb_total > 12'd1024;
+            high_x <= mon_total > 9'd128;
         end
     end
 
@@ -504,28 +714,60 @@ module rx_core (
         else                                            return turns;
     endfunction
 
-    logic signed [17:0] upper_next, lower_next;
+    // U's and L's medians move a clock after X's. The sum is registered and
+    // held to its window in the next clock, against the window of X's median
+    // before its step.
+    logic signed [17:0] upper_next, lower_next, upper_held, lower_held;
+    logic               upper_below, upper_above, lower_below, lower_above;
+    logic               upper_outside, lower_outside, outer_pending;
 
-    assign upper_next = top_u + 18'(u_step);
-    assign lower_next = bottom_l + 18'(l_step);
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            upper_next <= '0;
+            lower_next <= '0;
+        end else begin
+            upper_next <= 18'(quick_add(20'(top_u), 20'(u_step)));
+            lower_next <= 18'(quick_add(20'(bottom_l), 20'(l_step)));
+        end
+    end
 
-    // window of 1/8 of X's median plus 8 codes, against about 3 % DAC mismatch
-    logic signed [17:0] top_wide, bottom_wide, top_window, bottom_window;
-    logic signed [17:0] upper_low, upper_high, lower_low, lower_high;
-
-    assign top_wide      = 18'(top_x) <<< 3;
-    assign bottom_wide   = 18'(bottom_x) <<< 3;
-    assign top_window    = ((top_wide < 0 ? -top_wide : top_wide) >>> 3) + 18'sd512;
-    assign bottom_window = ((bottom_wide < 0 ? -bottom_wide : bottom_wide) >>> 3) + 18'sd512;
-    assign upper_low     = top_wide - top_window;
-    assign upper_high    = top_wide + top_window;
-    assign lower_low     = bottom_wide - bottom_window;
-    assign lower_high    = bottom_wide + bottom_window;
+    assign upper_below   = upper_next < upper_low;
+    assign upper_above   = upper_next > upper_high_bound;
+    assign lower_below   = lower_next < lower_low;
+    assign lower_above   = lower_next > lower_high_bound;
+    assign upper_outside = upper_below || upper_above;
+    assign lower_outside = lower_below || lower_above;
+    assign upper_held    = upper_below ? upper_low : upper_above ? upper_high_bound : upper_next;
+    assign lower_held    = lower_below ? lower_low : lower_above ? lower_high_bound : lower_next;
 
     assign turned_enough = turns_top >= 2'd2 && turns_bottom >= 2'd2
                         && turns_u >= 2'd2 && turns_l >= 2'd2;
 
-    assign window_ones = 13'(sum_msb) + 13'(sum_lsb);
+    // LOCK's ones density is compared without an adder in the decision.
+    // Words come every second clock, so the sums without a window's last
+    // word stand a clock before it, and are held against the limits while
+    // the last word's ones are added up.
+    logic [12:0]        pair_partial, lock_sum;
+    logic [8:0]         pair_last;
+    logic signed [13:0] ones_low_gap, ones_high_gap;
+    logic               density_wrong;
+
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            pair_partial  <= '0;
+            pair_last     <= '0;
+            ones_low_gap  <= '0;
+            ones_high_gap <= '0;
+        end else begin
+            pair_partial  <= 13'(sum_msb) + 13'(sum_lsb);
+            pair_last     <= 9'(msb_ones) + 9'(lsb_ones);
+            ones_low_gap  <= 14'(ONES_MIN) - 14'(pair_partial);
+            ones_high_gap <= 14'(ONES_MAX) - 14'(pair_partial);
+        end
+    end
+
+    assign density_wrong = $signed(14'(pair_last)) < ones_low_gap || $signed(14'(pair_last)) > ones_high_gap;
+    assign lock_sum      = pair_partial + 13'(pair_last);
 
     always_ff @(posedge wordclk or negedge core_rst_n) begin
         if (!core_rst_n) begin
@@ -552,15 +794,13 @@ module rx_core (
             trim_m         <= '0;
             trim_l         <= '0;
             trim_x         <= '0;
-            top_x          <= '0;
-            bottom_x       <= '0;
             top_u          <= '0;
             bottom_l       <= '0;
-            delta_u        <= '0;
-            delta_l        <= '0;
             level_side     <= 1'b0;
             level_coarse   <= 1'b1;
             settle_pairs   <= '0;
+            fine_turns_top    <= '0;
+            fine_turns_bottom <= '0;
             falling_top    <= 1'b0;
             falling_bottom <= 1'b0;
             falling_u      <= 1'b0;
@@ -570,11 +810,25 @@ module rx_core (
             turns_u        <= '0;
             turns_l        <= '0;
             lock_ones      <= '0;
+            outer_pending  <= 1'b0;
             probe          <= PROBE_IDLE;
             probe_timer    <= '0;
         end else begin
             previous_state <= seq_state;
             state_timer    <= state_entry ? 13'd0 : state_timer + 13'd1;
+
+            // U's own view of t3 holds only while the thresholds are in
+            // order, so its median is held within a window around X's; L
+            // mirrored. A held loop counts as turned.
+            outer_pending <= 1'b0;
+            if (outer_pending) begin
+                top_u     <= upper_held;
+                bottom_l  <= lower_held;
+                turns_u   <= upper_outside ? 2'd3 : count_turn(turns_u, falling_u, 17'(u_step));
+                turns_l   <= lower_outside ? 2'd3 : count_turn(turns_l, falling_l, 17'(l_step));
+                falling_u <= u_step < 0;
+                falling_l <= l_step < 0;
+            end
 
             if (restart || !run) begin
                 seq_state      <= POWER;
@@ -681,28 +935,33 @@ module rx_core (
                             end else if (search_bit == 4'd0) begin
                                 trim_l <= $signed(to_code(next_a));
                                 trim_x <= $signed(to_code(next_b));
+
+                                // LEVEL's start values are loaded whether or
+                                // not LEVEL follows, to keep the range check
+                                // off their enables.
+                                top_u          <= '0;
+                                bottom_l       <= '0;
+                                level_side     <= 1'b0;
+                                level_coarse   <= 1'b1;
+                                settle_pairs   <= '0;
+                                fine_turns_top    <= '0;
+                                fine_turns_bottom <= '0;
+                                falling_top    <= 1'b0;
+                                falling_bottom <= 1'b1;
+                                falling_u      <= 1'b0;
+                                falling_l      <= 1'b1;
+                                turns_top      <= '0;
+                                turns_bottom   <= '0;
+                                turns_u        <= '0;
+                                turns_l        <= '0;
+
                                 if (at_end(14'(trim_u)) || at_end(14'(trim_m))
                                     || at_end(14'($signed(to_code(next_a))))
                                     || at_end(14'($signed(to_code(next_b))))) begin
                                     seq_state <= FAIL;
                                     cause     <= CAUSE_OFFSET_RANGE;
                                 end else begin
-                                    seq_state     <= LEVEL;
-                                    top_x         <= '0;
-                                    bottom_x      <= '0;
-                                    top_u         <= '0;
-                                    bottom_l      <= '0;
-                                    level_side    <= 1'b0;
-                                    level_coarse  <= 1'b1;
-                                    settle_pairs  <= '0;
-                                    falling_top   <= 1'b0;
-                                    falling_bottom <= 1'b1;
-                                    falling_u     <= 1'b0;
-                                    falling_l     <= 1'b1;
-                                    turns_top     <= '0;
-                                    turns_bottom  <= '0;
-                                    turns_u       <= '0;
-                                    turns_l       <= '0;
+                                    seq_state <= LEVEL;
                                 end
                             end
                         end
@@ -714,41 +973,29 @@ module rx_core (
                             seq_state <= FAIL;
                             cause     <= CAUSE_LEVEL_TIMEOUT;
                         end else if (window_done) begin
-                            if (at_end(x_top_code) || at_end(x_bottom_code)
-                                || at_end(target_u) || at_end(target_l) || at_end(target_m)) begin
+                            // Codes past their ends by a coarse step's reach at
+                            // most are an overshoot of the coarse gear.
+                            if (level_coarse ? range_far : range_end) begin
                                 seq_state <= FAIL;
                                 cause     <= CAUSE_LEVEL_RANGE;
                             end else begin
                                 if (!level_side) begin
-                                    top_x       <= top_x + 16'(x_step);
-                                    turns_top   <= count_turn(turns_top, falling_top, x_step);
+                                    turns_top   <= count_turn(turns_top, falling_top, 17'(x_step));
                                     falling_top <= x_step < 0;
                                 end else begin
-                                    bottom_x       <= bottom_x + 16'(x_step);
-                                    turns_bottom   <= count_turn(turns_bottom, falling_bottom, x_step);
+                                    turns_bottom   <= count_turn(turns_bottom, falling_bottom, 17'(x_step));
                                     falling_bottom <= x_step < 0;
                                 end
-                                // U's own view of t3 holds only while the
-                                // thresholds are in order, so its median is
-                                // held within a window around X's; L mirrored.
-                                // A held loop counts as turned.
-                                if (upper_next < upper_low || upper_next > upper_high) begin
-                                    top_u   <= (upper_next < upper_low) ? upper_low : upper_high;
-                                    turns_u <= 2'd3;
-                                end else begin
-                                    top_u   <= upper_next;
-                                    turns_u <= count_turn(turns_u, falling_u, u_step);
-                                end
-                                if (lower_next < lower_low || lower_next > lower_high) begin
-                                    bottom_l <= (lower_next < lower_low) ? lower_low : lower_high;
-                                    turns_l  <= 2'd3;
-                                end else begin
-                                    bottom_l <= lower_next;
-                                    turns_l  <= count_turn(turns_l, falling_l, l_step);
-                                end
-                                falling_u  <= u_step < 0;
-                                falling_l  <= l_step < 0;
-                                level_side <= ~level_side;
+                                outer_pending <= 1'b1;
+                                level_side    <= ~level_side;
+
+                                // A median of X that has not turned twice in
+                                // the fine gear is still slewing and has found
+                                // no level, as when X sees one level only.
+                                if (!level_coarse && !level_side)
+                                    fine_turns_top <= count_turn(fine_turns_top, falling_top, 17'(x_step));
+                                if (!level_coarse && level_side)
+                                    fine_turns_bottom <= count_turn(fine_turns_bottom, falling_bottom, 17'(x_step));
 
                                 // The coarse gear ends once every loop has
                                 // turned twice, then a fixed number of pairs
@@ -758,16 +1005,14 @@ module rx_core (
                                 end else if (!level_coarse && level_side) begin
                                     settle_pairs <= settle_pairs + 4'd1;
                                     if (settle_pairs == 4'(SETTLE_PAIRS - 1)) begin
-                                        if (top_x_int - bottom_x_int < 14'(SPAN_MIN)) begin
+                                        if (span_short || fine_turns_top < 2'd2 || fine_turns_bottom < 2'd2) begin
                                             seq_state <= FAIL;
                                             cause     <= CAUSE_LEVEL_SPAN;
-                                        end else if (upper_rel <= mid_int || mid_int <= lower_rel) begin
+                                        end else if (order_wrong) begin
                                             seq_state <= FAIL;
                                             cause     <= CAUSE_LEVEL_ORDER;
                                         end else begin
                                             seq_state <= LOCK;
-                                            delta_u   <= 16'(top_u >>> 3) - top_x;
-                                            delta_l   <= 16'(bottom_l >>> 3) - bottom_x;
                                         end
                                     end
                                 end
@@ -781,18 +1026,16 @@ module rx_core (
                             seq_state <= FAIL;
                             cause     <= CAUSE_LOCK_TIMEOUT;
                         end else if (window_done) begin
-                            if (!level_side) top_x    <= top_x + 16'(x_step);
-                            else             bottom_x <= bottom_x + 16'(x_step);
                             level_side <= ~level_side;
-                            lock_ones  <= window_ones;
+                            lock_ones  <= lock_sum;
 
                             if (!sum_changes) begin
                                 seq_state <= FAIL;
                                 cause     <= CAUSE_LOCK_TRANSITIONS;
-                            end else if (window_ones < 13'(ONES_MIN) || window_ones > 13'(ONES_MAX)) begin
+                            end else if (density_wrong) begin
                                 seq_state <= FAIL;
                                 cause     <= CAUSE_LOCK_DENSITY;
-                            end else if (sum_errors == '0) begin
+                            end else if (!sum_errors) begin
                                 seq_state   <= TRACK;
                                 probe       <= PROBE_IDLE;
                                 probe_timer <= '0;
@@ -803,13 +1046,10 @@ module rx_core (
                     // background loops and termination tracking
                     TRACK: begin
                         if (window_done) begin
-                            if (at_end(x_top_code) || at_end(x_bottom_code)
-                                || at_end(target_u) || at_end(target_l) || at_end(target_m)) begin
+                            if (range_end) begin
                                 seq_state <= FAIL;
                                 cause     <= CAUSE_LEVEL_RANGE;
                             end else begin
-                                if (!level_side) top_x    <= top_x + 16'(x_step);
-                                else             bottom_x <= bottom_x + 16'(x_step);
                                 level_side <= ~level_side;
                             end
                         end
@@ -892,16 +1132,81 @@ module rx_core (
     end
 
     // ------------------------------------------------------------------------
+    // X's medians
+    // ------------------------------------------------------------------------
+    // X's codes and the sums that step with them take the sequencer's
+    // decisions as two enables, so their adders see no state decoding. The
+    // medians themselves follow a clock later, for the window of U and L
+    // and for the registers.
+
+    logic       level_start, level_step;
+    logic [8:0] search_x_final;
+
+    assign search_x_final = {search_x[8:1], search_x[0] & high_x};
+
+    // A RESTART in the same clock may still step them, as LEVEL reloads
+    // them before they are used again.
+    assign level_start = window_done && seq_state == OFFSET && !timed_out
+                      && offset_phase && search_bit == 4'd0;
+    assign level_step  = window_done
+                      && ((seq_state == LEVEL && !timed_out && !(level_coarse ? range_far : range_end))
+                          || (seq_state == LOCK && !timed_out)
+                          || (seq_state == TRACK && !range_end));
+
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            top_code8     <= '0;
+            bottom_code8  <= '0;
+            level_sum     <= '0;
+            mid_code16    <= '0;
+            upper_eighths <= '0;
+            lower_eighths <= '0;
+        end else if (level_step) begin
+            top_code8     <= 18'(quick_add(20'(top_code8), 20'(top_step)));
+            bottom_code8  <= 18'(quick_add(20'(bottom_code8), 20'(bottom_step)));
+            level_sum     <= 17'(quick_add(20'(level_sum), 20'(x_step)));
+            mid_code16    <= 19'(quick_add(20'(mid_code16), 20'(x_step)));
+            upper_eighths <= 17'(quick_add(20'(upper_eighths), 20'(top_step)));
+            lower_eighths <= 17'(quick_add(20'(lower_eighths), 20'(bottom_step)));
+        end else if (level_start) begin
+            top_code8     <= 18'($signed(to_code(search_x_final))) <<< 3;
+            bottom_code8  <= 18'($signed(to_code(search_x_final))) <<< 3;
+            level_sum     <= '0;
+            mid_code16    <= (19'(trim_m) <<< 4) + 19'sd8;
+            upper_eighths <= '0;
+            lower_eighths <= '0;
+        end else if (outer_pending && seq_state == LEVEL) begin
+            // In LEVEL the outer medians are U's and L's own; from LOCK on
+            // they step with X's.
+            upper_eighths <= 17'(upper_held >>> 3);
+            lower_eighths <= 17'(lower_held >>> 3);
+        end
+    end
+
+    always_ff @(posedge wordclk or negedge core_rst_n) begin
+        if (!core_rst_n) begin
+            top_x    <= '0;
+            bottom_x <= '0;
+        end else begin
+            top_x    <= 16'(top_code8 - (18'(trim_x) <<< 3));
+            bottom_x <= 16'(bottom_code8 - (18'(trim_x) <<< 3));
+        end
+    end
+
+    // ------------------------------------------------------------------------
     // Output registers
     // ------------------------------------------------------------------------
     // Outer codes move in TRACK only by two steps or more, so that a live
-    // code does not dither across a binary boundary of the DAC. The code
-    // ports carry th_dac's format, and live_u to live_x are the same codes in
-    // two's complement.
+    // code does not dither across a binary boundary of the DAC. There the
+    // target is taken from a register a clock behind it and compared by
+    // equality with the applied code and its two neighbours. The code ports
+    // carry th_dac's format, and live_u to live_x and applied_u and
+    // applied_l are the same codes in two's complement.
 
-    logic [8:0] next_u, next_l;
+    logic [8:0] next_u, next_l, held_u, held_l, applied_u, applied_l;
     logic [8:0] live_u, live_m, live_l, live_x;
-    logic signed [9:0] move_u, move_l;
+    logic signed [9:0] applied_u_up, applied_u_down, applied_l_up, applied_l_down;
+    logic       move_u, move_l;
 
     assign live_u = dac_port(code_u);
     assign live_m = dac_port(code_m);
@@ -910,45 +1215,78 @@ module rx_core (
 
     assign next_u = saturate(target_u);
     assign next_l = saturate(target_l);
-    assign move_u = 10'($signed(next_u)) - 10'($signed(live_u));
-    assign move_l = 10'($signed(next_l)) - 10'($signed(live_l));
+
+    // The neighbours lag the applied code by a clock, which at most delays a
+    // move by a clock.
+    assign move_u = held_u != applied_u && 10'($signed(held_u)) != applied_u_up
+                 && 10'($signed(held_u)) != applied_u_down;
+    assign move_l = held_l != applied_l && 10'($signed(held_l)) != applied_l_up
+                 && 10'($signed(held_l)) != applied_l_down;
 
     always_ff @(posedge wordclk or negedge core_rst_n) begin
         if (!core_rst_n) begin
-            en         <= 1'b0;
-            cal        <= 1'b0;
-            pk         <= 2'd0;
-            term_gray  <= 4'b1100;
-            code_u     <= '0;
-            code_m     <= '0;
-            code_l     <= '0;
-            code_x     <= '0;
-            state      <= POWER;
-            fail_cause <= CAUSE_NONE;
+            en             <= 1'b0;
+            cal            <= 1'b0;
+            pk             <= 2'd0;
+            term_gray      <= 4'b1100;
+            code_u         <= '0;
+            code_m         <= '0;
+            code_l         <= '0;
+            code_x         <= '0;
+            held_u         <= '0;
+            held_l         <= '0;
+            applied_u      <= '0;
+            applied_l      <= '0;
+            applied_u_up   <= '0;
+            applied_u_down <= '0;
+            applied_l_up   <= '0;
+            applied_l_down <= '0;
+            state          <= POWER;
+            fail_cause     <= CAUSE_NONE;
         end else begin
-            en         <= run;
-            cal        <= (seq_state == OFFSET);
-            pk         <= peaking;
-            state      <= seq_state;
-            fail_cause <= (seq_state == FAIL) ? cause : CAUSE_NONE;
+            en             <= run;
+            cal            <= (seq_state == OFFSET);
+            pk             <= peaking;
+            state          <= seq_state;
+            fail_cause     <= (seq_state == FAIL) ? cause : CAUSE_NONE;
+            held_u         <= next_u;
+            held_l         <= next_l;
+            applied_u_up   <= 10'($signed(applied_u)) + 10'sd1;
+            applied_u_down <= 10'($signed(applied_u)) - 10'sd1;
+            applied_l_up   <= 10'($signed(applied_l)) + 10'sd1;
+            applied_l_down <= 10'($signed(applied_l)) - 10'sd1;
 
             if (force_enable[4]) term_gray <= force_term ^ (force_term >> 1);
             else                 term_gray <= term_live ^ (term_live >> 1);
 
-            if (force_enable[0])
-                code_u <= dac_port(force_u);
-            else if (seq_state != FAIL
-                     && (seq_state != TRACK || move_u >= 10'sd2 || move_u <= -10'sd2))
-                code_u <= dac_port(next_u);
+            if (force_enable[0]) begin
+                code_u    <= dac_port(force_u);
+                applied_u <= force_u;
+            end else if (seq_state == TRACK) begin
+                if (move_u) begin
+                    code_u    <= dac_port(held_u);
+                    applied_u <= held_u;
+                end
+            end else if (seq_state != FAIL) begin
+                code_u    <= dac_port(next_u);
+                applied_u <= next_u;
+            end
 
             if (force_enable[1])           code_m <= dac_port(force_m);
             else if (seq_state != FAIL)    code_m <= dac_port(saturate(target_m));
 
-            if (force_enable[2])
-                code_l <= dac_port(force_l);
-            else if (seq_state != FAIL
-                     && (seq_state != TRACK || move_l >= 10'sd2 || move_l <= -10'sd2))
-                code_l <= dac_port(next_l);
+            if (force_enable[2]) begin
+                code_l    <= dac_port(force_l);
+                applied_l <= force_l;
+            end else if (seq_state == TRACK) begin
+                if (move_l) begin
+                    code_l    <= dac_port(held_l);
+                    applied_l <= held_l;
+                end
+            end else if (seq_state != FAIL) begin
+                code_l    <= dac_port(next_l);
+                applied_l <= next_l;
+            end
 
             if (force_enable[3])           code_x <= dac_port(force_x);
             else if (seq_state != FAIL)    code_x <= dac_port(saturate(target_x));
@@ -959,32 +1297,72 @@ module rx_core (
     // Counters
     // ------------------------------------------------------------------------
 
-    logic [31:0] error_count, error_held;
-    logic [47:0] symbol_count, symbol_held;
+    // Errors and symbols come with every second word clock, so the upper
+    // half of each count takes the carry of its lower half in the clock
+    // between. The error count of a word arrives a clock after its flag.
+    logic [11:0] error_low;
+    logic [19:0] error_high;
+    logic [12:0] error_next;
+    logic        error_carry, track_word;
+    logic [19:0] symbol_low;
+    logic [20:0] symbol_high;
+    logic        symbol_carry, symbol_full;
+    logic [31:0] error_held;
+    logic [47:0] symbol_held;
     logic [15:0] training_time;
     logic        training;
 
+    assign error_next = {1'b0, error_low} + 13'(errors);
+
     always_ff @(posedge wordclk or negedge core_rst_n) begin
         if (!core_rst_n) begin
-            error_count   <= '0;
-            symbol_count  <= '0;
+            track_word    <= 1'b0;
+            error_low     <= '0;
+            error_high    <= '0;
+            error_carry   <= 1'b0;
+            symbol_low    <= '0;
+            symbol_high   <= '0;
+            symbol_carry  <= 1'b0;
+            symbol_full   <= 1'b0;
             error_held    <= '0;
             symbol_held   <= '0;
             training_time <= '0;
             training      <= 1'b1;
         end else begin
+            track_word  <= stats_valid && seq_state == TRACK;
+            symbol_full <= symbol_high == '1 && symbol_low == '1;
+
             if (clear_counters || restart) begin
-                error_count  <= '0;
-                symbol_count <= '0;
-            end else if (stats_valid && seq_state == TRACK) begin
-                if (error_count <= 32'hFFFF_FFFF - 32'(errors)) error_count <= error_count + 32'(errors);
-                else                                             error_count <= '1;
-                if (symbol_count != '1) symbol_count <= symbol_count + 48'd128;
+                error_low    <= '0;
+                error_high   <= '0;
+                error_carry  <= 1'b0;
+                symbol_low   <= '0;
+                symbol_high  <= '0;
+                symbol_carry <= 1'b0;
+            end else begin
+                error_carry  <= 1'b0;
+                symbol_carry <= 1'b0;
+                if (error_carry)  error_high  <= error_high + 20'd1;
+                if (symbol_carry) symbol_high <= symbol_high + 21'd1;
+
+                // both saturate
+                if (track_word) begin
+                    if (error_next[12] && error_high == '1) begin
+                        error_low <= '1;
+                    end else begin
+                        error_low   <= error_next[11:0];
+                        error_carry <= error_next[12];
+                    end
+                end
+                if (stats_valid && seq_state == TRACK && !symbol_full) begin
+                    symbol_low   <= symbol_low + 20'd1;
+                    symbol_carry <= symbol_low == '1;
+                end
             end
 
             if (snapshot) begin
-                error_held  <= error_count;
-                symbol_held <= symbol_count;
+                error_held  <= {error_high + 20'(error_carry), error_low};
+                symbol_held <= {symbol_high + 21'(symbol_carry), symbol_low, 7'd0};
             end
 
             if (restart || !run) begin

@@ -30,8 +30,8 @@ constexpr long reset_words     = 5;
 constexpr long term_period     = 16384;
 
 enum Cause {
-    cause_none = 0, cause_vddd = 1, cause_cm = 2, cause_offset_range = 6, cause_level_span = 9,
-    cause_lock_density = 12
+    cause_none = 0, cause_vddd = 1, cause_cm = 2, cause_offset_range = 6, cause_level_range = 8,
+    cause_level_span = 9
 };
 
 enum Register {
@@ -218,16 +218,25 @@ void silent_transmitter(Case& c)
     ends_with(c, cause_level_span, "no signal");
 }
 
+// One level at the slicers gives X no span, as a silent line does. Slicer X
+// pairs with every eighth symbol, so it sees one level of the alternating
+// pattern too.
 void constant_symbol(Case& c)
 {
     c.slice().link().set_source(Source::constant, -3);
-    ends_with(c, cause_lock_density, "the lowest symbol without end");
+    ends_with(c, cause_level_span, "the lowest symbol without end");
 }
 
 void two_levels(Case& c)
 {
     c.slice().link().set_source(Source::alternating, 3);
-    ends_with(c, cause_lock_density, "outer levels in turn");
+    ends_with(c, cause_level_span, "outer levels in turn");
+}
+
+// Three times the swing puts the outer levels beyond the threshold DACs.
+void level_beyond_range(Case& c)
+{
+    ends_with(c, cause_level_range, "levels beyond the DAC range");
 }
 
 void common_mode_out_of_range(Case& c)
@@ -476,6 +485,8 @@ std::vector<Entry> entries()
         {"late_word_clock",         12, keep, late_word_clock},
         {"term_from_file",          13, keep, term_from_file},
         {"term_tracking",           14, keep, term_tracking},
+        {"level_beyond_range",      15, [](Parameters& p) { p.nominal.pulse_scale *= 3; },
+         level_beyond_range},
     };
 }
 
