@@ -172,7 +172,7 @@ LOGIC_RTL   := rtl/rx_core.sv rtl/word_stats.sv rtl/popcount.sv
 RESET_SEEDS := 1 2 3 4 5 6 7 8
 LATCHES     := t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*
 
-.PHONY: synth lint reset-test logic
+.PHONY: synth lint reset-test logic timing
 
 synth:
 	mkdir -p $(LOGIC)
@@ -183,6 +183,33 @@ synth:
 
 lint:
 	verilator --lint-only -Wall --top-module rx_core $(LOGIC_RTL)
+
+# Setup slack at the 4 ns word clock on the kit's slow Liberty: Yosys maps
+# rx_core with ABC at that period and OpenSTA times it, with an ideal clock
+# and the reset tree left to the OpenROAD flow. It fails on negative slack
+# and on a report it cannot read.
+TIMING_LIBERTY ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+TIMING_NETLIST := $(LOGIC)/rx_core_slow.v
+TIMING_KEEP    := $(foreach cell,sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2,-dont_use $(cell))
+
+timing:
+	mkdir -p $(LOGIC)
+	test -f $(TIMING_LIBERTY)
+	printf 'set_driving_cell sg13g2_buf_4\nset_load 6.0\n' > $(LOGIC)/abc.constr
+	yosys -q -l $(LOGIC)/timing_synth.log -p "read_slang $(LOGIC_RTL); synth -top rx_core -flatten; \
+	    dfflibmap -liberty $(TIMING_LIBERTY) -dont_use sg13g2_dfrbp_2; opt; \
+	    abc -D 4000 -liberty $(TIMING_LIBERTY) -constr $(LOGIC)/abc.constr $(TIMING_KEEP); \
+	    opt_clean -purge; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	    setundef -zero; opt_clean -purge; select -assert-none $(LATCHES); \
+	    tee -q -o $(LOGIC)/timing_stat.txt stat -liberty $(TIMING_LIBERTY); \
+	    write_verilog -noattr $(TIMING_NETLIST)"
+	TIMING_LIBERTY=$(TIMING_LIBERTY) TIMING_NETLIST=$(TIMING_NETLIST) \
+	    sta -no_init -no_splash -exit flow/timing.tcl > $(LOGIC)/timing.log 2>&1 \
+	    || { cat $(LOGIC)/timing.log >&2; exit 1; }
+	awk '/^Error/ { broken = 1 } \
+	     /^worst_setup_slack_ns = -?[0-9]+\.[0-9]+$$/ { print; found++; slack = $$3 } \
+	     END { if (broken || found != 1) { print "timing: no slack read from $(LOGIC)/timing.log" > "/dev/stderr"; exit 1 } \
+	           exit slack < 0 }' $(LOGIC)/timing.log
 
 reset-test:
 	mkdir -p $(LOGIC)
@@ -324,7 +351,7 @@ signoff: tools
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: unit lint synth signoff pending
+check: unit lint synth timing signoff pending
 
 clean:
 	rm -rf build
