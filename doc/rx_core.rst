@@ -12,6 +12,11 @@ at 125 MHz. The core counts ones, level hits and PRBS7 errors of every word, and
 these counts to bring the slice up through POWER, TERM, OFFSET, LEVEL, LOCK and TRACK. A register bus
 synchronous to the word clock gives control, forced codes for test, and status.
 
+The two 128-bit ones counters of MSB and LSB also serve the level loop. LEVEL needs no ones density,
+so there they count the hits of t3 and of t1 instead. The level loop's arithmetic is spread over
+several word clocks (section 4.8), so that the core meets the 4 ns word clock on the PDK's slow
+Liberty.
+
 Reset is asserted asynchronously by rst_n low and released synchronously through two flip-flops.
 Every flip-flop has an asynchronous reset, so no output is unknown after reset. vddd_good, cm_ok and
 term_cmp are asynchronous and pass through two-flip-flop synchronisers.
@@ -232,7 +237,15 @@ than three times the DAC mismatch between slicers.
 
 A coarse gear multiplies X's steps by 4 and U's and L's by 2 until every loop has turned twice (or
 reached its window). Twelve pairs of windows in the fine gear follow, and LEVEL then checks the span
-and the order.
+and the order. A median of X that has not turned twice in the fine gear is still slewing and has found
+no level, which LEVEL treats as a span below the limit (cause 9). This is what happens when X sees a
+single level, as on a silent line, a constant symbol or a pattern that gives slicer X one level only,
+because every step is then all or nothing (+28 or -4 codes in the fine gear).
+
+When every decision falls on one side, a coarse step moves X's median by 112 codes. In the coarse gear
+a code may therefore lie up to 112 codes beyond its end before LEVEL fails with cause 8, so that an
+overshoot next to the end of the range returns. In the fine gear, and in TRACK, a code at its end
+fails at once.
 
 4.6 Outer thresholds, LOCK and TRACK
 ------------------------------------
@@ -289,10 +302,12 @@ state after POWER ends in FAIL at once.
      - time-out
    * - 8
      - LEVEL, TRACK
-     - a level or threshold code at either end of its range
+     - a level or threshold code at either end of its range (in LEVEL's coarse gear, more than
+       112 codes beyond it)
    * - 9
      - LEVEL
-     - top - bottom below 100 mV (63 codes)
+     - top - bottom below 100 mV (63 codes), or a median of X that did not turn twice in the fine
+       gear
    * - 10
      - LEVEL
      - order U > M > L violated (compared relative to the trims)
@@ -308,6 +323,39 @@ state after POWER ends in FAIL at once.
    * - 14
      - after POWER
      - cm_ok low for 16 word clocks
+
+4.8 Code pipeline
+-----------------
+
+The level loop's arithmetic is spread over several word clocks, so that every path fits the 4 ns word
+clock. The steps are formed with a window's last word. In the next clock X's medians, X's codes, M's
+code (16 trim_m + top + bottom + 8, in sixteenths) and the outer medians of LOCK and TRACK all add the
+step. U's and L's codes, trim + ((2 outer + mid) 683 + 8192) / 16384, are reduced to two carry-save
+rows in one clock and added in the next. The clocks from a step to the code ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Code
+     - OFFSET, LEVEL and LOCK
+     - TRACK
+   * - X and M
+     - 1
+     - 1
+   * - U and L
+     - 2 in OFFSET, 3 in LEVEL and LOCK
+     - 4, with the dead band of two steps
+
+The first counted word of a window holds symbols decided on the codes of the fourth clock after a
+step, at the latest, when the deserialiser and capture take three word clocks (the logic bench's
+figure, rounded up from about 135 UI). The six uncounted words therefore cover U and L in LEVEL and
+LOCK with no clock to spare in the model, and with about one word clock on the deserialiser's own
+latency. A state change leaves one more word uncounted. The checks of LEVEL and TRACK (range, span,
+order) are registered once per clock and read once per window.
+
+On the synthesised netlist (make timing, slow Liberty, ideal clock, no placement or wire load) the
+worst setup slack is +0.14 ns at 4 ns.
 
 5 PRBS7 checker
 ===============
@@ -432,6 +480,12 @@ The checks of the core are make targets, listed below.
    * - synth
      - Yosys (read_slang, synth -top rx_core) fails on any error or inferred latch and prints
        synth_cells
+   * - timing
+     - Yosys maps rx_core onto the PDK's slow Liberty (sg13g2_stdcell_slow_1p08V_125C) with
+       dfflibmap and abc at 4 ns, and OpenSTA (flow/timing.tcl) times it at a 4 ns word clock with
+       a 5 % derate and the deserialiser inputs 2.17 to 2.38 ns after the capturing edge. The clock
+       is ideal and recovery and removal are left to the OpenROAD flow, which builds the reset tree.
+       It prints worst_setup_slack_ns and fails on a negative slack or an unread report
    * - reset-test
      - Icarus runs the RTL from unknown flip-flops and eight flattened copies from random flip-flop
        values (Yosys setundef, seeds 1 to 8), asserts rst_n between clock edges for five word
@@ -469,9 +523,10 @@ The cases and their checks are listed below. Times are from the release of rst_n
    * - silent_transmitter
      - no signal at the pads, FAIL with cause 9 within 30 µs
    * - constant_symbol
-     - the lowest symbol without end, FAIL with cause 12 within 30 µs
+     - the lowest symbol without end, FAIL with cause 9 within 30 µs
    * - two_levels
-     - the two outer levels in turn, FAIL with cause 12 within 30 µs
+     - the two outer levels in turn, FAIL with cause 9 within 30 µs (slicer X pairs with every
+       eighth symbol and sees one of the two levels)
    * - common_mode_out_of_range
      - cm_ok never asserted, en high in POWER, FAIL with cause 2 at the POWER time-out
    * - offset_beyond_trim
@@ -498,3 +553,6 @@ The cases and their checks are listed below. Times are from the release of rst_n
    * - term_tracking
      - the replica's crossing moves two codes up in TRACK, the code follows in two probes by
        single steps
+   * - level_beyond_range
+     - three times the pulse response, so that the outer levels lie beyond the threshold DACs,
+       FAIL with cause 8 within 30 µs
