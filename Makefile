@@ -184,7 +184,7 @@ synth:
 lint:
 	verilator --lint-only -Wall --top-module rx_core $(LOGIC_RTL)
 
-# Setup slack at the 4 ns word clock on the kit's slow Liberty: Yosys maps
+# Setup slack at the 4 ns word clock on the PDK's slow Liberty. Yosys maps
 # rx_core with ABC at that period and OpenSTA times it, with an ideal clock
 # and the reset tree left to the OpenROAD flow. It fails on negative slack
 # and on a report it cannot read.
