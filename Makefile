@@ -17,8 +17,8 @@ LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp tools/lane/lan
             tools/lane/block_runs.cpp
 
 TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
-         $(BIN)/lane_op $(BIN)/model_params $(BIN)/model
-TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
+         $(BIN)/lane_op $(BIN)/model_params $(BIN)/model $(BIN)/mim_check
+TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure $(BIN)/test_mim_check
 
 .PHONY: all tools tests unit lane-behavioural lane deck oppoint channel signoff check pending clean
 
@@ -48,6 +48,13 @@ $(BIN)/lane_bench: tools/lane/lane_bench.cpp tools/lane/model_runs.cpp tools/com
 
 $(BIN)/lane_op: tools/lane/lane_op.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_op.cpp $(LANE_SRC)
+
+$(BIN)/mim_check: tools/mim/mim_check.cpp tools/mim/mim_rules.cpp tools/mim/mim_rules.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/mim -o $@ tools/mim/mim_check.cpp tools/mim/mim_rules.cpp
+
+$(BIN)/test_mim_check: tests/unit/test_mim_check.cpp tests/unit/unit_check.hpp tools/mim/mim_rules.cpp \
+                       tools/mim/mim_rules.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/mim -o $@ tests/unit/test_mim_check.cpp tools/mim/mim_rules.cpp
 
 $(BIN)/test_channel: tests/unit/test_channel.cpp $(COMMON) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/common -o $@ $^
@@ -79,6 +86,18 @@ lane-behavioural: tools
 	grep -qx 'symbol_errors = 0' $(BEHAVIOURAL).out
 	grep -qx 'symbols_compared = 256' $(BEHAVIOURAL).out
 	grep -qx 'monitor_errors = 0' $(BEHAVIOURAL).out
+
+# Every cap_cmim of the circuits against MIM.a, MIM.f and MIM.g of the kit's
+# rule deck, so that a MIM that the drawn block could not pass fails here first.
+.PHONY: mim-unit mim-check
+
+mim-unit: $(BIN)/test_mim_check $(BIN)/mim_check
+	$(BIN)/test_mim_check $(BIN)/mim_check
+
+mim-check: $(BIN)/mim_check
+	$(BIN)/mim_check $(wildcard circuits/*/*.sp)
+
+unit: mim-unit mim-check
 
 # ----------------------------------------------------------------------------
 # Link model

@@ -63,7 +63,8 @@ XMcb   n2     vcas   cb    vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p p
 
 XMla   na     na     vcc   vcc sg13_hv_pmos w=160u l=2u ng=16 as=51p ad=48p ps=181u pd=179u   ; mirror load
 XMlb   n2     na     vcc   vcc sg13_hv_pmos w=160u l=2u ng=16 as=51p ad=48p ps=181u pd=179u
-XCc    n2     vs     cap_cmim w=89u l=89u         ; 12 pF, dominant pole, about 40 MHz crossover
+XCc1   n2     vs     cap_cmim w=63u l=63u         ; 6 pF, half the dominant pole, about 40 MHz crossover
+XCc2   n2     vs     cap_cmim w=63u l=63u         ; 6 pF, two squares because MIM.g caps a device at 5625 um2
 
 * ----------------------------------------------------------------------------
 * source side
