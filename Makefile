@@ -99,6 +99,19 @@ mim-check: $(BIN)/mim_check
 
 unit: mim-unit mim-check
 
+# The shift bench lists the terminals of every sg13_lv device in cm_shifter
+# for its lv_terminal_max_v figure, so the list must follow the netlist.
+.PHONY: lv-list-check
+
+lv-list-check:
+	mkdir -p build/unit
+	awk -f tools/lv_terminals.awk circuits/frontend/cm_shifter.sp > build/unit/lv_expected.txt
+	grep '^  let lv = top(lv, spread(' benches/blocks/shift.sp > build/unit/lv_bench.txt
+	test -s build/unit/lv_expected.txt
+	diff build/unit/lv_expected.txt build/unit/lv_bench.txt
+
+unit: lv-list-check
+
 # ----------------------------------------------------------------------------
 # Link model
 # ----------------------------------------------------------------------------

@@ -19,6 +19,7 @@ shift: CTLE input common mode against vref over the far-end common mode
 .include ../../circuits/frontend/rx_term.sp
 .include ../../circuits/frontend/cm_shifter.sp
 .include ../../circuits/frontend/ctle.sp
+.include ../../circuits/frontend/rx_frontend.sp
 
 * ----------------------------------------------------------------------------
 * bench settings
@@ -66,11 +67,7 @@ Rchn    chn    padn   {rchannel}
 * ----------------------------------------------------------------------------
 Xpadp   padp   vcc    0      rx_pad
 Xpadn   padn   vcc    0      rx_pad
-Xterm   padp   padn   r0 r1 r2 r3 vcc vdd 0                 rx_term
-Xshift  padp   padn   inp inn vref ibias en cm_ok vcc vdd 0 cm_shifter
-Xctle   inp    inn    outp outn ibias cal pk0 pk1 vcc vdd 0 ctle
-Cwinp   inp    0      4f     ; estimated wire load
-Cwinn   inn    0      4f     ; estimated wire load
+Xfe     padp padn outp outn r0 r1 r2 r3 vref ibias en cal cm_ok pk0 pk1 vcc vdd 0 rx_frontend
 Cloadp  outp   0      60f
 Cloadn  outn   0      60f
 
@@ -83,7 +80,7 @@ Cloadn  outn   0      60f
 set num_threads=1
 dc Vfar 1.5 0.3 -0.05
 
-let err = (v(inp) + v(inn))/2 - v(vref)
+let err = (v(xfe.inp) + v(xfe.inn))/2 - v(vref)
 let ishift = abs(i(Vip))
 let npoints = length(err)
 echo points = $&npoints
@@ -121,7 +118,87 @@ echo cm_offset_mv = $&cm_offset_mv
 echo shift_ma_max = $&shift_ma_max
 echo loop_gain_min = $&loop_gain_min
 echo cm_ok_min = $&cm_ok_min
-print v(far) err ishift v(xshift.n2) v(xshift.vs) v(xshift.nr) v(cm_ok)
+print v(far) err ishift v(xfe.xshift.n2) v(xfe.xshift.vs) v(xfe.xshift.nr) v(cm_ok)
+set idle = $curplot
+
+* sg13_lv terminals
+* The same sweep at three points, with the transmitter held at its top level,
+* which lifts inp and lowers inn. The two sides mirror each other, so the other
+* polarity adds nothing. The figure is the largest difference between any two
+* terminals of any sg13_lv device in cm_shifter over both sweeps. spread() is
+* the largest minus the smallest of a device's four terminal voltages.
+* A define argument that shares a vector's name reads the vector, so the
+* arguments have names that no node has.
+define top(lv_x, lv_y) (lv_x + lv_y + abs(lv_x - lv_y))/2
+define low(lv_x, lv_y) (lv_x + lv_y - abs(lv_x - lv_y))/2
+define spread(lv_d, lv_g, lv_s, lv_b) top(top(lv_d, lv_g), top(lv_s, lv_b)) - low(low(lv_d, lv_g), low(lv_s, lv_b))
+
+alter Vip dc = -0.4
+alter Vin dc = 0.4
+dc Vfar 1.5 0.3 -0.6
+set signal = $curplot
+let signal_points = length(v(far))
+set signal_points = $&signal_points
+
+set lv_max = 0
+foreach sweep $idle $signal
+  setplot $sweep
+  let lv = 0*v(far)
+  let lv = top(lv, spread(v(xfe.xshift.enb), v(en), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.enb), v(en), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.ema), v(ibias), v(xfe.xshift.tswa), 0))
+  let lv = top(lv, spread(v(xfe.xshift.emb), v(ibias), v(xfe.xshift.tswb), 0))
+  let lv = top(lv, spread(v(xfe.xshift.tswa), v(en), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.tswb), v(en), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.dp), v(xfe.xshift.n2), v(xfe.xshift.vs), v(xfe.xshift.vs)))
+  let lv = top(lv, spread(v(xfe.inp), v(xfe.xshift.vcg), v(xfe.xshift.dp), v(xfe.xshift.dp)))
+  let lv = top(lv, spread(v(xfe.xshift.dn), v(xfe.xshift.n2), v(xfe.xshift.vs), v(xfe.xshift.vs)))
+  let lv = top(lv, spread(v(xfe.inn), v(xfe.xshift.vcg), v(xfe.xshift.dn), v(xfe.xshift.dn)))
+  let lv = top(lv, spread(v(xfe.xshift.vcg), v(xfe.xshift.pb), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.e0), v(ibias), v(xfe.xshift.cgsw), 0))
+  let lv = top(lv, spread(v(xfe.xshift.cgsw), v(en), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.pb), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.enb), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.ws2), v(ibias), v(xfe.xshift.wssw), 0))
+  let lv = top(lv, spread(v(xfe.xshift.wr3), v(ibias), v(xfe.xshift.wrsw), 0))
+  let lv = top(lv, spread(v(xfe.xshift.wssw), v(en), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.wrsw), v(en), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.pb), v(ibias), v(xfe.xshift.pbsw), 0))
+  let lv = top(lv, spread(v(xfe.xshift.pbsw), v(en), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.pb), v(xfe.xshift.pb), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.ht), v(xfe.xshift.pb), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.hm), v(xfe.xshift.wr1), v(xfe.xshift.ht), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.ho), v(xfe.xshift.ws2), v(xfe.xshift.ht), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.hm), v(xfe.xshift.hm), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.ho), v(xfe.xshift.hm), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.lt), v(xfe.xshift.pb), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.lm), v(xfe.xshift.ws2), v(xfe.xshift.lt), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.lo), v(xfe.xshift.wr3), v(xfe.xshift.lt), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.lm), v(xfe.xshift.lm), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.lo), v(xfe.xshift.lm), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.hx), v(xfe.xshift.ho), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.hx), v(xfe.xshift.pb), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.lx), v(xfe.xshift.lo), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.lx), v(xfe.xshift.pb), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.hx), 0, 0))
+  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.lx), 0, 0))
+  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.enb), 0, 0))
+  let lv = top(lv, spread(v(xfe.xshift.ok1), v(xfe.xshift.hx), v(vdd), v(vdd)))
+  let lv = top(lv, spread(v(xfe.xshift.ok2), v(xfe.xshift.lx), v(xfe.xshift.ok1), v(vdd)))
+  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.enb), v(xfe.xshift.ok2), v(vdd)))
+  let lv_worst = vecmax(lv)
+  if lv_worst gt $lv_max
+    set lv_max = $&lv_worst
+  end
+end
+
+* A sweep that failed leaves the last plot current, and one that stopped
+* short has fewer points, so the signal sweep must hold all 3.
+if $signal_points eq 3
+  echo lv_terminal_max_v = $lv_max
+else
+  echo error: the sweep with the transmitter at its top level did not run to its end
+end
 .endc
 
 .end
