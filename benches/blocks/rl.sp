@@ -19,6 +19,7 @@ rl: differential return loss at the receiver pads
 .include ../../circuits/frontend/rx_term.sp
 .include ../../circuits/frontend/cm_shifter.sp
 .include ../../circuits/frontend/ctle.sp
+.include ../../circuits/frontend/rx_frontend.sp
 .include ../../circuits/frontend/term_cal.sp
 
 * ----------------------------------------------------------------------------
@@ -62,20 +63,44 @@ Rportn  srcn   padn   50
 * ----------------------------------------------------------------------------
 Xpadp   padp   vcc    0      rx_pad
 Xpadn   padn   vcc    0      rx_pad
-Xterm   padp   padn   r0 r1 r2 r3 vcc vdd 0                 rx_term
-Xshift  padp   padn   inp inn vref ibias en cm_ok vcc vdd 0 cm_shifter
-Xctle   inp    inn    outp outn ibias cal pk0 pk1 vcc vdd 0 ctle
-Cwinp   inp    0      4f     ; estimated wire load
-Cwinn   inn    0      4f     ; estimated wire load
+Xfe     padp padn outp outn r0 r1 r2 r3 vref ibias en cal cm_ok pk0 pk1 vcc vdd 0 rx_frontend
 Cloadp  outp   0      60f
 Cloadn  outn   0      60f
 
 * ----------------------------------------------------------------------------
+* pad common-mode buffer
+* ----------------------------------------------------------------------------
+* The termination centre tap is not a port of rx_frontend, so the replica's
+* pad common mode comes from a divider with 40 kohm arms on the pads, whose
+* loading is part of the figure. The replica draws about 75 uA, which the
+* divider cannot carry, so a kit-device amplifier buffers it. The divider takes half
+* the common mode (0.18 to 0.75 V), where a pmos pair from vcc works at every
+* corner, and the amplifier has a gain of 2. Its output stage is a fixed
+* pull-up and an nmos sink, because a pmos output device needs a gate drive
+* near vcc that the pair cannot give.
+.subckt cm_buffer padp padn out vcc vss
+XRdp    padp   half   vss  rhigh w=0.5u l=13.3u ; 40 kohm, short for about 1 fF on the pad
+XRdn    padn   half   vss  rhigh w=0.5u l=13.3u
+XRdg    half   vss    vss  rhigh w=0.5u l=13.3u m=2 ; the two pad arms in parallel, so half is exactly half
+XRf1    out    fb     vss  rhigh w=0.5u l=66.5u ; 200 kohm pair, gain of 2
+XRf2    fb     vss    vss  rhigh w=0.5u l=66.5u
+XRb     bias   vss    vss  rhigh w=0.5u l=26u   ; about 20 uA reference
+XMb     bias   bias   vcc  vcc  sg13_hv_pmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMt     tail   bias   vcc  vcc  sg13_hv_pmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMa     xa     fb     tail vcc  sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMc     xo     half   tail vcc  sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMma    xa     xa     vss  vss  sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMmc    xo     xa     vss  vss  sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMu     out    bias   vcc  vcc  sg13_hv_pmos w=4u  l=1u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 240 uA pull-up, above the replica current at every corner
+XMs     out    xo     vss  vss  sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sinks the rest
+XCm     xo     out    cap_cmim w=20u l=20u      ; Miller compensation
+.ends cm_buffer
+
+Xcm     padp   padn   padcm  vcc  0      cm_buffer
+
+* ----------------------------------------------------------------------------
 * termination calibration
 * ----------------------------------------------------------------------------
-* The replica takes the live pad common mode through an ideal buffer, so its
-* current does not load the pads.
-Bcm     padcm  0      v=(v(padp)+v(padn))/2
 Ical    vdd    iref   20u
 Rcal    rcal   0      500
 Xcal    rcal   padcm  r0 r1 r2 r3 iref cmp vcc vdd 0 term_cal
@@ -105,7 +130,12 @@ while $weight > 0
 end
 alterparam rcode = $code
 reset
+op
+let tap_error_mv = 1000*(v(padcm) - (v(padp) + v(padn))/2)
+let tap_off = abs(tap_error_mv) gt 10
+set tap_off = $&tap_off
 echo rcode = $code
+echo tap_error_mv = $&tap_error_mv
 
 ac dec 50 10e6 8e9
 let zd = (v(padp) - v(padn))/(-i(Vportp))
@@ -116,8 +146,14 @@ let npoints = length(sdd11_mag)
 let rdiff_low = real(zd[0])
 let sdd11_8g_db = sdd11_mag[npoints-1]
 echo rdiff_low = $&rdiff_low
-echo sdd11_8g_db = $&sdd11_8g_db
-echo sdd11_db = $&sdd11_db
+
+* The search is void if the buffer did not hold the pad common mode.
+if $tap_off eq 1
+  echo error: the replica common mode is more than 10 mV off the pads
+else
+  echo sdd11_8g_db = $&sdd11_8g_db
+  echo sdd11_db = $&sdd11_db
+end
 .endc
 
 .end
