@@ -6,6 +6,7 @@ ctle testbench, cal on and off with a held input
 .include ../../circuits/frontend/ctle.sp
 .include ../../circuits/bias/rx_bias.sp
 .include ../parts/bench_bias.sp
+.include ../parts/slicer_preamp.sp
 
 * ----------------------------------------------------------------------------
 * supplies and bias
@@ -44,21 +45,10 @@ Cwiren   outn    0       30f   ; estimated wire load to four slicers
 * Four copies of the slicer preamp stand in for the slicers. The whole slicer
 * takes minutes to reach an operating point with its latches and DAC, and
 * only its preamp loads the CTLE.
-.subckt slicer_preamp inp inn ibias vcc vss
-XQp1     prn   inp   pep   vss  npn13G2 Nx=2
-XQp2     prp   inn   pen   vss  npn13G2 Nx=2
-XRe      pep   pen   vss   rppd w=2u l=7.66u
-XRlp     vcc   prp   vss   rppd w=4u l=3.44u
-XRln     vcc   prn   vss   rppd w=4u l=3.44u
-XRsp     pep   ptp   vss   rppd w=2u l=3.19u
-XRsn     pen   ptn   vss   rppd w=2u l=3.19u
-XMtp     ptp   ibias vss   vss  sg13_lv_nmos w=4u l=0.5u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMtn     ptn   ibias vss   vss  sg13_lv_nmos w=4u l=0.5u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends slicer_preamp
-Xload1   outp outn ibias vcc 0  slicer_preamp
-Xload2   outp outn ibias vcc 0  slicer_preamp
-Xload3   outp outn ibias vcc 0  slicer_preamp
-Xload4   outp outn ibias vcc 0  slicer_preamp
+Xload1   outp outn pr1p pr1n ibias vcc 0  slicer_preamp
+Xload2   outp outn pr2p pr2n ibias vcc 0  slicer_preamp
+Xload3   outp outn pr3p pr3n ibias vcc 0  slicer_preamp
+Xload4   outp outn pr4p pr4n ibias vcc 0  slicer_preamp
 
 .control
 set num_threads=1

@@ -17,25 +17,8 @@ front end eye at the slicer inputs, PRBS7 PAM4 through pads and channel
 .include ../parts/tx_driver.sp
 .include ../parts/channel.sp
 .include ../parts/bench_bias.sp
+.include ../parts/slicer_preamp.sp
 .include ../../tests/cases/tx_pattern_seed127.sp
-
-* ----------------------------------------------------------------------------
-* slicer input load
-* ----------------------------------------------------------------------------
-* The preamp of the slicer stands in for each of the four slicer inputs.
-.subckt slicer_input inp inn ibias vcc vss
-xqp   prn  inp  pep  vss  npn13G2 Nx=2
-xqn   prp  inn  pen  vss  npn13G2 Nx=2
-xre   pep  pen  vss  rppd w=2u l=7.66u
-xrlp  vcc  prp  vss  rppd w=4u l=3.44u
-xrln  vcc  prn  vss  rppd w=4u l=3.44u
-xrsp  pep  ptp  vss  rppd w=2u l=3.19u
-xrsn  pen  ptn  vss  rppd w=2u l=3.19u
-xmtp  ptp  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=8 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xmtn  ptn  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=8 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-cwp   prp  vss  10f
-cwn   prn  vss  10f
-.ends slicer_input
 
 * ----------------------------------------------------------------------------
 * supplies, bias and codes
@@ -67,10 +50,10 @@ xpadn   padn  vcc  0  rx_pad
 xfe     padp padn outp outn r0 r1 r2 r3 vref ib_data en cal cm_ok pk0 pk1 vcc vdd 0  rx_frontend
 cwp     outp  0  20f                                          ; estimated wire load
 cwn     outn  0  20f                                          ; estimated wire load
-xload0  outp outn ib_data vcc 0  slicer_input
-xload1  outp outn ib_data vcc 0  slicer_input
-xload2  outp outn ib_data vcc 0  slicer_input
-xload3  outp outn ib_data vcc 0  slicer_input
+xload0  outp outn pr0p pr0n ib_data vcc 0  slicer_preamp
+xload1  outp outn pr1p pr1n ib_data vcc 0  slicer_preamp
+xload2  outp outn pr2p pr2n ib_data vcc 0  slicer_preamp
+xload3  outp outn pr3p pr3n ib_data vcc 0  slicer_preamp
 
 * ----------------------------------------------------------------------------
 * run
