@@ -106,7 +106,7 @@ unit: mim-unit mim-check
 lv-list-check:
 	mkdir -p build/unit
 	awk -f tools/lv_terminals.awk circuits/frontend/cm_shifter.sp > build/unit/lv_expected.txt
-	grep '^  let lv = top(lv, spread(' benches/blocks/shift.sp > build/unit/lv_bench.txt
+	grep '^let lv = top(lv, spread(' benches/blocks/shift.sp > build/unit/lv_bench.txt
 	test -s build/unit/lv_expected.txt
 	diff build/unit/lv_expected.txt build/unit/lv_bench.txt
 

@@ -13,5 +13,5 @@ function node(name) {
     return "v(xfe.xshift." name ")"
 }
 /^XM/ && $6 ~ /^sg13_lv/ {
-    printf "  let lv = top(lv, spread(%s, %s, %s, %s))\n", node($2), node($3), node($4), node($5)
+    printf "let lv = top(lv, spread(%s, %s, %s, %s))\n", node($2), node($3), node($4), node($5)
 }

@@ -56,7 +56,7 @@ Vr3     r3     0      {vdd*gray(rcode, 3)}
 * ----------------------------------------------------------------------------
 Vfar    far    0      {vcm_far}
 Vip     far    farp   0
-Vin     far    farn   0
+Ein     farn   far    far    farp   1
 Rsrcp   farp   chp    50
 Rsrcn   farn   chn    50
 Rchp    chp    padp   {rchannel}
@@ -76,13 +76,23 @@ Cloadn  outn   0      60f
 * ----------------------------------------------------------------------------
 * Upward sweeps lost the operating point between two points near a 0.4 V far
 * end in mismatch samples at cold, so the sweep runs downward in 0.05 V steps.
+* It runs twice in one analysis, with the transmitter idle and then held at
+* its top level (Vip at -0.4 V lifts padp and Ein lowers padn as far), which
+* costs far fewer iterations than a second analysis. The common-mode figures
+* take the idle half and the sg13_lv figure takes both.
 .control
 set num_threads=1
-dc Vfar 1.5 0.3 -0.05
+dc Vfar 1.5 0.3 -0.05 Vip 0 -0.4 -0.4
 
-let err = (v(xfe.inp) + v(xfe.inn))/2 - v(vref)
-let ishift = abs(i(Vip))
-let npoints = length(err)
+let all_points = length(v(far))
+let npoints = all_points/2
+let last = npoints - 1
+let err_all = (v(xfe.inp) + v(xfe.inn))/2 - v(vref)
+let ishift_all = abs(i(Vip))
+let ok_all = v(cm_ok)
+let err = err_all[0,last]
+let ishift = ishift_all[0,last]
+let cm_ok_idle = ok_all[0,last]
 echo points = $&npoints
 
 * offset is taken where the output stage carries the least current
@@ -111,93 +121,75 @@ let cm_static_mv = 1000*vecmax(static)
 let cm_offset_mv = 1000*offset
 let shift_ma_max = 1000*vecmax(ishift)
 let loop_gain_min = vecmin(gain)
-let cm_ok_min = vecmin(v(cm_ok))
+let cm_ok_min = vecmin(cm_ok_idle)
 echo cm_error_mv = $&cm_error_mv
 echo cm_static_mv = $&cm_static_mv
 echo cm_offset_mv = $&cm_offset_mv
 echo shift_ma_max = $&shift_ma_max
 echo loop_gain_min = $&loop_gain_min
 echo cm_ok_min = $&cm_ok_min
-print v(far) err ishift v(xfe.xshift.n2) v(xfe.xshift.vs) v(xfe.xshift.nr) v(cm_ok)
-set idle = $curplot
+print err ishift
 
 * sg13_lv terminals
-* The same sweep at three points, with the transmitter held at its top level,
-* which lifts inp and lowers inn. The two sides mirror each other, so the other
-* polarity adds nothing. The figure is the largest difference between any two
-* terminals of any sg13_lv device in cm_shifter over both sweeps. spread() is
-* the largest minus the smallest of a device's four terminal voltages.
-* A define argument that shares a vector's name reads the vector, so the
-* arguments have names that no node has.
+* The largest difference between any two terminals of any sg13_lv device in
+* cm_shifter over both halves. The two sides mirror each other, so the other
+* data polarity adds nothing. spread() is the largest minus the smallest of a
+* device's four terminal voltages. A define argument that shares a vector's
+* name reads the vector, so the arguments have names that no node has.
 define top(lv_x, lv_y) (lv_x + lv_y + abs(lv_x - lv_y))/2
 define low(lv_x, lv_y) (lv_x + lv_y - abs(lv_x - lv_y))/2
 define spread(lv_d, lv_g, lv_s, lv_b) top(top(lv_d, lv_g), top(lv_s, lv_b)) - low(low(lv_d, lv_g), low(lv_s, lv_b))
 
-alter Vip dc = -0.4
-alter Vin dc = 0.4
-dc Vfar 1.5 0.3 -0.6
-set signal = $curplot
-let signal_points = length(v(far))
-set signal_points = $&signal_points
+let lv = 0*v(far)
+let lv = top(lv, spread(v(xfe.xshift.enb), v(en), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.enb), v(en), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.ema), v(ibias), v(xfe.xshift.tswa), 0))
+let lv = top(lv, spread(v(xfe.xshift.emb), v(ibias), v(xfe.xshift.tswb), 0))
+let lv = top(lv, spread(v(xfe.xshift.tswa), v(en), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.tswb), v(en), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.dp), v(xfe.xshift.n2), v(xfe.xshift.vs), v(xfe.xshift.vs)))
+let lv = top(lv, spread(v(xfe.inp), v(xfe.xshift.vcg), v(xfe.xshift.dp), v(xfe.xshift.dp)))
+let lv = top(lv, spread(v(xfe.xshift.dn), v(xfe.xshift.n2), v(xfe.xshift.vs), v(xfe.xshift.vs)))
+let lv = top(lv, spread(v(xfe.inn), v(xfe.xshift.vcg), v(xfe.xshift.dn), v(xfe.xshift.dn)))
+let lv = top(lv, spread(v(xfe.xshift.vcg), v(xfe.xshift.pb), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.e0), v(ibias), v(xfe.xshift.cgsw), 0))
+let lv = top(lv, spread(v(xfe.xshift.cgsw), v(en), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.pb), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.enb), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.ws2), v(ibias), v(xfe.xshift.wssw), 0))
+let lv = top(lv, spread(v(xfe.xshift.wr3), v(ibias), v(xfe.xshift.wrsw), 0))
+let lv = top(lv, spread(v(xfe.xshift.wssw), v(en), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.wrsw), v(en), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.pb), v(ibias), v(xfe.xshift.pbsw), 0))
+let lv = top(lv, spread(v(xfe.xshift.pbsw), v(en), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.pb), v(xfe.xshift.pb), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.ht), v(xfe.xshift.pb), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.hm), v(xfe.xshift.wr1), v(xfe.xshift.ht), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.ho), v(xfe.xshift.ws2), v(xfe.xshift.ht), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.hm), v(xfe.xshift.hm), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.ho), v(xfe.xshift.hm), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.lt), v(xfe.xshift.pb), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.lm), v(xfe.xshift.ws2), v(xfe.xshift.lt), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.lo), v(xfe.xshift.wr3), v(xfe.xshift.lt), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.lm), v(xfe.xshift.lm), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.lo), v(xfe.xshift.lm), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.hx), v(xfe.xshift.ho), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.hx), v(xfe.xshift.pb), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.lx), v(xfe.xshift.lo), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.lx), v(xfe.xshift.pb), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.hx), 0, 0))
+let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.lx), 0, 0))
+let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.enb), 0, 0))
+let lv = top(lv, spread(v(xfe.xshift.ok1), v(xfe.xshift.hx), v(vdd), v(vdd)))
+let lv = top(lv, spread(v(xfe.xshift.ok2), v(xfe.xshift.lx), v(xfe.xshift.ok1), v(vdd)))
+let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.enb), v(xfe.xshift.ok2), v(vdd)))
+let lv_terminal_max_v = vecmax(lv)
 
-set lv_max = 0
-foreach sweep $idle $signal
-  setplot $sweep
-  let lv = 0*v(far)
-  let lv = top(lv, spread(v(xfe.xshift.enb), v(en), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.enb), v(en), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.ema), v(ibias), v(xfe.xshift.tswa), 0))
-  let lv = top(lv, spread(v(xfe.xshift.emb), v(ibias), v(xfe.xshift.tswb), 0))
-  let lv = top(lv, spread(v(xfe.xshift.tswa), v(en), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.tswb), v(en), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.dp), v(xfe.xshift.n2), v(xfe.xshift.vs), v(xfe.xshift.vs)))
-  let lv = top(lv, spread(v(xfe.inp), v(xfe.xshift.vcg), v(xfe.xshift.dp), v(xfe.xshift.dp)))
-  let lv = top(lv, spread(v(xfe.xshift.dn), v(xfe.xshift.n2), v(xfe.xshift.vs), v(xfe.xshift.vs)))
-  let lv = top(lv, spread(v(xfe.inn), v(xfe.xshift.vcg), v(xfe.xshift.dn), v(xfe.xshift.dn)))
-  let lv = top(lv, spread(v(xfe.xshift.vcg), v(xfe.xshift.pb), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.e0), v(ibias), v(xfe.xshift.cgsw), 0))
-  let lv = top(lv, spread(v(xfe.xshift.cgsw), v(en), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.pb), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.enb), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.ws2), v(ibias), v(xfe.xshift.wssw), 0))
-  let lv = top(lv, spread(v(xfe.xshift.wr3), v(ibias), v(xfe.xshift.wrsw), 0))
-  let lv = top(lv, spread(v(xfe.xshift.wssw), v(en), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.wrsw), v(en), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.pb), v(ibias), v(xfe.xshift.pbsw), 0))
-  let lv = top(lv, spread(v(xfe.xshift.pbsw), v(en), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.pb), v(xfe.xshift.pb), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.ht), v(xfe.xshift.pb), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.hm), v(xfe.xshift.wr1), v(xfe.xshift.ht), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.ho), v(xfe.xshift.ws2), v(xfe.xshift.ht), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.hm), v(xfe.xshift.hm), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.ho), v(xfe.xshift.hm), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.lt), v(xfe.xshift.pb), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.lm), v(xfe.xshift.ws2), v(xfe.xshift.lt), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.lo), v(xfe.xshift.wr3), v(xfe.xshift.lt), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.lm), v(xfe.xshift.lm), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.lo), v(xfe.xshift.lm), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.hx), v(xfe.xshift.ho), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.hx), v(xfe.xshift.pb), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.lx), v(xfe.xshift.lo), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.lx), v(xfe.xshift.pb), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.hx), 0, 0))
-  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.lx), 0, 0))
-  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.enb), 0, 0))
-  let lv = top(lv, spread(v(xfe.xshift.ok1), v(xfe.xshift.hx), v(vdd), v(vdd)))
-  let lv = top(lv, spread(v(xfe.xshift.ok2), v(xfe.xshift.lx), v(xfe.xshift.ok1), v(vdd)))
-  let lv = top(lv, spread(v(cm_ok), v(xfe.xshift.enb), v(xfe.xshift.ok2), v(vdd)))
-  let lv_worst = vecmax(lv)
-  if lv_worst gt $lv_max
-    set lv_max = $&lv_worst
-  end
-end
-
-* A sweep that failed leaves the last plot current, and one that stopped
-* short has fewer points, so the signal sweep must hold all 3.
-if $signal_points eq 3
-  echo lv_terminal_max_v = $lv_max
+* A sweep that stopped short has fewer points, and the halves must be equal
+if all_points eq 50
+  echo lv_terminal_max_v = $&lv_terminal_max_v
 else
-  echo error: the sweep with the transmitter at its top level did not run to its end
+  echo error: the far-end sweep did not run to its end
 end
 .endc
 
