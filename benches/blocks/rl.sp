@@ -89,10 +89,10 @@ XMb     bias   bias   vcc  vcc  sg13_hv_pmos w=4u  l=1u as=1.36p ad=1.36p ps=8.6
 XMt     tail   bias   vcc  vcc  sg13_hv_pmos w=4u  l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMa     xa     fb     tail vcc  sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMc     xo     half   tail vcc  sg13_hv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMma    xa     xa     vss  vss  sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMmc    xo     xa     vss  vss  sg13_hv_nmos w=4u  l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMma    xa     xa     vss  vss  sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMmc    xo     xa     vss  vss  sg13_hv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMu     out    bias   vcc  vcc  sg13_hv_pmos w=4u  l=1u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 240 uA pull-up, above the replica current at every corner
-XMs     out    xo     vss  vss  sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; sinks the rest
+XMs     out    xo     vss  vss  sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; sinks the rest
 XCm     xo     out    cap_cmim w=20u l=20u      ; Miller compensation
 .ends cm_buffer
 
