@@ -152,7 +152,7 @@ let lv = top(lv, spread(v(xfe.inp), v(xfe.xshift.vcg), v(xfe.xshift.dp), v(xfe.x
 let lv = top(lv, spread(v(xfe.xshift.dn), v(xfe.xshift.n2), v(xfe.xshift.vs), v(xfe.xshift.vs)))
 let lv = top(lv, spread(v(xfe.inn), v(xfe.xshift.vcg), v(xfe.xshift.dn), v(xfe.xshift.dn)))
 let lv = top(lv, spread(v(xfe.xshift.vcg), v(xfe.xshift.pb), v(vdd), v(vdd)))
-let lv = top(lv, spread(v(xfe.xshift.e0), v(ibias), v(xfe.xshift.cgsw), 0))
+let lv = top(lv, spread(v(xfe.xshift.cgd), v(ibias), v(xfe.xshift.cgsw), 0))
 let lv = top(lv, spread(v(xfe.xshift.cgsw), v(en), 0, 0))
 let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.pb), v(vdd), v(vdd)))
 let lv = top(lv, spread(v(xfe.xshift.nr), v(xfe.xshift.enb), 0, 0))
