@@ -97,7 +97,7 @@ mim-unit: $(BIN)/test_mim_check $(BIN)/mim_check
 mim-check: $(BIN)/mim_check
 	$(BIN)/mim_check $(wildcard circuits/*/*.sp)
 
-unit: mim-unit mim-check
+unit: mim-unit
 
 # The shift bench lists the terminals of every sg13_lv device in cm_shifter
 # for its lv_terminal_max_v figure, so the list must follow the netlist.
@@ -178,6 +178,9 @@ model-params-unit: $(BIN)/test_model_runs
 	$(BIN)/test_model_runs
 
 unit: model-params-unit
+
+# Last, so that the other unit tests run while a netlist breaks a MIM rule
+unit: mim-check
 
 model-params-tt: $(BIN)/model_params
 	$(BIN)/model_params --corner tt --run-dir $(MODEL_PARAMS_RUN)/tt --make-target model-params-tt \
