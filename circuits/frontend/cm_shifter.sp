@@ -63,21 +63,28 @@ XMcb   n2     vcas   cb    vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p p
 
 XMla   na     na     vcc   vcc sg13_hv_pmos w=160u l=2u ng=16 as=51p ad=48p ps=181u pd=179u   ; mirror load
 XMlb   n2     na     vcc   vcc sg13_hv_pmos w=160u l=2u ng=16 as=51p ad=48p ps=181u pd=179u
-XCc    n2     vs     cap_cmim w=89u l=89u         ; 12 pF, dominant pole, about 40 MHz crossover
+XCc1   n2     vs     cap_cmim w=63u l=63u         ; 6 pF, half the dominant pole, about 40 MHz crossover
+XCc2   n2     vs     cap_cmim w=63u l=63u         ; 6 pF, two squares because MIM.g caps a device at 5625 um2
 
 * ----------------------------------------------------------------------------
 * source side
 * ----------------------------------------------------------------------------
+* Each cascode sits in its own well on its source. With the well on vs its
+* gate and drain saw 1.80 and 1.45 V to the well at fast, over the 1.32 V of
+* sg13_lv, while on dp every terminal pair stays within about 1 V.
 XMsw   vs     off    vcc   vcc sg13_hv_pmos w=240u l=0.45u ng=24 as=62p ad=58p ps=265u pd=250u ; supply switch, 0.1 V at 6 mA
 XMsrc  dp     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u ; low Vdsat, its drain is behind the cascode
-XMcsp  inp    vcg    dp    vs  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; cascode, raises the output resistance
+XMcsp  inp    vcg    dp    dp  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; cascode, raises the output resistance; well on dp
 XMsrcn dn     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u
-XMcsn  inn    vcg    dn    vs  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u
+XMcsn  inn    vcg    dn    dn  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; well on dn
 * cascode gate at vref - Vbe + 0.3 V
 XQcg   vdd    vref   e0    vss npn13G2 Nx=1     ; on vref itself, so that vrefi and sense carry equal base currents
 XRcg   vcg    e0     vss   rppd w=0.5u l=8.5u   ; 4.5 kohm
 XMcgp  vcg    pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 100 uA
-XMcgn  e0     ibias  cgsw  vss sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 200 uA
+* With en low, XMpk3 parks vcg at inp and XRcg takes e0 there too, up to
+* 1.5 V. The hv switch keeps that off the lv sink, whose drain saw 1.50 V.
+XMcgh  e0     offb   cgd   vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on at Vgs 2 V, 30 mV at 200 uA
+XMcgn  cgd    ibias  cgsw  vss sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 200 uA
 XMcgs  cgsw   en     vss   vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpk3  vcg    off    inp   vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
