@@ -20,7 +20,7 @@ TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
          $(BIN)/lane_op $(BIN)/model_params $(BIN)/model
 TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
 
-.PHONY: all tools tests unit lane-behavioural lane deck oppoint channel signoff check pending clean
+.PHONY: all tools tests unit offset-deck-test lane-behavioural lane deck oppoint channel signoff check pending clean
 
 all: tools tests
 
@@ -66,6 +66,12 @@ unit: tools tests lane-behavioural
 	$(BIN)/test_prbs --tool $(BIN)/prbs_pwl --cases tests/cases
 	$(BIN)/test_channel --generator $(BIN)/channel_gen --channel benches/parts/channel.sp
 	$(BIN)/test_lane_measure
+
+# The offset deck at tt on its own copy and on copies with a planted offset
+offset-deck-test:
+	MAKE=$(MAKE) tests/unit/test_offset_deck.sh
+
+unit: offset-deck-test
 
 # The lane bench end to end on the behavioural stand-ins, which exist for this
 # test and for hand runs; the transistor lane is the sign-off bench.

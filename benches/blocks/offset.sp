@@ -102,6 +102,39 @@ Ipreset outn    0       pwl(0 50u 10p 50u 20p 0)
 set num_threads=1
 
 * ----------------------------------------------------------------------------
+* Start by a temperature sweep
+* ----------------------------------------------------------------------------
+* ngspice starts every npn13G2 junction from the card's nominal saturation
+* current, so no operating point is found above about 65 C, and a direct
+* start fails in some mismatch samples at any temperature. The circuit is
+* therefore swept from -50 C, where the junction start is low, to the run's
+* temperature in steps of at most 8 C, each point starting from the one
+* before. The first two points are solved afresh, and a 1 Mohm shunt on
+* every node and a larger gmin during the sweep get more samples through
+* them. The deck's own values are set back before the transient. The last
+* point is written as .ic lines, and the circuit is loaded again from its
+* own expanded listing, which keeps every mismatch draw, with those lines
+* and the run's .temp. The files are written afresh in every run.
+set runtemp = $temp
+let sweeppoints = ceil(abs($runtemp + 50)/8)
+let sweepstep   = ($runtemp + 50)/sweeppoints
+option rshunt=1e6 gmin=1e-10
+dc temp -50 $runtemp $&sweepstep
+let startpoints = length(v(vcc))
+if startpoints < sweeppoints + 1
+  echo "offset: temperature sweep stopped short, no figures"
+  quit 1
+end
+option rshunt=1e10 gmin=1e-12
+wrnodev offset_start.ic
+listing runnable > offset_expanded.sp
+echo "* offset pass 2 at $runtemp C" > offset_pass2.sp
+echo ".temp $runtemp" >> offset_pass2.sp
+echo ".include offset_start.ic" >> offset_pass2.sp
+echo ".include offset_expanded.sp" >> offset_pass2.sp
+source offset_pass2.sp
+
+* ----------------------------------------------------------------------------
 * Levels
 * ----------------------------------------------------------------------------
 * Every analysis opens a new plot, so the search variables live in the const
@@ -123,29 +156,40 @@ let reached    = 0
 *
 * Code v runs from -256 to 255. d8 high selects the negative side, where the
 * magnitude bits carry -(v + 1). Each trial code is held for three clock
-* cycles, so the DAC settles, and the third decision is read.
+* cycles, so the DAC settles, and the third decision is read. A trim code
+* at either end of the range voids the figures.
 *
 * The latch keeps a trace of its last decision, so each trial input follows
-* one cycle at a preset input 10 mV below or above the common mode, and its
-* second decision is read. One bisection over +-8 mV runs with the low preset
-* and one with the high preset. Their trip points lie the hysteresis apart,
-* and the residual is their midpoint. A trip point outside the range reads
-* as 8 mV.
-let accepted = 0
-let weight   = 256
-let code     = 0
-let trial    = 0
-let lowside  = -0.008
-let highside = 0.008
-let preset   = -0.010
-let trip_low = 0
-let event    = 0
-let target   = 184.5e-12
+* one cycle at a preset input 10 mV below or above it, and its second
+* decision is read. The trip point is searched once from below and once from
+* above. They lie the hysteresis apart, and the residual is their midpoint.
+* Each search steps out from zero by 0.8 mV, doubling, to the DAC's full
+* scale of 409.6 mV, then bisects the bracket to 0.2 mV. A trip point beyond
+* or within 0.2 mV of either end voids the figures.
+let accepted   = 0
+let weight     = 256
+let code       = 0
+let fullscale  = 0.4096
+let resolution = 0.0002
+let presetstep = 0.010
+let side       = -1
+let trial      = 0
+let stride     = 0.0008
+let lowside    = 0
+let highside   = 0
+let lowknown   = 0
+let highknown  = 0
+let reading    = 0
+let trip_low   = 0
+let trip_high  = 0
+let finished   = 0
+let event      = 0
+let target     = 184.5e-12
 
 stop when time > 184.5e-12
-tran 2p 4062p
+tran 2p 20000p
 set tranplot = $curplot
-while event < 33
+while event < 120
   setplot $tranplot
   set nowvalue  = 0
   set diffvalue = 0
@@ -160,6 +204,7 @@ while event < 33
   let reached  = $nowvalue
   let decision = $diffvalue
   if reached < target - 1e-12
+    echo "offset: transient stopped at $&reached s"
     let valid = 0
     break
   end
@@ -171,10 +216,15 @@ while event < 33
     end
     let weight = weight/2
     let code   = accepted + weight - 256
-    let step = 187.5e-12
+    let step   = 187.5e-12
     if event eq 8
       let trim_code = accepted - 256
       let code      = trim_code
+      if abs(trim_code + 0.5) gt 255
+        echo "offset: trim code at the end of its range"
+        let valid = 0
+        break
+      end
     end
     foreach k 0 1 2 3 4 5 6 7
       let magnitude = code
@@ -191,29 +241,62 @@ while event < 33
     alter Vd8 dc = $&level
     let level = 0
     if event eq 8
-      let level = preset
+      let level = trial + side*presetstep
     end
   else
 
-* residual, odd events set the trial input and even ones read its decision
-    let phase = event - 9
-    if phase - 2*floor(phase/2) eq 0
-      let level = (lowside + highside)/2
-      let step  = 125e-12
+* residual, trial inputs alternate with reading their decisions
+    if reading eq 0
+      let level   = trial
+      let step    = 125e-12
+      let reading = 1
     else
       if decision > 0
-        let highside = (lowside + highside)/2
+        let highside  = trial
+        let highknown = 1
       else
-        let lowside = (lowside + highside)/2
+        let lowside  = trial
+        let lowknown = 1
       end
-      if event eq 20
-        let trip_low = (lowside + highside)/2
-        let lowside  = -0.008
-        let highside = 0.008
-        let preset   = 0.010
+      if lowknown*highknown eq 1
+        if highside - lowside gt resolution*1.001
+          let trial = (lowside + highside)/2
+        else
+          let trip = (lowside + highside)/2
+          if abs(trip) gt fullscale - resolution
+            echo "offset: trip point at the end of the range"
+            let valid = 0
+            break
+          end
+          if side lt 0
+            let trip_low  = trip
+            let side      = 1
+            let trial     = 0
+            let stride    = 0.0008
+            let lowknown  = 0
+            let highknown = 0
+          else
+            let trip_high = trip
+            let finished  = 1
+            break
+          end
+        end
+      else
+        if abs(trial) gt fullscale*0.999
+          echo "offset: trip point beyond the range"
+          let valid = 0
+          break
+        end
+        if decision > 0
+          let trial = -stride
+        else
+          let trial = stride
+        end
+        let stride = 2*stride
       end
-      let level = preset
-      let step  = 62.5e-12
+      let level   = trial + side*presetstep
+      let step    = 62.5e-12
+      let reading = 0
     end
   end
   let positive = commonmode + level/2
@@ -222,53 +305,31 @@ while event < 33
   alter Vinn dc = $&negative
 
   let event  = event + 1
-  if event eq 33
-    break
-  end
   let target = target + step
   setplot $tranplot
   delete all
   stop when time > $&target
   resume
 end
-let trip_high    = (lowside + highside)/2
-let residual_mv  = 1000*abs((trip_low + trip_high)/2)
+setplot const
+if finished eq 0
+  let valid = 0
+end
+let residual_mv   = 1000*abs((trip_low + trip_high)/2)
 let hysteresis_mv = 1000*(trip_low - trip_high)
 
 * ----------------------------------------------------------------------------
-* Untrimmed offset
+* Figures
 * ----------------------------------------------------------------------------
-* The reset restores code zero and the input sources. Vclock holds the
-* clock low in a DC sweep, so the master latch is transparent and its
-* outputs cross where the preamp, gain stage and master track pair balance.
-if valid eq 1
-  reset
-  alter Vclock dc = 0.4
-  let sweepstart = commonmode - 0.05
-  let sweepstop  = commonmode + 0.05
-  dc Vinp $&sweepstart $&sweepstop 0.5m
-  set sweepplot = $curplot
-  setplot const
-  let valid = 0
-  setplot $sweepplot
-  if length(v(xdut.mp)) gt 1
-    let indiff     = v(sinp) - v(sinn)
-    let masterdiff = v(xdut.mp) - v(xdut.mn)
-    meas dc offset_v find indiff when masterdiff = 0
-    let offset_mv = 1000*offset_v
-    set offsetvalue = $&offset_mv
-    setplot const
-    let valid = 1
-  end
+* The trim code gives the untrimmed offset in DAC steps. A DC sweep of it
+* would need an operating point of its own, which some samples do not find.
+if valid eq 0
+  echo "offset: no figures"
+  quit 1
 end
-
-setplot const
-if valid eq 1
-  echo "trim_code = $&const.trim_code"
-  echo "residual_mv = $&const.residual_mv"
-  echo "hysteresis_mv = $&const.hysteresis_mv"
-  echo "offset_mv = $offsetvalue"
-end
+echo "trim_code = $&const.trim_code"
+echo "residual_mv = $&const.residual_mv"
+echo "hysteresis_mv = $&const.hysteresis_mv"
 .endc
 
 .end
