@@ -73,7 +73,17 @@ set num_threads=1
 * of v x 1.6 mV and the crossing is interpolated. Pairs of codes across the
 * carries of bits 5, 6 and 7 and across zero give the worst step widths.
 * Every analysis opens a new plot, so the results live in the const plot.
+* A failed analysis leaves an empty plot and a failed measure keeps its old
+* value, so both are checked and end the run without figures.
+set failed = 0
+setplot const
+let opdone = 0
 op
+let opdone = length(v(vdd))
+if opdone = 0
+  echo "slicer_threshold: operating point failed, no figures"
+  quit 1
+end
 let supply  = v(vdd)
 let inputcm = v(sinn)
 set supplyvalue  = $&supply
@@ -103,9 +113,22 @@ while index < length(codes)
   let sweepstart = commonmode + 0.0016*code - 0.04
   let sweepstop  = commonmode + 0.0016*code + 0.04
   dc Vinp $&sweepstart $&sweepstop 0.5m
+  if length(v(vdd)) < 161
+    setplot const
+    echo "slicer_threshold: sweep failed at code $&code"
+    set failed = 1
+    break
+  end
   let indiff     = v(sinp) - v(sinn)
   let masterdiff = v(xdut.mp) - v(xdut.mn)
+  let crossing   = 9
   meas dc crossing find indiff when masterdiff = 0
+  if crossing gt 8
+    setplot const
+    echo "slicer_threshold: no crossing at code $&code"
+    set failed = 1
+    break
+  end
   let thresholdmv = 1000*crossing
   set thresholdtext = $&thresholdmv
   setplot const
@@ -120,11 +143,15 @@ end
 * A least-squares line through all codes gives the step and the static
 * offset, the largest distance from it the INL. Steps are compared at the
 * carries of bits 5, 6 and 7 and across zero.
+if $failed = 1
+  echo "slicer_threshold: no figures"
+  quit 1
+end
 let count     = length(codes)
-let sumx      = sum(codes)
-let sumy      = sum(thresholds)
-let sumxx     = sum(codes*codes)
-let sumxy     = sum(codes*thresholds)
+let sumx      = count*mean(codes)
+let sumy      = count*mean(thresholds)
+let sumxx     = count*mean(codes*codes)
+let sumxy     = count*mean(codes*thresholds)
 let step_mv   = (count*sumxy - sumx*sumy)/(count*sumxx - sumx*sumx)
 let intercept = (sumy - step_mv*sumx)/count
 let inl_mv    = maximum(abs(thresholds - intercept - step_mv*codes))

@@ -73,8 +73,8 @@ Cwmp    mp     vss    5f                                       ; estimated wire 
 Cwmn    mn     vss    5f                                       ; estimated wire load
 
 * track pair neutralization
-XCmn1   mp     gp     cap_cmim w=1.14u l=1.14u                 ; 2.1 fF, base-collector C of XQmt2
-XCmn2   mn     gn     cap_cmim w=1.14u l=1.14u
+XCmn1   mp     gp     cap_cmim w=1.145u l=1.145u               ; 2.1 fF, base-collector C of XQmt2, 1.31 um2 over MIM.f
+XCmn2   mn     gn     cap_cmim w=1.145u l=1.145u
 
 * ----------------------------------------------------------------------------
 * Slave latch
@@ -97,10 +97,11 @@ Cwon    outn   vss    5f                                       ; estimated wire 
 
 * The 0.3 V output step reaches the master outputs through the track pair
 * base-collector capacitance and pulls the new decision back toward the old
-* one. Cross-connected MIM capacitors of the same size cancel most of that
-* charge. Shorted-emitter HBT copies did the same but
-* sent the self-heating model to NaN in the operating point.
-XCsn1   outn   mn     cap_cmim w=0.8u l=0.8u                   ; 1.1 fF, base-collector C of XQst1
-XCsn2   outp   mp     cap_cmim w=0.8u l=0.8u
+* one. Cross-connected MIM capacitors cancel that charge. They are about
+* three times that capacitance, because the hysteresis kept falling up to
+* this size while clock to output held. Shorted-emitter HBT copies did the
+* same but sent the self-heating model to NaN in the operating point.
+XCsn1   outn   mn     cap_cmim w=1.5u l=1.5u                   ; 3.6 fF, hysteresis 0.8 mV at tt
+XCsn2   outp   mp     cap_cmim w=1.5u l=1.5u
 
 .ends slicer
