@@ -75,20 +75,23 @@ set num_threads=1
 * low and high, at zero input and code zero. Vce low counts only devices
 * with Vbe above 0.7 V, because an off device has no Vce limit. Every
 * analysis opens a new plot, so the running limits live in the const plot.
-* A failed operating point leaves an empty plot, and the ones after it can
-* settle in a false state, so any failure ends the run without figures.
+*
+* ngspice starts every npn13G2 junction from the card's nominal saturation
+* current, so a direct operating point fails above about 65 C. Each
+* condition therefore sweeps the temperature from 26 C, where the start
+* works, to the run's own, each point starting from the one before, and its
+* figures are read at the sweep's last point. The step is a sixteenth of
+* the span, which binary arithmetic holds exactly, so the sweep cannot end
+* one point short of the run's temperature. The held latches keep the state
+* that the pulls set at 26 C. A sweep that stops short can leave the ones
+* after it in a false state, so any failure ends the run without figures.
 set failed = 0
+set runtemp = $temp
 setplot const
-let opdone = 0
-op
-let opdone = length(v(vcc))
-if opdone = 0
-  echo "slicer_op: start operating point failed, no figures"
-  quit 1
-end
-let top = v(vcc)
+let sweepstep   = ($runtemp - 26)/16
+let sweeppoints = 17
+let top = @Vvcc[dc]
 set topvalue = $&top
-setplot const
 let vbemax = 0
 let vcemax = 0
 let vcemin = 9
@@ -106,109 +109,109 @@ while condition < 4
   alter Vckp dc = $&ckplevel
   alter Vckn dc = $&cknlevel
   let opdone = 0
-  op
+  dc temp 26 $runtemp $&sweepstep
   let opdone = length(v(vcc))
-  if opdone = 0
+  if opdone < sweeppoints
     setplot const
-    echo "slicer_op: operating point failed in condition $&condition"
+    echo "slicer_op: temperature sweep stopped short in condition $&condition"
     set failed = 1
-    let condition = condition + 1
-    continue
+    break
   end
+  let last = opdone - 1
   let vbehigh = 0
   let vcehigh = 0
   let vcelow  = 9
-  let x = v(inp) - v(xdut.pep)
-  let y = v(xdut.prn) - v(xdut.pep)
+  let x = v(inp)[last] - v(xdut.pep)[last]
+  let y = v(xdut.prn)[last] - v(xdut.pep)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(inn) - v(xdut.pen)
-  let y = v(xdut.prp) - v(xdut.pen)
+  let x = v(inn)[last] - v(xdut.pen)[last]
+  let y = v(xdut.prp)[last] - v(xdut.pen)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.prp) - v(xdut.ge)
-  let y = v(xdut.gn) - v(xdut.ge)
+  let x = v(xdut.prp)[last] - v(xdut.ge)[last]
+  let y = v(xdut.gn)[last] - v(xdut.ge)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.prn) - v(xdut.ge)
-  let y = v(xdut.gp) - v(xdut.ge)
+  let x = v(xdut.prn)[last] - v(xdut.ge)[last]
+  let y = v(xdut.gp)[last] - v(xdut.ge)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.gp) - v(xdut.mtr)
-  let y = v(xdut.mn) - v(xdut.mtr)
+  let x = v(xdut.gp)[last] - v(xdut.mtr)[last]
+  let y = v(xdut.mn)[last] - v(xdut.mtr)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.gn) - v(xdut.mtr)
-  let y = v(xdut.mp) - v(xdut.mtr)
+  let x = v(xdut.gn)[last] - v(xdut.mtr)[last]
+  let y = v(xdut.mp)[last] - v(xdut.mtr)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.mp) - v(xdut.mhd)
-  let y = v(xdut.mn) - v(xdut.mhd)
+  let x = v(xdut.mp)[last] - v(xdut.mhd)[last]
+  let y = v(xdut.mn)[last] - v(xdut.mhd)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.mn) - v(xdut.mhd)
-  let y = v(xdut.mp) - v(xdut.mhd)
+  let x = v(xdut.mn)[last] - v(xdut.mhd)[last]
+  let y = v(xdut.mp)[last] - v(xdut.mhd)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(ckn) - v(xdut.mtl)
-  let y = v(xdut.mtr) - v(xdut.mtl)
+  let x = v(ckn)[last] - v(xdut.mtl)[last]
+  let y = v(xdut.mtr)[last] - v(xdut.mtl)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(ckp) - v(xdut.mtl)
-  let y = v(xdut.mhd) - v(xdut.mtl)
+  let x = v(ckp)[last] - v(xdut.mtl)[last]
+  let y = v(xdut.mhd)[last] - v(xdut.mtl)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.mp) - v(xdut.str)
-  let y = v(outn) - v(xdut.str)
+  let x = v(xdut.mp)[last] - v(xdut.str)[last]
+  let y = v(outn)[last] - v(xdut.str)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.mn) - v(xdut.str)
-  let y = v(outp) - v(xdut.str)
+  let x = v(xdut.mn)[last] - v(xdut.str)[last]
+  let y = v(outp)[last] - v(xdut.str)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(outp) - v(xdut.shd)
-  let y = v(outn) - v(xdut.shd)
+  let x = v(outp)[last] - v(xdut.shd)[last]
+  let y = v(outn)[last] - v(xdut.shd)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(outn) - v(xdut.shd)
-  let y = v(outp) - v(xdut.shd)
+  let x = v(outn)[last] - v(xdut.shd)[last]
+  let y = v(outp)[last] - v(xdut.shd)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(ckp) - v(xdut.stl)
-  let y = v(xdut.str) - v(xdut.stl)
+  let x = v(ckp)[last] - v(xdut.stl)[last]
+  let y = v(xdut.str)[last] - v(xdut.stl)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(ckn) - v(xdut.stl)
-  let y = v(xdut.shd) - v(xdut.stl)
+  let x = v(ckn)[last] - v(xdut.stl)[last]
+  let y = v(xdut.shd)[last] - v(xdut.stl)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.xdac.base) - v(xdut.xdac.sump)
-  let y = v(xdut.prp) - v(xdut.xdac.sump)
+  let x = v(xdut.xdac.base)[last] - v(xdut.xdac.sump)[last]
+  let y = v(xdut.prp)[last] - v(xdut.xdac.sump)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let x = v(xdut.xdac.base) - v(xdut.xdac.sumn)
-  let y = v(xdut.prn) - v(xdut.xdac.sumn)
+  let x = v(xdut.xdac.base)[last] - v(xdut.xdac.sumn)[last]
+  let y = v(xdut.prn)[last] - v(xdut.xdac.sumn)[last]
   let vbehigh = vbehigh + (x gt vbehigh)*(x - vbehigh)
   let vcehigh = vcehigh + (y gt vcehigh)*(y - vcehigh)
   let vcelow  = vcelow + (x gt 0.7)*(y lt vcelow)*(y - vcelow)
-  let supply = 1000*i(Vslicer)
+  let supply = 1000*i(Vslicer)[last]
   set vbetext = $&vbehigh
   set vcehightext = $&vcehigh
   set vcelowtext = $&vcelow

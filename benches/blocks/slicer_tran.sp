@@ -52,7 +52,8 @@ Rckn    sckn    ckn     50
 * amp is the differential amplitude, so the input swings +-amp/2 per side.
 * Bit k crosses in at 62.5k - 15 ps, so the clock samples 15 ps after the
 * middle of the bit, which covers the delay from the input to the master.
-Vinp    sinp    0       pwl(0 {incm-amp/2} 40.00p {incm-amp/2} 55.00p {incm+amp/2} 
+* Bit 0 is held at zero difference, so the start does not depend on amp.
+Vinp    sinp    0       pwl(0 {incm} 40.00p {incm} 55.00p {incm+amp/2} 
 + 102.50p {incm+amp/2} 117.50p {incm-amp/2} 227.50p {incm-amp/2} 242.50p {incm+amp/2} 
 + 290.00p {incm+amp/2} 305.00p {incm-amp/2} 415.00p {incm-amp/2} 430.00p {incm+amp/2} 
 + 540.00p {incm+amp/2} 555.00p {incm-amp/2} 602.50p {incm-amp/2} 617.50p {incm+amp/2} 
@@ -60,7 +61,7 @@ Vinp    sinp    0       pwl(0 {incm-amp/2} 40.00p {incm-amp/2} 55.00p {incm+amp/
 + 852.50p {incm+amp/2} 867.50p {incm-amp/2} 915.00p {incm-amp/2} 930.00p {incm+amp/2} 
 + 1040.00p {incm+amp/2} 1055.00p {incm-amp/2} 1102.50p {incm-amp/2} 1117.50p {incm+amp/2} 
 + 1352.50p {incm+amp/2} 1367.50p {incm-amp/2} 1415.00p {incm-amp/2} 1430.00p {incm+amp/2})
-Vinn    sinn    0       pwl(0 {incm+amp/2} 40.00p {incm+amp/2} 55.00p {incm-amp/2} 
+Vinn    sinn    0       pwl(0 {incm} 40.00p {incm} 55.00p {incm-amp/2} 
 + 102.50p {incm-amp/2} 117.50p {incm+amp/2} 227.50p {incm+amp/2} 242.50p {incm-amp/2} 
 + 290.00p {incm-amp/2} 305.00p {incm+amp/2} 415.00p {incm+amp/2} 430.00p {incm-amp/2} 
 + 540.00p {incm-amp/2} 555.00p {incm+amp/2} 602.50p {incm+amp/2} 617.50p {incm-amp/2} 
@@ -102,14 +103,49 @@ set failed = 0
 set sensfailed = 0
 
 * ----------------------------------------------------------------------------
+* Start files
+* ----------------------------------------------------------------------------
+* ngspice starts every npn13G2 junction from the card's nominal saturation
+* current, so a direct operating point fails above about 65 C. The circuit
+* is therefore swept in temperature from 26 C, where the start works, to
+* the run's own, each point starting from the one before, and the last
+* point is written as .ic lines. The step is a sixteenth of the span,
+* which binary arithmetic holds exactly, so the sweep cannot end one point
+* short of the run's temperature. For each amplitude the circuit's expanded
+* listing goes into a deck of its own, which the transient loads with those
+* lines and the run's .temp. All decks are written before the first is
+* loaded, because a reset reloads the last deck read. The latches start in
+* whatever state the sweep found, and the pull on outn in the first 20 ps
+* sets the slave.
+set runtemp = $temp
+setplot const
+let sweepstep   = ($runtemp - 26)/16
+let sweeppoints = 17
+dc temp 26 $runtemp $&sweepstep
+let startpoints = length(v(vcc))
+if startpoints < sweeppoints
+  echo "slicer_tran: temperature sweep stopped short, no figures"
+  quit 1
+end
+wrnodev slicer_tran_start
+foreach level 0.4 0.04 0.02 0.01 0.006 0.004 0.002
+  alterparam amp = $level
+  reset
+  listing runnable > slicer_tran_expanded_$level
+  echo "* slicer_tran at $level V, $runtemp C" > slicer_tran_deck_$level
+  echo ".temp $runtemp" >> slicer_tran_deck_$level
+  echo ".include slicer_tran_start" >> slicer_tran_deck_$level
+  echo ".include slicer_tran_expanded_$level" >> slicer_tran_deck_$level
+end
+
+* ----------------------------------------------------------------------------
 * Clock to output and output level
 * ----------------------------------------------------------------------------
 * 400 mV input. The delay runs from the rising clock crossing to the output
 * crossing that follows it, averaged over three output transitions.
 * A failed transient leaves an empty or short plot, and a failed measure
 * keeps its old value, so both are checked and print no figure.
-alterparam amp = 0.4
-reset
+source slicer_tran_deck_0.4
 setplot const
 let tranend = 0
 tran 1p 1500.0p
@@ -160,8 +196,7 @@ end
 setplot const
 let sensitivity_mv = 1000
 foreach level 0.04 0.02 0.01 0.006 0.004 0.002
-  alterparam amp = $level
-  reset
+  source slicer_tran_deck_$level
   setplot const
   let tranend = 0
   tran 1p 1523.7p
