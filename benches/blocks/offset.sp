@@ -155,9 +155,11 @@ let reached    = 0
 * or one that stops short of its next stop, voids every figure.
 *
 * Code v runs from -256 to 255. d8 high selects the negative side, where the
-* magnitude bits carry -(v + 1). Each trial code is held for three clock
-* cycles, so the DAC settles, and the third decision is read. A trim code
-* at either end of the range voids the figures.
+* magnitude bits carry -(v + 1). Each trial code is held for five clock
+* cycles and the fifth decision is read. At slow and cold three cycles were
+* too few in some samples for the first, large code steps, and the search
+* ended at code -129. A trim code at either end of the range voids the
+* figures.
 *
 * The latch keeps a trace of its last decision, so each trial input follows
 * one cycle at a preset input 10 mV below or above it, and its second
@@ -216,7 +218,7 @@ while event < 120
     end
     let weight = weight/2
     let code   = accepted + weight - 256
-    let step   = 187.5e-12
+    let step   = 312.5e-12
     if event eq 8
       let trim_code = accepted - 256
       let code      = trim_code
