@@ -42,6 +42,8 @@ cwsln         sln vss  20f                                                      
 * 16 GHz clock and slicers
 * ----------------------------------------------------------------------------
 xclk          cinp cinn ckp ckn ib_clk vcc vss  clk_buf
+cwckp         ckp vss  40f                                                                              ; estimated wire load
+cwckn         ckn vss  40f                                                                              ; estimated wire load
 
 * U, M and L make the thermometer t3, t2, t1, X is the level monitor
 xsu           slp sln ckp ckn t3p t3n du0 du1 du2 du3 du4 du5 du6 du7 du8 ib_data vcc vdd vss  slicer
@@ -62,6 +64,13 @@ xdiv4         c8p c8n c4qp c4qn ib_clk vcc vss  cml_div2  units=10              
 xbuf4         c4qp c4qn c4p c4n ib_clk vcc vss  cml_clkbuf  units=10                                    ; 3 mA
 xdiv2         c4p c4n c2qp c2qn ib_clk vcc vss  cml_div2  units=5                                       ; 1 mA
 xbuf2         c2qp c2qn c2p c2n ib_clk vcc vss  cml_clkbuf  units=5                                     ; 1.5 mA
+
+cwc8p         c8p vss  30f                                                                              ; estimated wire load
+cwc8n         c8n vss  30f                                                                              ; estimated wire load
+cwc4p         c4p vss  40f                                                                              ; estimated wire load
+cwc4n         c4n vss  40f                                                                              ; estimated wire load
+cwc2p         c2p vss  60f                                                                              ; estimated wire load
+cwc2n         c2n vss  60f                                                                              ; estimated wire load
 
 * ----------------------------------------------------------------------------
 * CML 1:8 of the MSB
@@ -121,6 +130,7 @@ xc2cdummy     mon1_1p mon1_1n mon_dummy ib_data vccd vddd vss  cml2cmos
 * ahead of the buffer. The CMOS clock then rises as the CML lines change.
 * It sits on the clock branch, so the word clock runs while en is low.
 xc2cclk       c2qp c2qn clk2g ib_clk vcc vdd vss  cml2cmos
+cwclk2g       clk2g vss  10f                                                                            ; estimated wire load
 
 * ----------------------------------------------------------------------------
 * CMOS dividers
@@ -128,6 +138,10 @@ xc2cclk       c2qp c2qn clk2g ib_clk vcc vdd vss  cml2cmos
 xcdiv1g       clk2g clk1g vdd vss  cmos_div2  drive=2                                                   ; 18 clock pins
 xcdiv500m     clk1g clk500m vdd vss  cmos_div2  drive=3                                                 ; 35 clock pins
 xcdiv250m     clk500m wordclk vdd vss  cmos_div2  drive=5                                               ; 68 clock pins and the word clock output
+
+cwclk1g       clk1g vss  60f                                                                            ; estimated wire load
+cwclk500m     clk500m vss  100f                                                                         ; estimated wire load
+cwwordclk     wordclk vss  150f                                                                         ; estimated wire load
 
 * ----------------------------------------------------------------------------
 * CMOS 1:8 of the MSB
