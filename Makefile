@@ -15,10 +15,11 @@ CORNER   ?= tt
 COMMON   := tools/common/spectrum.cpp tools/common/plot_columns.cpp
 LANE_SRC := tools/lane/lane_measure.cpp tools/lane/lane_spice.cpp tools/lane/lane_deck.cpp \
             tools/lane/block_runs.cpp
+HBT_SRC  := tools/lane/hbt_report.cpp
 
 TOOLS := $(BIN)/prbs_pwl $(BIN)/channel_gen $(BIN)/plot $(BIN)/lane_bench \
          $(BIN)/lane_op $(BIN)/model_params $(BIN)/model
-TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure
+TESTS := $(BIN)/test_channel $(BIN)/test_prbs $(BIN)/test_lane_measure $(BIN)/test_hbt_report
 
 .PHONY: all tools tests unit lane-behavioural lane deck oppoint channel signoff check pending clean
 
@@ -42,12 +43,12 @@ $(BIN)/plot: tools/plot/plot_main.cpp tools/plot/plot.cpp tools/plot/font.cpp \
 
 # The lane trains rx_core on the link model, which it runs as build/bin/model.
 $(BIN)/lane_bench: tools/lane/lane_bench.cpp tools/lane/model_runs.cpp tools/common/spectrum.cpp $(LANE_SRC) \
-                   $(wildcard tools/lane/*.hpp) $(BIN)/model | $(BIN)
+                   $(HBT_SRC) $(wildcard tools/lane/*.hpp) $(BIN)/model | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/lane -Itools/common -o $@ tools/lane/lane_bench.cpp tools/lane/model_runs.cpp \
-	    tools/common/spectrum.cpp $(LANE_SRC)
+	    tools/common/spectrum.cpp $(LANE_SRC) $(HBT_SRC)
 
-$(BIN)/lane_op: tools/lane/lane_op.cpp $(LANE_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
-	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_op.cpp $(LANE_SRC)
+$(BIN)/lane_op: tools/lane/lane_op.cpp $(LANE_SRC) $(HBT_SRC) $(wildcard tools/lane/*.hpp) | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ tools/lane/lane_op.cpp $(LANE_SRC) $(HBT_SRC)
 
 $(BIN)/test_channel: tests/unit/test_channel.cpp $(COMMON) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/common -o $@ $^
@@ -58,6 +59,10 @@ $(BIN)/test_prbs: tests/unit/test_prbs.cpp | $(BIN)
 $(BIN)/test_lane_measure: tests/unit/test_lane_measure.cpp tests/unit/unit_check.hpp $(LANE_SRC) | $(BIN)
 	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ $(filter %.cpp,$^)
 
+$(BIN)/test_hbt_report: tests/unit/test_hbt_report.cpp tests/unit/unit_check.hpp $(LANE_SRC) $(HBT_SRC) \
+                        tools/lane/hbt_report.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Itools/lane -o $@ $(filter %.cpp,$^)
+
 # ----------------------------------------------------------------------------
 # Unit tests
 # ----------------------------------------------------------------------------
@@ -66,6 +71,7 @@ unit: tools tests lane-behavioural
 	$(BIN)/test_prbs --tool $(BIN)/prbs_pwl --cases tests/cases
 	$(BIN)/test_channel --generator $(BIN)/channel_gen --channel benches/parts/channel.sp
 	$(BIN)/test_lane_measure
+	$(BIN)/test_hbt_report
 
 # The lane bench end to end on the behavioural stand-ins, which exist for this
 # test and for hand runs; the transistor lane is the sign-off bench.
@@ -260,9 +266,11 @@ deck:
 	echo "set num_threads=1" >> $(HAND)/.spiceinit
 	cd $(HAND) && ngspice -b $(notdir $(DECK))
 
+# The lane bench writes its HBT table into build/lane/CORNER by hand
+# (build/bin/lane_bench --corner fast) or into its sign-off run folder.
 oppoint: tools
-	$(BIN)/lane_op --corner fast
-	$(BIN)/lane_op --corner cold
+	$(BIN)/lane_op --corner fast --lane-run build/lane/fast
+	$(BIN)/lane_op --corner cold --lane-run build/lane/cold
 
 sim-%: tools
 	$(SIGNOFF) sim signoff/estiq.toml $* --corner $(CORNER)

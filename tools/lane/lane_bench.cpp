@@ -2,6 +2,7 @@
 // lane_bench.cpp   lane command bench, front end to 250 MHz words
 // ============================================================================
 #include "block_runs.hpp"
+#include "hbt_report.hpp"
 #include "model_runs.hpp"
 
 #include <algorithm>
@@ -165,6 +166,7 @@ double run_lane(Context& context, const LaneSettings& settings)
 
     const double stop = settings.first_symbol + (options.symbols + options.tail_ui) * unit_interval;
     const auto lines = output_lines();
+    const HbtReport hbt = plan_hbt_report(setup, context.cells, stop + stop_margin);
 
     std::ostringstream deck;
     deck << "receiver lane, PRBS7 PAM4 through pads and channel\n"
@@ -179,8 +181,9 @@ double run_lane(Context& context, const LaneSettings& settings)
          << control_head()
          << "save v(xlane.slp) v(xlane.sln) vvcc#branch vvdd#branch vvccd#branch vvddd#branch v(wordclk)";
     for (const auto& line : lines) deck << " v(" << line << ")";
-    deck << "\ntran 25p " << fmt(stop + stop_margin) << " 0 " << fmt(options.lane_step) << "\n"
-         << "rusage all\n"
+    deck << "\n" << hbt_report_saves(hbt)
+         << "tran 25p " << fmt(stop + stop_margin) << " 0 " << fmt(options.lane_step) << "\n"
+         << "rusage all\n" << hbt_report_measures(hbt)
          << "let slicer_p = v(xlane.slp)\n"
          << "let slicer_n = v(xlane.sln)\n"
          << "let supply_vcc = vvcc#branch\n"
@@ -261,6 +264,8 @@ double run_lane(Context& context, const LaneSettings& settings)
     double watts = average(analog.time(), power, from, to);
     figure("power_mw", watts * 1e3);
     figure("energy_pj_per_bit", watts / 32e9 * 1e12);
+
+    report_hbts(setup, hbt, result.log);
     return eyes.worst_height * 1e3;
 }
 
