@@ -53,7 +53,7 @@ void known_waveforms()
         << control_head() << hbt_saves(hbts) << "tran 1p 2n 0 1p\n"
         << hbt_measures(hbts, 1.2e-9, 1.8e-9) << control_tail();
     RunResult result = run_ngspice(setup, "known.sp", done_marker);
-    auto devices = read_hbt_measures(result.log, hbts);
+    auto devices = read_hbt_measures(result.log, hbts, 1.2e-9, 1.8e-9);
 
     check(devices.size() == 2, "two devices read from the log");
     check(devices[0].name == "xq1" && devices[1].name == "xq2", "device names in order");
@@ -135,14 +135,23 @@ void log_and_table()
     std::string log = "noise\nhbt_vce_max_0       =  1.250000e+00 at=  2.6e-08\n"
                       "hbt_vce_min_0       =  4.500000e-01 at=  2.7e-08\n"
                       "hbt_vbe_max_0       =  9.100000e-01 at=  2.6e-08\n";
-    auto devices = read_hbt_measures(log, hbts);
+    auto devices = read_hbt_measures(log, hbts, 25.6e-9, 27.5e-9);
     check(devices.size() == 1 && devices[0].vce_max == 1.25 && devices[0].vce_min == 0.45
               && devices[0].vbe_max == 0.91, "log values by name");
 
-    std::string missing = "hbt_vce_max_0 = 1.25\nhbt_vbe_max_0 = 0.91\n";
-    throws<MeasureError>([&] { read_hbt_measures(missing, hbts); }, "missing measure fails");
-    std::string garbled = "hbt_vce_max_0 = 1.25\nhbt_vce_min_0 = nope\nhbt_vbe_max_0 = 0.91\n";
-    throws<MeasureError>([&] { read_hbt_measures(garbled, hbts); }, "garbled measure fails");
+    std::string missing = "hbt_vce_max_0 = 1.25 at= 2.6e-08\nhbt_vbe_max_0 = 0.91 at= 2.6e-08\n";
+    throws<MeasureError>([&] { read_hbt_measures(missing, hbts, 25.6e-9, 27.5e-9); }, "missing measure fails");
+    std::string garbled = "hbt_vce_max_0 = 1.25 at= 2.6e-08\nhbt_vce_min_0 = nope at= 2.6e-08\n"
+                          "hbt_vbe_max_0 = 0.91 at= 2.6e-08\n";
+    throws<MeasureError>([&] { read_hbt_measures(garbled, hbts, 25.6e-9, 27.5e-9); }, "garbled measure fails");
+
+    // what ngspice prints for a transient aborted at its first point
+    std::string aborted = "hbt_vce_max_0       =  0.000000e+00 at=  0.000000e+00\n"
+                          "hbt_vce_min_0       =  0.000000e+00 at=  0.000000e+00\n"
+                          "hbt_vbe_max_0       =  0.000000e+00 at=  0.000000e+00\n";
+    throws<MeasureError>([&] { read_hbt_measures(aborted, hbts, 25.6e-9, 27.5e-9); }, "extreme outside the window fails");
+    std::string no_instant = "hbt_vce_max_0 = 1.25\nhbt_vce_min_0 = 0.45\nhbt_vbe_max_0 = 0.91\n";
+    throws<MeasureError>([&] { read_hbt_measures(no_instant, hbts, 25.6e-9, 27.5e-9); }, "measure without instant fails");
 
     auto again = parse_hbt_table(hbt_table_text(devices), "table");
     check(again.size() == 1 && again[0].name == "xq1", "table keeps the name");

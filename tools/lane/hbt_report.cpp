@@ -134,8 +134,12 @@ std::string hbt_measures(const std::vector<HbtInstance>& hbts, double from, doub
 // ----------------------------------------------------------------------------
 // Results
 // ----------------------------------------------------------------------------
-std::vector<HbtJunctions> read_hbt_measures(const std::string& log, const std::vector<HbtInstance>& hbts)
+std::vector<HbtJunctions> read_hbt_measures(const std::string& log, const std::vector<HbtInstance>& hbts,
+                                            double from, double to)
 {
+    // A measure over a transient that stopped early prints 0 at time 0, so
+    // the instant of every extreme must lie inside the window.
+    const double slack = 1e-12;
     std::map<std::string, double> values;
     std::istringstream in(log);
     std::string line;
@@ -144,7 +148,12 @@ std::vector<HbtJunctions> read_hbt_measures(const std::string& log, const std::v
         auto equals = line.find('=');
         if (equals == std::string::npos) continue;
         std::string name = line.substr(0, line.find_first_of(" \t="));
-        values[name] = parse_number(line.substr(equals + 1), "HBT measure " + name);
+        auto at = line.find("at=");
+        if (at == std::string::npos) throw MeasureError("HBT measure " + name + " has no instant: '" + line + "'");
+        double instant = parse_number(line.substr(at + 3), "HBT measure " + name);
+        if (instant < from - slack || instant > to + slack)
+            throw MeasureError("HBT measure " + name + " lies outside the window: '" + line + "'");
+        values[name] = parse_number(line.substr(equals + 1, at - equals - 1), "HBT measure " + name);
     }
 
     std::vector<HbtJunctions> devices;
@@ -229,7 +238,7 @@ int report_hbts(const Setup& setup, const HbtReport& report, const std::string& 
         return 1;
     }
 
-    auto devices = read_hbt_measures(log, report.hbts);
+    auto devices = read_hbt_measures(log, report.hbts, report.from, report.to);
     std::ofstream(setup.run_dir + "/" + hbt_table_file) << hbt_table_text(devices);
     HbtWorst worst = worst_hbts(devices);
     std::printf("hbt_window_from_ns = %.3f\n", report.from * 1e9);

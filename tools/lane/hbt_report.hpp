@@ -59,8 +59,9 @@ std::string hbt_saves(const std::vector<HbtInstance>& hbts);
 std::string hbt_measures(const std::vector<HbtInstance>& hbts, double from, double to);
 
 // Figures of every device from the ngspice log of those measures. Throws when
-// a device lacks one.
-std::vector<HbtJunctions> read_hbt_measures(const std::string& log, const std::vector<HbtInstance>& hbts);
+// a device lacks one or an extreme lies outside [from, to].
+std::vector<HbtJunctions> read_hbt_measures(const std::string& log, const std::vector<HbtInstance>& hbts,
+                                            double from, double to);
 
 // Table of one device a line: name, Vbe max, Vce min, Vce max.
 std::string hbt_table_text(const std::vector<HbtJunctions>& devices);
