@@ -62,68 +62,12 @@ cwire8n   ck8n  0  30f    ; estimated wire load
 * run
 * ----------------------------------------------------------------------------
 * The emitters above an off clock transistor float at the operating point,
-* so every node gets a 10 Gohm shunt to let it converge.
+* so every node gets a 10 Gohm shunt to let it converge. The held divider
+* nodes let the operating point converge at 110 C without a warm start.
 .options rshunt=1e10
 
 .control
 set num_threads=1
-
-* warm start above 60 C
-* No npn13G2 deck finds its operating point by itself above about 65 C, and
-* the dividers have no DC solution without their .ic, so a temperature sweep
-* cannot carry them up. The deck instead starts at -20 C and runs 1 ns at
-* each of three rising temperatures, each from the state that wrnodev wrote
-* at the end of the one before, held as .ic in a copy of the deck. The file
-* is written afresh by every run.
-set run_here
-if $?warm_stage
-  option temp=$warm_stage
-  setplot const
-  let stageend = 0
-  tran 0.5p 1n
-  let stageend = time[length(time)-1]
-  if stageend < 0.9999e-9
-    echo "div_toggle: warm start failed at $warm_stage C"
-    quit 1
-  end
-  wrnodev div_toggle_start.ic
-  unset run_here
-else
-  setplot const
-  let tcorner = $temp
-  if tcorner > 60
-    if $?continued eq 0
-      set continued
-      option temp=-20
-      tran 0.5p 1n
-      let stageend = time[length(time)-1]
-      if stageend < 0.9999e-9
-        echo "div_toggle: warm start failed at -20 C"
-        quit 1
-      end
-      wrnodev div_toggle_start.ic
-      setplot const
-      let tstep = (tcorner + 20)/3
-      let tstage = -20 + tstep
-      while tstage < tcorner - 1
-        shell cp div_toggle.sp div_toggle_warm.sp
-        shell sed -i -e 1rdiv_toggle_start.ic div_toggle_warm.sp
-        set warm_stage = "$&tstage"
-        source div_toggle_warm.sp
-        setplot const
-        let tstage = tstage + tstep
-      end
-      unset warm_stage
-      shell cp div_toggle.sp div_toggle_warm.sp
-      shell sed -i -e 1rdiv_toggle_start.ic div_toggle_warm.sp
-      option temp=$&tcorner
-      source div_toggle_warm.sp
-      unset run_here
-    end
-  end
-end
-
-if $?run_here
 setplot const
 let tranend = 0
 tran 0.5p 1.6n
@@ -180,7 +124,6 @@ let divider_ma        = -idiv*1000
 let buffer_ma         = -ibuf*1000
 print toggle_ps toggle_margin_ps toggle_rise_ps toggle_fall_ps latch_ps
 print crossing_delay_ps period_ps duty_pct swing_mv ck8_cm divider_ma buffer_ma
-end
 .endc
 
 .end
