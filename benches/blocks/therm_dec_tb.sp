@@ -51,7 +51,14 @@ Xlsb    lsbp lsbn ckp ckn l0p l0n l1p l1n ibias vcc 0  cml_demux2 unit=12
 
 .control
 set num_threads=1
+setplot const
+let tranend = 0
 tran 0.5p 1100p 0 1p
+let tranend = time[length(time)-1]
+if tranend < 1.0999e-9
+  echo "therm_dec_tb: transient failed, no figures"
+  quit 1
+end
 let vmsb = v(msbp)-v(msbn)
 let vlsb = v(lsbp)-v(lsbn)
 
