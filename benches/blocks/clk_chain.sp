@@ -95,63 +95,6 @@ cwirecmos ck2cmos  0  10f  ; estimated wire load
 
 .control
 set num_threads=1
-
-* warm start above 60 C
-* No npn13G2 deck finds its operating point by itself above about 65 C, and
-* the dividers have no DC solution without their .ic, so a temperature sweep
-* cannot carry them up. The deck instead starts at -20 C and runs 1 ns at
-* each of three rising temperatures, each from the state that wrnodev wrote
-* at the end of the one before, held as .ic in a copy of the deck. The file
-* is written afresh by every run.
-set run_here
-if $?warm_stage
-  option temp=$warm_stage
-  setplot const
-  let stageend = 0
-  tran 0.5p 1n
-  let stageend = time[length(time)-1]
-  if stageend < 0.9999e-9
-    echo "clk_chain: warm start failed at $warm_stage C"
-    quit 1
-  end
-  wrnodev clk_chain_start.ic
-  unset run_here
-else
-  setplot const
-  let tcorner = $temp
-  if tcorner > 60
-    if $?continued eq 0
-      set continued
-      option temp=-20
-      tran 0.5p 1n
-      let stageend = time[length(time)-1]
-      if stageend < 0.9999e-9
-        echo "clk_chain: warm start failed at -20 C"
-        quit 1
-      end
-      wrnodev clk_chain_start.ic
-      setplot const
-      let tstep = (tcorner + 20)/3
-      let tstage = -20 + tstep
-      while tstage < tcorner - 1
-        shell cp clk_chain.sp clk_chain_warm.sp
-        shell sed -i -e 1rclk_chain_start.ic clk_chain_warm.sp
-        set warm_stage = "$&tstage"
-        source clk_chain_warm.sp
-        setplot const
-        let tstage = tstage + tstep
-      end
-      unset warm_stage
-      shell cp clk_chain.sp clk_chain_warm.sp
-      shell sed -i -e 1rclk_chain_start.ic clk_chain_warm.sp
-      option temp=$&tcorner
-      source clk_chain_warm.sp
-      unset run_here
-    end
-  end
-end
-
-if $?run_here
 setplot const
 let tranend = 0
 tran 1p 3n
@@ -248,7 +191,6 @@ print period8_ps duty8_pct delay8_rise_ps delay8_fall_ps swing8_mv mid8
 print period4_ps duty4_pct delay4_rise_ps delay4_fall_ps swing4_mv mid4
 print period2_ps duty2_pct delay2_rise_ps delay2_fall_ps swing2_mv mid2
 print period2cmos_ps clock_tree_ma
-end
 .endc
 
 .end
