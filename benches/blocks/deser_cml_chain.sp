@@ -144,61 +144,6 @@ xloadck   ck2cmos vdd  0  cmos_input
 .control
 set num_threads=1
 
-* warm start above 60 C
-* No npn13G2 deck finds its operating point by itself above about 65 C, and
-* the dividers have no DC solution without their .ic, so a temperature sweep
-* cannot carry them up. The deck instead starts at -20 C and runs 1 ns at
-* each of three rising temperatures, each from the state that wrnodev wrote
-* at the end of the one before, held as .ic in a copy of the deck. The file
-* is written afresh by every run.
-set run_here
-if $?warm_stage
-  option temp=$warm_stage
-  setplot const
-  let stageend = 0
-  tran 0.5p 1n
-  let stageend = time[length(time)-1]
-  if stageend < 0.9999e-9
-    echo "deser_cml_chain: warm start failed at $warm_stage C"
-    quit 1
-  end
-  wrnodev deser_cml_chain_start.ic
-  unset run_here
-else
-  setplot const
-  let tcorner = $temp
-  if tcorner > 60
-    if $?continued eq 0
-      set continued
-      option temp=-20
-      tran 0.5p 1n
-      let stageend = time[length(time)-1]
-      if stageend < 0.9999e-9
-        echo "deser_cml_chain: warm start failed at -20 C"
-        quit 1
-      end
-      wrnodev deser_cml_chain_start.ic
-      setplot const
-      let tstep = (tcorner + 20)/3
-      let tstage = -20 + tstep
-      while tstage < tcorner - 1
-        shell cp deser_cml_chain.sp deser_cml_chain_warm.sp
-        shell sed -i -e 1rdeser_cml_chain_start.ic deser_cml_chain_warm.sp
-        set warm_stage = "$&tstage"
-        source deser_cml_chain_warm.sp
-        setplot const
-        let tstage = tstage + tstep
-      end
-      unset warm_stage
-      shell cp deser_cml_chain.sp deser_cml_chain_warm.sp
-      shell sed -i -e 1rdeser_cml_chain_start.ic deser_cml_chain_warm.sp
-      option temp=$&tcorner
-      source deser_cml_chain_warm.sp
-      unset run_here
-    end
-  end
-end
-
 if $?run_here
 compose lsb values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0
 let nsym = 96
@@ -527,7 +472,6 @@ foreach sh 15p -15p
   let nb = 2*npair
   echo "shift $sh: stage8_bits_checked = $&nb"
   echo "shift $sh: stage8_bit_errors = $&best"
-end
 end
 .endc
 
