@@ -143,8 +143,6 @@ xloadck   ck2cmos vdd  0  cmos_input
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-
-if $?run_here
 compose lsb values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0
 let nsym = 96
 
