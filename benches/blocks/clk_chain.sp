@@ -82,9 +82,9 @@ cwire2n   ck2n  0  60f    ; estimated wire load
 xtocmos   q2p  q2n  ck2cmos  ibias  vcc  vdd  0  cml2cmos
 cwirecmos ck2cmos  0  10f  ; estimated wire load
 
-.ic v(xdiv8.master_p)=2.5 v(xdiv8.master_n)=2.2 v(q8p)=2.5 v(q8n)=2.2
-.ic v(xdiv4.master_p)=2.5 v(xdiv4.master_n)=2.2 v(q4p)=2.5 v(q4n)=2.2
-.ic v(xdiv2.master_p)=2.5 v(xdiv2.master_n)=2.2 v(q2p)=2.5 v(q2n)=2.2
+.ic v(xdiv8.master_p)={vcc} v(xdiv8.master_n)={vcc-0.3} v(q8p)={vcc} v(q8n)={vcc-0.3}
+.ic v(xdiv4.master_p)={vcc} v(xdiv4.master_n)={vcc-0.3} v(q4p)={vcc} v(q4n)={vcc-0.3}
+.ic v(xdiv2.master_p)={vcc} v(xdiv2.master_n)={vcc-0.3} v(q2p)={vcc} v(q2n)={vcc-0.3}
 
 * ----------------------------------------------------------------------------
 * run
@@ -95,7 +95,14 @@ cwirecmos ck2cmos  0  10f  ; estimated wire load
 
 .control
 set num_threads=1
+setplot const
+let tranend = 0
 tran 1p 3n
+let tranend = time[length(time)-1]
+if tranend < 2.9999e-9
+  echo "clk_chain: transient failed, no figures"
+  quit 1
+end
 let din = v(cinp) - v(cinn)
 let d8  = v(ck8p) - v(ck8n)
 let d4  = v(ck4p) - v(ck4n)

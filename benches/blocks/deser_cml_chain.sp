@@ -134,9 +134,9 @@ xload6    out6    vdd  0  cmos_input
 xload7    out7    vdd  0  cmos_input
 xloadck   ck2cmos vdd  0  cmos_input
 
-.ic v(xdiv8.master_p)=2.5 v(xdiv8.master_n)=2.2 v(q8p)=2.5 v(q8n)=2.2
-.ic v(xdiv4.master_p)=2.5 v(xdiv4.master_n)=2.2 v(q4p)=2.5 v(q4n)=2.2
-.ic v(xdiv2.master_p)=2.5 v(xdiv2.master_n)=2.2 v(q2p)=2.5 v(q2n)=2.2
+.ic v(xdiv8.master_p)={vcc} v(xdiv8.master_n)={vcc-0.3} v(q8p)={vcc} v(q8n)={vcc-0.3}
+.ic v(xdiv4.master_p)={vcc} v(xdiv4.master_n)={vcc-0.3} v(q4p)={vcc} v(q4n)={vcc-0.3}
+.ic v(xdiv2.master_p)={vcc} v(xdiv2.master_n)={vcc-0.3} v(q2p)={vcc} v(q2n)={vcc-0.3}
 
 * ----------------------------------------------------------------------------
 * run
@@ -147,7 +147,14 @@ compose lsb values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1
 let nsym = 96
 
 * ---- run on time: every CMOS output checked ----
+setplot const
+let tranend = 0
 tran 1p 5.600n 0 1p
+let tranend = time[length(time)-1]
+if tranend < 5.5999e-9
+  echo "deser_cml_chain: transient failed, no figures"
+  quit 1
+end
 let half = mean(v(vdd))/2
 
 * CMOS outputs sampled 285 ps after each rising CMOS clock edge, and again

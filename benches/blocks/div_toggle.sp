@@ -55,19 +55,27 @@ xnext     ck8p  ck8n  q4p  q4n  ibias  vcc  0  cml_div2  units=10
 cwire8p   ck8p  0  30f    ; estimated wire load
 cwire8n   ck8n  0  30f    ; estimated wire load
 
-.ic v(xdiv.master_p)=2.5 v(xdiv.master_n)=2.2 v(qp)=2.5 v(qn)=2.2
-.ic v(xnext.master_p)=2.5 v(xnext.master_n)=2.2 v(q4p)=2.5 v(q4n)=2.2
+.ic v(xdiv.master_p)={vcc} v(xdiv.master_n)={vcc-0.3} v(qp)={vcc} v(qn)={vcc-0.3}
+.ic v(xnext.master_p)={vcc} v(xnext.master_n)={vcc-0.3} v(q4p)={vcc} v(q4n)={vcc-0.3}
 
 * ----------------------------------------------------------------------------
 * run
 * ----------------------------------------------------------------------------
 * The emitters above an off clock transistor float at the operating point,
-* so every node gets a 10 Gohm shunt to let it converge.
+* so every node gets a 10 Gohm shunt to let it converge. The held divider
+* nodes let the operating point converge at 110 C without a warm start.
 .options rshunt=1e10
 
 .control
 set num_threads=1
+setplot const
+let tranend = 0
 tran 0.5p 1.6n
+let tranend = time[length(time)-1]
+if tranend < 1.5999e-9
+  echo "div_toggle: transient failed, no figures"
+  quit 1
+end
 let din   = v(cinp) - v(cinn)
 let dclk  = v(ck16n) - v(ck16p)
 let dq    = v(qp) - v(qn)
