@@ -378,24 +378,6 @@ void report_cpu(const std::string& deck, const RunResult& result)
     figure("cpu_" + stem + "_seconds", result.cpu_seconds);
 }
 
-// The operating point of the front end with whole slicers as its loads
-// failed every stepping method, so each load is the slicer's preamp as
-// circuits/slicer/slicer.sp draws it, which must be kept in step with it.
-const char* const preamp_load =
-    ".subckt slicer_preamp inp inn prp prn ibias vcc vss\n"
-    "xqp1  prn  inp  pep  vss  npn13G2 Nx=2\n"
-    "xqp2  prp  inn  pen  vss  npn13G2 Nx=2\n"
-    "xre   pep  pen  vss  rppd w=2u l=7.66u\n"
-    "xrlp  vcc  prp  vss  rppd w=4u l=4.44u\n"
-    "xrln  vcc  prn  vss  rppd w=4u l=4.44u\n"
-    "cwpp  prp  vss  5f\n"
-    "cwpn  prn  vss  5f\n"
-    "xrsp  pep  ptp  vss  rppd w=2u l=4.28u\n"
-    "xrsn  pen  ptn  vss  rppd w=2u l=4.28u\n"
-    "xmtp  ptp  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=6 ad=1.16p as=1.16p pd=8.58u ps=8.58u\n"
-    "xmtn  ptn  ibias vss vss sg13_lv_nmos w=4u l=0.5u m=6 ad=1.16p as=1.16p pd=8.58u ps=8.58u\n"
-    ".ends slicer_preamp\n";
-
 // Loaded front end. The transmitter level is the global net tx_level, which
 // one source drives for DC, AC and noise analyses alike.
 std::string front_end_deck(Context& context, const std::string& title, int rcode)
@@ -404,7 +386,7 @@ std::string front_end_deck(Context& context, const std::string& title, int rcode
     deck << title << "\n"
          << deck_includes(context.setup, context.cells, false)
          << parts_includes(context.setup, true)
-         << preamp_load
+         << ".include " << context.setup.root << "/benches/parts/slicer_preamp.sp\n"
          << ".global tx_level\n"
          << ".subckt tx_pattern level vss\n"
          << "elevel  level  vss  tx_level 0  1\n"
