@@ -297,6 +297,47 @@ void test_parameter_set()
            "parameter set with a drift point but no drift runs fails");
 }
 
+// ----------------------------------------------------------------------------
+// Start by continuation
+// ----------------------------------------------------------------------------
+void test_continuation_sweep()
+{
+    check(continuation_sweep(110, {}) == "dc temp 26 110 6\n", "continuation to 110 C in 6 K steps");
+    check(continuation_sweep(-20, {}) == "dc temp 26 -20 -2\n", "continuation to -20 C in 2 K steps");
+    check(continuation_sweep(27, {}) == "dc temp 26 27 1\n", "continuation to 27 C in one step");
+    check(continuation_sweep(31, {}) == "dc temp 26 31 5\n", "continuation step divides the span");
+
+    StartPoint point;
+    point.source      = "vcm";
+    point.start_value = 2.0;
+    point.own_value   = 2.1;
+    check(continuation_sweep(110, point) == "dc vcm 2 2.1 0.01 temp 26 110 6\n",
+          "source swept inside the temperatures, upward");
+    point.start_value = 2.2;
+    check(continuation_sweep(-20, point) == "dc vcm 2.2 2.1 -0.01 temp 26 -20 -2\n",
+          "source swept inside the temperatures, downward");
+
+    point.start_value = 2.1;
+    throws([&] { continuation_sweep(110, point); }, "a source that does not move fails");
+    throws([] { continuation_sweep(26, {}); }, "a continuation of no span fails");
+    throws([] { continuation_sweep(109.5, {}); }, "a temperature between whole degrees fails");
+}
+
+void test_nodeset_lines()
+{
+    const std::string written = "* Intermediate Transient Solution\n"
+                                "* Circuit: test\n"
+                                ".ic v(a) = 1\n"
+                                ".ic v(xs0.prp) = 2.33731\n";
+    check(nodeset_lines(written) == ".nodeset v(a) = 1\n.nodeset v(xs0.prp) = 2.33731\n",
+          "node voltages as node sets");
+    throws([] { nodeset_lines("* Circuit: test\n"); }, "a file without node voltages fails");
+    throws([] { nodeset_lines(""); }, "an empty file fails");
+    throws([] { nodeset_lines(".ic v(a) = nan\n"); }, "a node voltage of NaN fails");
+    throws([] { nodeset_lines(".ic v(a) = 1\n.ic v(b) = \n"); }, "a node voltage cut short fails");
+    throws([] { nodeset_lines(".ic v(a) = 1\nDC analysis\n"); }, "a stray line fails");
+}
+
 }  // namespace
 
 int main()
@@ -313,5 +354,7 @@ int main()
     test_temperature_runs();
     test_parameter_text();
     test_parameter_set();
+    test_continuation_sweep();
+    test_nodeset_lines();
     return unit::summary("");
 }

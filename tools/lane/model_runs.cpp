@@ -372,12 +372,6 @@ double echoed_value(const std::map<std::string, double>& values, const std::stri
     return found->second;
 }
 
-void report_cpu(const std::string& deck, const RunResult& result)
-{
-    std::string stem = deck.substr(0, deck.rfind(".sp"));
-    figure("cpu_" + stem + "_seconds", result.cpu_seconds);
-}
-
 // Loaded front end. The transmitter level is the global net tx_level, which
 // one source drives for DC, AC and noise analyses alike.
 std::string front_end_deck(Context& context, const std::string& title, int rcode)
@@ -450,6 +444,103 @@ LevelSweep read_level_sweep(const std::string& path)
 }  // namespace
 
 // ----------------------------------------------------------------------------
+// Start by continuation
+// ----------------------------------------------------------------------------
+namespace {
+
+const double start_temperature = 26;
+const double largest_step      = 6;     // K
+const int    source_steps      = 10;
+
+// Largest whole step up to largest_step that divides the span, because a
+// step that does not divide it stops the sweep short.
+int temperature_step(int span)
+{
+    for (int step = static_cast<int>(largest_step); step > 1; --step)
+        if (span % step == 0) return step;
+    return 1;
+}
+
+}  // namespace
+
+std::string continuation_sweep(double temperature, const StartPoint& point)
+{
+    const double whole = std::round(temperature);
+    if (std::fabs(temperature - whole) > 1e-9 || std::fabs(whole - start_temperature) < 0.5)
+        throw MeasureError("continuation: the temperature must be whole degrees away from 26 C");
+    const int span = static_cast<int>(whole - start_temperature);
+    const int step = temperature_step(std::abs(span)) * (span < 0 ? -1 : 1);
+
+    std::string temperatures = "temp " + fmt(start_temperature) + " " + fmt(whole) + " " + std::to_string(step);
+    if (point.source.empty()) return "dc " + temperatures + "\n";
+
+    // The source sweeps inside each temperature, so every temperature ends
+    // at the point's own value.
+    const double source_step = (point.own_value - point.start_value) / source_steps;
+    if (!(std::fabs(source_step) > 1e-9)) throw MeasureError("continuation: the source does not move");
+    return "dc " + point.source + " " + fmt(point.start_value) + " " + fmt(point.own_value) + " " +
+           fmt(source_step) + " " + temperatures + "\n";
+}
+
+std::string nodeset_lines(const std::string& initial_conditions)
+{
+    std::istringstream in(initial_conditions);
+    std::ostringstream out;
+    std::string line;
+    int count = 0;
+    while (std::getline(in, line)) {
+        if (line.empty() || line[0] == '*') continue;
+        if (line.rfind(".ic v(", 0) != 0 || line.find(") = ") == std::string::npos)
+            throw MeasureError("continuation: unreadable line '" + line + "'");
+        std::string value = line.substr(line.find(") = ") + 4);
+        char* end = nullptr;
+        double number = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || !std::isfinite(number))
+            throw MeasureError("continuation: no value in '" + line + "'");
+        out << ".nodeset " << line.substr(4) << "\n";
+        ++count;
+    }
+    if (count == 0) throw MeasureError("continuation: no node voltages");
+    return out.str();
+}
+
+std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
+                                     double temperature, const std::vector<StartPoint>& points)
+{
+    const std::string base = deck_at(stem, temperature);
+    const std::string name = base.substr(0, base.rfind(".sp"));
+    double cpu = 0;
+
+    // pass 1: every point from 26 C and its start value at 27 C
+    std::ostringstream first;
+    first << circuit << temperature_card(27) << control_head();
+    for (std::size_t k = 0; k < points.size(); ++k)
+        first << points[k].conditions << continuation_sweep(temperature, points[k])
+              << "wrnodev " << name << "_" << k << ".ic\n";
+    first << control_tail();
+    cpu += run(context, name + "_start.sp", first.str()).cpu_seconds;
+
+    // pass 2: each point alone, from its own state
+    std::vector<std::string> logs;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        std::string file = name + "_" + std::to_string(k);
+        write_text(context.setup.run_dir + "/" + file + ".nodeset",
+                   nodeset_lines(slurp(context.setup.run_dir + "/" + file + ".ic")));
+        std::ostringstream deck;
+        deck << circuit
+             << ".include " << file << ".ic\n"
+             << ".include " << file << ".nodeset\n"
+             << temperature_card(temperature) << control_head()
+             << points[k].conditions << points[k].analyses << control_tail();
+        RunResult result = run(context, file + ".sp", deck.str());
+        cpu += result.cpu_seconds;
+        logs.push_back(result.log);
+    }
+    figure("cpu_" + name + "_seconds", cpu);
+    return logs;
+}
+
+// ----------------------------------------------------------------------------
 // term_cal code table
 // ----------------------------------------------------------------------------
 std::vector<std::vector<double>> measure_term_sense(Context& context, const std::vector<DriftPoint>& points)
@@ -483,17 +574,13 @@ std::vector<std::vector<double>> measure_term_sense(Context& context, const std:
     circuit << "xcal  rcal padcm r0 r1 r2 r3 iref cmp vcc vdd 0  term_cal\n";
 
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
-        std::ostringstream deck;
-        deck << circuit.str() << temperature_card(group.temperature) << control_head();
+        std::vector<StartPoint> runs;
         for (std::size_t i : group.points)
-            deck << set_supplies(points[i])
-                 << "dc vcode 0 15 1\n"
-                 << "let sense = 1000*(v(xcal.s1)-v(xcal.s2))\n"
-                 << "wrdata term_sense_" << i << ".txt sense\n";
-        deck << control_tail();
-
-        std::string name = deck_at("term_sense", group.temperature);
-        report_cpu(name, run(context, name, deck.str()));
+            runs.push_back({set_supplies(points[i]),
+                            "dc vcode 0 15 1\n"
+                            "let sense = 1000*(v(xcal.s1)-v(xcal.s2))\n"
+                            "wrdata term_sense_" + std::to_string(i) + ".txt sense\n"});
+        run_started(context, "term_sense", circuit.str(), group.temperature, runs);
     }
 
     std::vector<std::vector<double>> table;
@@ -512,31 +599,31 @@ std::vector<std::vector<double>> measure_term_sense(Context& context, const std:
 // ----------------------------------------------------------------------------
 FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
 {
-    const double vdd = context.setup.vdd;
-    std::ostringstream deck;
-    deck << front_end_deck(context, "loaded front end, transfer and noise per peaking code", rcode)
-         << control_head()
-         << "op\n"
-         << "let cmok_high = v(cmok) gt v(vdd)/2\n"
-         << "echo cm_ok = $&cmok_high\n";
+    const Setup& setup = context.setup;
+    std::ostringstream analyses;
+    analyses << "op\n"
+             << "let cmok_high = v(cmok) gt v(vdd)/2\n"
+             << "echo cm_ok = $&cmok_high\n";
     for (int pk = 0; pk < 4; ++pk) {
         std::string p = std::to_string(pk);
-        deck << peaking_levels(pk, vdd)
-             << ac_grid()
-             << "let hr = real(v(op)-v(on))\n"
-             << "let hi = imag(v(op)-v(on))\n"
-             << "let gr = real(v(pr0p)-v(pr0n))\n"
-             << "let gi = imag(v(pr0p)-v(pr0n))\n"
-             << "wrdata front_ac_pk" << p << ".txt hr hi gr gi\n"
-             << dc_response("dc_response_pk" + p)
-             << "noise v(pr0p,pr0n) vlevel dec 10 10meg 32g\n"
-             << "echo noise_preamp_pk" << p << " = $&onoise_total\n";
+        analyses << peaking_levels(pk, setup.vdd)
+                 << ac_grid()
+                 << "let hr = real(v(op)-v(on))\n"
+                 << "let hi = imag(v(op)-v(on))\n"
+                 << "let gr = real(v(pr0p)-v(pr0n))\n"
+                 << "let gi = imag(v(pr0p)-v(pr0n))\n"
+                 << "wrdata front_ac_pk" << p << ".txt hr hi gr gi\n"
+                 << dc_response("dc_response_pk" + p)
+                 << "noise v(pr0p,pr0n) vlevel dec 10 10meg 32g\n"
+                 << "echo noise_preamp_pk" << p << " = $&onoise_total\n";
     }
-    deck << peaking_levels(0, vdd) << level_sweep_commands("front_levels.txt") << control_tail();
+    analyses << peaking_levels(0, setup.vdd) << level_sweep_commands("front_levels.txt");
 
-    RunResult result = run(context, "front_end.sp", deck.str());
-    report_cpu("front_end", result);
-    auto values = echoed(result.log);
+    StartPoint own{set_supplies({setup.temp, setup.vdd, setup.vcc}), analyses.str()};
+    auto logs = run_started(context, "front_end",
+                            front_end_deck(context, "loaded front end, transfer and noise per peaking code", rcode),
+                            setup.temp, {own});
+    auto values = echoed(logs.front());
 
     FrontEndNominal front;
     front.cm_ok  = echoed_value(values, "cm_ok") > 0.5;
@@ -566,29 +653,25 @@ FrontEndDrift measure_front_end_drift(Context& context, int rcode, int peaking,
 {
     std::map<std::string, double> values;
     for (const TemperatureRun& group : temperature_runs(points, 1)) {
-        std::ostringstream deck;
-        deck << front_end_deck(context, "loaded front end over supplies at one temperature", rcode)
-             << temperature_card(group.temperature) << control_head();
         // At -20 C the level sweep left the HBT self-heating state at NaN, and
         // the AC analysis after it crashed ngspice. Each point therefore runs
         // its AC analyses first and its level sweep last.
+        std::vector<StartPoint> runs;
         for (std::size_t i : group.points) {
             std::string id = std::to_string(i);
-            deck << set_supplies(points[i])
-                 << peaking_levels(peaking, points[i].vdd)
-                 << ac_grid()
-                 << "let hr = real(v(op)-v(on))\n"
-                 << "let hi = imag(v(op)-v(on))\n"
-                 << "wrdata drift_ac_" << id << ".txt hr hi\n"
-                 << dc_response("dc_response_" + id)
-                 << level_sweep_commands("drift_levels_" + id + ".txt");
+            runs.push_back({set_supplies(points[i]) + peaking_levels(peaking, points[i].vdd),
+                            ac_grid() +
+                            "let hr = real(v(op)-v(on))\n"
+                            "let hi = imag(v(op)-v(on))\n"
+                            "wrdata drift_ac_" + id + ".txt hr hi\n" +
+                            dc_response("dc_response_" + id) +
+                            level_sweep_commands("drift_levels_" + id + ".txt")});
         }
-        deck << control_tail();
-
-        std::string name = deck_at("front_end_drift", group.temperature);
-        RunResult result = run(context, name, deck.str());
-        report_cpu(name, result);
-        for (const auto& [key, value] : echoed(result.log)) values[key] = value;
+        auto logs = run_started(context, "front_end_drift",
+                                front_end_deck(context, "loaded front end over supplies at one temperature", rcode),
+                                group.temperature, runs);
+        for (const auto& log : logs)
+            for (const auto& [key, value] : echoed(log)) values[key] = value;
     }
 
     FrontEndDrift drift;
@@ -642,12 +725,9 @@ const double code_switch  = 2.3e-9;                  // between the two codes
 const double code_settle  = 0.5e-9;
 const double second_ramp  = code_switch + code_settle + 0.2e-9;
 
-// The operating point of this deck is fragile: the self-heating of the bias
-// replica HBT went to NaN in some runs and not in others that differed by
-// 40 uV of common mode or 0.1 K. Each transient starts 120 mV or more from
-// the threshold. The AC
-// analysis needs a preamp near balance and takes its operating point 40 mV
-// above the threshold at code -128, before any transient.
+// Each transient starts 120 mV or more from the threshold. The AC analysis
+// needs a preamp near balance and takes its operating point 40 mV above the
+// threshold at code -128, from a start of its own.
 const double ramp_far     = 0.32;
 const double window_bias  = -0.16;
 
@@ -708,41 +788,42 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
             << slicer_group("clk_source phase=0.4m freq=1k", {"inp", "inp", "inp", "inp"},
                             {"inn", "inn", "inn", "inn"}, nets, false);
 
+    circuit << input_source(ramp_far);
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
-        std::ostringstream deck;
-        deck << circuit.str() << input_source(ramp_far) << temperature_card(group.temperature)
-             << control_head();
+        std::vector<StartPoint> runs;
 
         // input window at the corner's own condition
         if (group.points.front() == 0) {
-            deck << "alter vd dc = " << fmt(window_bias) << "\n"
-                 << "ac dec 20 10meg 300g\n";
             std::string columns;
+            std::ostringstream analyses;
+            analyses << "ac dec 20 10meg 300g\n";
             for (int s = 0; s < 4; ++s) {
                 std::string id = std::to_string(s);
-                deck << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
-                     << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
+                analyses << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
+                         << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
                 columns += " gr" + id + " gi" + id;
             }
-            deck << "wrdata slicer_ac.txt" << columns << "\n";
+            analyses << "wrdata slicer_ac.txt" << columns << "\n";
+            runs.push_back({set_supplies(points[0]) + "alter vcm dc = " + fmt(common_mode[0]) + "\n" +
+                                "alter vd dc = " + fmt(window_bias) + "\n",
+                            analyses.str()});
         }
 
         for (std::size_t i : group.points) {
-            deck << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n"
-                 << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
-                 << "let input = v(inp)-v(inn)\n";
+            std::ostringstream analyses;
+            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
+                     << "let input = v(inp)-v(inn)\n";
             std::string pre;
             for (int s = 0; s < 4; ++s) {
                 std::string sid = std::to_string(s);
-                deck << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
+                analyses << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
                 pre += " pre" + sid;
             }
-            deck << "wrdata dac_" << i << ".txt input" << pre << "\n";
+            analyses << "wrdata dac_" << i << ".txt input" << pre << "\n";
+            runs.push_back({set_supplies(points[i]) + "alter vcm dc = " + fmt(common_mode[i]) + "\n",
+                            analyses.str()});
         }
-        deck << control_tail();
-
-        std::string name = deck_at("slicer_dac", group.temperature);
-        report_cpu(name, run(context, name, deck.str()));
+        run_started(context, "slicer_dac", circuit.str(), group.temperature, runs);
     }
 
     SlicerDac dac;
@@ -825,26 +906,23 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
     circuit << slicer_group("clk_sine phase=0 freq=16G", data_p, data_n, "0 0 0 0 0 0 0 0 0", true);
 
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
-        std::ostringstream deck;
-        deck << circuit.str() << temperature_card(group.temperature) << control_head();
+        std::vector<StartPoint> runs;
         for (std::size_t i : group.points) {
-            std::string id = std::to_string(i);
-            deck << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n"
-                 << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
-                 << "let clock = v(ckp)-v(ckn)\n";
+            std::ostringstream analyses;
+            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
+                     << "let clock = v(ckp)-v(ckn)\n";
             std::string columns = " clock";
             for (int s = 0; s < 4; ++s) {
                 std::string sid = std::to_string(s);
-                deck << "let in" << sid << " = v(dp" << sid << ")-v(dn" << sid << ")\n"
-                     << "let out" << sid << " = v(o" << sid << "p)-v(o" << sid << "n)\n";
+                analyses << "let in" << sid << " = v(dp" << sid << ")-v(dn" << sid << ")\n"
+                         << "let out" << sid << " = v(o" << sid << "p)-v(o" << sid << "n)\n";
                 columns += " in" + sid + " out" + sid;
             }
-            deck << "wrdata delay_" << id << ".txt" << columns << "\n";
+            analyses << "wrdata delay_" << i << ".txt" << columns << "\n";
+            runs.push_back({set_supplies(points[i]) + "alter vcm dc = " + fmt(common_mode[i]) + "\n",
+                            analyses.str()});
         }
-        deck << control_tail();
-
-        std::string name = deck_at("slicer_delay", group.temperature);
-        report_cpu(name, run(context, name, deck.str()));
+        run_started(context, "slicer_delay", circuit.str(), group.temperature, runs);
     }
 
     std::vector<PerSlicer> delays;

@@ -138,6 +138,37 @@ ParameterSet parameter_set(const std::string& corner, const std::vector<DriftPoi
                            const std::vector<PerSlicer>& delays, const std::vector<std::vector<double>>& sense);
 
 // ----------------------------------------------------------------------------
+// Start by continuation
+// ----------------------------------------------------------------------------
+// ngspice's VBIC starts each npn13G2 junction from the card's nominal
+// saturation current, so an operating point above about 65 C runs to NaN in
+// the self-heating node, and some decks also fail at -20 C or with a few mV
+// more or less of input. Pass 1 runs a deck at 27 C and sweeps from a start
+// condition to the point's own and from 26 C to the deck's temperature. Each
+// sweep point starts from the one before, and wrnodev writes the last as .ic
+// lines. Pass 2 runs the point at its temperature with those lines, and again
+// as .nodeset lines for the AC, noise and DC analyses, which ignore .ic.
+struct StartPoint {
+    std::string conditions;   // control lines: supplies and sources of the point
+    std::string analyses;     // control lines after them
+    std::string source;       // source swept from start_value to its own value, or none
+    double      start_value = 0;
+    double      own_value   = 0;
+};
+
+// DC sweep of pass 1 with source (outer) and temperature (inner) from 26 C.
+// Temperatures are whole degrees, and each sweep's step divides its span.
+std::string continuation_sweep(double temperature, const StartPoint& point);
+
+// .ic lines that wrnodev wrote, as .nodeset lines
+std::string nodeset_lines(const std::string& initial_conditions);
+
+// Pass 1 for every point, then pass 2 for each point in its own run. The
+// decks are stem_T_start.sp and stem_T_k.sp. Returns the logs of pass 2.
+std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
+                                     double temperature, const std::vector<StartPoint>& points);
+
+// ----------------------------------------------------------------------------
 // Decks
 // ----------------------------------------------------------------------------
 // term_cal comparator input per code, mV, one row per drift point
