@@ -302,40 +302,37 @@ void test_parameter_set()
 // ----------------------------------------------------------------------------
 void test_continuation_sweep()
 {
-    check(continuation_sweep(110, {}) == "dc temp 26 110 6\n", "continuation to 110 C in 6 K steps");
-    check(continuation_sweep(-20, {}) == "dc temp 26 -20 -2\n", "continuation to -20 C in 2 K steps");
-    check(continuation_sweep(27, {}) == "dc temp 26 27 1\n", "continuation to 27 C in one step");
-    check(continuation_sweep(31, {}) == "dc temp 26 31 5\n", "continuation step divides the span");
-
-    StartPoint point;
-    point.source      = "vcm";
-    point.start_value = 2.0;
-    point.own_value   = 2.1;
-    check(continuation_sweep(110, point) == "dc vcm 2 2.1 0.01 temp 26 110 6\n",
-          "source swept inside the temperatures, upward");
-    point.start_value = 2.2;
-    check(continuation_sweep(-20, point) == "dc vcm 2.2 2.1 -0.01 temp 26 -20 -2\n",
-          "source swept inside the temperatures, downward");
-
-    point.start_value = 2.1;
-    throws([&] { continuation_sweep(110, point); }, "a source that does not move fails");
-    throws([] { continuation_sweep(26, {}); }, "a continuation of no span fails");
-    throws([] { continuation_sweep(109.5, {}); }, "a temperature between whole degrees fails");
+    check(continuation_sweep(110) == "dc temp 26 110 6\n", "continuation to 110 C in 6 K steps");
+    check(continuation_sweep(-20) == "dc temp 26 -20 -2\n", "continuation to -20 C in 2 K steps");
+    check(continuation_sweep(27) == "dc temp 26 27 1\n", "continuation to 27 C in one step");
+    check(continuation_sweep(31) == "dc temp 26 31 5\n", "continuation step divides the span");
+    throws([] { continuation_sweep(26); }, "a continuation of no span fails");
+    throws([] { continuation_sweep(109.5); }, "a temperature between whole degrees fails");
 }
 
 void test_nodeset_lines()
 {
-    const std::string written = "* Intermediate Transient Solution\n"
-                                "* Circuit: test\n"
-                                ".ic v(a) = 1\n"
-                                ".ic v(xs0.prp) = 2.33731\n";
-    check(nodeset_lines(written) == ".nodeset v(a) = 1\n.nodeset v(xs0.prp) = 2.33731\n",
+    const std::string head = "* Intermediate Transient Solution\n"
+                             "* Circuit: test\n";
+    const std::string nodes = ".ic v(a) = 1\n"
+                              ".ic v(xs0.prp) = 2.33731\n";
+    const std::string written = head + "* Recorded at simulation time: 110\n" + nodes;
+    check(nodeset_lines(written, 110) == ".nodeset v(a) = 1\n.nodeset v(xs0.prp) = 2.33731\n",
           "node voltages as node sets");
-    throws([] { nodeset_lines("* Circuit: test\n"); }, "a file without node voltages fails");
-    throws([] { nodeset_lines(""); }, "an empty file fails");
-    throws([] { nodeset_lines(".ic v(a) = nan\n"); }, "a node voltage of NaN fails");
-    throws([] { nodeset_lines(".ic v(a) = 1\n.ic v(b) = \n"); }, "a node voltage cut short fails");
-    throws([] { nodeset_lines(".ic v(a) = 1\nDC analysis\n"); }, "a stray line fails");
+    check(nodeset_lines(head + "* Recorded at simulation time: -20\n" + nodes, -20).size() > 0,
+          "node sets of a sweep to -20 C");
+
+    throws([&] { nodeset_lines(written, 104); }, "a sweep that ended short of its temperature fails");
+    throws([&] { nodeset_lines(head + "* Recorded at simulation time: 104\n" + nodes, 110); },
+           "a sweep that stopped a step short fails");
+    throws([&] { nodeset_lines(head + nodes, 110); }, "a file that does not say where it ended fails");
+    throws([&] { nodeset_lines(head + "* Recorded at simulation time: 110\n", 110); },
+           "a file without node voltages fails");
+    throws([] { nodeset_lines("", 110); }, "an empty file fails");
+    const std::string at = "* Recorded at simulation time: 110\n";
+    throws([&] { nodeset_lines(at + ".ic v(a) = nan\n", 110); }, "a node voltage of NaN fails");
+    throws([&] { nodeset_lines(at + ".ic v(a) = 1\n.ic v(b) = \n", 110); }, "a node voltage cut short fails");
+    throws([&] { nodeset_lines(at + ".ic v(a) = 1\nDC analysis\n", 110); }, "a stray line fails");
 }
 
 }  // namespace

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <numeric>
 #include <sstream>
 
@@ -449,46 +450,46 @@ LevelSweep read_level_sweep(const std::string& path)
 namespace {
 
 const double start_temperature = 26;
-const double largest_step      = 6;     // K
-const int    source_steps      = 10;
+const int    largest_step      = 6;     // K
 
 // Largest whole step up to largest_step that divides the span, because a
 // step that does not divide it stops the sweep short.
 int temperature_step(int span)
 {
-    for (int step = static_cast<int>(largest_step); step > 1; --step)
+    for (int step = largest_step; step > 1; --step)
         if (span % step == 0) return step;
     return 1;
 }
 
 }  // namespace
 
-std::string continuation_sweep(double temperature, const StartPoint& point)
+std::string continuation_sweep(double temperature)
 {
     const double whole = std::round(temperature);
     if (std::fabs(temperature - whole) > 1e-9 || std::fabs(whole - start_temperature) < 0.5)
         throw MeasureError("continuation: the temperature must be whole degrees away from 26 C");
     const int span = static_cast<int>(whole - start_temperature);
     const int step = temperature_step(std::abs(span)) * (span < 0 ? -1 : 1);
-
-    std::string temperatures = "temp " + fmt(start_temperature) + " " + fmt(whole) + " " + std::to_string(step);
-    if (point.source.empty()) return "dc " + temperatures + "\n";
-
-    // The source sweeps inside each temperature, so every temperature ends
-    // at the point's own value.
-    const double source_step = (point.own_value - point.start_value) / source_steps;
-    if (!(std::fabs(source_step) > 1e-9)) throw MeasureError("continuation: the source does not move");
-    return "dc " + point.source + " " + fmt(point.start_value) + " " + fmt(point.own_value) + " " +
-           fmt(source_step) + " " + temperatures + "\n";
+    return "dc temp " + fmt(start_temperature) + " " + fmt(whole) + " " + std::to_string(step) + "\n";
 }
 
-std::string nodeset_lines(const std::string& initial_conditions)
+std::string nodeset_lines(const std::string& written, double temperature)
 {
-    std::istringstream in(initial_conditions);
+    const std::string recorded = "* Recorded at simulation time: ";
+    std::istringstream in(written);
     std::ostringstream out;
     std::string line;
     int count = 0;
+    bool reached = false;
     while (std::getline(in, line)) {
+        if (line.rfind(recorded, 0) == 0) {
+            char* end = nullptr;
+            double at = std::strtod(line.c_str() + recorded.size(), &end);
+            reached = end != line.c_str() + recorded.size() && std::fabs(at - temperature) < 1e-6;
+            if (!reached) throw MeasureError("continuation: the sweep ended at '" + line.substr(recorded.size()) +
+                                             "', not at " + fmt(temperature) + " C");
+            continue;
+        }
         if (line.empty() || line[0] == '*') continue;
         if (line.rfind(".ic v(", 0) != 0 || line.find(") = ") == std::string::npos)
             throw MeasureError("continuation: unreadable line '" + line + "'");
@@ -500,6 +501,7 @@ std::string nodeset_lines(const std::string& initial_conditions)
         out << ".nodeset " << line.substr(4) << "\n";
         ++count;
     }
+    if (!reached) throw MeasureError("continuation: the file does not say where the sweep ended");
     if (count == 0) throw MeasureError("continuation: no node voltages");
     return out.str();
 }
@@ -511,11 +513,13 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     const std::string name = base.substr(0, base.rfind(".sp"));
     double cpu = 0;
 
-    // pass 1: every point from 26 C and its start value at 27 C
+    // pass 1: every point from 26 C, no file of an earlier run left behind
+    for (std::size_t k = 0; k < points.size(); ++k)
+        std::filesystem::remove(context.setup.run_dir + "/" + name + "_" + std::to_string(k) + ".ic");
     std::ostringstream first;
     first << circuit << temperature_card(27) << control_head();
     for (std::size_t k = 0; k < points.size(); ++k)
-        first << points[k].conditions << continuation_sweep(temperature, points[k])
+        first << points[k].conditions << continuation_sweep(temperature)
               << "wrnodev " << name << "_" << k << ".ic\n";
     first << control_tail();
     cpu += run(context, name + "_start.sp", first.str()).cpu_seconds;
@@ -525,7 +529,7 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     for (std::size_t k = 0; k < points.size(); ++k) {
         std::string file = name + "_" + std::to_string(k);
         write_text(context.setup.run_dir + "/" + file + ".nodeset",
-                   nodeset_lines(slurp(context.setup.run_dir + "/" + file + ".ic")));
+                   nodeset_lines(slurp(context.setup.run_dir + "/" + file + ".ic"), temperature));
         std::ostringstream deck;
         deck << circuit
              << ".include " << file << ".ic\n"

@@ -142,26 +142,23 @@ ParameterSet parameter_set(const std::string& corner, const std::vector<DriftPoi
 // ----------------------------------------------------------------------------
 // ngspice's VBIC starts each npn13G2 junction from the card's nominal
 // saturation current, so an operating point above about 65 C runs to NaN in
-// the self-heating node, and some decks also fail at -20 C or with a few mV
-// more or less of input. Pass 1 runs a deck at 27 C and sweeps from a start
-// condition to the point's own and from 26 C to the deck's temperature. Each
-// sweep point starts from the one before, and wrnodev writes the last as .ic
-// lines. Pass 2 runs the point at its temperature with those lines, and again
-// as .nodeset lines for the AC, noise and DC analyses, which ignore .ic.
+// the self-heating node, and at 27 C and -20 C some decks fail for a few mV
+// more or less of input. Pass 1 runs the deck at 27 C and sweeps from 26 C to
+// the deck's temperature. Each sweep point starts from the one before, and
+// wrnodev writes the last as .ic lines. Pass 2 runs the point at its
+// temperature with those lines, and again as .nodeset lines for the AC, noise
+// and DC analyses, which ignore .ic.
 struct StartPoint {
     std::string conditions;   // control lines: supplies and sources of the point
     std::string analyses;     // control lines after them
-    std::string source;       // source swept from start_value to its own value, or none
-    double      start_value = 0;
-    double      own_value   = 0;
 };
 
-// DC sweep of pass 1 with source (outer) and temperature (inner) from 26 C.
-// Temperatures are whole degrees, and each sweep's step divides its span.
-std::string continuation_sweep(double temperature, const StartPoint& point);
+// DC sweep of pass 1 from 26 C, in whole degrees and a step that divides the span
+std::string continuation_sweep(double temperature);
 
-// .ic lines that wrnodev wrote, as .nodeset lines
-std::string nodeset_lines(const std::string& initial_conditions);
+// .ic lines that wrnodev wrote at the end of a sweep to temperature, as
+// .nodeset lines
+std::string nodeset_lines(const std::string& written, double temperature);
 
 // Pass 1 for every point, then pass 2 for each point in its own run. The
 // decks are stem_T_start.sp and stem_T_k.sp. Returns the logs of pass 2.
