@@ -302,12 +302,15 @@ void test_parameter_set()
 // ----------------------------------------------------------------------------
 void test_continuation_sweep()
 {
-    check(continuation_sweep(110) == "dc temp 26 110 6\n", "continuation to 110 C in 6 K steps");
-    check(continuation_sweep(-20) == "dc temp 26 -20 -2\n", "continuation to -20 C in 2 K steps");
-    check(continuation_sweep(27) == "dc temp 26 27 1\n", "continuation to 27 C in one step");
-    check(continuation_sweep(31) == "dc temp 26 31 5\n", "continuation step divides the span");
-    throws([] { continuation_sweep(26); }, "a continuation of no span fails");
-    throws([] { continuation_sweep(109.5); }, "a temperature between whole degrees fails");
+    check(continuation_sweep(26, 110) == "dc temp 26 110 6\n", "continuation to 110 C in 6 K steps");
+    check(continuation_sweep(26, -20) == "dc temp 26 -20 -2\n", "continuation to -20 C in 2 K steps");
+    check(continuation_sweep(26, 27) == "dc temp 26 27 1\n", "continuation to 27 C in one step");
+    check(continuation_sweep(26, 31) == "dc temp 26 31 5\n", "continuation step divides the span");
+    check(continuation_sweep(25, 110) == "dc temp 25 110 5\n", "continuation from 25 C to 110 C");
+    check(continuation_sweep(23, -20) == "dc temp 23 -20 -1\n", "continuation of a prime span in 1 K steps");
+    throws([] { continuation_sweep(26, 26); }, "a continuation of no span fails");
+    throws([] { continuation_sweep(26, 109.5); }, "a temperature between whole degrees fails");
+    throws([] { continuation_sweep(25.5, 110); }, "a start between whole degrees fails");
 }
 
 void test_nodeset_lines()

@@ -12,6 +12,8 @@
 #include <numeric>
 #include <sstream>
 
+#include <sys/resource.h>
+
 namespace lane {
 
 // ----------------------------------------------------------------------------
@@ -449,8 +451,12 @@ LevelSweep read_level_sweep(const std::string& path)
 // ----------------------------------------------------------------------------
 namespace {
 
-const double start_temperature = 26;
-const int    largest_step      = 6;     // K
+// The first point of a sweep meets the same start as any operating point,
+// and at 27 C whether it converges turns on a few mV of input or a kelvin
+// (dc temp 27 28 1 failed where dc temp 26 27 1 converged). A start that
+// fails is tried again from the next temperature.
+const double start_temperatures[] = {26, 25, 24, 23};
+const int    largest_step         = 6;     // K
 
 // Largest whole step up to largest_step that divides the span, because a
 // step that does not divide it stops the sweep short.
@@ -461,16 +467,25 @@ int temperature_step(int span)
     return 1;
 }
 
+double children_cpu_seconds()
+{
+    struct rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec +
+           usage.ru_stime.tv_usec * 1e-6;
+}
+
 }  // namespace
 
-std::string continuation_sweep(double temperature)
+std::string continuation_sweep(double start, double temperature)
 {
     const double whole = std::round(temperature);
-    if (std::fabs(temperature - whole) > 1e-9 || std::fabs(whole - start_temperature) < 0.5)
-        throw MeasureError("continuation: the temperature must be whole degrees away from 26 C");
-    const int span = static_cast<int>(whole - start_temperature);
+    if (std::fabs(temperature - whole) > 1e-9 || std::fabs(start - std::round(start)) > 1e-9 ||
+        std::fabs(whole - start) < 0.5)
+        throw MeasureError("continuation: the temperatures must be whole degrees apart");
+    const int span = static_cast<int>(whole - std::round(start));
     const int step = temperature_step(std::abs(span)) * (span < 0 ? -1 : 1);
-    return "dc temp " + fmt(start_temperature) + " " + fmt(whole) + " " + std::to_string(step) + "\n";
+    return "dc temp " + fmt(start) + " " + fmt(whole) + " " + std::to_string(step) + "\n";
 }
 
 std::string nodeset_lines(const std::string& written, double temperature)
@@ -513,16 +528,34 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     const std::string name = base.substr(0, base.rfind(".sp"));
     double cpu = 0;
 
-    // pass 1: every point from 26 C, no file of an earlier run left behind
-    for (std::size_t k = 0; k < points.size(); ++k)
-        std::filesystem::remove(context.setup.run_dir + "/" + name + "_" + std::to_string(k) + ".ic");
-    std::ostringstream first;
-    first << circuit << temperature_card(27) << control_head();
-    for (std::size_t k = 0; k < points.size(); ++k)
-        first << points[k].conditions << continuation_sweep(temperature)
-              << "wrnodev " << name << "_" << k << ".ic\n";
-    first << control_tail();
-    cpu += run(context, name + "_start.sp", first.str()).cpu_seconds;
+    // pass 1: each point in its own run, no file of an earlier run left behind
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        std::string file = name + "_" + std::to_string(k);
+        std::filesystem::remove(context.setup.run_dir + "/" + file + ".ic");
+        for (std::size_t attempt = 0;; ++attempt) {
+            const double start = start_temperatures[attempt];
+            std::ostringstream first;
+            first << circuit << temperature_card(27) << control_head() << points[k].conditions
+                  << continuation_sweep(start, temperature) << "wrnodev " << file << ".ic\n"
+                  << control_tail();
+            const double before = children_cpu_seconds();
+            try {
+                run(context, file + "_start.sp", first.str());
+                cpu += children_cpu_seconds() - before;
+                break;
+            } catch (const MeasureError& error) {
+                // a failed run's time is not in the context yet
+                const double spent = children_cpu_seconds() - before;
+                cpu += spent;
+                context.cpu_seconds += spent;
+                std::filesystem::remove(context.setup.run_dir + "/" + file + ".ic");
+                if (attempt + 1 == std::size(start_temperatures)) throw;
+                std::string reason = error.what();
+                std::fprintf(stderr, "%s: no start from %g C (%s), trying %g C\n", file.c_str(), start,
+                             reason.substr(0, reason.find('\n')).c_str(), start_temperatures[attempt + 1]);
+            }
+        }
+    }
 
     // pass 2: each point alone, from its own state
     std::vector<std::string> logs;

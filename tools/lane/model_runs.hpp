@@ -143,25 +143,25 @@ ParameterSet parameter_set(const std::string& corner, const std::vector<DriftPoi
 // ngspice's VBIC starts each npn13G2 junction from the card's nominal
 // saturation current, so an operating point above about 65 C runs to NaN in
 // the self-heating node, and at 27 C and -20 C some decks fail for a few mV
-// more or less of input. Pass 1 runs the deck at 27 C and sweeps from 26 C to
-// the deck's temperature. Each sweep point starts from the one before, and
-// wrnodev writes the last as .ic lines. Pass 2 runs the point at its
-// temperature with those lines, and again as .nodeset lines for the AC, noise
-// and DC analyses, which ignore .ic.
+// more or less of input. Pass 1 runs the deck at 27 C and sweeps from a start
+// near 26 C to the deck's temperature. Each sweep point starts from the one
+// before, and wrnodev writes the last as .ic lines. Pass 2 runs the point at
+// its temperature with those lines, and again as .nodeset lines for the AC,
+// noise and DC analyses, which ignore .ic.
 struct StartPoint {
     std::string conditions;   // control lines: supplies and sources of the point
     std::string analyses;     // control lines after them
 };
 
-// DC sweep of pass 1 from 26 C, in whole degrees and a step that divides the span
-std::string continuation_sweep(double temperature);
+// DC sweep of pass 1, in whole degrees and a step that divides the span
+std::string continuation_sweep(double start, double temperature);
 
 // .ic lines that wrnodev wrote at the end of a sweep to temperature, as
 // .nodeset lines
 std::string nodeset_lines(const std::string& written, double temperature);
 
-// Pass 1 for every point, then pass 2 for each point in its own run. The
-// decks are stem_T_start.sp and stem_T_k.sp. Returns the logs of pass 2.
+// Pass 1 and pass 2 of each point, each in its own run (decks stem_T_k_start.sp
+// and stem_T_k.sp). Returns the logs of pass 2.
 std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
                                      double temperature, const std::vector<StartPoint>& points);
 
