@@ -48,6 +48,9 @@ struct Context {
     CellChoice cells;
     Options    options;
     double     cpu_seconds = 0;
+
+    // last start file that each deck's pass 1 wrote in this run, by deck stem
+    std::map<std::string, std::string> start_seeds;
 };
 
 void                          figure(const std::string& name, double value);

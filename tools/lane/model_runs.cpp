@@ -453,8 +453,10 @@ namespace {
 
 // The first point of a sweep meets the same start as any operating point,
 // and at 27 C whether it converges turns on a few mV of input or a kelvin
-// (dc temp 27 28 1 failed where dc temp 26 27 1 converged). A start that
-// fails is tried again from the next temperature.
+// (dc temp 27 28 1 failed where dc temp 26 27 1 converged). Once one point
+// of a deck has converged, the others start with its state as node sets, so
+// that Newton begins near a solution, and a start that fails is tried again
+// from the next temperature.
 const double start_temperatures[] = {26, 25, 24, 23};
 const int    largest_step         = 6;     // K
 
@@ -531,17 +533,24 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     // pass 1: each point in its own run, no file of an earlier run left behind
     for (std::size_t k = 0; k < points.size(); ++k) {
         std::string file = name + "_" + std::to_string(k);
-        std::filesystem::remove(context.setup.run_dir + "/" + file + ".ic");
+        for (const char* extension : {".ic", ".seed"})
+            std::filesystem::remove(context.setup.run_dir + "/" + file + extension);
         for (std::size_t attempt = 0;; ++attempt) {
             const double start = start_temperatures[attempt];
+            auto seed = context.start_seeds.find(stem);
             std::ostringstream first;
-            first << circuit << temperature_card(27) << control_head() << points[k].conditions
+            first << circuit;
+            if (seed != context.start_seeds.end()) first << ".include " << seed->second << "\n";
+            first << temperature_card(27) << control_head() << points[k].conditions
                   << continuation_sweep(start, temperature) << "wrnodev " << file << ".ic\n"
                   << control_tail();
             const double before = children_cpu_seconds();
             try {
                 run(context, file + "_start.sp", first.str());
                 cpu += children_cpu_seconds() - before;
+                write_text(context.setup.run_dir + "/" + file + ".seed",
+                           nodeset_lines(slurp(context.setup.run_dir + "/" + file + ".ic"), temperature));
+                context.start_seeds[stem] = file + ".seed";
                 break;
             } catch (const MeasureError& error) {
                 // a failed run's time is not in the context yet

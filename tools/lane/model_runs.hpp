@@ -161,7 +161,9 @@ std::string continuation_sweep(double start, double temperature);
 std::string nodeset_lines(const std::string& written, double temperature);
 
 // Pass 1 and pass 2 of each point, each in its own run (decks stem_T_k_start.sp
-// and stem_T_k.sp). Returns the logs of pass 2.
+// and stem_T_k.sp). Pass 1 starts from the deck's last converged state as node
+// sets where there is one, and one that fails is tried again from a lower
+// start temperature. Returns the logs of pass 2.
 std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
                                      double temperature, const std::vector<StartPoint>& points);
 
