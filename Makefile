@@ -197,9 +197,8 @@ reset-test:
 	grep -E '^reset_unknown_outputs = [0-9]+$$' $(LOGIC)/reset_test.out
 
 # The logic bench runs rx_core, Verilated as for the model, through its
-# cases on the tt parameter file. Until the block runs write
-# tests/cases/model_tt.txt (make model-params-tt) it reads the test input.
-LOGIC_PARAMETERS ?= tests/cases/model_tt_seed.txt
+# cases on the tt parameter file that the block runs write (make model-params-tt).
+LOGIC_PARAMETERS ?= tests/cases/model_tt.txt
 
 .PHONY: logic-bench logic-signoff
 
