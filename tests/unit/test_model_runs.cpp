@@ -297,6 +297,47 @@ void test_parameter_set()
            "parameter set with a drift point but no drift runs fails");
 }
 
+// ----------------------------------------------------------------------------
+// Start by continuation
+// ----------------------------------------------------------------------------
+void test_continuation_sweep()
+{
+    check(continuation_sweep(26, 110) == "dc temp 26 110 6\n", "continuation to 110 C in 6 K steps");
+    check(continuation_sweep(26, -20) == "dc temp 26 -20 -2\n", "continuation to -20 C in 2 K steps");
+    check(continuation_sweep(26, 27) == "dc temp 26 27 1\n", "continuation to 27 C in one step");
+    check(continuation_sweep(26, 31) == "dc temp 26 31 5\n", "continuation step divides the span");
+    check(continuation_sweep(25, 110) == "dc temp 25 110 5\n", "continuation from 25 C to 110 C");
+    check(continuation_sweep(23, -20) == "dc temp 23 -20 -1\n", "continuation of a prime span in 1 K steps");
+    throws([] { continuation_sweep(26, 26); }, "a continuation of no span fails");
+    throws([] { continuation_sweep(26, 109.5); }, "a temperature between whole degrees fails");
+    throws([] { continuation_sweep(25.5, 110); }, "a start between whole degrees fails");
+}
+
+void test_nodeset_lines()
+{
+    const std::string head = "* Intermediate Transient Solution\n"
+                             "* Circuit: test\n";
+    const std::string nodes = ".ic v(a) = 1\n"
+                              ".ic v(xs0.prp) = 2.33731\n";
+    const std::string written = head + "* Recorded at simulation time: 110\n" + nodes;
+    check(nodeset_lines(written, 110) == ".nodeset v(a) = 1\n.nodeset v(xs0.prp) = 2.33731\n",
+          "node voltages as node sets");
+    check(nodeset_lines(head + "* Recorded at simulation time: -20\n" + nodes, -20).size() > 0,
+          "node sets of a sweep to -20 C");
+
+    throws([&] { nodeset_lines(written, 104); }, "a sweep that ended short of its temperature fails");
+    throws([&] { nodeset_lines(head + "* Recorded at simulation time: 104\n" + nodes, 110); },
+           "a sweep that stopped a step short fails");
+    throws([&] { nodeset_lines(head + nodes, 110); }, "a file that does not say where it ended fails");
+    throws([&] { nodeset_lines(head + "* Recorded at simulation time: 110\n", 110); },
+           "a file without node voltages fails");
+    throws([] { nodeset_lines("", 110); }, "an empty file fails");
+    const std::string at = "* Recorded at simulation time: 110\n";
+    throws([&] { nodeset_lines(at + ".ic v(a) = nan\n", 110); }, "a node voltage of NaN fails");
+    throws([&] { nodeset_lines(at + ".ic v(a) = 1\n.ic v(b) = \n", 110); }, "a node voltage cut short fails");
+    throws([&] { nodeset_lines(at + ".ic v(a) = 1\nDC analysis\n", 110); }, "a stray line fails");
+}
+
 }  // namespace
 
 int main()
@@ -313,5 +354,7 @@ int main()
     test_temperature_runs();
     test_parameter_text();
     test_parameter_set();
+    test_continuation_sweep();
+    test_nodeset_lines();
     return unit::summary("");
 }
