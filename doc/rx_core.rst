@@ -237,10 +237,12 @@ than three times the DAC mismatch between slicers.
 
 A coarse gear multiplies X's steps by 4 and U's and L's by 2 until every loop has turned twice (or
 reached its window). Twelve pairs of windows in the fine gear follow, and LEVEL then checks the span
-and the order. A median of X that has not turned twice in the fine gear is still slewing and has found
-no level, which LEVEL treats as a span below the limit (cause 9). This is what happens when X sees a
-single level, as on a silent line, a constant symbol or a pattern that gives slicer X one level only,
-because every step is then all or nothing (+28 or -4 codes in the fine gear).
+and the order. A fine window in which every decision of X fell on one side (a ones count of 0 or 256,
+a step of +28 or -4 codes) has found no level. When the last fine window of the top or of the bottom
+median is such a window, LEVEL treats it as a span below the limit (cause 9). This is what happens
+when X sees a single level, as on a silent line, a constant symbol or a pattern that gives slicer X
+one level only. A median that is still settling slowly turns too seldom to be judged by its turns, so
+the verdict rests on the last window alone.
 
 When every decision falls on one side, a coarse step moves X's median by 112 codes. In the coarse gear
 a code may therefore lie up to 112 codes beyond its end before LEVEL fails with cause 8, so that an
@@ -306,8 +308,8 @@ state after POWER ends in FAIL at once.
        112 codes beyond it)
    * - 9
      - LEVEL
-     - top - bottom below 100 mV (63 codes), or a median of X that did not turn twice in the fine
-       gear
+     - top - bottom below 100 mV (63 codes), or a last fine window of the top or bottom median in
+       which every decision of X fell on one side
    * - 10
      - LEVEL
      - order U > M > L violated (compared relative to the trims)
@@ -556,3 +558,7 @@ The cases and their checks are listed below. Times are from the release of rst_n
    * - level_beyond_range
      - three times the pulse response, so that the outer levels lie beyond the threshold DACs,
        FAIL with cause 8 within 30 µs
+   * - swing_0p8 to swing_1p6
+     - a healthy link at 0.8, 1.15, 1.25, 1.4 and 1.6 times the pulse response, and at the nominal
+       pulse with the seed that a slowly settling median once failed, each reaches TRACK within
+       30 µs

@@ -618,7 +618,7 @@ module rx_core (
 
     logic        level_coarse;
     logic [3:0]  settle_pairs;
-    logic [1:0]  fine_turns_top, fine_turns_bottom;
+    logic        extreme_top;
     logic        falling_top, falling_bottom, falling_u, falling_l;
     logic [1:0]  turns_top, turns_bottom, turns_u, turns_l;
     logic        turned_enough;
@@ -799,8 +799,7 @@ module rx_core (
             level_side     <= 1'b0;
             level_coarse   <= 1'b1;
             settle_pairs   <= '0;
-            fine_turns_top    <= '0;
-            fine_turns_bottom <= '0;
+            extreme_top       <= 1'b0;
             falling_top    <= 1'b0;
             falling_bottom <= 1'b0;
             falling_u      <= 1'b0;
@@ -944,8 +943,7 @@ module rx_core (
                                 level_side     <= 1'b0;
                                 level_coarse   <= 1'b1;
                                 settle_pairs   <= '0;
-                                fine_turns_top    <= '0;
-                                fine_turns_bottom <= '0;
+                                extreme_top       <= 1'b0;
                                 falling_top    <= 1'b0;
                                 falling_bottom <= 1'b1;
                                 falling_u      <= 1'b0;
@@ -989,13 +987,13 @@ module rx_core (
                                 outer_pending <= 1'b1;
                                 level_side    <= ~level_side;
 
-                                // A median of X that has not turned twice in
-                                // the fine gear is still slewing and has found
-                                // no level, as when X sees one level only.
+                                // A fine window whose X decisions all fell on
+                                // one side (a step of -32 or +224 at the top,
+                                // -224 or +32 at the bottom) has found no level,
+                                // as when X sees one level only. A median that
+                                // settles slowly still turns too seldom to judge.
                                 if (!level_coarse && !level_side)
-                                    fine_turns_top <= count_turn(fine_turns_top, falling_top, 17'(x_step));
-                                if (!level_coarse && level_side)
-                                    fine_turns_bottom <= count_turn(fine_turns_bottom, falling_bottom, 17'(x_step));
+                                    extreme_top <= x_step == -12'sd32 || x_step == 12'sd224;
 
                                 // The coarse gear ends once every loop has
                                 // turned twice, then a fixed number of pairs
@@ -1005,7 +1003,7 @@ module rx_core (
                                 end else if (!level_coarse && level_side) begin
                                     settle_pairs <= settle_pairs + 4'd1;
                                     if (settle_pairs == 4'(SETTLE_PAIRS - 1)) begin
-                                        if (span_short || fine_turns_top < 2'd2 || fine_turns_bottom < 2'd2) begin
+                                        if (span_short || extreme_top || x_step == -12'sd224 || x_step == 12'sd32) begin
                                             seq_state <= FAIL;
                                             cause     <= CAUSE_LEVEL_SPAN;
                                         end else if (order_wrong) begin

@@ -165,6 +165,18 @@ double zero_code(const Condition& condition, int slicer)
 // ----------------------------------------------------------------------------
 // Cases
 // ----------------------------------------------------------------------------
+// A healthy link at another swing or seed must still train. The level
+// loop's verdict in LEVEL once failed links whose median settled slowly.
+void trains_at_swing(Case& c)
+{
+    c.start();
+    long words = c.run_to_end(2 * training_budget);
+    c.note(c.state_text() + " after " + microseconds(words) + " at pulse scale " +
+           std::to_string(c.parameters().nominal.pulse_scale));
+    c.expect(c.out().state == state_track, "reaches TRACK");
+    c.expect(words <= training_budget, "trains within the 30 us of the state budgets");
+}
+
 void train_tt(Case& c)
 {
     c.start();
@@ -487,6 +499,12 @@ std::vector<Entry> entries()
         {"term_tracking",           14, keep, term_tracking},
         {"level_beyond_range",      15, [](Parameters& p) { p.nominal.pulse_scale *= 3; },
          level_beyond_range},
+        {"swing_0p8",               16, [](Parameters& p) { p.nominal.pulse_scale *= 0.8; }, trains_at_swing},
+        {"swing_1p0_seed13",        13, keep, trains_at_swing},
+        {"swing_1p15",              17, [](Parameters& p) { p.nominal.pulse_scale *= 1.15; }, trains_at_swing},
+        {"swing_1p25",               1, [](Parameters& p) { p.nominal.pulse_scale *= 1.25; }, trains_at_swing},
+        {"swing_1p4",               18, [](Parameters& p) { p.nominal.pulse_scale *= 1.4; }, trains_at_swing},
+        {"swing_1p6",               19, [](Parameters& p) { p.nominal.pulse_scale *= 1.6; }, trains_at_swing},
     };
 }
 
