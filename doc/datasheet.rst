@@ -241,8 +241,8 @@ this datasheet.
    "th_dac", "th_dac_dc", "ff_wcs_hot", "1.484 uA, 1.47 LSB, 0.86 mA", "slow: 1.393 uA, 1.83 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
    "th_dac", "th_dac_dc", "ss_bcs_cold", "1.393 uA, 1.62 LSB, 0.81 mA", "cold: 1.391 uA, 1.63 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
    "slicer", "slicer_op, slicer_tran", "slow_cold", "Vbe 0.931 V, Vce 0.416 to 1.264 V, 4.75 mA, clock to output 14.1 ps", "cold: same decks", "Vbe 0.96 V, Vce 0.4 to 1.4 V (plan 2), 5 mA (plan 3), 20 ps (plan 5)", "pass"
-   "slicer", "slicer_op, slicer_tran", "fast_hot", "no operating point", "slow: no operating point in part of both decks", "as above", "fail"
-   "slicer", "slicer_op, slicer_tran", "ff_wcs_hot", "no operating point", "slow: no operating point in part of both decks", "as above", "fail"
+   "slicer", "slicer_op, slicer_tran", "fast_hot", "Vbe 0.766 V, Vce 0.461 to 1.117 V, 5.03 mA, 11.5 ps, 2 mV", "slow: 0.790 V, 0.441 to 1.136 V, 4.81 mA, 16.2 ps, 6 mV", "as above", "pass"
+   "slicer", "slicer_op, slicer_tran", "ff_wcs_hot", "Vbe 0.766 V, Vce 0.402 to 1.208 V, 4.99 mA, 12.6 ps, 2 mV", "slow: 0.790 V, 0.441 to 1.136 V, 4.81 mA, 16.2 ps, 6 mV", "as above", "pass"
    "slicer", "slicer_op, slicer_tran", "ss_bcs_cold", "Vbe 0.895 V, Vce 0.680 to 1.261 V, 4.79 mA, 13.4 ps", "cold: 0.931 V, 0.416 to 1.264 V, 14.1 ps", "as above", "pass"
    "clk_buf", "clk_buf_drive", "slow_cold", "354 mV single-ended, 10.0 mA", "cold: same deck", "level L, 0.25 V (section 3.1)", "pass"
    "clk_buf", "clk_buf_drive", "fast_hot", "315 mV, 10.7 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
@@ -283,13 +283,13 @@ this datasheet.
    "term_cal", "term_cal", "fast_hot_low_cm", "sign change 4 to 5, code 4 at 99.0 ohm with rcal anywhere in its band, 99.0 to 103.2 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
    "term_cal", "term_cal", "slow_low_cm", "sign change 11 to 12, code 11 at 100.3 ohm with rcal anywhere in its band, 100.0 to 102.4 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
    "term_cal", "term_cal", "ff_wcs_hot_low_cm", "sign change 10 to 11, code 10 at 97.7 ohm with rcal anywhere in its band, 97.7 to 103.8 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
-   "rx_term, cm_shifter, ctle", "rl", "slow_cold", "SDD11 -10.55 dB, code 8", "cold: -10.49 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_term, cm_shifter, ctle", "rl", "fast_hot", "-11.41 dB, code 3", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
-   "rx_term, cm_shifter, ctle", "rl", "ff_wcs_hot", "-10.66 dB, code 7", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
-   "rx_term, cm_shifter, ctle", "rl", "ss_bcs_cold", "-11.13 dB, code 2", "cold: -10.49 dB, code 7", "-10 dB (return_loss, schematic)", "pass"
-   "rx_term, cm_shifter, ctle", "rl", "fast_hot_low_cm", "-11.22 dB, code 4", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
-   "rx_term, cm_shifter, ctle", "rl", "slow_low_cm", "-10.24 dB, code 11", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
-   "rx_term, cm_shifter, ctle", "rl", "ff_wcs_hot_low_cm", "-10.59 dB, code 10", "slow: -10.45 dB, code 10", "-10 dB (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "slow_cold", "SDD11 -10.56 dB, code 9", "cold: -10.35 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot", "-11.04 dB, code 3", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ff_wcs_hot", "-10.40 dB, code 7", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ss_bcs_cold", "-10.99 dB, code 2", "cold: -10.35 dB, code 7", "-10 dB (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot_low_cm", "-11.22 dB, code 5", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "slow_low_cm", "-10.27 dB, code 12", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ff_wcs_hot_low_cm", "-10.60 dB, code 11", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
 
 The termination covers the band at every crossing. Over far ends of 0.3 to 1.5 V, code 0 stays at
 or above 106.2 ohm (ss_bcs_cold) and code 15 at or below 92.7 ohm (slow and slow_low_cm, at 0.7 V).
@@ -298,7 +298,8 @@ level, which it reaches with code 15 at a 1.5 V far end. cmp changes sign at eve
 every far end of the sweep. The nearest approach to the band edge is at slow_cold and cold with the
 far end at 0.5 V, where the search picks code 7 at 104.995 ohm. The return loss meets the
 specification's -10 dB row on the schematic at the code that the search picks, with the least
-margin at slow_low_cm (-10.24 dB at code 11).
+margin at slow_low_cm (-10.27 dB at code 12, rl on rx_frontend with the replica's common mode through
+a kit-device buffer, hand runs).
 
 At 110 C with a 0.3 V far end the bridge nodes sit near 0.18 V, and the comparator trips below
 zero bridge difference. cmp still reads high with the replica 0.5 % (slow_low_cm), 1.4 %
@@ -330,12 +331,12 @@ Shifter at 110 C with fast HBTs (cm_shifter).
    of the same crossing.
 
 Slicer at 110 C (slicer).
-   At fast_hot and ff_wcs_hot the operating point fails in slicer_tran, and slicer_op settles after
-   a failed first point at 1.6 mA with a Vce of 2.27 V, which is not a valid state. The HBT
-   self-heating model receives NaN during the search, as at the locked slow corner. With selft=0 on
-   the slicer's HBTs the same decks converge at fast_hot (5.03 mA, Vbe 0.769 V, Vce 0.464 to
-   1.119 V, clock to output 12.5 ps, 4 mV sensitivity), so the fault is in convergence rather than
-   in bias. That diagnostic drops self-heating and is no pass.
+   The slicer decks first found no operating point at fast_hot and ff_wcs_hot, as at the locked slow
+   corner, because the simulator starts every npn13G2 junction about 0.31 V high at 110 C (failure
+   log, section 7.18). slicer_op.sp and slicer_tran.sp now start by a temperature sweep from 26 C
+   in the same run, and both run at the hot crossings and at slow (the figures in the table, hand
+   runs with the legal neutralisation capacitors). The slow slicer needs 6 mV where the others need
+   2 mV, which stays in the pending list.
 
 Converter delay match at ss and low vdd (cml2cmos).
    The data delay alone spreads from 232 to 269 ps with the pattern at slow_cold, so the 45.5 ps is
@@ -512,16 +513,21 @@ rcal nominal).
 A code step moves the termination by 3.3 to 3.5 % where the code lands at fast, 3.8 % at slow,
 4.8 % at tt and up to 5.6 % at cold, and term_cal rounds to the nearer code (section 4.1). The
 off capacitance is 36.8 to 38.3 fF per side at code 0, over the plan's 25 fF for everything on the
-pad beyond pad and ESD. Return loss at the picked code is -11.03 dB at tt, -10.58 dB at slow,
--11.43 dB at fast and -10.44 dB at cold (benches/blocks/rl.sp by hand, schematic), against the
--10 dB row. The pmos gate rails carry capacitors from the centre tap, so they follow a
+pad beyond pad and ESD. Return loss at the picked code is -10.91 dB at tt, -10.44 dB at slow,
+-11.30 dB at fast and -10.35 dB at cold (rl on rx_frontend with its pad wiring, signoff sim runs,
+schematic), against the -10 dB row. The pmos gate rails carry capacitors from the centre tap, so they follow a
 common-mode step, and the worst lv pair reaches 1.270 V after a 0.3 ns step from 0.37 to 1.49 V at
 slow.
 
 The common-mode shifter uses Rs = 800 ohm per side bypassed by Cb = 0.8 pF, and sense resistors of
 52 kohm. The larger Rs keeps the largest shift current at 1.34 mA per side, so the source device and
 its supply switch stay small on the pad. The error amplifier uses four parallel npn13G2 per side with
-5 kohm of degeneration, and its loop gain is at least 250 over the corners (shift bench, schematic).
+5 kohm of degeneration, and its loop gain is at least 200 over the corners (201.5 at slow, shift
+bench with 20 mismatch samples, schematic). Its compensation is two 63 um MIM squares (12 pF),
+each inside the kit's area limit. The sg13_lv source cascodes sit in wells on their own sources,
+and an sg13_hv switch parks the cascode-gate sink with en low, so no sg13_lv terminal pair of the
+shifter exceeds 1.32 V (at most 1.305 V at fast, which the shift bench prints as
+lv_terminal_max_v).
 
 4.1 Termination calibration
 ---------------------------
@@ -634,11 +640,14 @@ The figures below come from the logic's own checks.
      - Result
      - Run
    * - Synthesis
-     - 13965 cells, no latch
+     - 15048 cells, no latch
      - ``make synth`` (Yosys with read_slang)
    * - Reset
      - 0 unknown outputs after reset
      - ``make reset-test`` (Icarus, all-unknown flops and eight random states)
+   * - Timing after synthesis
+     - +0.073 ns worst setup slack at 4 ns, slow Liberty, 5 % derate
+     - ``make timing`` (Yosys and ABC on the slow Liberty, OpenSTA)
    * - Logic bench
-     - 14 cases, 0 failed checks
-     - ``make logic-bench`` (Verilated rx_core in the link model, hand-made test parameters)
+     - 21 cases, 0 failed checks
+     - ``make logic-bench`` (Verilated rx_core in the link model, tests/cases/model_tt.txt from block runs at tt)

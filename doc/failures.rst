@@ -27,6 +27,10 @@ Each entry is a failure met while the design was built, with its cause and the f
    libraries from the wrong place. Hand runs set the kit variable to ihp-sg13g2, and the command
    benches write their own ``.spiceinit`` with absolute library paths.
 
+1.5 Define arguments read as vectors
+   In an ngspice define, an argument named like an existing vector (here b) reads the vector. The
+   arguments now carry names that no node has.
+
 2 Front end and bias
 ====================
 
@@ -92,6 +96,15 @@ Each entry is a failure met while the design was built, with its cause and the f
    cml2cmos accepts level H only, but cml_clkbuf drives level L. The clock converter hangs on the
    2 GHz divider's outputs instead.
 
+3.6 Dividers that a temperature sweep cannot carry
+   At slow the decks with CML dividers found no DC solution without their .ic, not even at 26 C,
+   so a temperature continuation could not start them. A chain of short transients from -20 C
+   ran, but it carried self-heating states from the cooler step and gave a clock current 1.5 mA
+   too high. With the divider levels taken from the corner's vcc, the held dividers converge
+   directly at 110 C, so div_toggle.sp, clk_chain.sp and deser_cml_chain.sp run without a
+   continuation. The decks had forced 2.5 V and 2.2 V at every corner, 125 mV above vcc at slow
+   and cold.
+
 4 Slicer and threshold DAC
 ==========================
 
@@ -129,6 +142,26 @@ Each entry is a failure met while the design was built, with its cause and the f
    ``<`` and ``>`` in a ``let`` are taken as redirections, ``compose`` reads ``-256 -129`` as a
    subtraction, and each analysis opens a new plot. The benches use ``lt`` and ``gt``, bracket negative
    values and keep search variables in the const plot.
+
+4.8 Neutralisation capacitors under the MIM rules
+   The slave's 0.8 um neutralisation MIMs broke MIM.a (width at least 1.14 um) and MIM.f (area at
+   least 1.30 um2), and the master's 1.14 um MIMs broke MIM.f, since a 1.14 um square is 1.2996
+   um2. The hysteresis at tt fell steadily as the slave's capacitors grew (3.4 mV at 1.1 fF, 0.8
+   mV at 3.6 fF), so 1.5 um squares (3.6 fF) were kept, with clock to output unchanged at about
+   12 ps. The master's capacitors are 1.145 um squares.
+
+4.9 Threshold deck without a summary
+   slicer_threshold.sp used sum(), which ngspice 45 does not have, so it printed empty figures
+   and exited with status 0. It now sums as count times mean and ends with an error status on a
+   failed operating point, sweep or measure.
+
+4.10 Slicer timing deck with a fresh start per amplitude
+   slicer_tran.sp swept once per input amplitude, which meant 14 fresh operating points a run,
+   and one failed at each hot crossed corner. Bit 0 now sits at zero input, so one temperature
+   sweep serves every amplitude, and the deck writes one expanded deck per amplitude before any
+   of them is loaded, because a reset reloads the last deck read. Its temperature sweep steps by
+   a sixteenth of the span, which binary arithmetic holds exactly. A tenth of the span stopped
+   one point short.
 
 5 Deserialiser
 ==============
@@ -188,6 +221,32 @@ Each entry is a failure met while the design was built, with its cause and the f
    The error amplifier's input pair had a Vce of 0.38 V at cold. The cascode bias was raised to
    0.86 vcc.
 
+6.8 Compensation capacitor over the MIM area limit
+   The shifter's compensation was one 89 um MIM square (7921 um2), over MIM.g's 5625 um2 per
+   device. It is now two 63 um squares in parallel, and make unit checks every cap_cmim of the
+   circuits against MIM.a, MIM.f and MIM.g.
+
+6.9 Shifter cascodes over the sg13_lv limit
+   With their wells on vs, the source cascodes saw 1.80 V gate to well at fast and 1.45 V drain
+   to well with signal, against the 1.32 V rule for sg13_lv. Each now sits in its own well on its
+   source. The worst sg13_lv pair of the shifter is then the source device's gate drive, 1.305 V
+   at fast (shift bench, 20 samples).
+
+6.10 Cascode-gate sink with the shifter disabled
+   With en low, the parked cascode-gate line pulled the sink's drain through its resistor to a
+   1.5 V far end, 1.50 V above the lv sink's source and bulk at fast. An hv switch driven by the
+   enable level shifter now sits above the sink, and the worst lv pair with en low is 1.308 V
+   (hand run at fast).
+
+6.11 Replica common mode in the return-loss bench
+   The term_cal replica draws about 75 uA from its centre-tap input, which no high-value divider
+   on the pads can carry. A buffer whose pmos output device could not turn off, a 120 uA pull-up
+   that ran short at slow (output 187 mV low), a mirror at L = 1 um with 7.5 mV of offset that
+   flipped the slow code, and divider arms of 400 kohm that added 0.2 dB through the rhigh
+   substrate capacitance were each met. The bench now has 40 kohm rhigh arms, a 240 uA pull-up,
+   an nmos sink and a 16/4 um mirror, holds the replica within 3 mV of the pads at every corner,
+   and voids its figure beyond 10 mV.
+
 5.5 CMOS second level sampling on the data change
    The CMOS dividers first toggled on the same edge on which the demultiplexer outputs changed, and
    with nearly equal delays the second level sampled 31 ps from a data change. The dividers now toggle
@@ -209,6 +268,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 5.9 Error lines from failed measures
    Failing ``meas`` calls print error lines, which void a sign-off run. The benches measure only where
    a crossing is known to exist.
+
+5.10 Decoder testbench at cold
+   therm_dec_tb.sp finds no operating point at cold, and the temperature continuation cannot
+   help, because its first point at 26 C on the wcs card fails as well (in the t1 follower). The
+   deck stays without an operating point at cold, and deser_cml_chain.sp, which holds the
+   decoder, runs there.
 
 7 Lane
 ======
@@ -371,46 +436,39 @@ Each entry is a failure met while the design was built, with its cause and the f
    now expects. A span rule that holds for a dead input needs the loops to settle first; it is not
    built.
 
-7.18 Slicer start at 110 C
-   The operating point of a slicer deck at slow fails in its start, not in one part. Direct Newton
-   fails for a single diode-connected npn13G2 (a VBIC card with a thermal node) at 72 C and above,
-   with self-heating on or off and at any bias current from 1 uA to 0.3 mA, while the gmin ladder
-   solves it at once. The simulator seems to start each junction at a critical voltage computed from
-   the saturation current at the nominal temperature, so at 110 C the first iterate carries amperes
-   (a reading of the simulator's source, not a measurement). Source stepping fails at its first,
-   zero-supply solve for the same reason, which leaves dynamic gmin stepping as the only route. On
-   the way the node shunt starves the bias line (about 50 gate nodes at 0.03 V, every MOS tail
-   off) and drives 0.15 to 0.3 mA through the off latch pairs, whose loop gain then exceeds one.
-   The latch and load temperatures jump between branches near a shunt of 5e-5 S and the stepping
-   stalls. In slicer_op.sp at slow the two conditions with the clock high fail and the two with
-   the clock low converge. With self-heating off in every HBT (a diagnostic only) all eight
-   conditions converge at slow. Removing the bench loads or pulls, raising the latch bleeds from 4
-   to 40 uA, and node sets taken from the 27 C operating point of the same deck only move which
-   conditions fail. A differential resistor small enough to remove the bistable state along the
-   gmin path (about 870 ohm) would cut the slave swing from 0.3 to 0.18 V, so it was not made. No
-   circuit change was kept, and the slow corner stays in the pending list.
+7.18 Block decks at 110 C
+   No block deck with powered npn13G2 latches found an operating point at 110 C, so the lane
+   bench stopped at slow in its slicer DAC deck and bench model stopped at its 110 C drift
+   points. The cause is the simulator's start, not the circuit. ngspice's VBIC model starts every
+   junction at a critical voltage computed from the card's nominal saturation current, and at 110
+   C the true saturation current is about 1.2e4 times larger, so each junction starts 0.31 V
+   high. The first Newton iterate then carries hundreds of amperes and the self-heating node runs
+   to NaN, so direct Newton, source stepping (whose zero-supply solve starts the same way) and
+   the transient operating point fail. The earlier reading of this section, a latch state met on
+   the way of gmin stepping, described what followed the bad start. The block decks of the lane
+   and model benches now start in two passes. Pass 1 runs the deck at 27 C, sweeps the
+   temperature from 26 C to the deck's own so that every point starts from the one before, and
+   writes the last point with wrnodev. Pass 2 runs at the deck's temperature and reads those node
+   voltages as .ic lines, and again as .nodeset lines for the AC, noise and DC analyses, which
+   ignore .ic. Each drift point has its own two passes, because the supplies step between points.
+   The lane bench then ran to its end at slow and bench model at slow, cold and tt (sign-off runs
+   of the lane and model benches, schematic). slicer_op.sp and slicer_tran.sp start the same way
+   in one ngspice run, and run at slow and at the hot crossed corners.
 
-7.19 Slicer DAC deck at 95 % supply and at fast
-   At 95 % supply the DAC deck read thresholds about 35 mV off because its input jumped 100 ps after
-   the code switch, while the DAC at that supply takes about 200 ps to settle, so the jump crossed
-   the still-moving threshold twice (at -25 and +82 mV on slicer U at 27 C). The input now waits
-   0.5 ns after the switch, and thresholds are read only inside the two ramp windows. The supply
-   steps had also reached only the two supply sources, so every part written in vdd or vcc stayed
-   at nominal (the bench clock's common mode sat at 2.2 V with vcc at 2.375 V, which put the clock
-   buffer's bases above its supply). The steps now set the parameters themselves with alterparam
-   and reset. With the trained termination code, the term_cal sense sweep lost its operating point
-   at -20 C at count 10, and a 10 Gohm shunt on every node of that deck mended it. Once the lane
-   took its block runs from the link model, its DAC deck stopped with a vanishing step 0.12 to
-   0.13 ns into the run, at fast with trapezoidal and at cold with Gear integration, each time in
-   the held clock buffer's input pair. The printed nodes showed a disturbance at the buffer's
-   emitter-follower outputs growing tenfold with every 10 ps step from 1e-9 V, so the deck's own
-   10 ps maximum step, five times that of the other block decks, made a fast mode of the followers
-   and their slicer load numerically unstable. At the block decks' 2 ps the deck runs at fast and
-   cold with either method. The operating point of the same deck at tt and -20 C with nominal
-   supplies still fails (the same start as section 7.18, reported at the bias replica), while the
-   95 % and 105 % points of that run converge. With the clock buffer replaced by held sources
-   through 50 ohm, the tt point at -20 C ran but the tt point at 27 C lost its step, so that variant
-   was not kept. The tt parameter file from block runs is not written yet.
+7.19 Block deck starts at 27 C and -20 C
+   The first operating point of a slicer group deck is fragile at any temperature. At tt the
+   slicer-delay deck converged with its input common mode at 2.06604 V (the lane's own) and at
+   2.060 V, but failed at 2.06601 V and 2.070 V, and a sweep from 27 C failed where one from 26 C
+   converged. In bench model the DAC point at -20 C failed from 26 C and from 25 C. Each point
+   after a deck's first now starts with that deck's last converged state as node sets, and a
+   start that still fails is tried again from 25, 24 and 23 C. With this every drift point ran at
+   slow, cold and tt. At 95 % supply the DAC deck had read thresholds about 35 mV off because its
+   input jumped 100 ps after the code switch while the DAC takes about 200 ps to settle there.
+   The input now waits 0.5 ns and the thresholds are read inside the two ramp windows only. The
+   supply steps set the parameters vdd and vcc themselves with alterparam and reset, so that
+   every part written in them follows. The DAC deck runs at the block decks' 2 ps maximum step,
+   because its own 10 ps step made a fast mode of the clock buffer's followers and their slicer
+   load numerically unstable.
 
 7.20 Termination range over the far-end common mode
    With rsil main arms alone, the untrimmed termination spanned 98 to 207 ohm over process and
@@ -442,3 +500,59 @@ Each entry is a failure met while the design was built, with its cause and the f
    neutralisation capacitors, brought its Vbe at cold from 0.988 to 0.933 V, but slicer_threshold.sp
    then lost its operating point at tt from code -128 on, so it was not applied. Both misses stay in
    the pending list (hbt_oppoint).
+
+7.23 Offset residual that could not fail
+   The offset deck bisected the residual over plus and minus 8 mV and read a trip point outside
+   that range as 7.875 mV, so a copy with the trim code moved by 12 codes (about 19 mV) passed.
+   The search now steps out from zero to the DAC's full scale of 409.6 mV, then bisects to 0.2
+   mV, and a trip point at either end or a trim code at either end voids the run. make unit runs
+   the deck on copies with a planted input offset of 20 mV (read 20.8 mV) and of 500 mV (no
+   figure, error status).
+
+7.24 Offset deck start under mismatch
+   ngspice solves the first two points of a DC sweep afresh, and a fresh operating point of the
+   offset deck fails in a few percent of mismatch draws, each start temperature failing other
+   samples (five of 20 at tt from a direct start at 27 C, one from 26 C, four from 0 C, one from
+   -20 C). A temperature sweep from -50 C with a 1 Mohm shunt and a gmin of 1e-10 in the sweep
+   alone ran all 80 sample-corners. The deck's own shunt and gmin are set back before pass 2. A
+   100 kohm shunt collapsed the bias line, and the slicer then started in a state that it kept
+   for the whole run, so it was not kept.
+
+7.25 Trim at slow and cold
+   With each trim code held three clock cycles, 7 samples at slow and 9 at cold ended their trim
+   at code -129 with residuals of 178 to 211 mV, because the slicer had not followed the first
+   large code steps. Each code is now held five cycles, and the worst residuals are 5.5 mV at
+   slow and 6.7 mV at cold.
+
+7.26 HBT figures read before thermal steady state
+   lane_op read the junctions 0.5 to 1.0 ns after the deserialiser's supply ramp, about a fifth
+   of the card's thermal time constant. The lane bench now saves every HBT from 25.6 to 27.5 ns
+   of its own transient. Read there, the decoder cascode at cold sits at Vce 0.466 V instead of
+   0.288 V, and the worst devices at cold are the 8 GHz buffer followers (Vbe 0.978 V), the
+   shifter amplifier (Vce 0.324 V) and the 2 GHz demultiplexer track devices (Vce 0.383 V). When
+   a transient aborts, ngspice prints each meas as 0 at time 0, so the report rejects any extreme
+   whose instant lies outside its window.
+
+8 Logic
+=======
+
+8.1 Level loop arithmetic in one word clock
+   The outer thresholds, M and X were computed from the medians in a single clock (mid, outer,
+   the multiplication by 683, trim, saturation and the dead-band compare), about 14 ns of logic
+   against the 4 ns word clock. The stock flow missed timing by 9.18 ns at slow and added 6,376
+   repair buffers. The arithmetic now runs over word clocks inside the uncounted words. X and M
+   step as running sums, U and L pass through a carry-save stage and reach their ports three
+   clocks after a step, and the time-out and density decisions are precomputed. make timing gives
+   +0.073 ns at 4 ns on the slow Liberty after synthesis, and the trained codes did not move.
+
+8.2 LEVEL's verdict on a line with one level
+   On a silent line, a constant symbol or an alternating pattern, slicer X sees one level and each
+   step of its loop is all or nothing. LEVEL judged the span on medians still slewing from a coarse
+   jump, so the cause depended on timing (9 or 13 for a silent line, 12 or 8 for a constant symbol).
+   LEVEL first counted a median that had not turned twice in the fine gear as no level. That failed
+   healthy links whose bottom median crept by a fraction of a code a window and so turned only once
+   (seed 13 at the nominal swing, and every seed tried from 1.10 to 1.25 times the swing, Verilated
+   rx_core on the tt parameter file). The verdict now rests on the last fine window of each median:
+   a window whose decisions all fell on one side has found no level, which gives cause 9. The logic
+   bench trains healthy links at five swings from 0.8 to 1.6 times the pulse and at that seed. In
+   the coarse gear a code may pass its end by one coarse step (112 codes) before cause 8.

@@ -83,8 +83,8 @@ XRcg   vcg    e0     vss   rppd w=0.5u l=8.5u   ; 4.5 kohm
 XMcgp  vcg    pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 100 uA
 * With en low, XMpk3 parks vcg at inp and XRcg takes e0 there too, up to
 * 1.5 V. The hv switch keeps that off the lv sink, whose drain saw 1.50 V.
-XMcgh  e0     offb   cgd   vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on at Vgs 2 V, 30 mV at 200 uA
-XMcgn  cgd    ibias  cgsw  vss sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 200 uA
+XMcgh  e0     offb   cgd   vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on at Vgs 2 V, drops 62 to 147 mV over the corners
+XMcgn  cgd    ibias  cgsw  vss sg13_lv_nmos w=4u l=0.5u m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 148 to 159 uA with XMcgh above it
 XMcgs  cgsw   en     vss   vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMpk3  vcg    off    inp   vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.2u pd=2.2u
 

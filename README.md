@@ -42,28 +42,28 @@ stated. Each names the run that made it.
 | Lane deck CPU | 2261 s for 27.5 ns at tt, 10841 time points, 4.85 Newton iterations each; 2383 s for the whole command with its block runs and training; 2895 s (deck) and 3018 s (command) at fast, 2818 s and 2940 s at cold | same run |
 | Slicer DAC step | 1.571 mV per code at tt, 1.464 mV at fast, 1.570 mV at cold | lane bench in `signoff run`, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
-| Return loss, 10 MHz to 8 GHz, code from the term_cal search | -11.03 dB at tt, -10.58 dB at slow, -11.43 dB at fast, -10.44 dB at cold | `signoff run signoff/estiq.toml` (rl) |
-| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 16.1 mV tt, 13.2 mV slow, 15.9 mV fast, 22.3 mV cold | `signoff run signoff/estiq.toml` (shift) |
-| Slicer residual offset after trim | 4.25 mV worst of 15 samples, hysteresis 3.25 to 4.75 mV; 5 of 20 samples find no operating point | `signoff sim signoff/estiq.toml offset --corner tt --samples 20` |
-| CTLE DC gain, peaking at 8 GHz (code 3) | -1.64 dB, 7.1 dB | `benches/blocks/ctle_ac.sp` |
+| Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.91 dB at tt (code 6), -10.44 dB at slow (11), -11.30 dB at fast (2), -10.35 dB at cold (7) | `signoff sim signoff/estiq.toml rl` at each corner (schematic) |
+| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 15.9 mV tt, 13.1 mV slow, 15.5 mV fast, 21.8 mV cold; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.305 and 1.141 V | `signoff sim signoff/estiq.toml shift --samples 20` at each corner (schematic) |
+| Slicer residual offset after trim, worst of 20 mismatch samples | 4.6 mV tt, 5.5 mV slow, 6.1 mV fast, 6.7 mV cold, every sample run; hysteresis 0 to 3.0 mV at tt and 6.0 to 9.6 mV at slow | `signoff sim signoff/estiq.toml offset --samples 20` at each corner (schematic) |
+| CTLE DC gain, peaking at 8 GHz (codes 0 to 3) | -1.64 dB; 4.60, 5.95, 7.19, 8.12 dB | `benches/blocks/ctle_ac.sp` |
 | CTLE input pair, largest Vbe at cold behind the channel | 0.945 V (limit 0.96 V) | `benches/blocks/ctle_channel.sp` at cold |
-| Slicer clock to output | 12.9 ps | `benches/blocks/slicer_tran.sp` |
-| First divider toggle with buffer and load, slow | 23.4 ps of the 24 ps budget | `benches/blocks/div_toggle.sp` at slow |
+| Slicer clock to output, sensitivity | 11.95 ps, 2 mV at tt; 16.2 ps, 6 mV at slow | `benches/blocks/slicer_tran.sp` at tt and slow |
+| First divider toggle with buffer and load, levels from vcc | 23.46 ps of the 24 ps budget at slow, 20.16 ps at cold | `benches/blocks/div_toggle.sp` at slow and cold |
 | CMOS first-level margin, slow | 131 ps | `benches/blocks/cmos_window.sp` |
 | Word lines change after the capture edge, four corners | 2.17 to 2.38 ns | `benches/blocks/cmos_deser8.sp` |
 | Termination picked by the term_cal search, rcal nominal | 98.0 ohm tt (code 6), 96.3 ohm slow (11), 99.4 ohm fast (2), 101.3 ohm cold (7); 96.0 to 102.1 ohm over far ends 0.3 to 1.5 V and rcal within 1 % | `benches/blocks/term_cal.sp` at four corners by hand |
-| rx_core synthesis | 13965 cells, no latch | `make synth` |
+| rx_core synthesis | 15048 cells, no latch | `make synth` |
+| rx_core setup slack at 4 ns after synthesis, slow Liberty, 5 % derate | +0.073 ns | `make timing` (no placement or wiring) |
 | rx_core reset test | 0 unknown outputs after reset, from all-unknown flops and eight random states | `make reset-test` |
-| Logic bench | 14 cases, 0 failed checks, on a hand-made test parameter file | `make logic-bench` |
+| Logic bench | 21 cases, 0 failed checks, on the tt parameter file from block runs | `make logic-bench` |
 
-The logic bench closes rx_core's loops around the link model on `tests/cases/model_tt_seed.txt`, a
-test input with made-up round values, so its training times and codes are no product figures. Bench
-`model` (`make model-bench` at each corner in the sign-off run) writes the parameter file from block
-runs over -20, 27 and 110 C and the stepped supplies and runs the model's drift run on it, but its
-slicer DAC deck finds no operating point at one drift temperature at each corner (failure log,
-sections 7.18 and 7.19), so the drift rows, `training_time` and the tt parameter file for the logic
-bench (`make model-params-tt`) are still open. The training times in the table come from the lane's
-own model runs at the corner's nominal condition, with no drift.
+The logic bench closes rx_core's loops around the link model on `tests/cases/model_tt.txt`, which
+`make model-params-tt` writes from the block runs at tt over -20, 27 and 110 C and the stepped
+supplies (schematic). Bench `model` (`make model-bench` at each corner in the sign-off run) writes
+the same parameter file at its own corner and runs training and the model's drift run on it. Above
+about 65 C no npn13G2 deck finds an operating point by itself in this ngspice, so every block deck
+of the lane and model benches starts by a temperature sweep from 26 C in a first pass (failure log,
+section 7.18).
 
 The front end alone, with copies of the slicer preamp as its load, gives the eye below at the slicer
 inputs (`make deck DECK=benches/blocks/frontend_eye.sp CORNER=tt`, schematic, 184 symbols after
