@@ -18,29 +18,35 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
 ## Results
 
 The whole transistor lane carries PRBS7 PAM4 at 16 GBd from the bench transmitter through the
-channel and pads to the 250 MHz outputs at tt, fast and cold without a symbol error, on the codes
-that rx_core finds. At each corner the lane bench first runs the block decks that the link model
+channel and pads to the 250 MHz outputs at tt, slow, fast and cold without a symbol error, on the
+codes that rx_core finds. At each corner the lane bench first runs the block decks that the link model
 needs at that corner's own condition (the term_cal replica's sense, the front-end pulses, the slicer
 DAC and sampling instant), trains the Verilated rx_core on the model, and then runs the transistor
 deck with the termination, threshold codes and clock phase that rx_core found and the peaking code
 that the host writes from the block runs. Every block of the data path is transistors, and the
-figures are from the schematic (no layout exists yet). The lane figures below come from the lane
-bench inside `signoff run signoff/estiq.toml` on a clean clone (27.5 simulated ns, 256 symbols
-compared at each corner, a 3 ps maximum step), with the corners running side by side. A run of 256
-symbols proves no low error rate. At slow the lane bench stops at its slicer DAC deck, which finds no
-operating point at 110 C (failure log, sections 7.18 and 7.19). The whole `.ci/run` took 54 minutes
-of wall time and 195 CPU minutes on 8 cores. The block figures come from block benches at tt unless
+figures are from the schematic (no layout exists yet). The lane and model figures below come from
+`signoff run signoff/estiq.toml` inside `.ci/run` on a clean clone of commit 179434d (27.5 simulated
+ns, 256 symbols compared at each corner, a 3 ps maximum step), with the corners running side by side.
+A run of 256 symbols proves no low error rate. That whole `.ci/run` took 92 minutes of wall time on 8
+cores. It ended in SIGNOFF FAIL only because the pending list still held the drift_threshold row,
+which it showed met at every corner, and the row was then removed. The commits after it change the
+level loop's verdict in LEVEL (design review, section 10, P1), the tt parameter file of the logic
+bench and the documents, and were checked by the logic bench, the reset test, synthesis and the
+timing check, not by a second sign-off run. The block figures come from block benches at tt unless
 stated. Each names the run that made it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, fast and cold; monitor slicer 0 errors on the symbols off its own level | lane bench in `signoff run` |
-| Worst eye at the slicer inputs | 111.8 mV, 0.67 UI at tt (lower 111.8, middle 112.4, upper 113.8 mV); 114.6 mV, 0.64 UI at fast; 124.2 mV, 0.66 UI at cold | same run |
-| Energy, all four supplies | 304.1 mW, 9.50 pJ/bit at tt | same run |
-| Link model against the lane, worst-eye height | 6.45 % at tt (model 119.0 mV), 0.71 % at fast (115.4 mV), 5.72 % at cold (117.1 mV) | same run, model on the lane's own block runs |
-| Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at fast; codes U, M, L, X 100, -1, -104, -154 at tt | same run, Verilated rx_core on the model |
-| Lane deck CPU | 2261 s for 27.5 ns at tt, 10841 time points, 4.85 Newton iterations each; 2383 s for the whole command with its block runs and training; 2895 s (deck) and 3018 s (command) at fast, 2818 s and 2940 s at cold | same run |
-| Slicer DAC step | 1.571 mV per code at tt, 1.464 mV at fast, 1.570 mV at cold | lane bench in `signoff run`, DAC deck of its block runs (schematic) |
+| Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, slow, fast and cold; monitor slicer 0 errors on the symbols off its own level | lane bench in `signoff run` |
+| Worst eye at the slicer inputs | 112.1 mV, 0.67 UI at tt (lower 112.3, middle 112.1, upper 114.5 mV); 115.0 mV, 0.63 UI at slow; 115.3 mV, 0.64 UI at fast; 124.2 mV, 0.66 UI at cold | same run |
+| Energy, all four supplies | 304.2 mW, 9.51 pJ/bit at tt (268.0 mW at slow, 341.7 mW at fast, 265.5 mW at cold) | same run |
+| Link model against the lane, worst-eye height | 6.91 % at tt (model 119.9 mV), 13.94 % at slow (99.0 mV), 1.30 % at fast (116.8 mV), 5.50 % at cold (117.4 mV) | same run, model on the lane's own block runs |
+| Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at slow and fast; codes U, M, L, X 100, -1, -103, -154 at tt | same run, Verilated rx_core on the model |
+| Model drift run: worst threshold distance from its eye centre, symbol errors | 7.63 mV at tt, 6.76 mV at slow, 4.06 mV at fast, 4.94 mV at cold; 0 errors in 6.7 to 9.9 million symbols at each | bench `model` in the same run, model on block runs at -20, 27 and 110 C and the stepped supplies |
+| Estimated symbol error ratio, log10 | -167.7 at tt, -68.8 at slow, -231.8 at fast, -185.4 at cold, an estimate from the statistical eye at the noise of the CTLE and preamp (1.63 mV rms at tt) and 0.3 ps rms clock jitter | same run, model |
+| HBT junctions over 25.6 to 27.5 ns of the lane | largest Vbe 0.927 V at tt, 0.874 V at slow, 0.948 V at fast, 0.978 V at cold (8 GHz buffer followers); smallest Vce 0.324 V at tt, 0.214 V at slow, 0.397 V at fast, 0.324 V at cold; largest Vce 1.344 to 1.367 V | lane bench in the same run |
+| Lane CPU | deck 3112 s for 27.5 ns at tt (10842 time points, 4.75 Newton iterations each), command 3939 s with its block runs and training; 2803 and 3753 s at slow, 4025 and 4733 s at fast, 3963 and 4301 s at cold, on a fully loaded machine | same run |
+| Slicer DAC step | 1.571 mV per code at tt, 1.679 mV at slow | lane bench in the same run, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.91 dB at tt (code 6), -10.44 dB at slow (11), -11.30 dB at fast (2), -10.35 dB at cold (7) | `signoff sim signoff/estiq.toml rl` at each corner (schematic) |
 | CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 15.9 mV tt, 13.1 mV slow, 15.5 mV fast, 21.8 mV cold; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.305 and 1.141 V | `signoff sim signoff/estiq.toml shift --samples 20` at each corner (schematic) |
