@@ -238,7 +238,7 @@ lint:
 # and on a report it cannot read.
 TIMING_LIBERTY ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 TIMING_NETLIST := $(LOGIC)/rx_core_slow.v
-TIMING_KEEP    := $(foreach cell,sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2,-dont_use $(cell))
+TIMING_DONT_USE := $(foreach cell,sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2,-dont_use $(cell))
 
 timing:
 	mkdir -p $(LOGIC)
@@ -246,7 +246,7 @@ timing:
 	printf 'set_driving_cell sg13g2_buf_4\nset_load 6.0\n' > $(LOGIC)/abc.constr
 	yosys -q -l $(LOGIC)/timing_synth.log -p "read_slang $(LOGIC_RTL); synth -top rx_core -flatten; \
 	    dfflibmap -liberty $(TIMING_LIBERTY) -dont_use sg13g2_dfrbp_2; opt; \
-	    abc -D 4000 -liberty $(TIMING_LIBERTY) -constr $(LOGIC)/abc.constr $(TIMING_KEEP); \
+	    abc -D 4000 -liberty $(TIMING_LIBERTY) -constr $(LOGIC)/abc.constr $(TIMING_DONT_USE); \
 	    opt_clean -purge; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	    setundef -zero; opt_clean -purge; select -assert-none $(LATCHES); \
 	    tee -q -o $(LOGIC)/timing_stat.txt stat -liberty $(TIMING_LIBERTY); \
