@@ -400,7 +400,20 @@ signoff: tools
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-check: unit lint synth timing signoff pending
+# The sign-off leaves cores idle once its short benches end, so the unit
+# tests, lint, synthesis and timing run beside it. Everything either side
+# builds is built first, so that the two never write the same file.
+check:
+	@mkdir -p build
+	$(MAKE) --no-print-directory -j$(shell nproc) tools tests $(BIN)/logic_bench
+	@status=0; \
+	$(MAKE) --no-print-directory unit lint synth timing > build/check_local.log 2>&1 & local=$$!; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait $$local || { status=1; echo "unit, lint, synth or timing failed"; }; \
+	echo "Unit tests, lint, synthesis and timing (build/check_local.log):"; \
+	cat build/check_local.log; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build
