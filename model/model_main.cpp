@@ -12,7 +12,6 @@
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
-#include <random>
 #include <string>
 
 using namespace model;
@@ -32,7 +31,8 @@ struct Options {
     int         pipeline_words = deserialiser_words;
     int         phase_steps    = 64;
     double      target_ratio   = 1e-12;
-    double      dac_mismatch   = 0;     // sigma of the per-slicer DAC gain draw, %
+    GainDraw    gain_draw;              // seed 0 leaves the gains as read
+    bool        gain_sigma_set = false;
     int         peaking        = -1;    // written to the peaking register after reset, -1 leaves it
     bool        drift          = true;
     bool        trace          = false;
@@ -42,7 +42,8 @@ void usage()
 {
     std::cerr << "usage: model --parameters FILE [--core rtl|stub] [--seed N] [--sweep-us T]\n"
                  "             [--settle-us T] [--training-limit-us T] [--pipeline-words N]\n"
-                 "             [--dac-mismatch PCT] [--peaking CODE] [--no-drift] [--trace]\n";
+                 "             [--gain-seed N --gain-sigma PCT] [--peaking CODE] [--no-drift]\n"
+                 "             [--trace]\n";
 }
 
 bool parse_options(int argc, char** argv, Options& options)
@@ -63,6 +64,19 @@ bool parse_options(int argc, char** argv, Options& options)
 
         if (key == "--parameters")              options.parameters = text;
         else if (key == "--core")               options.core = text;
+        else if (key == "--gain-seed" || key == "--gain-sigma") {
+            try {
+                if (key == "--gain-seed") {
+                    options.gain_draw.seed = parse_gain_seed(text);
+                } else {
+                    options.gain_draw.sigma = parse_gain_sigma(text);
+                    options.gain_sigma_set  = true;
+                }
+            } catch (const ParameterError& error) {
+                std::cerr << "model: " << key << ": " << error.what() << "\n";
+                return false;
+            }
+        }
         else if (!numeric) {
             std::cerr << "model: bad value '" << text << "' for " << key << "\n";
             return false;
@@ -72,7 +86,6 @@ bool parse_options(int argc, char** argv, Options& options)
         else if (key == "--settle-us" && value >= 0)         options.settle_us = value;
         else if (key == "--training-limit-us" && value > 0)  options.training_limit = value;
         else if (key == "--pipeline-words" && value >= 1)    options.pipeline_words = static_cast<int>(value);
-        else if (key == "--dac-mismatch" && value >= 0)      options.dac_mismatch = value;
         else if (key == "--peaking" && value >= 0 && value <= 3 && value == std::floor(value))
             options.peaking = static_cast<int>(value);
         else {
@@ -83,6 +96,10 @@ bool parse_options(int argc, char** argv, Options& options)
     }
     if (options.parameters.empty()) {
         std::cerr << "model: --parameters is needed\n";
+        return false;
+    }
+    if ((options.gain_draw.seed > 0) != options.gain_sigma_set) {
+        std::cerr << "model: --gain-seed and --gain-sigma go together\n";
         return false;
     }
     if (options.core != "rtl" && options.core != "stub") {
@@ -117,28 +134,24 @@ int main(int argc, char** argv)
         if (options.drift && !parameters.has_drift())
             throw ParameterError(options.parameters + ": no drift table for the drift run (--no-drift trains alone)");
 
-        // DAC gain mismatch, one draw per slicer kept through the drift run
-        std::array<double, slicer_count> draw{1, 1, 1, 1};
-        if (options.dac_mismatch > 0) {
-            std::mt19937_64 random(options.seed + 1000);
-            std::normal_distribution<double> gauss(0.0, options.dac_mismatch / 100);
-            for (double& factor : draw) factor = 1 + gauss(random);
-            for (int s = 0; s < slicer_count; ++s) {
-                parameters.nominal.gain[s] *= draw[s];
-                for (Condition& condition : parameters.drift) condition.gain[s] *= draw[s];
-            }
+        // DAC gain mismatch, one factor per slicer kept through the drift run
+        PerSlicer factors{1, 1, 1, 1};
+        if (options.gain_draw.seed > 0) {
+            factors = gain_factors(options.gain_draw);
+            apply_gain_factors(parameters, factors);
         }
 
         figure("parameters", options.parameters + " (" + parameters.generator + ")");
         figure("corner", parameters.corner);
         figure("noise_mv_rms", parameters.noise, 3);
         figure("jitter_ps_rms", parameters.jitter, 3);
-        if (options.dac_mismatch > 0) {
-            figure("dac_mismatch_pct", options.dac_mismatch, 2);
-            figure("dac_draw_upper", draw[upper], 4);
-            figure("dac_draw_middle", draw[middle], 4);
-            figure("dac_draw_lower", draw[lower], 4);
-            figure("dac_draw_monitor", draw[monitor], 4);
+        if (options.gain_draw.seed > 0) {
+            figure("gain_seed", options.gain_draw.seed, 0);
+            figure("gain_sigma_pct", 100 * options.gain_draw.sigma, 3);
+            figure("gain_factor_upper", factors[upper], 5);
+            figure("gain_factor_middle", factors[middle], 5);
+            figure("gain_factor_lower", factors[lower], 5);
+            figure("gain_factor_monitor", factors[monitor], 5);
         }
 
         // rx_core and the bench clock phase
@@ -214,8 +227,14 @@ int main(int argc, char** argv)
         figure("code_lower", codes[lower], 0);
         figure("code_monitor", codes[monitor], 0);
 
-        // eyes at the trained point
+        // trained thresholds against their eye centres, signed
         const Channel& channel = slice.link().channel(trained.peaking);
+        auto centres = channel.centres();
+        figure("threshold_error_lower_mv", threshold(nominal, lower, codes[lower]) - centres[0], 2);
+        figure("threshold_error_middle_mv", threshold(nominal, middle, codes[middle]) - centres[1], 2);
+        figure("threshold_error_upper_mv", threshold(nominal, upper, codes[upper]) - centres[2], 2);
+
+        // eyes at the trained point
         auto prbs = prbs_heights(channel);
         figure("eye_lower_mv", prbs[0], 2);
         figure("eye_middle_mv", prbs[1], 2);

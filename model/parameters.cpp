@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <random>
 #include <set>
 #include <sstream>
 
@@ -351,6 +352,59 @@ Condition Parameters::at(double temperature, double vdd, double vcc) const
     }
     for (int c = 0; c < term_codes; ++c) result.term_sense[c] = mix(a.term_sense[c], b.term_sense[c]);
     return result;
+}
+
+// ----------------------------------------------------------------------------
+// DAC gain mismatch draw
+// ----------------------------------------------------------------------------
+PerSlicer gain_factors(const GainDraw& draw)
+{
+    if (draw.seed < 1) throw ParameterError("gain draw: the seed must be 1 or more");
+    if (!(draw.sigma >= 0 && draw.sigma <= gain_sigma_limit / 100))
+        throw ParameterError("gain draw: sigma outside 0 to 10 %");
+
+    std::mt19937_64 random(draw.seed);
+    auto uniform = [&random] { return static_cast<double>(random() >> 11) * 0x1.0p-53; };
+    PerSlicer factors{};
+    for (double& factor : factors) {
+        double u1 = 1.0 - uniform();   // (0, 1], so the logarithm stays finite
+        double u2 = uniform();
+        double g  = std::sqrt(-2 * std::log(u1)) * std::cos(2 * M_PI * u2);
+        factor    = 1 + draw.sigma * g;
+        if (factor <= 0) throw ParameterError("gain draw: a factor is not positive");
+    }
+    return factors;
+}
+
+void apply_gain_factors(Parameters& parameters, const PerSlicer& factors)
+{
+    for (int s = 0; s < slicer_count; ++s) {
+        parameters.nominal.gain[s] *= factors[s];
+        for (Condition& condition : parameters.drift) condition.gain[s] *= factors[s];
+    }
+}
+
+unsigned parse_gain_seed(const std::string& text)
+{
+    std::size_t used = 0;
+    bool digits = !text.empty() &&
+                  std::all_of(text.begin(), text.end(), [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+    unsigned long value = 0;
+    if (digits && text.size() <= 9) value = std::stoul(text, &used);
+    if (!digits || used != text.size() || value < 1)
+        throw ParameterError("gain seed '" + text + "' is not a whole number from 1 to 999999999");
+    return static_cast<unsigned>(value);
+}
+
+double parse_gain_sigma(const std::string& text)
+{
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || errno != 0 || end == text.c_str() || *end != '\0' || !std::isfinite(value) ||
+        value < 0 || value > gain_sigma_limit)
+        throw ParameterError("gain sigma '" + text + "' is not a number of % from 0 to 10");
+    return value / 100;
 }
 
 }  // namespace model

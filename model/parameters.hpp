@@ -129,4 +129,26 @@ struct Parameters {
 Parameters parse_parameters(const std::string& text, const std::string& origin);
 Parameters read_parameters(const std::string& path);
 
+// ----------------------------------------------------------------------------
+// DAC gain mismatch draw
+// ----------------------------------------------------------------------------
+// Each slicer's gain is multiplied by 1 + sigma * g at every condition. The
+// deviates g come in the order U, M, L, X from std::mt19937_64 seeded with
+// the seed, one Box-Muller pair of 53-bit uniforms each (cosine branch), so
+// a seed gives the same factors with every standard library.
+struct GainDraw {
+    unsigned seed  = 0;   // 1 or more
+    double   sigma = 0;   // relative
+};
+
+constexpr double gain_sigma_limit = 10;   // %, keeps every factor positive
+
+PerSlicer gain_factors(const GainDraw& draw);
+void      apply_gain_factors(Parameters& parameters, const PerSlicer& factors);
+
+// Option values: a whole number from 1, and a sigma in % from 0 to
+// gain_sigma_limit. Anything else throws ParameterError.
+unsigned parse_gain_seed(const std::string& text);
+double   parse_gain_sigma(const std::string& text);
+
 }  // namespace model

@@ -134,6 +134,75 @@ void test_parameters(const std::string& cases)
 }
 
 // ----------------------------------------------------------------------------
+// DAC gain mismatch draw
+// ----------------------------------------------------------------------------
+void test_gain_draw(const std::string& cases)
+{
+    using unit::throws;
+
+    // reproducible by seed
+    PerSlicer first = gain_factors({7, 0.03});
+    check(first == gain_factors({7, 0.03}), "a seed draws the same factors again");
+    check(first != gain_factors({8, 0.03}), "another seed draws other factors");
+    PerSlicer pinned = gain_factors({1, 0.0162});
+    near(pinned[upper], 1.005686078464498, 1e-12, "seed 1 at 1.62 %, factor of U");
+    near(pinned[middle], 1.017592307550176, 1e-12, "seed 1 at 1.62 %, factor of M");
+    near(pinned[lower], 1.012784858172990, 1e-12, "seed 1 at 1.62 %, factor of L");
+    near(pinned[monitor], 1.016313124570748, 1e-12, "seed 1 at 1.62 %, factor of X");
+
+    // sigma 0 keeps the gains as read
+    Parameters read = read_parameters(cases + "/model_tt_seed.txt");
+    PerSlicer unity = gain_factors({5, 0});
+    check(unity == PerSlicer{1, 1, 1, 1}, "sigma 0 draws unit factors");
+    Parameters kept = read;
+    apply_gain_factors(kept, unity);
+    bool same = kept.nominal.gain == read.nominal.gain && kept.drift.size() == read.drift.size();
+    for (std::size_t i = 0; same && i < kept.drift.size(); ++i) same = kept.drift[i].gain == read.drift[i].gain;
+    check(same, "sigma 0 leaves every condition's gains as read");
+
+    // one factor per slicer at every condition
+    Parameters drawn = read;
+    const PerSlicer factors = {1.01, 0.99, 1.02, 0.98};
+    apply_gain_factors(drawn, factors);
+    bool scaled = true;
+    for (std::size_t i = 0; i < drawn.drift.size(); ++i)
+        for (int s = 0; s < slicer_count; ++s)
+            scaled = scaled && std::fabs(drawn.drift[i].gain[s] - factors[s] * read.drift[i].gain[s]) < 1e-12;
+    check(scaled, "every drift condition scaled by the slicer's own factor");
+    near(drawn.nominal.gain[middle], 1.02 * 0.99, 1e-12, "nominal gain of M scaled");
+    near(drawn.at(68.5, 1.2, 2.5).gain[lower], 1.02 * read.at(68.5, 1.2, 2.5).gain[lower], 1e-12,
+         "interpolated gain scaled");
+    near(threshold(drawn.nominal, upper, 100) - drawn.nominal.offset[upper],
+         1.01 * (threshold(read.nominal, upper, 100) - read.nominal.offset[upper]), 1e-9,
+         "drawn gain scales the DAC span, not the offset");
+
+    // spread over many seeds
+    double sum = 0, squares = 0;
+    int count = 0;
+    for (unsigned seed = 1; seed <= 4000; ++seed)
+        for (double factor : gain_factors({seed, 0.02})) {
+            sum += factor - 1;
+            squares += (factor - 1) * (factor - 1);
+            ++count;
+        }
+    double mean  = sum / count;
+    double sigma = std::sqrt(squares / count - mean * mean);
+    near(mean, 0, 0.001, "draws centred on the nominal gain");
+    near(sigma, 0.02, 0.0008, "draws spread by the sigma");
+
+    // option values
+    check(parse_gain_seed("20") == 20, "seed 20 read");
+    near(parse_gain_sigma("1.62"), 0.0162, 1e-15, "sigma read in %");
+    near(parse_gain_sigma("0"), 0, 0, "sigma 0 read");
+    for (std::string text : {"", "0", "-3", "2.5", "7x", "x7", " 7", "1e3", "9999999999"})
+        throws<ParameterError>([&] { parse_gain_seed(text); }, "rejects gain seed '" + text + "'");
+    for (std::string text : {"", "-1", "1.5%", "abc", "nan", "inf", "10.5", "1,5"})
+        throws<ParameterError>([&] { parse_gain_sigma(text); }, "rejects gain sigma '" + text + "'");
+    throws<ParameterError>([] { gain_factors({0, 0.01}); }, "rejects a draw without a seed");
+    throws<ParameterError>([] { gain_factors({1, 0.2}); }, "rejects a sigma over 10 %");
+}
+
+// ----------------------------------------------------------------------------
 // Pulse with a known ISI sum
 // ----------------------------------------------------------------------------
 void test_pulse()
@@ -390,6 +459,7 @@ int main(int argc, char** argv)
 
     try {
         test_parameters(cases);
+        test_gain_draw(cases);
         test_pulse();
         test_worst();
         test_dac();
