@@ -166,6 +166,25 @@ model-seed: $(BIN)/model
 	$(BIN)/model --parameters $(MODEL_CASE) --core stub
 	$(BIN)/model --parameters $(MODEL_CASE)
 
+# The model with training and its drift run on the tt parameter file over 20
+# DAC gain draws. The sigma is that of one slicer's step with its own DAC
+# reference device (1.62 %, th_dac and degeneration resistor, kit mismatch
+# models at tt, 20 seeds), taken as independent per slicer although the four
+# DACs share rx_bias's reference. A draw over a specification row is a listed
+# miss; only a draw that cannot run fails the target.
+MISMATCH_CASE  := tests/cases/model_tt.txt
+MISMATCH_SIGMA := 1.62
+MISMATCH_RUN   ?= build/model_mismatch
+
+.PHONY: model-mismatch
+
+$(BIN)/model_mismatch: model/mismatch_main.cpp model/parameters.cpp model/parameters.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/mismatch_main.cpp model/parameters.cpp
+
+model-mismatch: $(BIN)/model $(BIN)/model_mismatch
+	$(BIN)/model_mismatch --model $(BIN)/model --parameters $(MISMATCH_CASE) \
+	    --limits signoff/estiq.limits.toml --gain-sigma $(MISMATCH_SIGMA) --draws 20 --run-dir $(MISMATCH_RUN)
+
 # ----------------------------------------------------------------------------
 # Model parameters
 # ----------------------------------------------------------------------------
