@@ -182,16 +182,23 @@ double threshold(const Condition& condition, int slicer, int code)
     return condition.offset[slicer] + condition.gain[slicer] * condition.step[slicer] * code;
 }
 
+std::array<double, 3> threshold_errors(const Condition& condition, const Channel& channel,
+                                       const std::array<int, slicer_count>& codes)
+{
+    auto centres = channel.centres();
+    std::array<double, 3> errors{};
+    for (int e = 0; e < 3; ++e) {
+        int s     = eye_slicers[e];
+        errors[e] = std::fabs(threshold(condition, s, codes[s]) - centres[e]);
+    }
+    return errors;
+}
+
 double threshold_error(const Condition& condition, const Channel& channel,
                        const std::array<int, slicer_count>& codes)
 {
-    auto centres = channel.centres();
-    double worst = 0;
-    for (int e = 0; e < 3; ++e) {
-        int s = eye_slicers[e];
-        worst = std::max(worst, std::fabs(threshold(condition, s, codes[s]) - centres[e]));
-    }
-    return worst;
+    auto errors = threshold_errors(condition, channel, codes);
+    return *std::max_element(errors.begin(), errors.end());
 }
 
 // ----------------------------------------------------------------------------

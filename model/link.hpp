@@ -109,7 +109,10 @@ int      dac_code(unsigned port);
 // Slicer threshold at the slicer input, mV
 double threshold(const Condition& condition, int slicer, int code);
 
-// Largest distance of the U, M and L thresholds from their eye centres, mV
+// Distances of the L, M and U thresholds from their eye centres, and the
+// largest of them, mV
+std::array<double, 3> threshold_errors(const Condition& condition, const Channel& channel,
+                                       const std::array<int, slicer_count>& codes);
 double threshold_error(const Condition& condition, const Channel& channel,
                        const std::array<int, slicer_count>& codes);
 

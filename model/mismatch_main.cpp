@@ -229,7 +229,9 @@ Draw run_draw(const Options& options, unsigned seed, const Limits& limits)
                         ": " + trim(slurp(errors)));
 
     for (const char* name : {"threshold_error_upper_mv", "threshold_error_middle_mv", "threshold_error_lower_mv",
-                             "training_us", "drift_threshold_error_mv", "drift_symbol_errors"})
+                             "training_us", "drift_threshold_error_mv", "drift_threshold_error_upper_mv",
+                             "drift_threshold_error_middle_mv", "drift_threshold_error_lower_mv",
+                             "drift_symbol_errors"})
         draw.number(name, output);
     if (draw.number("training_us", output) > limits.training)
         draw.misses.push_back("training_us " + draw.figures["training_us"] + " over " +
@@ -249,20 +251,27 @@ std::string cell(const Draw& draw, const std::string& name, const char* pattern)
     return format(pattern, std::strtod(draw.figures.at(name).c_str(), nullptr));
 }
 
+// Trained errors are signed, drift errors the largest distance of each
+// slicer over the drift run.
 void print_header()
 {
-    std::printf("\n%4s %7s %7s %7s %7s %8s %8s %8s %8s %8s %6s  %s\n", "draw", "gain U", "gain M", "gain L",
-                "gain X", "U mV", "M mV", "L mV", "train us", "drift mV", "errors", "result");
+    std::printf("\n%4s  %-31s  %-20s  %8s  %-27s  %6s  %s\n", "", "gain factor", "trained error (mV)", "",
+                "drift error (mV)", "drift", "");
+    std::printf("%4s  %7s %7s %7s %7s  %6s %6s %6s  %8s  %6s %6s %6s %6s  %6s  %s\n", "draw", "U", "M", "L", "X",
+                "U", "M", "L", "train us", "U", "M", "L", "worst", "errors", "result");
 }
 
 void print_row(const Draw& draw)
 {
-    std::printf("%4u %7s %7s %7s %7s %8s %8s %8s %8s %8s %6s  %s\n", draw.seed,
+    std::printf("%4u  %7s %7s %7s %7s  %6s %6s %6s  %8s  %6s %6s %6s %6s  %6s  %s\n", draw.seed,
                 cell(draw, "gain_factor_upper", "%.4f").c_str(), cell(draw, "gain_factor_middle", "%.4f").c_str(),
                 cell(draw, "gain_factor_lower", "%.4f").c_str(), cell(draw, "gain_factor_monitor", "%.4f").c_str(),
                 cell(draw, "threshold_error_upper_mv", "%.2f").c_str(),
                 cell(draw, "threshold_error_middle_mv", "%.2f").c_str(),
                 cell(draw, "threshold_error_lower_mv", "%.2f").c_str(), cell(draw, "training_us", "%.3f").c_str(),
+                cell(draw, "drift_threshold_error_upper_mv", "%.2f").c_str(),
+                cell(draw, "drift_threshold_error_middle_mv", "%.2f").c_str(),
+                cell(draw, "drift_threshold_error_lower_mv", "%.2f").c_str(),
                 cell(draw, "drift_threshold_error_mv", "%.2f").c_str(), cell(draw, "drift_symbol_errors", "%.0f").c_str(),
                 draw.misses.empty() ? "met" : "miss");
     std::fflush(stdout);
@@ -315,7 +324,9 @@ int main(int argc, char** argv)
     };
     const std::vector<std::pair<std::string, bool>> columns = {
         {"threshold_error_upper_mv", true}, {"threshold_error_middle_mv", true}, {"threshold_error_lower_mv", true},
-        {"training_us", false},             {"drift_threshold_error_mv", false}, {"drift_symbol_errors", false}};
+        {"training_us", false},             {"drift_threshold_error_upper_mv", false},
+        {"drift_threshold_error_middle_mv", false}, {"drift_threshold_error_lower_mv", false},
+        {"drift_threshold_error_mv", false}, {"drift_symbol_errors", false}};
     for (const auto& [name, magnitude] : columns) {
         auto value = worst(name, magnitude);
         if (value) std::printf("worst_%s = %.3f\n", name.c_str(), *value);

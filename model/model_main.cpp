@@ -300,6 +300,9 @@ int main(int argc, char** argv)
         figure("drift_us", slice.symbols / word_symbols * word_period_us, 1);
         figure("drift_symbols", static_cast<double>(slice.symbols), 0);
         figure("drift_threshold_error_mv", slice.worst_threshold_error, 2);
+        figure("drift_threshold_error_lower_mv", slice.worst_threshold_errors[0], 2);
+        figure("drift_threshold_error_middle_mv", slice.worst_threshold_errors[1], 2);
+        figure("drift_threshold_error_upper_mv", slice.worst_threshold_errors[2], 2);
         figure("drift_symbol_errors", static_cast<double>(slice.symbol_errors), 0);
         if (!tracking) {
             CoreOutputs out = core->outputs();

@@ -51,7 +51,9 @@ void Slice::step()
 
         std::array<int, slicer_count> live{};
         for (int s = 0; s < slicer_count; ++s) live[s] = dac_code(controls.ports[s]);
-        last_threshold_error  = threshold_error(link_.condition(), link_.channel(out.peaking), live);
+        auto errors = threshold_errors(link_.condition(), link_.channel(out.peaking), live);
+        for (int e = 0; e < 3; ++e) worst_threshold_errors[e] = std::max(worst_threshold_errors[e], errors[e]);
+        last_threshold_error  = *std::max_element(errors.begin(), errors.end());
         worst_threshold_error = std::max(worst_threshold_error, last_threshold_error);
     }
 

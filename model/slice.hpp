@@ -41,6 +41,7 @@ public:
     long   symbol_errors         = 0;
     double worst_threshold_error = 0;   // mV
     double last_threshold_error  = 0;   // mV
+    std::array<double, 3> worst_threshold_errors{};   // mV, eyes lower, middle, upper
 
     // One word clock of the link and rx_core
     void step();

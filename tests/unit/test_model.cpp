@@ -287,6 +287,11 @@ void test_worst()
     near(threshold_error(c, channel, codes), 5, 1e-9, "upper slicer is the worse");
     codes = {100, -4, -100, 0};
     near(threshold_error(c, channel, codes), 4, 1e-9, "middle slicer is the worse");
+    codes = {100 + 2, 1, -100 - 3, 0};
+    auto errors = threshold_errors(c, channel, codes);
+    near(errors[0], 3, 1e-9, "error of L against the lower eye");
+    near(errors[1], 1, 1e-9, "error of M against the middle eye");
+    near(errors[2], 2, 1e-9, "error of U against the upper eye");
 }
 
 // ----------------------------------------------------------------------------
