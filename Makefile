@@ -167,13 +167,15 @@ model-seed: $(BIN)/model
 	$(BIN)/model --parameters $(MODEL_CASE)
 
 # The model with training and its drift run on the tt parameter file over 20
-# DAC gain draws. The sigma is that of one slicer's DAC step with its own
-# reference device, 1.62 % (schematic hand run of th_dac and the preamp's
-# degeneration resistor on the kit's mismatch models at tt, seeds 1 to 20).
-# It is drawn independently for each slicer, although the four DACs share
-# rx_bias's reference and differ among themselves by 0.71 %. A draw over a
-# specification row is a listed miss, and only a draw that cannot run fails
-# the target. The 20 draws take about 450 CPU-s, so they stay out of unit.
+# DAC gain draws. The sigma, 1.62 %, is that of one slicer's DAC step with its
+# own reference device (schematic hand runs at tt on the kit's mismatch
+# models, seeds 1 to 20, of th_dac with the preamp's degeneration resistor;
+# the whole slicer's static threshold gives 1.41 % on the 18 seeds that find
+# an operating point). It is drawn independently for each slicer, although
+# the four DACs share rx_bias's reference and differ among themselves by
+# 0.71 %. A draw over a specification row is a listed miss, and only a draw
+# that cannot run fails the target. The 20 draws take about 450 CPU-s, so
+# they stay out of unit.
 MISMATCH_CASE  := tests/cases/model_tt.txt
 MISMATCH_SIGMA := 1.62
 MISMATCH_RUN   ?= build/model_mismatch
