@@ -180,7 +180,28 @@ MISMATCH_CASE  := tests/cases/model_tt.txt
 MISMATCH_SIGMA := 1.62
 MISMATCH_RUN   ?= build/model_mismatch
 
-.PHONY: model-mismatch
+.PHONY: model-mismatch dac-gain-sigma
+
+# The sigma above, a sample sigma: benches/blocks/th_dac_mismatch.sp at seeds 1 to 20, each
+# slicer's step in mV (step current times its degeneration resistor).
+TEMP_tt_mismatch := 27
+DAC_SEEDS        := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+
+dac-gain-sigma:
+	mkdir -p build/hand/dac_gain
+	for seed in $(DAC_SEEDS); do \
+	  sed -e "s/^\.option seed=1$$/.option seed=$$seed/" benches/blocks/th_dac_mismatch.sp \
+	      > build/hand/dac_gain/th_dac_mismatch_$$seed.sp || exit 1; \
+	  $(MAKE) --no-print-directory deck DECK=build/hand/dac_gain/th_dac_mismatch_$$seed.sp CORNER=tt_mismatch \
+	      HAND=build/hand/dac_gain/run_$$seed > build/hand/dac_gain/run_$$seed.log 2>&1 || exit 1; \
+	  grep -c '^step_ua_[0-3] = ' build/hand/dac_gain/run_$$seed.log | grep -qx 4 || exit 1; \
+	  grep -c '^re_ohm_[0-3] = ' build/hand/dac_gain/run_$$seed.log | grep -qx 4 || exit 1; \
+	  grep -h '^step_ua_[0-3] = \|^re_ohm_[0-3] = ' build/hand/dac_gain/run_$$seed.log; \
+	done | awk -F' = ' '/^step_ua/ {i = substr($$1, 9); u[i] = $$2} \
+	    /^re_ohm_3/ {for (k = 0; k < 4; k++) {v = u[k] * 1e-3 * r[k]; if (k == 3) v = u[3] * 1e-3 * $$2; \
+	    n++; sum += v; sq += v * v}} /^re_ohm_[0-2]/ {r[substr($$1, 8)] = $$2} \
+	    END {if (n != 80) {print "dac-gain-sigma: " n " slicers of 80" > "/dev/stderr"; exit 1} \
+	    m = sum / n; printf "slicers %d, step %.4f mV per code, sigma %.2f %%\n", n, m, 100 * sqrt((sq - n * m * m) / (n - 1)) / m}'
 
 $(BIN)/model_mismatch: model/mismatch_main.cpp model/parameters.cpp model/parameters.hpp | $(BIN)
 	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/mismatch_main.cpp model/parameters.cpp
