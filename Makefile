@@ -168,10 +168,10 @@ model-seed: $(BIN)/model
 
 # The model with training and its drift run on the tt parameter file over 20
 # DAC gain draws. The sigma, 1.62 %, is that of one slicer's DAC step with its
-# own reference device (schematic hand runs at tt on the kit's mismatch
-# models, seeds 1 to 20, of th_dac with the preamp's degeneration resistor;
-# the whole slicer's static threshold gives 1.41 % on the 18 seeds that find
-# an operating point). It is drawn independently for each slicer, although
+# own reference device (make dac-gain-sigma: th_dac with the preamp's
+# degeneration resistor at tt on the kit's mismatch models, seeds 1 to 20,
+# schematic; the whole slicer's static threshold gave 1.41 % in hand runs on
+# the 18 seeds that found an operating point). It is drawn independently for each slicer, although
 # the four DACs share rx_bias's reference and differ among themselves by
 # 0.71 %. A draw over a specification row is a listed miss, and only a draw
 # that cannot run fails the target. The 20 draws take about 450 CPU-s, so
@@ -445,16 +445,16 @@ signoff: tools
 	done; exit $$status
 
 # The sign-off leaves cores idle once its short benches end, so the unit
-# tests, lint, synthesis and timing run beside it. Everything either side
+# tests, lint, synthesis, timing and the model's mismatch run go beside it. Everything either side
 # builds is built first, so that the two never write the same file.
 check:
 	@mkdir -p build
-	$(MAKE) --no-print-directory -j$(shell nproc) tools tests $(BIN)/logic_bench
+	$(MAKE) --no-print-directory -j$(shell nproc) tools tests $(BIN)/logic_bench $(BIN)/model_mismatch
 	@status=0; \
-	$(MAKE) --no-print-directory unit lint synth timing > build/check_local.log 2>&1 & local=$$!; \
+	$(MAKE) --no-print-directory unit lint synth timing model-mismatch > build/check_local.log 2>&1 & local=$$!; \
 	$(MAKE) --no-print-directory signoff || status=1; \
-	wait $$local || { status=1; echo "unit, lint, synth or timing failed"; }; \
-	echo "Unit tests, lint, synthesis and timing (build/check_local.log):"; \
+	wait $$local || { status=1; echo "unit, lint, synth, timing or model-mismatch failed"; }; \
+	echo "Unit tests, lint, synthesis, timing and model-mismatch (build/check_local.log):"; \
 	cat build/check_local.log; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
