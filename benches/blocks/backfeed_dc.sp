@@ -23,6 +23,7 @@ backfeed_dc testbench, vcc into vccd with the deserialiser unpowered
 .include ../../circuits/rx_lane.sp
 .include ../parts/bench_bias.sp
 .include ../parts/tx_driver.sp
+.include ../parts/clk_source.sp
 
 * vccd held at vccdset through rvccd: 1 mohm holds it, 1 Gohm leaves it open
 .param vccdset = 0
@@ -46,16 +47,13 @@ Ven     en      0       {vdd}
 Vcal    cal     0       0
 
 * ----------------------------------------------------------------------------
-* static stimulus, symbol +1 and the 16 GHz clock held with cinp low
+* stimulus, symbol +1 held and the 16 GHz clock
 * ----------------------------------------------------------------------------
 .subckt tx_pattern level vss
 vlevel  level   vss     1
 .ends tx_pattern
 Xtx     padp    padn    0       tx_driver
-Vckp    sckp    0       {vcc-0.6}
-Vckn    sckn    0       {vcc}
-Rckp    sckp    cinp    50
-Rckn    sckn    cinn    50
+Xck     cinp    cinn    0       clk_source
 
 * termination code 8 (Gray 1100), no peaking, every DAC code 0
 Vr0     r0      0       0
@@ -130,55 +128,54 @@ if abs($runtemp - 26) < 1.5
   let sweepstep = $runtemp - 26
   set sweeppoints = 2
 end
-
-* Every crossing from vcc into vccd ends at an HBT base. The base current of
-* one device of each kind stands for that crossing.
-save all
-save @q.xlane.xdec.xq1p.qnpn13g2[ib] @q.xlane.xdec.xq1n.qnpn13g2[ib]
-save @q.xlane.xdec.xqu1.qnpn13g2[ib] @q.xlane.xdec.xqu2.qnpn13g2[ib]
-save @q.xlane.xmon.xqat1.qnpn13g2[ib] @q.xlane.xmon.xqat2.qnpn13g2[ib]
-save @q.xlane.xmsb2_0.xqac1.qnpn13g2[ib] @q.xlane.xmsb2_0.xqac2.qnpn13g2[ib]
-save @q.xlane.xmsb4_0.xqac1.qnpn13g2[ib] @q.xlane.xmsb4_0.xqac2.qnpn13g2[ib]
-save @q.xlane.xmsb8_0.xqac1.qnpn13g2[ib] @q.xlane.xmsb8_0.xqac2.qnpn13g2[ib]
+option temp=26
 
 * ----------------------------------------------------------------------------
-* cases: vccd held at 0 V, vccd open
+* operating point: vccd held at 0 V, vccd open
 * ----------------------------------------------------------------------------
 * npn13G2 has no direct operating point above about 65 C in ngspice, so each
 * case sweeps the temperature from 26 C to the run's own in four steps,
 * which binary arithmetic holds exactly, and reads the last point. Every
-* point starts from the one before it.
-foreach open 0 1
-  set case = held
-  if $open = 1
-    set case = open
+* point starts from the one before it, and the circuit is set to 26 C
+* first, because a sweep from the deck's .temp starts there. The last point is also written as
+* .ic lines for the transient of that case, whose deck is written before
+* either is loaded, because a reset reloads the last deck read.
+set cases = ( held open )
+setplot const
+let k = 0
+foreach case $cases
+  setplot const
+  if k = 1
     alterparam rvccd = 1e9
     reset
   end
   setplot const
+
+  * Every crossing from vcc into vccd ends at an HBT base. The base current
+  * of one device of each kind stands for that crossing.
+  save all
+  save @q.xlane.xdec.xq1p.qnpn13g2[ib] @q.xlane.xdec.xq1n.qnpn13g2[ib]
+  save @q.xlane.xdec.xqu1.qnpn13g2[ib] @q.xlane.xdec.xqu2.qnpn13g2[ib]
+  save @q.xlane.xmon.xqat1.qnpn13g2[ib] @q.xlane.xmon.xqat2.qnpn13g2[ib]
+  save @q.xlane.xmsb2_0.xqac1.qnpn13g2[ib] @q.xlane.xmsb2_0.xqac2.qnpn13g2[ib]
+  save @q.xlane.xmsb4_0.xqac1.qnpn13g2[ib] @q.xlane.xmsb4_0.xqac2.qnpn13g2[ib]
+  save @q.xlane.xmsb8_0.xqac1.qnpn13g2[ib] @q.xlane.xmsb8_0.xqac2.qnpn13g2[ib]
   dc temp 26 $runtemp $&sweepstep
+  set swept = 0
   let points = length(v(vccd))
   let last = points - 1
-  if points < $sweeppoints
-    echo "backfeed_dc: $case sweep stopped after $&points points, no figures"
+  if points > $sweeppoints - 1
+    if v(xlane.t1p)[last] > 1
+      set swept = 1
+    end
+  end
+  if $swept = 0
+    echo "backfeed_dc: $case temperature sweep stopped short, no figures"
     quit 1
   end
   let ivccd = i(vvccd)[last]*1e3
   let vopen = v(vccd)[last]
-  let d = abs(v(t1p) - v(t1n))*1e3
-  let sw_t1 = d[last]
-  let d = abs(v(t2p) - v(t2n))*1e3
-  let sw_t2 = d[last]
-  let d = abs(v(t3p) - v(t3n))*1e3
-  let sw_t3 = d[last]
-  let d = abs(v(xlane.mxp) - v(xlane.mxn))*1e3
-  let sw_mx = d[last]
-  let d = abs(v(xlane.c8p) - v(xlane.c8n))*1e3
-  let sw_c8 = d[last]
-  let d = abs(v(xlane.c4p) - v(xlane.c4n))*1e3
-  let sw_c4 = d[last]
-  let d = abs(v(xlane.c2p) - v(xlane.c2n))*1e3
-  let sw_c2 = d[last]
+  let icc = -i(vvcc)[last]*1e3
   let b1 = @q.xlane.xdec.xq1p.qnpn13g2[ib]*1e3
   let b2 = @q.xlane.xdec.xq1n.qnpn13g2[ib]*1e3
   let ib_t1 = max(b1[last], b2[last])
@@ -197,10 +194,64 @@ foreach open 0 1
   let b1 = @q.xlane.xmsb8_0.xqac1.qnpn13g2[ib]*1e3
   let b2 = @q.xlane.xmsb8_0.xqac2.qnpn13g2[ib]*1e3
   let ib_c2 = max(b1[last], b2[last])
-  let icc = -i(vvcc)[last]*1e3
   echo "vccd_v_$case = $&vopen"
   echo "vccd_backfeed_ma_$case = $&ivccd"
   echo "vcc_current_ma_$case = $&icc"
+  echo "follower_base_ma_$case = $&ib_t1"
+  echo "decoder_pair_base_ma_$case = $&ib_t3"
+  echo "monitor_pair_base_ma_$case = $&ib_mx"
+  echo "clock_8g_base_ma_$case = $&ib_c8"
+  echo "clock_4g_base_ma_$case = $&ib_c4"
+  echo "clock_2g_base_ma_$case = $&ib_c2"
+  wrnodev backfeed_start_$case
+  listing runnable > backfeed_expanded_$case
+  echo "* backfeed_dc $case at $runtemp C" > backfeed_deck_$case
+  echo ".temp $runtemp" >> backfeed_deck_$case
+  echo ".include backfeed_start_$case" >> backfeed_deck_$case
+  echo ".include backfeed_expanded_$case" >> backfeed_deck_$case
+  setplot const
+  let k = k + 1
+end
+
+* ----------------------------------------------------------------------------
+* driver swing with the clock running
+* ----------------------------------------------------------------------------
+* In DC every latch rests at its balance point, so the slicers' and the
+* dividers' outputs carry no difference. A 1 ns transient from the operating
+* point lets them decide. A data swing is the difference over the last
+* 0.2 ns, a clock swing half the peak-to-peak difference over the last 0.5 ns.
+foreach case $cases
+  source backfeed_deck_$case
+  setplot const
+  let tranend = 0
+  tran 2p 1n
+  let tranend = time[length(time)-1]
+  if tranend < 0.999e-9
+    echo "backfeed_dc: transient of $case failed, no figures"
+    quit 1
+  end
+  let dt1 = v(xlane.t1p) - v(xlane.t1n)
+  let dt2 = v(xlane.t2p) - v(xlane.t2n)
+  let dt3 = v(xlane.t3p) - v(xlane.t3n)
+  let dmx = v(xlane.mxp) - v(xlane.mxn)
+  let dc8 = v(xlane.c8p) - v(xlane.c8n)
+  let dc4 = v(xlane.c4p) - v(xlane.c4n)
+  let dc2 = v(xlane.c2p) - v(xlane.c2n)
+  meas tran sw_t1 avg dt1 from=0.8n to=1n
+  meas tran sw_t2 avg dt2 from=0.8n to=1n
+  meas tran sw_t3 avg dt3 from=0.8n to=1n
+  meas tran sw_mx avg dmx from=0.8n to=1n
+  meas tran sw_c8 pp dc8 from=0.5n to=1n
+  meas tran sw_c4 pp dc4 from=0.5n to=1n
+  meas tran sw_c2 pp dc2 from=0.5n to=1n
+  meas tran vccd_end avg v(vccd) from=0.8n to=1n
+  let sw_t1 = abs(sw_t1)*1e3
+  let sw_t2 = abs(sw_t2)*1e3
+  let sw_t3 = abs(sw_t3)*1e3
+  let sw_mx = abs(sw_mx)*1e3
+  let sw_c8 = sw_c8*500
+  let sw_c4 = sw_c4*500
+  let sw_c2 = sw_c2*500
   echo "slicer_t1_swing_mv_$case = $&sw_t1"
   echo "slicer_t2_swing_mv_$case = $&sw_t2"
   echo "slicer_t3_swing_mv_$case = $&sw_t3"
@@ -208,13 +259,8 @@ foreach open 0 1
   echo "clock_8g_swing_mv_$case = $&sw_c8"
   echo "clock_4g_swing_mv_$case = $&sw_c4"
   echo "clock_2g_swing_mv_$case = $&sw_c2"
-  echo "follower_base_ma_$case = $&ib_t1"
-  echo "decoder_pair_base_ma_$case = $&ib_t3"
-  echo "monitor_pair_base_ma_$case = $&ib_mx"
-  echo "clock_8g_base_ma_$case = $&ib_c8"
-  echo "clock_4g_base_ma_$case = $&ib_c4"
-  echo "clock_2g_base_ma_$case = $&ib_c2"
+  echo "vccd_tran_v_$case = $&vccd_end"
 end
-rusage totaltime
+rusage cputime
 .endc
 .end
