@@ -122,8 +122,8 @@ Xlane   padp padn cinp cinn iref en cal pk0 pk1 r0 r1 r2 r3
 .control
 set num_threads=1
 set runtemp = $temp
-let sweepstep = ($runtemp - 26)/4
-set sweeppoints = 5
+let sweepstep = ($runtemp - 26)/2
+set sweeppoints = 3
 if abs($runtemp - 26) < 1.5
   let sweepstep = $runtemp - 26
   set sweeppoints = 2
@@ -134,7 +134,7 @@ option temp=26
 * operating point: vccd held at 0 V, vccd open
 * ----------------------------------------------------------------------------
 * npn13G2 has no direct operating point above about 65 C in ngspice, so each
-* case sweeps the temperature from 26 C to the run's own in four steps,
+* case sweeps the temperature from 26 C to the run's own in two steps,
 * which binary arithmetic holds exactly, and reads the last point. Every
 * point starts from the one before it, and the circuit is set to 26 C
 * first, because a sweep from the deck's .temp starts there. The last point is also written as
