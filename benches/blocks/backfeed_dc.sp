@@ -140,7 +140,10 @@ option temp=26
 * first, because a sweep from the deck's .temp starts there. The last point is also written as
 * .ic lines for the transient of that case, whose deck is written before
 * either is loaded, because a reset reloads the last deck read.
+* Figures also go to backfeed_figures, so that they survive a transient
+* stopped by hand.
 set cases = ( held open )
+echo "* backfeed_dc at $runtemp C" > backfeed_figures
 setplot const
 let k = 0
 foreach case $cases
@@ -195,14 +198,35 @@ foreach case $cases
   let b2 = @q.xlane.xmsb8_0.xqac2.qnpn13g2[ib]*1e3
   let ib_c2 = max(b1[last], b2[last])
   echo "vccd_v_$case = $&vopen"
+  echo "vccd_v_$case = $&vopen" >> backfeed_figures
   echo "vccd_backfeed_ma_$case = $&ivccd"
+  echo "vccd_backfeed_ma_$case = $&ivccd" >> backfeed_figures
   echo "vcc_current_ma_$case = $&icc"
+  echo "vcc_current_ma_$case = $&icc" >> backfeed_figures
   echo "follower_base_ma_$case = $&ib_t1"
+  echo "follower_base_ma_$case = $&ib_t1" >> backfeed_figures
   echo "decoder_pair_base_ma_$case = $&ib_t3"
+  echo "decoder_pair_base_ma_$case = $&ib_t3" >> backfeed_figures
   echo "monitor_pair_base_ma_$case = $&ib_mx"
+  echo "monitor_pair_base_ma_$case = $&ib_mx" >> backfeed_figures
   echo "clock_8g_base_ma_$case = $&ib_c8"
+  echo "clock_8g_base_ma_$case = $&ib_c8" >> backfeed_figures
   echo "clock_4g_base_ma_$case = $&ib_c4"
+  echo "clock_4g_base_ma_$case = $&ib_c4" >> backfeed_figures
   echo "clock_2g_base_ma_$case = $&ib_c2"
+  echo "clock_2g_base_ma_$case = $&ib_c2" >> backfeed_figures
+  let lt1 = v(xlane.t1p)[last]
+  let lt3 = v(xlane.t3p)[last]
+  let lmx = v(xlane.mxp)[last]
+  let lc8 = v(xlane.c8p)[last]
+  echo "slicer_t1_level_v_$case = $&lt1"
+  echo "slicer_t1_level_v_$case = $&lt1" >> backfeed_figures
+  echo "slicer_t3_level_v_$case = $&lt3"
+  echo "slicer_t3_level_v_$case = $&lt3" >> backfeed_figures
+  echo "slicer_mon_level_v_$case = $&lmx"
+  echo "slicer_mon_level_v_$case = $&lmx" >> backfeed_figures
+  echo "clock_8g_level_v_$case = $&lc8"
+  echo "clock_8g_level_v_$case = $&lc8" >> backfeed_figures
   wrnodev backfeed_start_$case
   listing runnable > backfeed_expanded_$case
   echo "* backfeed_dc $case at $runtemp C" > backfeed_deck_$case
@@ -253,13 +277,21 @@ foreach case $cases
   let sw_c4 = sw_c4*500
   let sw_c2 = sw_c2*500
   echo "slicer_t1_swing_mv_$case = $&sw_t1"
+  echo "slicer_t1_swing_mv_$case = $&sw_t1" >> backfeed_figures
   echo "slicer_t2_swing_mv_$case = $&sw_t2"
+  echo "slicer_t2_swing_mv_$case = $&sw_t2" >> backfeed_figures
   echo "slicer_t3_swing_mv_$case = $&sw_t3"
+  echo "slicer_t3_swing_mv_$case = $&sw_t3" >> backfeed_figures
   echo "slicer_mon_swing_mv_$case = $&sw_mx"
+  echo "slicer_mon_swing_mv_$case = $&sw_mx" >> backfeed_figures
   echo "clock_8g_swing_mv_$case = $&sw_c8"
+  echo "clock_8g_swing_mv_$case = $&sw_c8" >> backfeed_figures
   echo "clock_4g_swing_mv_$case = $&sw_c4"
+  echo "clock_4g_swing_mv_$case = $&sw_c4" >> backfeed_figures
   echo "clock_2g_swing_mv_$case = $&sw_c2"
+  echo "clock_2g_swing_mv_$case = $&sw_c2" >> backfeed_figures
   echo "vccd_tran_v_$case = $&vccd_end"
+  echo "vccd_tran_v_$case = $&vccd_end" >> backfeed_figures
 end
 rusage cputime
 .endc
