@@ -92,9 +92,9 @@ set names = ( high_vcc high_vccd even )
 * ----------------------------------------------------------------------------
 * transient of each case
 * ----------------------------------------------------------------------------
-* The run starts directly at the corner's temperature. The temperature
-* continuation of the kit's note fails at its first point here, in the t1
-* follower on the wcs card at 26 C, while the direct start converges.
+* Each case starts directly at the run's temperature. A temperature sweep
+* from 26 C fails at its first point on the wcs card (the t1 follower),
+* while the direct start converges at 110 C and at -20 C.
 setplot const
 let k = 0
 foreach name $names
