@@ -469,6 +469,15 @@ int temperature_step(int span)
     return 1;
 }
 
+// ngspice runs on after a failed analysis and then tries a transient
+// operating point, which run() rejects anyway. Both are stopped, so that a
+// failed start costs little before it is tried again.
+std::string fail_fast()
+{
+    return "set strict_errorhandling\n"
+           "optran 1 1 1 0 10u 0\n";
+}
+
 double children_cpu_seconds()
 {
     struct rusage usage{};
@@ -564,7 +573,7 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
         std::ostringstream first;
         first << circuit;
         if (seed != context.start_seeds.end()) first << ".include " << seed->second << "\n";
-        first << temperature_card(27) << control_head();
+        first << temperature_card(27) << control_head() << fail_fast();
         for (std::size_t k = 0; k < points.size(); ++k)
             first << points[k].conditions << continuation_sweep(start_temperatures[0], temperature) << "wrnodev "
                   << name << "_" << k << ".ic\n";
@@ -599,7 +608,7 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
             std::ostringstream first;
             first << circuit;
             if (seed != context.start_seeds.end()) first << ".include " << seed->second << "\n";
-            first << temperature_card(27) << control_head() << points[k].conditions
+            first << temperature_card(27) << control_head() << fail_fast() << points[k].conditions
                   << continuation_sweep(start, temperature) << "wrnodev " << file << ".ic\n"
                   << control_tail();
             const double before = children_cpu_seconds();
@@ -634,7 +643,7 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
         deck << circuit
              << ".include " << file << ".ic\n"
              << ".include " << file << ".nodeset\n"
-             << temperature_card(temperature) << control_head()
+             << temperature_card(temperature) << control_head() << fail_fast()
              << points[k].conditions << points[k].analyses << control_tail();
         RunResult result = run(context, file + ".sp", deck.str());
         cpu += result.cpu_seconds;
@@ -656,7 +665,7 @@ void run_continued(Context& context, const std::string& stem, const std::string&
         text << circuit;
         auto seed = context.start_seeds.find(stem);
         if (seed != context.start_seeds.end()) text << ".include " << seed->second << "\n";
-        text << temperature_card(27) << control_head();
+        text << temperature_card(27) << control_head() << fail_fast();
         for (std::size_t k : chosen)
             text << points[k].conditions << nested_continuation(points[k].inner, start, temperature)
                  << points[k].analyses;
@@ -712,7 +721,7 @@ void run_direct(Context& context, const std::string& stem, const std::string& ci
     const std::string base = deck_at(stem, temperature);
     const std::string name = base.substr(0, base.rfind(".sp"));
     std::ostringstream deck;
-    deck << circuit << temperature_card(temperature) << control_head();
+    deck << circuit << temperature_card(temperature) << control_head() << fail_fast();
     for (const StartPoint& point : points) deck << point.conditions << point.analyses;
     deck << control_tail();
 
