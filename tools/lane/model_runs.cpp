@@ -690,25 +690,34 @@ void run_continued(Context& context, const std::string& stem, const std::string&
         context.start_seeds[stem] = name + ".seed";
     };
 
+    // The inner sweep runs again at every temperature of the continuation, so
+    // the starts are tried in the order of fewest temperature steps.
+    std::vector<double> starts(std::begin(start_temperatures), std::end(start_temperatures));
+    auto steps = [&](double start) {
+        const int span = static_cast<int>(std::lround(std::fabs(temperature - start)));
+        return span / temperature_step(span);
+    };
+    std::stable_sort(starts.begin(), starts.end(), [&](double a, double b) { return steps(a) < steps(b); });
+
     std::vector<std::size_t> all(points.size());
     std::iota(all.begin(), all.end(), std::size_t{0});
     try {
-        attempt(base, deck(all, start_temperatures[0]));
+        attempt(base, deck(all, starts[0]));
     } catch (const MeasureError& error) {
         std::string reason = error.what();
         std::fprintf(stderr, "%s: the run of all points failed (%s), running each alone\n", name.c_str(),
                      reason.substr(0, reason.find('\n')).c_str());
         for (std::size_t k = 0; k < points.size(); ++k)
             for (std::size_t tried = 0;; ++tried) {
-                const double start = start_temperatures[tried];
+                const double start = starts[tried];
                 try {
                     attempt(name + "_" + std::to_string(k) + ".sp", deck({k}, start));
                     break;
                 } catch (const MeasureError& failed) {
-                    if (tried + 1 == std::size(start_temperatures)) throw;
+                    if (tried + 1 == starts.size()) throw;
                     std::string why = failed.what();
                     std::fprintf(stderr, "%s_%zu: no start from %g C (%s), trying %g C\n", name.c_str(), k, start,
-                                 why.substr(0, why.find('\n')).c_str(), start_temperatures[tried + 1]);
+                                 why.substr(0, why.find('\n')).c_str(), starts[tried + 1]);
                 }
             }
     }
@@ -918,9 +927,9 @@ std::string slicer_group(const std::string& clock, const std::vector<std::string
 const int    threshold_code   = 128;
 const double threshold_centre = 0.2;      // V, differential
 const double sweep_first      = -0.12;    // V, from the centre
-const double sweep_last       = 0.06;
-const double sweep_step       = 0.02;
-const int    sweep_count      = 10;
+const double sweep_last       = 0.04;
+const double sweep_step       = 0.04;
+const int    sweep_count      = 5;
 
 // The AC analysis needs a preamp near balance and takes its operating point
 // 40 mV above the threshold at code -128, from a start of its own.
