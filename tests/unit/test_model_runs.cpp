@@ -313,29 +313,6 @@ void test_continuation_sweep()
     throws([] { continuation_sweep(25.5, 110); }, "a start between whole degrees fails");
 }
 
-void test_nested_continuation()
-{
-    check(nested_continuation("vx -0.12 0.06 0.02", 26, 110) == "dc vx -0.12 0.06 0.02 temp 26 110 6\n",
-          "input sweep nested in the continuation to 110 C");
-    check(nested_continuation("vx 0 1 0.5", 25, -20) == "dc vx 0 1 0.5 temp 25 -20 -5\n",
-          "input sweep nested in the continuation to -20 C");
-    throws([] { nested_continuation("", 26, 110); }, "a nested continuation without inner sweep fails");
-    throws([] { nested_continuation("vx 0 1 0.5\nop", 26, 110); }, "an inner sweep of two lines fails");
-    throws([] { nested_continuation("vx 0 1 0.5", 26, 26); }, "a nested continuation of no span fails");
-}
-
-void test_last_run()
-{
-    const std::vector<double> inner = {-0.1, 0, 0.1, -0.1, 0, 0.1, -0.1, 0, 0.1};
-    check(last_run(inner, 3) == 6, "last of three runs");
-    check(last_run({-0.1, 0, 0.1}, 3) == 0, "a single run");
-    throws([&] { last_run(inner, 4); }, "rows that are no whole runs fail");
-    throws([] { last_run({}, 3); }, "an empty sweep fails");
-    throws([] { last_run({0, 1, 0, 2}, 2); }, "inner values that change between runs fail");
-    throws([] { last_run({0, 1, 1, 0}, 2); }, "inner values that fall fail");
-    throws([] { last_run({0}, 1); }, "a sweep of one point fails");
-}
-
 void test_nodeset_lines()
 {
     const std::string head = "* Intermediate Transient Solution\n"
@@ -379,7 +356,5 @@ int main()
     test_parameter_set();
     test_continuation_sweep();
     test_nodeset_lines();
-    test_nested_continuation();
-    test_last_run();
     return unit::summary("");
 }

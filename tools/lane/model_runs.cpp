@@ -532,28 +532,6 @@ std::string nodeset_lines(const std::string& written, double temperature)
     return out.str();
 }
 
-std::string nested_continuation(const std::string& inner, double start, double temperature)
-{
-    if (inner.empty() || inner.find('\n') != std::string::npos)
-        throw MeasureError("continuation: the inner sweep must be one line");
-    return "dc " + inner + " " + continuation_sweep(start, temperature).substr(3);
-}
-
-std::size_t last_run(const std::vector<double>& inner, std::size_t count)
-{
-    if (count < 2 || inner.empty() || inner.size() % count != 0)
-        throw MeasureError("nested sweep: " + std::to_string(inner.size()) + " rows are no whole runs of " +
-                           std::to_string(count));
-    const std::size_t first = inner.size() - count;
-    for (std::size_t i = 0; i < inner.size(); ++i) {
-        if (std::fabs(inner[i] - inner[i % count]) > 1e-9 * (1 + std::fabs(inner[i % count])))
-            throw MeasureError("nested sweep: the inner values do not repeat from run to run");
-        if (i % count > 0 && !(inner[i] > inner[i - 1]))
-            throw MeasureError("nested sweep: the inner values do not rise");
-    }
-    return first;
-}
-
 std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
                                      double temperature, const std::vector<StartPoint>& points)
 {
@@ -651,77 +629,6 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     }
     figure("cpu_" + name + "_seconds", cpu);
     return logs;
-}
-
-void run_continued(Context& context, const std::string& stem, const std::string& circuit, double temperature,
-                   const std::vector<ContinuedPoint>& points, double inner_end)
-{
-    const std::string base = deck_at(stem, temperature);
-    const std::string name = base.substr(0, base.rfind(".sp"));
-    double cpu = 0;
-
-    auto deck = [&](const std::vector<std::size_t>& chosen, double start) {
-        std::ostringstream text;
-        text << circuit;
-        auto seed = context.start_seeds.find(stem);
-        if (seed != context.start_seeds.end()) text << ".include " << seed->second << "\n";
-        text << temperature_card(27) << control_head() << fail_fast();
-        for (std::size_t k : chosen)
-            text << points[k].conditions << nested_continuation(points[k].inner, start, temperature)
-                 << points[k].analyses;
-        text << "wrnodev " << name << ".ic\n" << control_tail();
-        return text.str();
-    };
-    auto attempt = [&](const std::string& file, const std::string& text) {
-        std::filesystem::remove(context.setup.run_dir + "/" + name + ".ic");
-        const double before = children_cpu_seconds();
-        try {
-            run(context, file, text);
-            cpu += children_cpu_seconds() - before;
-        } catch (const MeasureError&) {
-            // a failed run's time is not in the context yet
-            const double spent = children_cpu_seconds() - before;
-            cpu += spent;
-            context.cpu_seconds += spent;
-            throw;
-        }
-        write_text(context.setup.run_dir + "/" + name + ".seed",
-                   nodeset_lines(slurp(context.setup.run_dir + "/" + name + ".ic"), inner_end));
-        context.start_seeds[stem] = name + ".seed";
-    };
-
-    // The inner sweep runs again at every temperature of the continuation, so
-    // the starts are tried in the order of fewest temperature steps.
-    std::vector<double> starts(std::begin(start_temperatures), std::end(start_temperatures));
-    auto steps = [&](double start) {
-        const int span = static_cast<int>(std::lround(std::fabs(temperature - start)));
-        return span / temperature_step(span);
-    };
-    std::stable_sort(starts.begin(), starts.end(), [&](double a, double b) { return steps(a) < steps(b); });
-
-    std::vector<std::size_t> all(points.size());
-    std::iota(all.begin(), all.end(), std::size_t{0});
-    try {
-        attempt(base, deck(all, starts[0]));
-    } catch (const MeasureError& error) {
-        std::string reason = error.what();
-        std::fprintf(stderr, "%s: the run of all points failed (%s), running each alone\n", name.c_str(),
-                     reason.substr(0, reason.find('\n')).c_str());
-        for (std::size_t k = 0; k < points.size(); ++k)
-            for (std::size_t tried = 0;; ++tried) {
-                const double start = starts[tried];
-                try {
-                    attempt(name + "_" + std::to_string(k) + ".sp", deck({k}, start));
-                    break;
-                } catch (const MeasureError& failed) {
-                    if (tried + 1 == starts.size()) throw;
-                    std::string why = failed.what();
-                    std::fprintf(stderr, "%s_%zu: no start from %g C (%s), trying %g C\n", name.c_str(), k, start,
-                                 why.substr(0, why.find('\n')).c_str(), starts[tried + 1]);
-                }
-            }
-    }
-    figure("cpu_" + name + "_seconds", cpu);
 }
 
 void run_direct(Context& context, const std::string& stem, const std::string& circuit, double temperature,
@@ -918,28 +825,26 @@ std::string slicer_group(const std::string& clock, const std::vector<std::string
     return text.str();
 }
 
-// Thresholds at codes -128 and +128 from DC sweeps with the clock held still:
-// the threshold is the input at which the preamp output (nets prp, prn)
-// crosses zero. Each code has a sweep and a start of its own, because a code
-// switch inside a sweep lost the operating point whether the input lay
-// between the thresholds or above both. Each sweep starts 120 mV below its
-// threshold, as the ramps did.
-const int    threshold_code   = 128;
-const double threshold_centre = 0.2;      // V, differential
-const double sweep_first      = -0.12;    // V, from the centre
-const double sweep_last       = 0.04;
-const double sweep_step       = 0.04;
-const int    sweep_count      = 5;
+// The DAC runs at code -128 and then at +128. At each code the input ramps
+// from far below the threshold to past it and back, and the threshold is the
+// mean of the inputs at which the preamp output (nets prp, prn) crosses zero
+// on the two ramps, which cancels the preamp's delay. The DAC takes about
+// 200 ps to settle after the code switch at 95 % supply. The input jump that
+// followed the switch by 100 ps then crossed the moving threshold twice, so
+// the input now waits code_settle and only the ramps are read.
+const int    ramp_code    = 128;
+const double ramp_near    = 0.08;                    // V, differential
+const double ramp_time    = 1e-9;
+const double first_ramp   = 0.2e-9;
+const double code_switch  = 2.3e-9;                  // between the two codes
+const double code_settle  = 0.5e-9;
+const double second_ramp  = code_switch + code_settle + 0.2e-9;
 
-// The AC analysis needs a preamp near balance and takes its operating point
-// 40 mV above the threshold at code -128, from a start of its own.
-const double window_bias = -0.16;
-
-// Clock held still: the latches have no operating point with equal clock
-// inputs, so the clock's only edge lies far beyond any analysis. The first
-// divider is left out, because with a still clock one of its latches holds
-// a decision and has no operating point with its keep-alive bleeds.
-const char* held_clock = "clk_source phase=0.4m freq=1k";
+// Each transient starts 120 mV or more from the threshold. The AC analysis
+// needs a preamp near balance and takes its operating point 40 mV above the
+// threshold at code -128, from a start of its own.
+const double ramp_far     = 0.32;
+const double window_bias  = -0.16;
 
 }  // namespace
 
@@ -948,49 +853,93 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
 {
     if (common_mode.size() != points.size()) throw MeasureError("one common mode per drift point is needed");
 
-    // One slicer group at code -128 when the phase is low and at +128 when it
-    // is high. The phase and the input come from the source lines given.
-    auto held_slicers = [&](const std::string& title, const std::string& input) {
-        auto low = code_bits(-threshold_code), high = code_bits(threshold_code);
-        std::ostringstream circuit;
-        circuit << title << "\n"
-                << deck_includes(context.setup, context.cells, false)
-                << parts_includes(context.setup, false)
-                << decoder_input_load
-                << stepped_supplies(context.setup, "")
-                << bias_instance()
-                << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n";
-        for (int b = 0; b < 9; ++b) {
-            std::string level =
-                low[b] == high[b] ? (low[b] ? "1" : "0") : (high[b] ? "v(phase)" : "(1-v(phase))");
-            circuit << "bc" << b << "  cb" << b << "  0  v = v(vdd)*" << level << "\n";
-        }
-        circuit << "ep      sinp   sc  sd 0  0.5\n"
-                << "en      sinn   sc  sd 0  -0.5\n"
-                << "rinp    sinp   inp  50\n"
-                << "rinn    sinn   inn  50\n"
-                << slicer_group(held_clock, {"inp", "inp", "inp", "inp"}, {"inn", "inn", "inn", "inn"},
-                                code_nets("cb"), false)
-                << input;
-        return circuit.str();
+    // input ramps: up and down at -128, a jump, up and down at +128
+    auto input_source = [&](double far) {
+        std::vector<std::pair<double, double>> ramp = {
+            {0, -far}, {first_ramp, -far}, {first_ramp + ramp_time, -ramp_near},
+            {first_ramp + 2 * ramp_time, -far}, {code_switch + code_settle, -far},
+            {second_ramp - 0.1e-9, ramp_near}, {second_ramp, ramp_near}, {second_ramp + ramp_time, far},
+            {second_ramp + 2 * ramp_time, ramp_near}};
+        std::ostringstream text;
+        text << "vd      sd     0  dc " << fmt(-far) << "  ac 1  pwl(";
+        for (std::size_t k = 0; k < ramp.size(); ++k)
+            text << (k ? " " : "") << fmt(ramp[k].first) << " " << fmt(ramp[k].second);
+        text << ")\n";
+        return text.str();
     };
+    const double stop = second_ramp + 2 * ramp_time;
 
-    // input window at the corner's own condition
-    std::string window = held_slicers("slicer input window at code -128",
-                                      "vphase  phase  0  dc 0\n"
-                                      "vd      sd     0  dc " + fmt(window_bias) + "  ac 1\n");
-    std::string columns;
-    std::ostringstream analyses;
-    analyses << "ac dec 20 10meg 300g\n";
-    for (int s = 0; s < 4; ++s) {
-        std::string id = std::to_string(s);
-        analyses << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
-                 << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
-        columns += " gr" + id + " gi" + id;
+    // Each DAC bit follows vdd and the code switch, so it tracks the supply steps.
+    auto low = code_bits(-ramp_code), high = code_bits(ramp_code);
+    std::ostringstream bits;
+    std::string nets;
+    for (int b = 0; b < 9; ++b) {
+        std::string net = "cb" + std::to_string(b);
+        std::string level = low[b] == high[b] ? (low[b] ? "1" : "0") : (high[b] ? "v(phase)" : "(1-v(phase))");
+        bits << "bc" << b << "  " << net << "  0  v = v(vdd)*" << level << "\n";
+        nets += (b ? " " : "") + net;
     }
-    analyses << "wrdata slicer_ac.txt" << columns << "\n";
-    run_started(context, "slicer_window", window, points.front().temperature,
-                {{set_supplies(points[0]) + "alter vcm dc = " + fmt(common_mode[0]) + "\n", analyses.str()}});
+
+    // The clock is held still, because the latches have no operating point
+    // with equal clock inputs. Its only edge lies far beyond the run. The
+    // first divider is left out: with a still clock one of its latches holds
+    // a decision and has no operating point with its keep-alive bleeds. An
+    // idle clock's load does not matter.
+    std::ostringstream circuit;
+    circuit << "slicer thresholds at codes -128 and +128\n"
+            << deck_includes(context.setup, context.cells, false)
+            << parts_includes(context.setup, false)
+            << decoder_input_load
+            << stepped_supplies(context.setup, "")
+            << bias_instance()
+            << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
+            << "vphase  phase  0  dc 0  pwl(0 0 " << fmt(code_switch) << " 0 " << fmt(code_switch + 50e-12)
+            << " 1)\n"
+            << bits.str()
+            << "ep      sinp   sc  sd 0  0.5\n"
+            << "en      sinn   sc  sd 0  -0.5\n"
+            << "rinp    sinp   inp  50\n"
+            << "rinn    sinn   inn  50\n"
+            << slicer_group("clk_source phase=0.4m freq=1k", {"inp", "inp", "inp", "inp"},
+                            {"inn", "inn", "inn", "inn"}, nets, false);
+
+    circuit << input_source(ramp_far);
+    for (const TemperatureRun& group : temperature_runs(points, 0)) {
+        std::vector<StartPoint> runs;
+
+        // input window at the corner's own condition
+        if (group.points.front() == 0) {
+            std::string columns;
+            std::ostringstream analyses;
+            analyses << "ac dec 20 10meg 300g\n";
+            for (int s = 0; s < 4; ++s) {
+                std::string id = std::to_string(s);
+                analyses << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
+                         << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
+                columns += " gr" + id + " gi" + id;
+            }
+            analyses << "wrdata slicer_ac.txt" << columns << "\n";
+            runs.push_back({set_supplies(points[0]) + "alter vcm dc = " + fmt(common_mode[0]) + "\n" +
+                                "alter vd dc = " + fmt(window_bias) + "\n",
+                            analyses.str()});
+        }
+
+        for (std::size_t i : group.points) {
+            std::ostringstream analyses;
+            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
+                     << "let input = v(inp)-v(inn)\n";
+            std::string pre;
+            for (int s = 0; s < 4; ++s) {
+                std::string sid = std::to_string(s);
+                analyses << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
+                pre += " pre" + sid;
+            }
+            analyses << "wrdata dac_" << i << ".txt input" << pre << "\n";
+            runs.push_back({set_supplies(points[i]) + "alter vcm dc = " + fmt(common_mode[i]) + "\n",
+                            analyses.str()});
+        }
+        run_started(context, "slicer_dac", circuit.str(), group.temperature, runs);
+    }
 
     SlicerDac dac;
     Table ac = read_table(context.setup.run_dir + "/slicer_ac.txt");
@@ -999,73 +948,23 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
     for (int s = 0; s < 4; ++s) width += equivalent_width(ac.time(), complex_columns(ac, 1 + 2 * s, 2 + 2 * s)) / 4;
     dac.aperture = width;
 
-    // The threshold deck's first operating point failed from its own start
-    // at 26 C and converges from the window deck's last state as node sets.
-    auto window_seed = context.start_seeds.find("slicer_window");
-    if (window_seed != context.start_seeds.end()) context.start_seeds.emplace("slicer_dac", window_seed->second);
-
-    // thresholds over the drift points
-    for (const TemperatureRun& group : temperature_runs(points, 0)) {
-        // The input holds still on the way to the deck's temperature and
-        // moves only in the last run of the inner sweep.
-        std::ostringstream input;
-        input << "vphase  phase  0  dc 0\n"
-              << "vbase   base   0  dc " << fmt(sweep_first - threshold_centre) << "\n"
-              << "vx      x      0  dc " << fmt(sweep_first) << "\n"
-              << "btemp   temp   0  v = temper\n"
-              << "bd      sd     0  v = v(base)+(abs(temper-(" << fmt(group.temperature) << "))<0.01)*(v(x)-("
-              << fmt(sweep_first) << "))\n";
-        std::string circuit = held_slicers("slicer thresholds at codes -128 and +128", input.str());
-
-        std::vector<ContinuedPoint> runs;
-        for (std::size_t i : group.points)
-            for (int code : {-threshold_code, threshold_code}) {
-                std::ostringstream conditions, analyses;
-                conditions << set_supplies(points[i]) << "alter vcm dc = " << fmt(common_mode[i]) << "\n";
-                if (code > 0)
-                    conditions << "alter vphase dc = 1\n"
-                               << "alter vbase dc = " << fmt(sweep_first + threshold_centre) << "\n";
-
-                // The scale of a nested sweep repeats, so the rows are counted
-                // and the inner value is written as v(x).
-                analyses << "let input = v(inp)-v(inn)\n"
-                         << "let row = vector(length(input))\n"
-                         << "setscale row\n";
-                std::string pre = " v(x) v(temp) input";
-                for (int s = 0; s < 4; ++s) {
-                    std::string sid = std::to_string(s);
-                    analyses << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
-                    pre += " pre" + sid;
-                }
-                analyses << "wrdata dac_" << i << (code < 0 ? "_low" : "_high") << ".txt" << pre << "\n";
-                runs.push_back({conditions.str(),
-                                "vx " + fmt(sweep_first) + " " + fmt(sweep_last) + " " + fmt(sweep_step),
-                                analyses.str()});
-            }
-        run_continued(context, "slicer_dac", circuit, group.temperature, runs, sweep_last);
-    }
-
     for (std::size_t i = 0; i < points.size(); ++i) {
-        std::array<std::array<double, 4>, 2> threshold{};
-        for (int side = 0; side < 2; ++side) {
-            std::string file = "dac_" + std::to_string(i) + (side ? "_high" : "_low") + ".txt";
-            Table table = read_table(context.setup.run_dir + "/" + file);
-            if (table.columns.size() != 8) throw MeasureError(file + ": expected 8 columns");
-            const std::size_t first = last_run(table.columns[1], sweep_count);
-            auto part = [&](std::size_t column) {
-                const auto& values = table.columns[column];
-                return std::vector<double>(values.begin() + first, values.end());
-            };
-            for (double t : part(2))
-                if (std::fabs(t - points[i].temperature) > 1e-6)
-                    throw MeasureError(file + ": the last sweep ran at " + fmt(t) + " C, not at " +
-                                       fmt(points[i].temperature) + " C");
-            for (int s = 0; s < 4; ++s) threshold[side][s] = sweep_crossing(part(3), part(4 + s));
-        }
+        Table table = read_table(context.setup.run_dir + "/dac_" + std::to_string(i) + ".txt");
+        if (table.columns.size() != 6) throw MeasureError("dac table: expected 6 columns");
+        const auto& time = table.time();
+        auto index = [&](double at) { return std::lower_bound(time.begin(), time.end(), at) - time.begin(); };
+        const std::ptrdiff_t window[2][2] = {{index(first_ramp), index(first_ramp + 2 * ramp_time)},
+                                             {index(second_ramp), index(second_ramp + 2 * ramp_time)}};
+        auto part = [&](std::size_t column, bool second) {
+            const auto& values = table.columns[column];
+            return std::vector<double>(values.begin() + window[second][0], values.begin() + window[second][1]);
+        };
         PerSlicer offset{}, step{};
         for (int s = 0; s < 4; ++s) {
-            step[s]   = (threshold[1][s] - threshold[0][s]) / (2 * threshold_code);
-            offset[s] = (threshold[1][s] + threshold[0][s]) / 2;
+            double at_low  = ramp_threshold(part(0, false), part(1, false), part(2 + s, false));
+            double at_high = ramp_threshold(part(0, true), part(1, true), part(2 + s, true));
+            step[s]   = (at_high - at_low) / (2 * ramp_code);
+            offset[s] = (at_high + at_low) / 2;
         }
         dac.offset.push_back(offset);
         dac.step.push_back(step);

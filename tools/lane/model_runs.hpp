@@ -157,17 +157,8 @@ struct StartPoint {
 std::string continuation_sweep(double start, double temperature);
 
 // .ic lines that wrnodev wrote at the end of a sweep to temperature, as
-// .nodeset lines. After a nested sweep the file gives the inner sweep's last
-// value in place of the temperature.
+// .nodeset lines
 std::string nodeset_lines(const std::string& written, double temperature);
-
-// Pass 1 with a DC sweep nested in it, e.g. "vx 0 1 0.1": the inner sweep
-// runs at every temperature of the continuation.
-std::string nested_continuation(const std::string& inner, double start, double temperature);
-
-// First row of the last run of an inner sweep of count points that a nested
-// sweep repeated once per outer step. Whole runs of rising values are needed.
-std::size_t last_run(const std::vector<double>& inner, std::size_t count);
 
 // Pass 1 of all points in one run (stem_T_start.sp), then pass 2 of each point
 // in its own run (stem_T_k.sp), because each needs its own .ic lines. Pass 1
@@ -177,21 +168,6 @@ std::size_t last_run(const std::vector<double>& inner, std::size_t count);
 // logs of pass 2.
 std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
                                      double temperature, const std::vector<StartPoint>& points);
-
-// A DC measurement that needs no second pass. The point's inner sweep
-// nests in the continuation of pass 1 and its analyses read the last run,
-// at the deck's temperature. All points of a temperature share one run, and
-// each point starts from near 26 C again after the reset of its supplies.
-// When that run fails, every point runs alone and a failed start is tried
-// again from a lower start temperature.
-struct ContinuedPoint {
-    std::string conditions;
-    std::string inner;        // inner sweep, e.g. "vx 0 1 0.1"
-    std::string analyses;     // control lines after the sweep
-};
-
-void run_continued(Context& context, const std::string& stem, const std::string& circuit, double temperature,
-                   const std::vector<ContinuedPoint>& points, double inner_end);
 
 // Decks without npn13G2 need no start: all points of a temperature in one
 // run at that temperature. A run that fails is run again with the start of
