@@ -661,8 +661,11 @@ void run_direct(Context& context, const std::string& stem, const std::string& ci
 std::vector<std::vector<double>> measure_term_sense(Context& context, const std::vector<DriftPoint>& points)
 {
     // The code is a swept voltage that the bits follow, so the whole table at
-    // one condition is one sweep. Each operating point on its own took two
-    // gmin steppings, and bits moving linearly between codes saved nothing.
+    // one condition is one sweep. Each code step flips one of term_cal's
+    // cross-coupled level shifters, which Newton cannot follow from the code
+    // before, so every code takes a gmin stepping. Each operating point on its
+    // own took two, and bits moving linearly, a larger itl2 or gminfactor and
+    // the codes in falling order saved nothing.
     std::ostringstream circuit;
     circuit << "term_cal comparator input per termination code\n"
             << deck_includes(context.setup, context.cells, false)
