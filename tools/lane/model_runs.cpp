@@ -469,6 +469,15 @@ int temperature_step(int span)
     return 1;
 }
 
+// ngspice runs on after a failed analysis and then tries a transient
+// operating point, which run() rejects anyway. Both are stopped, so that a
+// failed start costs little before it is tried again.
+std::string fail_fast()
+{
+    return "set strict_errorhandling\n"
+           "optran 1 1 1 0 10u 0\n";
+}
+
 double children_cpu_seconds()
 {
     struct rusage usage{};
@@ -530,18 +539,54 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     const std::string name = base.substr(0, base.rfind(".sp"));
     double cpu = 0;
 
-    // pass 1: each point in its own run, no file of an earlier run left behind
-    for (std::size_t k = 0; k < points.size(); ++k) {
-        std::string file = name + "_" + std::to_string(k);
+    // no file of an earlier run left behind
+    for (std::size_t k = 0; k < points.size(); ++k)
         for (const char* extension : {".ic", ".seed"})
-            std::filesystem::remove(context.setup.run_dir + "/" + file + extension);
+            std::filesystem::remove(context.setup.run_dir + "/" + name + "_" + std::to_string(k) + extension);
+
+    // pass 1: all points in one run, each after the reset of its supplies
+    bool started = false;
+    if (points.size() > 1) {
+        auto seed = context.start_seeds.find(stem);
+        std::ostringstream first;
+        first << circuit;
+        if (seed != context.start_seeds.end()) first << ".include " << seed->second << "\n";
+        first << temperature_card(27) << control_head() << fail_fast();
+        for (std::size_t k = 0; k < points.size(); ++k)
+            first << points[k].conditions << continuation_sweep(start_temperatures[0], temperature) << "wrnodev "
+                  << name << "_" << k << ".ic\n";
+        first << control_tail();
+        const double before = children_cpu_seconds();
+        try {
+            run(context, name + "_start.sp", first.str());
+            cpu += children_cpu_seconds() - before;
+            const std::string last = name + "_" + std::to_string(points.size() - 1);
+            write_text(context.setup.run_dir + "/" + last + ".seed",
+                       nodeset_lines(slurp(context.setup.run_dir + "/" + last + ".ic"), temperature));
+            context.start_seeds[stem] = last + ".seed";
+            started = true;
+        } catch (const MeasureError& error) {
+            const double spent = children_cpu_seconds() - before;
+            cpu += spent;
+            context.cpu_seconds += spent;
+            for (std::size_t k = 0; k < points.size(); ++k)
+                std::filesystem::remove(context.setup.run_dir + "/" + name + "_" + std::to_string(k) + ".ic");
+            std::string reason = error.what();
+            std::fprintf(stderr, "%s: no start of all points in one run (%s), starting each alone\n",
+                         name.c_str(), reason.substr(0, reason.find('\n')).c_str());
+        }
+    }
+
+    // pass 1 again, each point in its own run
+    for (std::size_t k = 0; k < points.size() && !started; ++k) {
+        std::string file = name + "_" + std::to_string(k);
         for (std::size_t attempt = 0;; ++attempt) {
             const double start = start_temperatures[attempt];
             auto seed = context.start_seeds.find(stem);
             std::ostringstream first;
             first << circuit;
             if (seed != context.start_seeds.end()) first << ".include " << seed->second << "\n";
-            first << temperature_card(27) << control_head() << points[k].conditions
+            first << temperature_card(27) << control_head() << fail_fast() << points[k].conditions
                   << continuation_sweep(start, temperature) << "wrnodev " << file << ".ic\n"
                   << control_tail();
             const double before = children_cpu_seconds();
@@ -576,7 +621,7 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
         deck << circuit
              << ".include " << file << ".ic\n"
              << ".include " << file << ".nodeset\n"
-             << temperature_card(temperature) << control_head()
+             << temperature_card(temperature) << control_head() << fail_fast()
              << points[k].conditions << points[k].analyses << control_tail();
         RunResult result = run(context, file + ".sp", deck.str());
         cpu += result.cpu_seconds;
@@ -586,14 +631,41 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     return logs;
 }
 
+void run_direct(Context& context, const std::string& stem, const std::string& circuit, double temperature,
+                const std::vector<StartPoint>& points)
+{
+    const std::string base = deck_at(stem, temperature);
+    const std::string name = base.substr(0, base.rfind(".sp"));
+    std::ostringstream deck;
+    deck << circuit << temperature_card(temperature) << control_head() << fail_fast();
+    for (const StartPoint& point : points) deck << point.conditions << point.analyses;
+    deck << control_tail();
+
+    const double before = children_cpu_seconds();
+    try {
+        RunResult result = run(context, base, deck.str());
+        figure("cpu_" + name + "_seconds", result.cpu_seconds);
+    } catch (const MeasureError& error) {
+        const double spent = children_cpu_seconds() - before;
+        context.cpu_seconds += spent;
+        std::string reason = error.what();
+        std::fprintf(stderr, "%s: no direct run (%s), starting by continuation\n", name.c_str(),
+                     reason.substr(0, reason.find('\n')).c_str());
+        run_started(context, stem, circuit, temperature, points);
+    }
+}
+
 // ----------------------------------------------------------------------------
 // term_cal code table
 // ----------------------------------------------------------------------------
 std::vector<std::vector<double>> measure_term_sense(Context& context, const std::vector<DriftPoint>& points)
 {
     // The code is a swept voltage that the bits follow, so the whole table at
-    // one condition is one sweep. Each operating point on its own took two
-    // gmin steppings, and bits moving linearly between codes saved nothing.
+    // one condition is one sweep. Each code step flips one of term_cal's
+    // cross-coupled level shifters, which Newton cannot follow from the code
+    // before, so every code takes a gmin stepping. Each operating point on its
+    // own took two, and bits moving linearly, a larger itl2 or gminfactor and
+    // the codes in falling order saved nothing.
     std::ostringstream circuit;
     circuit << "term_cal comparator input per termination code\n"
             << deck_includes(context.setup, context.cells, false)
@@ -626,7 +698,7 @@ std::vector<std::vector<double>> measure_term_sense(Context& context, const std:
                             "dc vcode 0 15 1\n"
                             "let sense = 1000*(v(xcal.s1)-v(xcal.s2))\n"
                             "wrdata term_sense_" + std::to_string(i) + ".txt sense\n"});
-        run_started(context, "term_sense", circuit.str(), group.temperature, runs);
+        run_direct(context, "term_sense", circuit.str(), group.temperature, runs);
     }
 
     std::vector<std::vector<double>> table;
@@ -914,13 +986,16 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
                                             const std::vector<double>& common_mode)
 {
     if (common_mode.size() != points.size()) throw MeasureError("one common mode per drift point is needed");
+    // Trial m meets bench edge period * m and is judged at the next slicer
+    // clock edge, and the run stops half a UI after the last of those.
     const int steps = 5, period = 4;
     const double first_offset = -14e-12, spacing = 1e-12, half = 0.075;
-    auto crossing = [](long edge) { return bench_edge / 2 + edge * unit_interval; };
-    auto arrival  = [&](int s, int m) {
-        return crossing(period * m) + first_offset + spacing * (s * steps + m - 1);
+    auto crossing   = [](long edge) { return bench_edge / 2 + edge * unit_interval; };
+    auto trial_edge = [&](int m) { return static_cast<long>(period * m); };
+    auto arrival    = [&](int s, int m) {
+        return crossing(trial_edge(m)) + first_offset + spacing * (s * steps + m - 1);
     };
-    const double stop = crossing(period * steps + 2);
+    const double stop = crossing(trial_edge(steps) + 1) + unit_interval / 2;
 
     std::ostringstream circuit;
     circuit << "slicer sampling instants against the bench clock\n"
@@ -993,8 +1068,8 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
                 throw MeasureError("delay: a data input did not cross once per step");
             for (int m = 1; m <= steps; ++m) {
                 bool rising = m % 2 == 1;
-                double judged = interpolate(table.time(), output, slicer_edge(period * m + 1) + 2e-12);
-                trials.push_back({arrivals[m - 1] - crossing(period * m), rising ? judged > 0 : judged < 0});
+                double judged = interpolate(table.time(), output, slicer_edge(trial_edge(m) + 1) + 2e-12);
+                trials.push_back({arrivals[m - 1] - crossing(trial_edge(m)), rising ? judged > 0 : judged < 0});
             }
         }
         double instant = aperture_from_trials(trials, aperture_band);

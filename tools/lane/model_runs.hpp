@@ -160,12 +160,20 @@ std::string continuation_sweep(double start, double temperature);
 // .nodeset lines
 std::string nodeset_lines(const std::string& written, double temperature);
 
-// Pass 1 and pass 2 of each point, each in its own run (decks stem_T_k_start.sp
-// and stem_T_k.sp). Pass 1 starts from the deck's last converged state as node
-// sets where there is one, and one that fails is tried again from a lower
-// start temperature. Returns the logs of pass 2.
+// Pass 1 of all points in one run (stem_T_start.sp), then pass 2 of each point
+// in its own run (stem_T_k.sp), because each needs its own .ic lines. Pass 1
+// starts from the deck's last converged state as node sets where there is
+// one. When it fails, each point runs pass 1 alone (stem_T_k_start.sp), and a
+// start that fails is tried again from a lower start temperature. Returns the
+// logs of pass 2.
 std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
                                      double temperature, const std::vector<StartPoint>& points);
+
+// Decks without npn13G2 need no start: all points of a temperature in one
+// run at that temperature. A run that fails is run again with the start of
+// run_started.
+void run_direct(Context& context, const std::string& stem, const std::string& circuit, double temperature,
+                const std::vector<StartPoint>& points);
 
 // ----------------------------------------------------------------------------
 // Decks
