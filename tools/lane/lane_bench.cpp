@@ -102,6 +102,16 @@ Trained train_on_model(Context& context)
     return trained;
 }
 
+// rx_core's settings from the model log of an earlier run at the same corner,
+// for hand runs of the lane deck alone
+Trained read_trained(const std::string& path)
+{
+    Trained trained;
+    trained.figures = echoed(slurp(path));
+    if (trained.figures.empty()) throw MeasureError("no figures in " + path);
+    return trained;
+}
+
 // ----------------------------------------------------------------------------
 // (b) first-cut codes on behavioural stand-ins
 // ----------------------------------------------------------------------------
@@ -277,13 +287,19 @@ void usage()
     std::cerr << "usage: lane_bench [--corner tt|slow|fast|cold] [--run-dir DIR]\n"
                  "                  [--behavioural CELL,CELL|all] [--prbs-pwl PATH]\n"
                  "                  [--symbols N] [--tail-ui N] [--max-step SECONDS] [--lane-step SECONDS] [--no-lane]\n"
-                 "                  [--model PATH]\n"
+                 "                  [--model PATH] [--trained MODEL_LOG]\n"
                  "  Under signoff the corner and folders come from SIGNOFF_*.\n";
 }
 
-Options parse(int argc, char** argv)
+struct Command {
+    Options     options;
+    std::string trained;
+};
+
+Command parse(int argc, char** argv)
 {
-    Options options;
+    Command parsed;
+    Options& options = parsed.options;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -299,6 +315,7 @@ Options parse(int argc, char** argv)
         else if (arg == "--max-step") options.max_step = std::stod(value());
         else if (arg == "--lane-step") options.lane_step = std::stod(value());
         else if (arg == "--no-lane") options.lane = false;
+        else if (arg == "--trained") parsed.trained = fs::absolute(value()).string();
         else if (arg == "--behavioural") {
             std::string list = value();
             if (list == "all") {
@@ -318,7 +335,7 @@ Options parse(int argc, char** argv)
     }
     if (options.symbols < 128) throw MeasureError("--symbols must be 128 or more");
     if (options.run_dir.empty()) options.run_dir = "build/lane/" + options.corner;
-    return options;
+    return parsed;
 }
 
 }  // namespace
@@ -327,7 +344,8 @@ int main(int argc, char** argv)
 {
     try {
         Context context;
-        context.options = parse(argc, argv);
+        const Command command = parse(argc, argv);
+        context.options = command.options;
         context.setup   = make_setup(context.options.corner, context.options.run_dir);
         context.options.prbs_tool  = fs::absolute(context.options.prbs_tool).string();
         context.options.model_tool = fs::absolute(context.options.model_tool).string();
@@ -342,7 +360,7 @@ int main(int argc, char** argv)
         std::optional<double> model_eye_height;
         LaneSettings settings;
         if (context.cells.behavioural.empty()) {
-            Trained trained = train_on_model(context);
+            Trained trained = command.trained.empty() ? train_on_model(context) : read_trained(command.trained);
             settings.rcode  = static_cast<int>(trained.at("term_code"));
             settings.pk     = static_cast<int>(trained.at("peaking_code"));
             settings.code_u = static_cast<int>(trained.at("code_upper"));
