@@ -1,6 +1,7 @@
 // ============================================================================
 // test_lane_measure.cpp   tests of the lane bench measurements
 // ============================================================================
+#include "../../tools/lane/lane_deck.hpp"
 #include "../../tools/lane/lane_measure.hpp"
 #include "../../tools/lane/lane_spice.hpp"
 #include "unit_check.hpp"
@@ -461,6 +462,38 @@ void test_netlists()
 
 }  // namespace
 
+void test_breakless_pattern()
+{
+    const std::string pattern =
+        "* symbols 3   ui 62.5 ps   edge 15 ps   delay 500 ps\n"
+        ".subckt tx_pattern level vss\n"
+        "vlevel level vss pwl(\n"
+        "+ 0.000000e+00 -3\n"
+        "+ 5.625000e-10 -3 5.775000e-10 1\n"
+        "+ 6.250000e-10 1 6.400000e-10 3\n"
+        "+ )\n"
+        ".ends tx_pattern\n";
+    const std::string text = breakless_pattern(pattern);
+    check(text.find("vlevel") == std::string::npos, "PWL source removed");
+    check(text.find("blevel level vss v = pwl(time,\n"
+                    "+ 0.000000e+00, -3,\n"
+                    "+ 5.625000e-10, -3,\n"
+                    "+ 5.775000e-10, 1,\n"
+                    "+ 6.250000e-10, 1,\n"
+                    "+ 6.400000e-10, 3,\n"
+                    "+ 1, 3)\n") != std::string::npos,
+          "same corners, last level held");
+    check(text.find("* symbols 3") == 0 && text.find(".subckt tx_pattern level vss\n") != std::string::npos
+              && text.find(".ends tx_pattern") != std::string::npos,
+          "comments and subckt lines kept");
+
+    throws([] { breakless_pattern(".subckt tx_pattern level vss\n.ends tx_pattern\n"); }, "no source fails");
+    throws([] { breakless_pattern("vlevel level vss pwl(\n+ 0 -3\n+ 1e-9 3\n"); }, "unclosed source fails");
+    throws([] { breakless_pattern("vlevel level vss pwl(\n+ 0 -3 1e-9\n+ )\n"); }, "odd count fails");
+    throws([] { breakless_pattern("vlevel level vss pwl(\n+ 0 -3 1e-9 x\n+ )\n"); }, "word that is no number fails");
+    throws([] { breakless_pattern("vlevel level vss dc 1\n"); }, "source that is not PWL fails");
+}
+
 int main()
 {
     test_tables();
@@ -474,5 +507,6 @@ int main()
     test_words();
     test_word_window();
     test_netlists();
+    test_breakless_pattern();
     return unit::summary("");
 }

@@ -170,6 +170,7 @@ double run_lane(Context& context, const LaneSettings& settings)
                         + " --pwl " + pattern + " --symbol-list " + symbols_path + " > "
                         + setup.run_dir + "/prbs_pwl.log 2>&1";
     if (std::system(command.c_str()) != 0) throw MeasureError("prbs_pwl failed: " + command);
+    write_text(pattern, breakless_pattern(slurp(pattern)));
     std::vector<int> symbols = read_symbols(symbols_path);
     if (static_cast<long>(symbols.size()) != options.symbols)
         throw MeasureError("prbs_pwl wrote " + std::to_string(symbols.size()) + " symbols");

@@ -6,7 +6,9 @@
 #include "lane_measure.hpp"
 
 #include <algorithm>
+#include <cstdlib>
 #include <sstream>
+#include <vector>
 
 namespace lane {
 
@@ -94,12 +96,18 @@ std::string supplies()
 
 std::string deserialiser_supplies()
 {
+    const std::string start = format_number(deserialiser_ramp_start);
+    const std::string end   = format_number(deserialiser_ramp_end);
+    auto ramp = [&](const std::string& net, const std::string& level) {
+        return "v" + net + "   " + net + "   " + net + "_ramp  dc 0\n"
+             + "b" + net + "   " + net + "_ramp  0  v = pwl(time, 0, 0, " + start + ", 0, " + end + ", {"
+             + level + "}, 1, {" + level + "})\n";
+    };
     return "* The deserialiser rests unpowered at the operating point, where it is a\n"
            "* diode network with no latch to decide, and its supplies ramp up after.\n"
-           "vvccd   vccd   0  pwl(0 0 " + format_number(deserialiser_ramp_start) + " 0 "
-           + format_number(deserialiser_ramp_end) + " {vcc})\n"
-           "vvddd   vddd   0  pwl(0 0 " + format_number(deserialiser_ramp_start) + " 0 "
-           + format_number(deserialiser_ramp_end) + " {vdd})\n";
+           "* The ramps are behavioural sources, which set no breakpoints (see\n"
+           "* breakless_pattern), and the zero-volt sources carry the supply currents.\n"
+           + ramp("vccd", "vcc") + ramp("vddd", "vdd");
 }
 
 std::vector<std::string> output_lines()
@@ -125,6 +133,60 @@ std::string lane_instance()
     }
     text << "+ rx_lane\n";
     return text.str();
+}
+
+std::string breakless_pattern(const std::string& pwl_text)
+{
+    std::istringstream in(pwl_text);
+    std::ostringstream out;
+    std::string line;
+    std::vector<std::string> numbers;
+    bool inside = false, found = false, closed = false;
+
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (!inside && first == "vlevel") {
+            if (found) throw MeasureError("pattern: more than one vlevel source");
+            if (line.find("pwl(") == std::string::npos) throw MeasureError("pattern: vlevel is not a PWL source");
+            inside = found = true;
+            std::istringstream rest(line.substr(line.find("pwl(") + 4));
+            std::string word;
+            while (rest >> word) numbers.push_back(word);
+            continue;
+        }
+        if (inside) {
+            if (first != "+") throw MeasureError("pattern: PWL source ends without ')'");
+            std::string word;
+            while (words >> word) {
+                if (word == ")") {
+                    inside = false;
+                    closed = true;
+                    break;
+                }
+                numbers.push_back(word);
+            }
+            if (!inside) {
+                if (numbers.size() < 4 || numbers.size() % 2 != 0)
+                    throw MeasureError("pattern: the PWL source has no whole pairs");
+                out << "blevel level vss v = pwl(time,\n";
+                for (std::size_t i = 0; i < numbers.size(); i += 2)
+                    out << "+ " << numbers[i] << ", " << numbers[i + 1] << ",\n";
+                // pwl() goes on along its last segment, so the level is held
+                out << "+ 1, " << numbers.back() << ")\n";
+            }
+            continue;
+        }
+        out << line << "\n";
+    }
+    if (!found || !closed) throw MeasureError("pattern: no complete vlevel PWL source");
+    for (const auto& number : numbers) {
+        char* end = nullptr;
+        std::strtod(number.c_str(), &end);
+        if (end == number.c_str() || *end != '\0') throw MeasureError("pattern: '" + number + "' is no number");
+    }
+    return out.str();
 }
 
 std::string lane_stimulus(const Setup& setup, const CellChoice& cells, const LaneControls& controls)

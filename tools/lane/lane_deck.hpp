@@ -55,6 +55,13 @@ std::vector<std::string> output_lines();
 // included.
 std::string lane_instance();
 
+// The tx_pattern subckt of prbs_pwl with its PWL source rewritten as a
+// behavioural source on the same corners, held at the last level after
+// them. A PWL source sets a breakpoint at every corner, and a step that ends
+// just short of one leaves a vanishing step to it. Throws on a text that is
+// not one PWL source in a tx_pattern subckt.
+std::string breakless_pattern(const std::string& pwl_text);
+
 // Transmitter, channel, bench clock, controls, the rx_lane instance xlane,
 // word-line loads and the divider start. The deck must include the pattern
 // (subckt tx_pattern) and the parts.
