@@ -487,6 +487,13 @@ void test_breakless_pattern()
               && text.find(".ends tx_pattern") != std::string::npos,
           "comments and subckt lines kept");
 
+    check(deserialiser_supplies(false).find("vvccd   vccd   0  pwl(0 0 1e-10 0 6e-10 {vcc})\n") != std::string::npos,
+          "PWL ramp by default");
+    check(deserialiser_supplies(true).find("vvccd   vccd   vccd_ramp  dc 0\n"
+                                           "bvccd   vccd_ramp  0  v = pwl(time, 0, 0, 1e-10, 0, 6e-10, {vcc}, 1, {vcc})\n")
+              != std::string::npos,
+          "behavioural ramp behind the current probe");
+
     throws([] { breakless_pattern(".subckt tx_pattern level vss\n.ends tx_pattern\n"); }, "no source fails");
     throws([] { breakless_pattern("vlevel level vss pwl(\n+ 0 -3\n+ 1e-9 3\n"); }, "unclosed source fails");
     throws([] { breakless_pattern("vlevel level vss pwl(\n+ 0 -3 1e-9\n+ )\n"); }, "odd count fails");

@@ -157,7 +157,7 @@ void first_cut(Context& context, LaneSettings& settings)
 // (c) the whole lane
 // ----------------------------------------------------------------------------
 
-double run_lane(Context& context, const LaneSettings& settings)
+double run_lane(Context& context, const LaneSettings& settings, bool without_breakpoints)
 {
     const Setup& setup = context.setup;
     const Options& options = context.options;
@@ -170,7 +170,7 @@ double run_lane(Context& context, const LaneSettings& settings)
                         + " --pwl " + pattern + " --symbol-list " + symbols_path + " > "
                         + setup.run_dir + "/prbs_pwl.log 2>&1";
     if (std::system(command.c_str()) != 0) throw MeasureError("prbs_pwl failed: " + command);
-    write_text(pattern, breakless_pattern(slurp(pattern)));
+    if (without_breakpoints) write_text(pattern, breakless_pattern(slurp(pattern)));
     std::vector<int> symbols = read_symbols(symbols_path);
     if (static_cast<long>(symbols.size()) != options.symbols)
         throw MeasureError("prbs_pwl wrote " + std::to_string(symbols.size()) + " symbols");
@@ -185,7 +185,7 @@ double run_lane(Context& context, const LaneSettings& settings)
          << parts_includes(setup, true)
          << ".include " << pattern << "\n"
          << supplies()
-         << deserialiser_supplies()
+         << deserialiser_supplies(without_breakpoints)
          << lane_stimulus(setup, context.cells, settings);
 
     deck << ".option klu\n"
@@ -288,13 +288,14 @@ void usage()
     std::cerr << "usage: lane_bench [--corner tt|slow|fast|cold] [--run-dir DIR]\n"
                  "                  [--behavioural CELL,CELL|all] [--prbs-pwl PATH]\n"
                  "                  [--symbols N] [--tail-ui N] [--max-step SECONDS] [--lane-step SECONDS] [--no-lane]\n"
-                 "                  [--model PATH] [--trained MODEL_LOG]\n"
+                 "                  [--model PATH] [--trained MODEL_LOG] [--no-breakpoints]\n"
                  "  Under signoff the corner and folders come from SIGNOFF_*.\n";
 }
 
 struct Command {
     Options     options;
     std::string trained;
+    bool        without_breakpoints = false;
 };
 
 Command parse(int argc, char** argv)
@@ -317,6 +318,7 @@ Command parse(int argc, char** argv)
         else if (arg == "--lane-step") options.lane_step = std::stod(value());
         else if (arg == "--no-lane") options.lane = false;
         else if (arg == "--trained") parsed.trained = fs::absolute(value()).string();
+        else if (arg == "--no-breakpoints") parsed.without_breakpoints = true;
         else if (arg == "--behavioural") {
             std::string list = value();
             if (list == "all") {
@@ -385,7 +387,7 @@ int main(int argc, char** argv)
         figure("clock_phase_ps", settings.phase * 1e12);
 
         if (context.options.lane) {
-            double lane_eye_height = run_lane(context, settings);
+            double lane_eye_height = run_lane(context, settings, command.without_breakpoints);
             if (model_eye_height) {
                 if (!(lane_eye_height > 0)) throw MeasureError("the lane eye is closed, so the model is not compared");
                 figure("eye_height_error_pct", 100 * std::fabs(*model_eye_height - lane_eye_height) / lane_eye_height);

@@ -94,19 +94,19 @@ std::string supplies()
            "vcal    cal    0  dc 0\n";
 }
 
-std::string deserialiser_supplies()
+std::string deserialiser_supplies(bool without_breakpoints)
 {
     const std::string start = format_number(deserialiser_ramp_start);
     const std::string end   = format_number(deserialiser_ramp_end);
     auto ramp = [&](const std::string& net, const std::string& level) {
+        if (!without_breakpoints)
+            return "v" + net + "   " + net + "   0  pwl(0 0 " + start + " 0 " + end + " {" + level + "})\n";
         return "v" + net + "   " + net + "   " + net + "_ramp  dc 0\n"
              + "b" + net + "   " + net + "_ramp  0  v = pwl(time, 0, 0, " + start + ", 0, " + end + ", {"
              + level + "}, 1, {" + level + "})\n";
     };
     return "* The deserialiser rests unpowered at the operating point, where it is a\n"
            "* diode network with no latch to decide, and its supplies ramp up after.\n"
-           "* The ramps are behavioural sources, which set no breakpoints (see\n"
-           "* breakless_pattern), and the zero-volt sources carry the supply currents.\n"
            + ramp("vccd", "vcc") + ramp("vddd", "vdd");
 }
 

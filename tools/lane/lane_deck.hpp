@@ -46,7 +46,9 @@ std::string parts_includes(const Setup& setup, bool channel);
 std::string supplies();
 
 // vccd and vddd of the deserialiser, 0 V at the operating point, then ramped.
-std::string deserialiser_supplies();
+// Without breakpoints the ramps are behavioural sources behind zero-volt
+// sources that carry the supply currents.
+std::string deserialiser_supplies(bool without_breakpoints);
 
 // msb0..msb63, lsb0..lsb63, mon0..mon7
 std::vector<std::string> output_lines();
