@@ -32,6 +32,10 @@ namespace {
 // four whole words, 256 symbols, at any phase.
 const double settle_time = 2e-9;
 
+// Largest step of the lane deck. 5 ps stops with a vanishing step (failure
+// log, section 7.10), and 4 ps only holds at fast without source breakpoints.
+const double lane_step = 4e-12;
+
 // ----------------------------------------------------------------------------
 // Lane settings
 // ----------------------------------------------------------------------------
@@ -288,20 +292,21 @@ void usage()
     std::cerr << "usage: lane_bench [--corner tt|slow|fast|cold] [--run-dir DIR]\n"
                  "                  [--behavioural CELL,CELL|all] [--prbs-pwl PATH]\n"
                  "                  [--symbols N] [--tail-ui N] [--max-step SECONDS] [--lane-step SECONDS] [--no-lane]\n"
-                 "                  [--model PATH] [--trained MODEL_LOG] [--no-breakpoints]\n"
+                 "                  [--model PATH] [--trained MODEL_LOG] [--breakpoints]\n"
                  "  Under signoff the corner and folders come from SIGNOFF_*.\n";
 }
 
 struct Command {
     Options     options;
     std::string trained;
-    bool        without_breakpoints = false;
+    bool        without_breakpoints = true;
 };
 
 Command parse(int argc, char** argv)
 {
     Command parsed;
     Options& options = parsed.options;
+    options.lane_step = lane_step;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -318,7 +323,7 @@ Command parse(int argc, char** argv)
         else if (arg == "--lane-step") options.lane_step = std::stod(value());
         else if (arg == "--no-lane") options.lane = false;
         else if (arg == "--trained") parsed.trained = fs::absolute(value()).string();
-        else if (arg == "--no-breakpoints") parsed.without_breakpoints = true;
+        else if (arg == "--breakpoints") parsed.without_breakpoints = false;
         else if (arg == "--behavioural") {
             std::string list = value();
             if (list == "all") {
