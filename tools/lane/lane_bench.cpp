@@ -32,6 +32,10 @@ namespace {
 // four whole words, 256 symbols, at any phase.
 const double settle_time = 2e-9;
 
+// Largest step of the lane deck. 5 ps stops with a vanishing step (failure
+// log, section 7.10), and 4 ps only holds at fast without source breakpoints.
+const double lane_step = 4e-12;
+
 // ----------------------------------------------------------------------------
 // Lane settings
 // ----------------------------------------------------------------------------
@@ -102,6 +106,16 @@ Trained train_on_model(Context& context)
     return trained;
 }
 
+// rx_core's settings from the model log of an earlier run at the same corner,
+// for hand runs of the lane deck alone
+Trained read_trained(const std::string& path)
+{
+    Trained trained;
+    trained.figures = echoed(slurp(path));
+    if (trained.figures.empty()) throw MeasureError("no figures in " + path);
+    return trained;
+}
+
 // ----------------------------------------------------------------------------
 // (b) first-cut codes on behavioural stand-ins
 // ----------------------------------------------------------------------------
@@ -147,7 +161,7 @@ void first_cut(Context& context, LaneSettings& settings)
 // (c) the whole lane
 // ----------------------------------------------------------------------------
 
-double run_lane(Context& context, const LaneSettings& settings)
+double run_lane(Context& context, const LaneSettings& settings, bool without_breakpoints)
 {
     const Setup& setup = context.setup;
     const Options& options = context.options;
@@ -160,6 +174,7 @@ double run_lane(Context& context, const LaneSettings& settings)
                         + " --pwl " + pattern + " --symbol-list " + symbols_path + " > "
                         + setup.run_dir + "/prbs_pwl.log 2>&1";
     if (std::system(command.c_str()) != 0) throw MeasureError("prbs_pwl failed: " + command);
+    if (without_breakpoints) write_text(pattern, breakless_pattern(slurp(pattern)));
     std::vector<int> symbols = read_symbols(symbols_path);
     if (static_cast<long>(symbols.size()) != options.symbols)
         throw MeasureError("prbs_pwl wrote " + std::to_string(symbols.size()) + " symbols");
@@ -174,7 +189,7 @@ double run_lane(Context& context, const LaneSettings& settings)
          << parts_includes(setup, true)
          << ".include " << pattern << "\n"
          << supplies()
-         << deserialiser_supplies()
+         << deserialiser_supplies(without_breakpoints)
          << lane_stimulus(setup, context.cells, settings);
 
     deck << ".option klu\n"
@@ -277,13 +292,21 @@ void usage()
     std::cerr << "usage: lane_bench [--corner tt|slow|fast|cold] [--run-dir DIR]\n"
                  "                  [--behavioural CELL,CELL|all] [--prbs-pwl PATH]\n"
                  "                  [--symbols N] [--tail-ui N] [--max-step SECONDS] [--lane-step SECONDS] [--no-lane]\n"
-                 "                  [--model PATH]\n"
+                 "                  [--model PATH] [--trained MODEL_LOG] [--breakpoints]\n"
                  "  Under signoff the corner and folders come from SIGNOFF_*.\n";
 }
 
-Options parse(int argc, char** argv)
+struct Command {
+    Options     options;
+    std::string trained;
+    bool        without_breakpoints = true;
+};
+
+Command parse(int argc, char** argv)
 {
-    Options options;
+    Command parsed;
+    Options& options = parsed.options;
+    options.lane_step = lane_step;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
@@ -299,6 +322,8 @@ Options parse(int argc, char** argv)
         else if (arg == "--max-step") options.max_step = std::stod(value());
         else if (arg == "--lane-step") options.lane_step = std::stod(value());
         else if (arg == "--no-lane") options.lane = false;
+        else if (arg == "--trained") parsed.trained = fs::absolute(value()).string();
+        else if (arg == "--breakpoints") parsed.without_breakpoints = false;
         else if (arg == "--behavioural") {
             std::string list = value();
             if (list == "all") {
@@ -318,7 +343,7 @@ Options parse(int argc, char** argv)
     }
     if (options.symbols < 128) throw MeasureError("--symbols must be 128 or more");
     if (options.run_dir.empty()) options.run_dir = "build/lane/" + options.corner;
-    return options;
+    return parsed;
 }
 
 }  // namespace
@@ -327,7 +352,8 @@ int main(int argc, char** argv)
 {
     try {
         Context context;
-        context.options = parse(argc, argv);
+        const Command command = parse(argc, argv);
+        context.options = command.options;
         context.setup   = make_setup(context.options.corner, context.options.run_dir);
         context.options.prbs_tool  = fs::absolute(context.options.prbs_tool).string();
         context.options.model_tool = fs::absolute(context.options.model_tool).string();
@@ -342,7 +368,7 @@ int main(int argc, char** argv)
         std::optional<double> model_eye_height;
         LaneSettings settings;
         if (context.cells.behavioural.empty()) {
-            Trained trained = train_on_model(context);
+            Trained trained = command.trained.empty() ? train_on_model(context) : read_trained(command.trained);
             settings.rcode  = static_cast<int>(trained.at("term_code"));
             settings.pk     = static_cast<int>(trained.at("peaking_code"));
             settings.code_u = static_cast<int>(trained.at("code_upper"));
@@ -366,7 +392,7 @@ int main(int argc, char** argv)
         figure("clock_phase_ps", settings.phase * 1e12);
 
         if (context.options.lane) {
-            double lane_eye_height = run_lane(context, settings);
+            double lane_eye_height = run_lane(context, settings, command.without_breakpoints);
             if (model_eye_height) {
                 if (!(lane_eye_height > 0)) throw MeasureError("the lane eye is closed, so the model is not compared");
                 figure("eye_height_error_pct", 100 * std::fabs(*model_eye_height - lane_eye_height) / lane_eye_height);

@@ -46,7 +46,9 @@ std::string parts_includes(const Setup& setup, bool channel);
 std::string supplies();
 
 // vccd and vddd of the deserialiser, 0 V at the operating point, then ramped.
-std::string deserialiser_supplies();
+// Without breakpoints the ramps are behavioural sources behind zero-volt
+// sources that carry the supply currents.
+std::string deserialiser_supplies(bool without_breakpoints);
 
 // msb0..msb63, lsb0..lsb63, mon0..mon7
 std::vector<std::string> output_lines();
@@ -54,6 +56,13 @@ std::vector<std::string> output_lines();
 // The rx_lane instance xlane on the bench's net names, continuation lines
 // included.
 std::string lane_instance();
+
+// The tx_pattern subckt of prbs_pwl with its PWL source rewritten as a
+// behavioural source on the same corners, held at the last level after
+// them. A PWL source sets a breakpoint at every corner, and a step that ends
+// just short of one leaves a vanishing step to it. Throws on a text that is
+// not one PWL source in a tx_pattern subckt.
+std::string breakless_pattern(const std::string& pwl_text);
 
 // Transmitter, channel, bench clock, controls, the rx_lane instance xlane,
 // word-line loads and the divider start. The deck must include the pattern
