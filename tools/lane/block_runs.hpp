@@ -39,7 +39,7 @@ struct Options {
     long                  symbols     = 344;
     long                  tail_ui     = 88;
     double                max_step    = 2e-12;   // block decks
-    double                lane_step   = 3e-12;   // the whole lane, see failures 7.10
+    double                lane_step   = 4e-12;   // the whole lane, see failures 7.10 and 7.27
     bool                  lane        = true;
 };
 
