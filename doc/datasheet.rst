@@ -99,8 +99,13 @@ on vcc and vdd, so that the word clock runs whenever vcc, vdd, iref and the 16 G
      -
 
 Every crossing from the vcc domain into the vccd domain ends at an HBT base. With vcc up and vccd at
-0 V those base-collector junctions conduct and about 23 mA flows from vcc into vccd (lane operating
-point at tt, schematic), so vccd must come up with vcc. The lane bench starts with vccd and vddd at
+0 V those base-collector junctions conduct, and 19.2 mA flows from vcc into vccd at tt and 15.7 mA at
+slow and cold, 4.1 mA of it through one slicer output into a decoder follower (backfeed_dc.sp,
+operating point of the whole lane with the input and clock held, schematic). An open vccd floats to
+0.94 to 1.04 V. vccd must therefore come up with vcc. A difference between the two also costs
+headroom: with vcc 0.25 V above vccd the decoder's upper pair saturates (Vce -0.08 V at 110 C) while
+decoding stays free of errors (supply_skew.sp, schematic). The bound on that difference is not yet
+set. The lane bench starts with vccd and vddd at
 0 V at its operating point and ramps them from 0.1 to 0.6 ns. That is a simulation start, because the
 whole lane has no operating point that ngspice finds with the deserialiser powered, and not a
 product sequence.

@@ -209,8 +209,8 @@ over all four supplies and the sg13_lv limits at the domain crossings were worke
        vcc, vdd, iref and the bench clock are present, as the bring-up sequence needs. A power-good
        input for vddd into rx_core is part of the logic.
      - The lane's operating point with vccd and vddd at 0 V and the word-clock path powered
-       converges at tt (about 2 CPU-min, KLU). The power-good input and its logic-bench cases are not
-       built yet (pending).
+       converges at tt (about 2 CPU-min, KLU). Logic-bench case vddd_low: vddd_good low ends in FAIL
+       with cause 1.
    * - D2
      - With vcc up and vccd held at 0 V, every crossing from the vcc domain into a vccd base
        forward-biases a base-collector junction. One crossing carries 4.6 mA and collapses the
@@ -220,8 +220,11 @@ over all four supplies and the sg13_lv limits at the domain crossings were worke
      - vccd and vcc are pins of the same 2.5 V supply, tied on the board; vccd must never lag vcc
        in the product. The lane's start, in which vccd ramps from 0 V 0.1 to 0.6 ns after the
        operating point, is a simulation start and no product sequence. The datasheet states the rule.
-     - Datasheet supply table. A DC bench of the back-feed with vccd at 0 V and open is not built
-       yet (pending).
+     - Datasheet supply table. backfeed_dc.sp (whole lane, operating point, schematic hand runs):
+       with vccd and vddd at 0 V, 19.2 mA flows from vcc into vccd at tt and 15.7 mA at slow and
+       cold, 4.1 mA of it in the largest crossing (a slicer output into a decoder follower base,
+       which it pulls to 1.34 V); with vccd open it floats to 1.04 V at tt, 0.94 V at slow and
+       0.97 V at cold. The driver swing with vccd down is not measured (pending review_D2).
    * - D3
      - Separate 2.5 V pins allow vcc at 2.625 V with vccd at 2.375 V. The decoder's upper pair then
        sees Vce 0.26 V at 110 C, below the 0.4 V floor of the HBT card, and the demultiplexers' clock
@@ -229,8 +232,11 @@ over all four supplies and the sg13_lv limits at the domain crossings were worke
      - minor
      - vcc and vccd come from one source, so they differ only by the on-chip drop, which the
        datasheet bounds.
-     - Datasheet supply table. Skewed-supply runs of therm_dec and cml_demux2 are not built yet
-       (pending).
+     - supply_skew.sp (therm_dec and the 8 GHz cml_demux2 with their loads, schematic hand runs at
+       slow, cold and tt): with vcc at 2.625 V and vccd at 2.375 V the decoder's upper pair reaches
+       Vce -0.08 V at 110 C and 0.07 V at -20 C and the clock pairs 0.43 and 0.52 V, with no table
+       or bit error; the reverse skew raises every Vce. The datasheet does not yet bound the
+       difference (pending supply_skew_vce).
    * - D4
      - The lane without divider initial conditions starts in any of 64 divider phases. With a 26 ns
        run, four whole words are left only if every symbol after 1.56 ns is already clean, and the
@@ -342,7 +348,9 @@ built yet.
      - KLU, a breakpoint-free sine bench clock, the bleeds and a 3 ps step (failure log 7.10). The
        lane command holds block runs and the deck only; drift stays in the model.
      - The lane prints lane_cpu_seconds, simulated_ns, time points and iterations at every corner
-       (pending lane_cpu while over budget).
+       (pending lane_cpu while over budget). A 4 ps step with sources that set no breakpoints
+       (failure log 7.27) ran at all four corners with 0 symbol errors and 34 % fewer time points
+       than 3 ps at tt.
    * - R9 repair
      - A slicer hold pair at Vce 0.363 V at tt, the shifter sink at 1.401 V, the CTLE pair at Vbe
        0.9605 V at cold behind the channel, and the shifter amplifier at Vce 0.338 V at cold.
@@ -366,8 +374,14 @@ built yet.
      - The outer thresholds set open loop from slicer X's scale land 16 mV off at three sigma of
        DAC reference mismatch.
      - serious
-     - U and L find their own medians in LEVEL (rx_core), the model draws per-slicer DAC gains.
-     - Logic bench at tt; the four-slicer mismatch run is not built (pending review_C2).
+     - U and L find their own medians in LEVEL (rx_core). The link model draws one DAC gain factor
+       per slicer at every drift point (fixed seed), with the sigma of 1.62 % that make
+       dac-gain-sigma measures (th_dac with its degeneration resistor on the kit's mismatch models,
+       20 seeds at tt, schematic). th_dac's local code register stays open under C3.
+     - make model-mismatch (model on the tt parameter file, 20 draws, in make check): after training
+       U, M and L lie at most 1.91, 1.06 and 1.66 mV from their eye centres, and the drift run with
+       the drawn gains gives at most 9.20 mV (L) against 10, with 0 symbol errors. From LOCK on the
+       outer medians step with X's, so the gain ratio still reaches the drift figure.
    * - N4
      - Supply steps of 5 % from the slow, cold and fast corners leave the specified range.
      - serious
@@ -675,8 +689,13 @@ MIM values and the end point of the start sweep were worked through and held.
      - serious
      - Start only the decks that hold npn13G2, one continuation per temperature group, all points
        of a group in one second pass with node sets only, and no node sets for DC sweeps.
-     - Not mended. The bench time limits were raised instead, and the cost stands in the pending
-       list (model_cpu) with the circuit fault of the model, which waits for a cheaper bench.
+     - Partly mended. term_sense runs without the start, each npn13G2 deck runs pass 1 of a
+       temperature group in one run with a per-point fallback, and decks stop at their first failed
+       analysis (failure log 7.29 and 7.30). Pass 2 stays one run a point, because each point needs
+       its own state. DC threshold sweeps failed at -20 C (failure log 7.28). Bench model at slow
+       took 2584 CPU-s with every figure as before, so model_cpu stays pending, and the circuit
+       fault of the model (tests/faults/ctle_tail_length.patch, caught at tt in a hand run) waits
+       for a cheaper bench.
    * - P3
      - The comments of cm_shifter's new hv switch XMcgh and of the sink under it said 30 mV at
        200 uA, but an operating point at four corners gave 62 to 147 mV across XMcgh and 148 to

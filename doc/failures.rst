@@ -533,6 +533,64 @@ Each entry is a failure met while the design was built, with its cause and the f
    a transient aborts, ngspice prints each meas as 0 at time 0, so the report rejects any extreme
    whose instant lies outside its window.
 
+7.27 Vanishing step at a source corner
+   With a 4 ps maximum step the lane at fast stopped at 0.59997 ns with a step of 5e-24 s in the
+   shifter amplifier. The step before had ended 0.03 ps short of the corner at the end of the
+   deserialiser's supply ramp, and ngspice then forces a step onto that corner, which did not
+   converge. With a smooth ramp the same happened 0.02 ps before a transmitter corner at 1.0625 ns.
+   ``.option minbreak`` changed nothing in this ngspice. The transmitter pattern and the supply
+   ramps are now behavioural ``pwl(time, ...)`` sources with the same corners, which set no
+   breakpoints, and the lane runs at 4 ps at every corner with 0 symbol errors in 256 (hand runs of
+   the lane deck on the trained codes, schematic). At slow the same 4 ps deck took 19.5 % fewer time
+   points than with the piecewise-linear sources. The failures of 7.10 at 5 ps may share this
+   cause; 5 ps has not been run with the new sources.
+
+7.28 Slicer thresholds by DC sweep
+   To cut the cost of bench model, the DAC deck's ramp transient was replaced by DC sweeps of the
+   input with the clock held still. The deck lost its operating point when the code switched inside
+   a sweep, with smooth code bits and with the input on either side of both thresholds. One sweep per
+   code nested in the temperature start converged at 27 C (45 CPU-s a point) but needed gmin
+   stepping at every point at -20 C and then failed. The thresholds stay with the ramp transient.
+   At tt the DC sweep read an offset 1.45 mV below the transient's and a step 0.48 % smaller; the
+   up and down ramp crossings differ by the same 2 mV at both codes, which points to a settling
+   tail after the code switch rather than preamp delay. Neither is mended.
+
+7.29 term_cal sweep by gmin stepping
+   Every code of the term-sense sweep flips one of term_cal's cross-coupled level shifters, and
+   Newton cannot follow that from the previous code, so each code goes through gmin stepping. A
+   larger itl2 (400), a gminfactor of 100, a falling code order and a transient through the codes
+   did not help. The deck holds no npn13G2, so it now runs without the temperature start, with all
+   supply points of a temperature in one run; the values did not change (largest difference 5e-5
+   mV at tt).
+
+7.30 Failed starts that cost minutes
+   After direct Newton, gmin stepping and source stepping had failed, ngspice ran its transient
+   operating point and carried on with the rest of the deck, which the bench then rejected. A failed
+   26 C start of the slicer-delay deck cost about 350 CPU-s that way. The block runs now stop at the
+   first failed analysis (``strict_errorhandling``) and skip the transient operating point, so the
+   retry from the next start temperature begins at once.
+
+7.31 Back-feed into an unpowered deserialiser supply
+   With vccd at 0 V, each slicer output into a decoder follower base forward-biases that device's
+   base-collector junction. It carries 4.1 mA at tt, clamps the output about 1.1 V below vcc, and
+   the lane sends 19.2 mA from vcc into vccd (backfeed_dc.sp, operating point, schematic). With vccd
+   open it floats to 0.94 to 1.04 V. The fix is the board rule that vccd is tied to vcc and never
+   lags it.
+
+7.32 Decoder saturation with vcc above vccd
+   With vcc 0.25 V above vccd, the thermometer inputs reach the decoder's upper pair 0.25 V higher
+   while its loads sit 0.25 V lower. The pair saturates (Vce -0.08 V at 110 C, 0.07 V at -20 C) and
+   the demultiplexer clock pairs lose 0.25 V, although decoding stays free of errors
+   (supply_skew.sp, schematic). The fix is to feed vcc and vccd from one source, and the bound on
+   their difference is not yet stated in the datasheet.
+
+7.33 Mismatch samples of the slicer threshold deck
+   With the kit's mismatch models, the static threshold deck of one slicer found no operating point
+   at seeds 13 and 15, and a four-slicer version none at seed 1, even with a 10 Gohm shunt on every
+   node. The DAC gain sigma that the link model draws (1.62 %) was therefore measured on th_dac with
+   its degeneration resistor, an operating-point deck that ran at all 20 seeds (make dac-gain-sigma),
+   and checked against the 18 slicer samples that ran (1.41 %).
+
 8 Logic
 =======
 

@@ -152,12 +152,15 @@ configuration in `signoff/`, run with
 
     make check
 
-`.ci/run` installs the packages it needs and calls `make check`. Before the sign-off run, `make check`
-runs the unit tests (lane measurements, the link model, the model's block-run measurements, the
-channel and the PRBS writer), Verilator's lint and Yosys synthesis of rx_core, and the lane bench end
-to end on the behavioural stand-ins in `benches/behavioural/` at the typical corner (256 symbols
-compared, about 1 CPU minute). That run tests the bench's own word
-capture, comparison and eye code, and it is not a transistor figure.
+`.ci/run` installs the packages it needs and calls `make check`. `make check` first builds every
+tool in parallel, then runs `signoff run` beside the rest of the checks, because the sign-off leaves
+cores idle once its short benches end. Those checks are the unit tests (lane measurements, the link
+model, the model's block-run measurements, the channel and the PRBS writer), Verilator's lint and
+Yosys synthesis of rx_core, the timing check after synthesis, the link model's DAC gain mismatch run
+(`make model-mismatch`, 20 draws on the tt parameter file), and the lane bench end to end on the
+behavioural stand-ins in `benches/behavioural/` at the typical corner (256 symbols compared, about
+1 CPU minute). That run tests the bench's own word capture, comparison and eye code, and it is not a
+transistor figure. Their output follows the sign-off's, and `make check` fails if either side fails.
 
 ## Layout of the repository
 
