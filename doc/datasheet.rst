@@ -204,12 +204,13 @@ in 0.2 V steps, so a 0.3 V crossing repeats the sweep of its 1.5 V crossing and 
 code table at the corner's own far end. For the same reason the sweep at slow_cold is the sweep at
 cold, and the sweep at slow_low_cm is the sweep at slow.
 
-The rx_term, term_cal and rl rows come from the termination with rsil and rhigh arms, gate rails
-from the centre tap and Gray decoders, run before its replica was made to round to the nearer code
-and before its rail dividers were compensated (section 4), so a picked code can differ by one from
-the present design's. Their comparison figures at slow and cold come from the same design. Every other row comes from commit 11a6126 (11a61265b3f7e535f1bce6df42ea7d167712d360) and
-holds the termination of that commit. Every figure is from one nominal run of the schematic, with
-no mismatch and no layout. No run needed more than 10 CPU minutes.
+Every figure in the table comes from one run of ``make -k -j1 crossed`` on the circuits of commit
+8623786, schematic, with nominal devices, no mismatch and no layout, except the four rows whose
+result reads "earlier run". In that run term_cal at slow_low_cm did not finish its far-end sweep,
+and rl at slow_low_cm and the three benches at ff_wcs_hot_low_cm did not run, so those rows keep
+the figures of the survey before, on the termination before its replica was made to round to the
+nearer code (section 4), in which a picked code can differ by one from the present design's.
+term_cal took 11 to 22 minutes of wall time at each finished crossing on a loaded machine.
 
 The results are given below. A budget is a figure of the plan (ESTIQ receiver slice architecture),
 cited as plan and section number, or a row of the specification, named. The plan states currents
@@ -226,10 +227,10 @@ this datasheet.
    "rx_term", "rx_term_table", "ss_bcs_cold", "106.2 ohm, 66.7 ohm, 1.26 V, 100.8 ohm at code 2", "cold: 148.3 ohm, 81.8 ohm, 1.26 V, 101.3 ohm at code 7", "as above", "pass"
    "rx_term", "rx_term_table", "fast_hot_low_cm", "112.6 ohm, 68.0 ohm, 1.26 V, 99.0 ohm at code 4", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
    "rx_term", "rx_term_table", "slow_low_cm", "152.4 ohm, 92.7 ohm, 1.26 V, 100.3 ohm at code 11", "slow: same sweep, 100.0 ohm at code 10", "as above", "pass"
-   "rx_term", "rx_term_table", "ff_wcs_hot_low_cm", "152.4 ohm, 81.4 ohm, 1.25 V, 101.8 ohm at code 9", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
+   "rx_term", "rx_term_table", "ff_wcs_hot_low_cm", "152.4 ohm, 81.4 ohm, 1.25 V, 101.8 ohm at code 9", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "earlier run: pass"
    "cm_shifter", "shift", "slow_cold", "1.4 mV, loop gain 424", "cold: same deck", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
-   "cm_shifter", "shift", "fast_hot", "3.0 mV, loop gain 40", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
-   "cm_shifter", "shift", "ff_wcs_hot", "2.6 mV, loop gain 87", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
+   "cm_shifter", "shift", "fast_hot", "3.1 mV, loop gain 38.5", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
+   "cm_shifter", "shift", "ff_wcs_hot", "2.7 mV, loop gain 83", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
    "cm_shifter", "shift", "ss_bcs_cold", "1.0 mV, loop gain 326", "cold: 1.4 mV, loop gain 424", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
    "cm_shifter", "shift, vref 1.206 V", "fast_hot", "75.1 mV at a 1.5 V far end, loop gain 0.1", "slow: 1.7 mV at vref 1.33 V", "30 mV (cm_tracking)", "fail"
    "cm_shifter", "shift, vref 1.294 V", "ff_wcs_hot", "3.5 mV, loop gain 46", "slow: 1.7 mV at vref 1.33 V", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
@@ -245,10 +246,10 @@ this datasheet.
    "th_dac", "th_dac_dc", "fast_hot", "1.487 uA, 1.48 LSB, 0.86 mA", "slow: 1.393 uA, 1.83 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
    "th_dac", "th_dac_dc", "ff_wcs_hot", "1.484 uA, 1.47 LSB, 0.86 mA", "slow: 1.393 uA, 1.83 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
    "th_dac", "th_dac_dc", "ss_bcs_cold", "1.393 uA, 1.62 LSB, 0.81 mA", "cold: 1.391 uA, 1.63 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
-   "slicer", "slicer_op, slicer_tran", "slow_cold", "Vbe 0.931 V, Vce 0.416 to 1.264 V, 4.75 mA, clock to output 14.1 ps", "cold: same decks", "Vbe 0.96 V, Vce 0.4 to 1.4 V (plan 2), 5 mA (plan 3), 20 ps (plan 5)", "pass"
+   "slicer", "slicer_op, slicer_tran", "slow_cold", "Vbe 0.896 V, Vce 0.484 to 1.264 V, 4.75 mA, clock to output 13.5 ps, 2 mV", "cold: same decks", "Vbe 0.96 V, Vce 0.4 to 1.4 V (plan 2), 5 mA (plan 3), 20 ps (plan 5)", "pass"
    "slicer", "slicer_op, slicer_tran", "fast_hot", "Vbe 0.766 V, Vce 0.461 to 1.117 V, 5.03 mA, 11.5 ps, 2 mV", "slow: 0.790 V, 0.441 to 1.136 V, 4.81 mA, 16.2 ps, 6 mV", "as above", "pass"
    "slicer", "slicer_op, slicer_tran", "ff_wcs_hot", "Vbe 0.766 V, Vce 0.402 to 1.208 V, 4.99 mA, 12.6 ps, 2 mV", "slow: 0.790 V, 0.441 to 1.136 V, 4.81 mA, 16.2 ps, 6 mV", "as above", "pass"
-   "slicer", "slicer_op, slicer_tran", "ss_bcs_cold", "Vbe 0.895 V, Vce 0.680 to 1.261 V, 4.79 mA, 13.4 ps", "cold: 0.931 V, 0.416 to 1.264 V, 14.1 ps", "as above", "pass"
+   "slicer", "slicer_op, slicer_tran", "ss_bcs_cold", "Vbe 0.931 V, Vce 0.472 to 1.261 V, 4.79 mA, 12.3 ps, 2 mV", "cold: 0.896 V, 0.484 to 1.264 V, 13.5 ps", "as above", "pass"
    "clk_buf", "clk_buf_drive", "slow_cold", "354 mV single-ended, 10.0 mA", "cold: same deck", "level L, 0.25 V (section 3.1)", "pass"
    "clk_buf", "clk_buf_drive", "fast_hot", "315 mV, 10.7 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
    "clk_buf", "clk_buf_drive", "ff_wcs_hot", "369 mV, 10.5 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
@@ -281,49 +282,38 @@ this datasheet.
    "rx_bias", "rx_bias_op", "fast_hot", "99.5 to 100.0 uA, 1.39 mA, vref 1.206 V", "slow: 97.0 to 100.0 uA, 1.33 mA, 1.309 V", "as above", "pass"
    "rx_bias", "rx_bias_op", "ff_wcs_hot", "98.4 to 100.0 uA, 1.36 mA, vref 1.294 V", "slow: 97.0 to 100.0 uA, 1.33 mA, 1.309 V", "as above", "pass"
    "rx_bias", "rx_bias_op", "ss_bcs_cold", "98.1 to 100.0 uA, 1.35 mA, vref 1.326 V", "cold: 97.3 to 100.0 uA, 1.33 mA, 1.412 V", "as above", "pass"
-   "term_cal", "term_cal", "slow_cold", "cmp changes sign from code 8 to 9, code 8 at 103.5 ohm, 99.2 ohm at code 9 with rcal 1 % low, 100.4 to 104.995 ohm over the sweep", "cold: sign change 7 to 8, code 7 at 101.3 ohm, 107.0 ohm at code 6 with rcal 1 % high, 100.4 to 104.995 ohm over the sweep", "cmp changes sign, 100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
-   "term_cal", "term_cal", "fast_hot", "sign change 3 to 4, code 3 at 99.7 ohm, 105.7 ohm at code 2 with rcal 1 % high, 99.0 to 103.2 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "fail (rcal 1 % high)"
-   "term_cal", "term_cal", "ff_wcs_hot", "sign change 7 to 8, code 7 at 101.4 ohm with rcal anywhere in its band, 97.7 to 103.8 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
-   "term_cal", "term_cal", "ss_bcs_cold", "sign change 2 to 3, code 2 at 100.8 ohm, 103.6 ohm at code 1 with rcal 1 % high, 100.8 to 102.0 ohm over the sweep", "cold: sign change 7 to 8, code 7 at 101.3 ohm, 107.0 ohm at code 6 with rcal 1 % high, 100.4 to 104.995 ohm over the sweep", "as above", "pass"
-   "term_cal", "term_cal", "fast_hot_low_cm", "sign change 4 to 5, code 4 at 99.0 ohm with rcal anywhere in its band, 99.0 to 103.2 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
-   "term_cal", "term_cal", "slow_low_cm", "sign change 11 to 12, code 11 at 100.3 ohm with rcal anywhere in its band, 100.0 to 102.4 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
-   "term_cal", "term_cal", "ff_wcs_hot_low_cm", "sign change 10 to 11, code 10 at 97.7 ohm with rcal anywhere in its band, 97.7 to 103.8 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "pass"
+   "term_cal", "term_cal", "slow_cold", "code 9 at 99.1 ohm with rcal anywhere in its band, 96.5 to 101.3 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "fast_hot", "code 3 at 99.7 ohm with rcal anywhere in its band, 95.0 to 102.4 ohm over the sweep", "section 4.1", "as above", "pass"
+   "term_cal", "term_cal", "ff_wcs_hot", "code 7 at 101.4 ohm (code 8 at 96.0 ohm with rcal 1 % low), code 11 at 93.9 ohm at a 0.3 V far end", "section 4.1", "as above", "fail (0.3 V far end)"
+   "term_cal", "term_cal", "ss_bcs_cold", "code 2 at 100.7 ohm with rcal anywhere in its band, 97.2 to 101.9 ohm over the sweep", "section 4.1", "as above", "pass"
+   "term_cal", "term_cal", "fast_hot_low_cm", "code 5 at 95.0 ohm (code 4 at 99.0 ohm with rcal 1 % high), 95.0 to 102.4 ohm over the sweep", "section 4.1", "as above", "pass"
+   "term_cal", "term_cal", "slow_low_cm", "code 12 at 96.9 ohm with rcal anywhere in its band, far-end sweep not finished", "section 4.1", "as above", "incomplete"
+   "term_cal", "term_cal", "ff_wcs_hot_low_cm", "sign change 10 to 11, code 10 at 97.7 ohm with rcal anywhere in its band, 97.7 to 103.8 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "earlier run: pass"
    "rx_frontend", "rl", "slow_cold", "SDD11 -10.56 dB, code 9", "cold: -10.35 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
    "rx_frontend", "rl", "fast_hot", "-11.04 dB, code 3", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
    "rx_frontend", "rl", "ff_wcs_hot", "-10.40 dB, code 7", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
    "rx_frontend", "rl", "ss_bcs_cold", "-10.99 dB, code 2", "cold: -10.35 dB, code 7", "-10 dB (return_loss, schematic)", "pass"
    "rx_frontend", "rl", "fast_hot_low_cm", "-11.22 dB, code 5", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "slow_low_cm", "-10.27 dB, code 12", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "ff_wcs_hot_low_cm", "-10.60 dB, code 11", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "slow_low_cm", "-10.27 dB, code 12", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "earlier run: pass"
+   "rx_frontend", "rl", "ff_wcs_hot_low_cm", "-10.60 dB, code 11", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "earlier run: pass"
 
-The termination covers the band at every crossing. Over far ends of 0.3 to 1.5 V, code 0 stays at
-or above 106.2 ohm (ss_bcs_cold) and code 15 at or below 92.7 ohm (slow and slow_low_cm, at 0.7 V).
-No sg13_lv terminal pair of a segment pmos sees more than 1.26 V with the pads at the top signal
-level, which it reaches with code 15 at a 1.5 V far end. cmp changes sign at every crossing and at
-every far end of the sweep. The nearest approach to the band edge is at slow_cold and cold with the
-far end at 0.5 V, where the search picks code 7 at 104.995 ohm. The return loss meets the
-specification's -10 dB row on the schematic at the code that the search picks, with the least
-margin at slow_low_cm (-10.27 dB at code 12, rl on rx_frontend with the replica's common mode through
-a kit-device buffer, hand runs).
-
-At 110 C with a 0.3 V far end the bridge nodes sit near 0.18 V, and the comparator trips below
-zero bridge difference. cmp still reads high with the replica 0.5 % (slow_low_cm), 1.4 %
-(fast_hot_low_cm) and 2.6 % (ff_wcs_hot_low_cm) under rcal, and one code further it reads 0.04 to
-0.13 of vdd rather than a clean low. The search therefore keeps the first code under rcal instead of
-the last code above it, and a 1 % change of rcal does not move it. Every code picked there still
-lies inside the band (97.7 to 100.3 ohm).
+The termination table covers the band at every crossing. Over far ends of 0.3 to 1.5 V, code 0
+stays at or above 106.1 ohm (ss_bcs_cold) and code 15 at or below 92.7 ohm. No sg13_lv terminal
+pair of a segment pmos sees more than 1.26 V with the pads at the top signal level. The return loss
+meets the specification's -10 dB row on the schematic at the code that the search picks, with the
+least margin at ff_wcs_hot (-10.40 dB at code 7, rl on rx_frontend with the replica's common mode
+through a kit-device buffer).
 
 The failures and their likely causes are these.
 
-Termination with rcal at the top of its band (term_cal).
-   The search keeps the last code at which cmp is high, so it settles up to one step above rcal.
-   Near code 2 at fast_hot one step is 5.7 % (99.7 to 105.7 ohm). With rcal 1 % high, code 3 reads
-   low, so TERM stops at code 2 and leaves the termination at 105.7 ohm, 0.7 ohm outside the band.
-   The locked cold corner fails in the same way (code 6 at 107.0 ohm with rcal 1 % high, where one
-   step is 5.6 %). rl holds rcal at exactly 500 ohm and does not show it. The replica now reads
-   half a step high so that the search rounds to the nearer code (section 4.1), and at the four
-   locked corners term_cal leaves 96.0 to 102.1 ohm with rcal within 1 %. The crossings were not
-   run again with it.
+Termination at 110 C with a 0.3 V far end (term_cal).
+   With the far end at 0.3 V the bridge nodes sit near 0.18 V at 110 C, and the comparator trips
+   below zero bridge difference (code 5 reads high at -0.56 mV at fast_hot_low_cm). cmp therefore
+   reads high with the replica 5.3 % (fast_hot_low_cm) and 6.4 % (ff_wcs_hot) under rcal, against
+   the half step of about 2 % that the replica adds so that the search rounds to the nearer code
+   (section 4.1). At ff_wcs_hot the search leaves code 11 at 93.9 ohm with rcal nominal or 1 % low,
+   outside the band, and fast_hot reaches 95.0 ohm at the same far end. With rcal 1 % high the
+   search at fast_hot now keeps code 3 at 99.7 ohm, where the survey before left 105.7 ohm.
 
 Shifter at 110 C with fast HBTs (cm_shifter).
    rx_bias sets vref to 1.206 V at fast_hot (1.294 V at ff_wcs_hot), below the 1.31 to 1.41 V that
@@ -331,7 +321,7 @@ Shifter at 110 C with fast HBTs (cm_shifter).
    side, which through Rs and the 55 ohm of source and channel moves the inputs at most about 0.22 V
    below a 1.5 V far end at this crossing. With vref 1.206 V the error reaches 75 mV at the 1.5 V
    end (29 mV at 1.45 V), and cm_ok falls, so POWER would end in FAIL there. With the bench's 1.33 V
-   the error stays at 3 mV, but the loop gain falls to 40 at the same end (design review, section 5,
+   the error stays at 3.1 mV, but the loop gain falls to 38.5 at the same end (design review, section 5,
    E4). The vref runs were hand copies of the shift deck with vref_bench set to the rx_bias figure
    of the same crossing.
 
