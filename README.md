@@ -25,27 +25,27 @@ DAC and sampling instant), trains the Verilated rx_core on the model, and then r
 deck with the termination, threshold codes and clock phase that rx_core found and the peaking code
 that the host writes from the block runs. Every block of the data path is transistors, and the
 figures are from the schematic (no layout exists yet). The lane and model figures below come from
-`signoff run signoff/estiq.toml` inside `.ci/run` on a clean clone of commit 179434d (27.5 simulated
-ns, 256 symbols compared at each corner, a 3 ps maximum step), with the corners running side by side.
-A run of 256 symbols proves no low error rate. That whole `.ci/run` took 92 minutes of wall time on 8
-cores. It ended in SIGNOFF FAIL only because the pending list still held the drift_threshold row,
-which it showed met at every corner, and the row was then removed. The commits after it change the
-level loop's verdict in LEVEL (design review, section 10, P1), the tt parameter file of the logic
-bench and the documents, and were checked by the logic bench, the reset test, synthesis and the
-timing check, not by a second sign-off run. The block figures come from block benches at tt unless
-stated. Each names the run that made it.
+`signoff run signoff/estiq.toml` inside `.ci/run` on a clean clone of commit 97d8b08 (27.5 simulated
+ns, 256 symbols compared at each corner, a 4 ps maximum step with sources that set no breakpoints),
+with the corners running side by side. A run of 256 symbols proves no low error rate. That whole
+`.ci/run` took 84 minutes of wall time on 8 cores and ended in SIGNOFF OPEN for both configurations,
+every failing item standing in the pending list. The commits after it change documents and the
+pending list only. The block figures come from block benches at tt unless stated. Each names the
+run that made it.
 
 | Figure | Value | Run |
 |---|---|---|
 | Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, slow, fast and cold; monitor slicer 0 errors on the symbols off its own level | lane bench in `signoff run` |
-| Worst eye at the slicer inputs | 112.1 mV, 0.67 UI at tt (lower 112.3, middle 112.1, upper 114.5 mV); 115.0 mV, 0.63 UI at slow; 115.3 mV, 0.64 UI at fast; 124.2 mV, 0.66 UI at cold | same run |
-| Energy, all four supplies | 304.2 mW, 9.51 pJ/bit at tt (268.0 mW at slow, 341.7 mW at fast, 265.5 mW at cold) | same run |
-| Link model against the lane, worst-eye height | 6.91 % at tt (model 119.9 mV), 13.94 % at slow (99.0 mV), 1.30 % at fast (116.8 mV), 5.50 % at cold (117.4 mV) | same run, model on the lane's own block runs |
+| Worst eye at the slicer inputs | 110.3 mV, 0.66 UI at tt (lower 111.4, middle 110.3, upper 113.1 mV); 111.7 mV, 0.61 UI at slow; 111.4 mV, 0.61 UI at fast; 120.6 mV, 0.64 UI at cold | same run |
+| Energy, all four supplies | 303.9 mW, 9.50 pJ/bit at tt (267.9 mW at slow, 341.6 mW at fast, 265.6 mW at cold) | same run |
+| Link model against the lane, worst-eye height | 8.67 % at tt (model 119.9 mV), 11.40 % at slow (99.0 mV), 4.85 % at fast (116.8 mV), 2.65 % at cold (117.4 mV) | same run, model on the lane's own block runs |
 | Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at slow and fast; codes U, M, L, X 100, -1, -103, -154 at tt | same run, Verilated rx_core on the model |
 | Model drift run: worst threshold distance from its eye centre, symbol errors | 7.63 mV at tt, 6.76 mV at slow, 4.06 mV at fast, 4.94 mV at cold; 0 errors in 6.7 to 9.9 million symbols at each | bench `model` in the same run, model on block runs at -20, 27 and 110 C and the stepped supplies |
 | Estimated symbol error ratio, log10 | -167.7 at tt, -68.8 at slow, -231.8 at fast, -185.4 at cold, an estimate from the statistical eye at the noise of the CTLE and preamp (1.63 mV rms at tt) and 0.3 ps rms clock jitter | same run, model |
-| HBT junctions over 25.6 to 27.5 ns of the lane | largest Vbe 0.927 V at tt, 0.874 V at slow, 0.948 V at fast, 0.978 V at cold (8 GHz buffer followers); smallest Vce 0.324 V at tt, 0.214 V at slow, 0.397 V at fast, 0.324 V at cold; largest Vce 1.344 to 1.367 V | lane bench in the same run |
-| Lane CPU | deck 3112 s for 27.5 ns at tt (10842 time points, 4.75 Newton iterations each), command 3939 s with its block runs and training; 2803 and 3753 s at slow, 4025 and 4733 s at fast, 3963 and 4301 s at cold, on a fully loaded machine | same run |
+| Bench model CPU | 2781 CPU-s at tt, 2497 at slow, 1903 at fast, 2012 at cold (block runs over the drift points, training and drift run), on a fully loaded machine | bench `model` in the same run |
+| DAC gain mismatch, 20 draws at 1.62 % | after training U, M and L at most 1.91, 1.06 and 1.66 mV from their eye centres; drift run at most 9.20 mV (L) with 0 symbol errors | `make model-mismatch` in the same `.ci/run`, model on the tt parameter file; sigma from `make dac-gain-sigma` (th_dac on the kit's mismatch models, 20 seeds at tt, schematic) |
+| HBT junctions over 25.6 to 27.5 ns of the lane | largest Vbe 0.928 V at tt, 0.874 V at slow, 0.952 V at fast, 0.978 V at cold (8 GHz buffer followers); smallest Vce 0.324 V at tt, 0.214 V at slow, 0.399 V at fast, 0.324 V at cold; largest Vce 1.212 to 1.366 V | lane bench in the same run |
+| Lane CPU | deck 2814 s for 27.5 ns at tt (7160 time points, 5.35 Newton iterations each), command 3149 s with its block runs and training; 2535 and 3649 s at slow, 3727 and 4180 s at fast, 3652 and 3997 s at cold, on a fully loaded machine | same run |
 | Slicer DAC step | 1.571 mV per code at tt, 1.679 mV at slow | lane bench in the same run, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.91 dB at tt (code 6), -10.44 dB at slow (11), -11.30 dB at fast (2), -10.35 dB at cold (7) | `signoff sim signoff/estiq.toml rl` at each corner (schematic) |
@@ -62,6 +62,15 @@ stated. Each names the run that made it.
 | rx_core setup slack at 4 ns after synthesis, slow Liberty, 5 % derate | +0.073 ns | `make timing` (no placement or wiring) |
 | rx_core reset test | 0 unknown outputs after reset, from all-unknown flops and eight random states | `make reset-test` |
 | Logic bench | 21 cases, 0 failed checks, on the tt parameter file from block runs | `make logic-bench` |
+
+The sign-off plants two faults in copies of the project, and both were caught in the same run.
+A third patch waits for a cheaper bench model, because its check reruns that bench at every corner.
+
+| Patch in tests/faults/ | Slip | Caught by |
+|---|---|---|
+| level_weights.patch | the bottom level of slicer X takes the top level's weights (+7 above, -1 below) in place of the mirrored ones | logic_failures, in the sign-off run |
+| pad_plate_size.patch | the pad plate sized to the whole 150 fF of pad and ESD, about 198 fF a pad at tt | return_loss, in the sign-off run |
+| ctle_tail_length.patch | the CTLE tails drawn 2 um long against the 0.5 um bias unit, 1.3 mA in place of 3.4 mA a tail | drift_threshold, 12.49 mV against 10 at tt (7.63 mV without), in a hand run of bench model on a patched copy; not yet a sign-off fault |
 
 The logic bench closes rx_core's loops around the link model on `tests/cases/model_tt.txt`, which
 `make model-params-tt` writes from the block runs at tt over -20, 27 and 110 C and the stepped
@@ -128,10 +137,15 @@ from the first run to the last, so the time points and iterations compare better
 | sine bench clock, 2 ps | 3321 | 15227 | 4.45 | 0 of 256 |
 | sine bench clock, bleeds and operating-point repairs, 2 ps | 3168 | 15229 | 4.41 | 0 of 256 |
 | sine bench clock, bleeds and operating-point repairs, 3 ps | 2528 | 10845 | 4.78 | 0 of 256 |
+| as above, 4 ps, transmitter and supply ramps as sources without breakpoints | 2807 | 7160 | 5.35 | 0 of 256 |
 
-A 5 ps step still stops with a vanishing step (failure log, section 7.10). In the latest sign-off run
-the lane deck at tt took 2261 CPU-s and the command 2383 CPU-s, block runs and training included,
-against the budget of 30 CPU-min for the command and 20 for the deck. The device evaluations set the
+The last row ran on the trained codes of an earlier run with the machine loaded to about 11
+runnable processes on 8 cores, so its seconds are inflated against the rows above; it took 34 %
+fewer time points than the 3 ps run. At 4 ps the piecewise-linear sources failed at fast with a
+vanishing step on a source corner (failure log, section 7.27), and the same deck without source
+breakpoints ran at all four corners with 0 symbol errors: 2521 CPU-s at slow, 3538 at fast and 3405
+at cold (6963, 7201 and 7454 time points). 5 ps has not been run with these sources. The lane's own
+figures from the last sign-off run are in the results table, and the device evaluations set the
 rest of the cost, as the 3 ns runs above show.
 
 ## Set-up and use
