@@ -350,7 +350,10 @@ built yet.
      - The lane prints lane_cpu_seconds, simulated_ns, time points and iterations at every corner
        (pending lane_cpu while over budget). A 4 ps step with sources that set no breakpoints
        (failure log 7.27) ran at all four corners with 0 symbol errors and 34 % fewer time points
-       than 3 ps at tt.
+       than 3 ps at tt. In the sign-off run of make check on a clean clone of 97d8b08 the command
+       took 3149 to 4180 CPU-s over the four corners (deck 2535 to 3727 s), and the whole .ci/run
+       84 minutes on 8 cores, with the unit tests, lint, synthesis and timing running beside the
+       sign-off; both stay over their bars (pending lane_cpu).
    * - R9 repair
      - A slicer hold pair at Vce 0.363 V at tt, the shifter sink at 1.401 V, the CTLE pair at Vbe
        0.9605 V at cold behind the channel, and the shifter amplifier at Vce 0.338 V at cold.
