@@ -39,7 +39,10 @@ struct Options {
     long                  symbols     = 344;
     long                  tail_ui     = 88;
     double                max_step    = 2e-12;   // block decks
-    double                lane_step   = 4e-12;   // the whole lane, see failures 7.10 and 7.27
+    // Largest step of the lane deck. 4 ps holds at fast only without source
+    // breakpoints (failure log 7.27); 5 ps stopped with the PWL sources (7.10)
+    // and has not been run without them.
+    double                lane_step   = 4e-12;
     bool                  lane        = true;
 };
 

@@ -32,10 +32,6 @@ namespace {
 // four whole words, 256 symbols, at any phase.
 const double settle_time = 2e-9;
 
-// Largest step of the lane deck. 5 ps stops with a vanishing step (failure
-// log, section 7.10), and 4 ps only holds at fast without source breakpoints.
-const double lane_step = 4e-12;
-
 // ----------------------------------------------------------------------------
 // Lane settings
 // ----------------------------------------------------------------------------
@@ -306,7 +302,6 @@ Command parse(int argc, char** argv)
 {
     Command parsed;
     Options& options = parsed.options;
-    options.lane_step = lane_step;
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
