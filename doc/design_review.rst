@@ -350,7 +350,7 @@ built yet.
      - The lane prints lane_cpu_seconds, simulated_ns, time points and iterations at every corner
        (pending lane_cpu while over budget). A 4 ps step with sources that set no breakpoints
        (failure log 7.27) ran at all four corners with 0 symbol errors and 34 % fewer time points
-       than 3 ps at tt. In the sign-off run of make check on a clean clone of 97d8b08 the command
+       than 3 ps at tt (hand runs of the lane deck on trained codes, schematic). In the sign-off run of make check on a clean clone of 97d8b08 the command
        took 3149 to 4180 CPU-s over the four corners (deck 2535 to 3727 s), and the whole .ci/run
        84 minutes on 8 cores, with the unit tests, lint, synthesis and timing running beside the
        sign-off; both stay over their bars (pending lane_cpu).
@@ -695,8 +695,10 @@ MIM values and the end point of the start sweep were worked through and held.
      - Partly mended. term_sense runs without the start, each npn13G2 deck runs pass 1 of a
        temperature group in one run with a per-point fallback, and decks stop at their first failed
        analysis (failure log 7.29 and 7.30). Pass 2 stays one run a point, because each point needs
-       its own state. DC threshold sweeps failed at -20 C (failure log 7.28). Bench model at slow
-       took 2584 CPU-s with every figure as before, so model_cpu stays pending, and the circuit
+       its own state. DC threshold sweeps failed at -20 C (failure log 7.28). A hand run of
+       model_params at slow gave every parameter and model figure as before (schematic). In the
+       sign-off run on 97d8b08 bench model took 1903 to 2781 CPU-s a corner, so model_cpu stays
+       pending, and the circuit
        fault of the model (tests/faults/ctle_tail_length.patch, caught at tt in a hand run) waits
        for a cheaper bench.
    * - P3

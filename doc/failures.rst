@@ -550,7 +550,7 @@ Each entry is a failure met while the design was built, with its cause and the f
    input with the clock held still. The deck lost its operating point when the code switched inside
    a sweep, with smooth code bits and with the input on either side of both thresholds. One sweep per
    code nested in the temperature start converged at 27 C (45 CPU-s a point) but needed gmin
-   stepping at every point at -20 C and then failed. The thresholds stay with the ramp transient.
+   stepping at every point at -20 C and then failed (hand runs of model_params at tt, schematic). The thresholds stay with the ramp transient.
    At tt the DC sweep read an offset 1.45 mV below the transient's and a step 0.48 % smaller; the
    up and down ramp crossings differ by the same 2 mV at both codes, which points to a settling
    tail after the code switch rather than preamp delay. Neither is mended.
@@ -561,12 +561,13 @@ Each entry is a failure met while the design was built, with its cause and the f
    larger itl2 (400), a gminfactor of 100, a falling code order and a transient through the codes
    did not help. The deck holds no npn13G2, so it now runs without the temperature start, with all
    supply points of a temperature in one run; the values did not change (largest difference 5e-5
-   mV at tt).
+   mV against the committed tt parameter file, hand run of model_params at tt, schematic).
 
 7.30 Failed starts that cost minutes
    After direct Newton, gmin stepping and source stepping had failed, ngspice ran its transient
    operating point and carried on with the rest of the deck, which the bench then rejected. A failed
-   26 C start of the slicer-delay deck cost about 350 CPU-s that way. The block runs now stop at the
+   26 C start of the slicer-delay deck cost about 350 CPU-s that way (hand run of the lane bench's
+   block runs at tt, schematic). The block runs now stop at the
    first failed analysis (``strict_errorhandling``) and skip the transient operating point, so the
    retry from the next start temperature begins at once.
 

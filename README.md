@@ -144,7 +144,7 @@ runnable processes on 8 cores, so its seconds are inflated against the rows abov
 fewer time points than the 3 ps run. At 4 ps the piecewise-linear sources failed at fast with a
 vanishing step on a source corner (failure log, section 7.27), and the same deck without source
 breakpoints ran at all four corners with 0 symbol errors: 2521 CPU-s at slow, 3538 at fast and 3405
-at cold (6963, 7201 and 7454 time points). 5 ps has not been run with these sources. The lane's own
+at cold (6963, 7201 and 7454 time points; hand runs of the lane deck on trained codes, schematic). 5 ps has not been run with these sources. The lane's own
 figures from the last sign-off run are in the results table, and the device evaluations set the
 rest of the cost, as the 3 ns runs above show.
 
