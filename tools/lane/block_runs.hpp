@@ -43,6 +43,7 @@ struct Options {
     // breakpoints (failure log 7.27); 5 ps stopped with the PWL sources (7.10)
     // and has not been run without them.
     double                lane_step   = 4e-12;
+    std::string           lane_option;           // extra .option text for the lane deck
     bool                  lane        = true;
 };
 

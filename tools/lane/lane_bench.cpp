@@ -188,7 +188,7 @@ double run_lane(Context& context, const LaneSettings& settings, bool without_bre
          << deserialiser_supplies(without_breakpoints)
          << lane_stimulus(setup, context.cells, settings);
 
-    deck << ".option klu\n"
+    deck << ".option klu" << (options.lane_option.empty() ? "" : " " + options.lane_option) << "\n"
          << control_head()
          << "save v(xlane.slp) v(xlane.sln) vvcc#branch vvdd#branch vvccd#branch vvddd#branch v(wordclk)";
     for (const auto& line : lines) deck << " v(" << line << ")";
@@ -288,6 +288,7 @@ void usage()
     std::cerr << "usage: lane_bench [--corner tt|slow|fast|cold] [--run-dir DIR]\n"
                  "                  [--behavioural CELL,CELL|all] [--prbs-pwl PATH]\n"
                  "                  [--symbols N] [--tail-ui N] [--max-step SECONDS] [--lane-step SECONDS] [--no-lane]\n"
+                 "                  [--lane-option \"NAME=VALUE ...\"]\n"
                  "                  [--model PATH] [--trained MODEL_LOG] [--breakpoints]\n"
                  "  Under signoff the corner and folders come from SIGNOFF_*.\n";
 }
@@ -316,6 +317,7 @@ Command parse(int argc, char** argv)
         else if (arg == "--tail-ui") options.tail_ui = std::stol(value());
         else if (arg == "--max-step") options.max_step = std::stod(value());
         else if (arg == "--lane-step") options.lane_step = std::stod(value());
+        else if (arg == "--lane-option") options.lane_option = value();
         else if (arg == "--no-lane") options.lane = false;
         else if (arg == "--trained") parsed.trained = fs::absolute(value()).string();
         else if (arg == "--breakpoints") parsed.without_breakpoints = false;
