@@ -592,6 +592,15 @@ Each entry is a failure met while the design was built, with its cause and the f
    its degeneration resistor, an operating-point deck that ran at all 20 seeds (make dac-gain-sigma),
    and checked against the 18 slicer samples that ran (1.41 %).
 
+7.34 Larger steps and looser tolerances in the lane deck
+   Without source breakpoints the lane deck was run at fast on the trained codes of the last
+   sign-off run with a larger maximum step. At 5 ps it stopped at 28 ps, after 1414 Newton
+   iterations on its last time point, and at 6 ps at 1.61 ns. abstol at 1e-10 in place of 1e-12
+   left the run as it was (7204 time points and 49859 iterations against 7201 and 50413, the same
+   eyes, 3205 CPU-s on a lightly loaded machine), and Gear integration ran 35 % slower than the
+   trapezoidal rule over the same stretch, so it was stopped at 7 ns. The deck stays at 4 ps with
+   the default tolerances (hand runs of lane_bench --trained, schematic).
+
 8 Logic
 =======
 
