@@ -188,6 +188,33 @@ void test_term_gray()
     throws([] { term_gray(-1); }, "term gray of -1 fails");
 }
 
+void test_term_count()
+{
+    const double hold = 400e-9;
+    std::string sources = term_count_sources(hold);
+    check(sources.find("vbit0  bit0  0  pwl(0 0 4e-07 0 4.004e-07 1 1.2e-06 1 1.2004e-06 0 ") != std::string::npos,
+          "count bit 0 rises at count 1 and falls at count 3");
+    check(sources.find("vbit3  bit3  0  pwl(0 0 3.2e-06 0 3.2004e-06 1)\n") != std::string::npos,
+          "count bit 3 rises once, at count 8");
+    check(sources.find("br2  r2  0  v = v(vdd)*v(bit2)\n") != std::string::npos, "code bits follow vdd");
+
+    // a settling step per count, read just before the next count
+    std::vector<double> time, sense;
+    for (int n = 0; n <= 12800; ++n) {
+        double t = n * 0.5e-9;
+        int count = std::min(15, static_cast<int>(t / hold));
+        time.push_back(t);
+        sense.push_back(5.0 - 0.7 * count + 0.3 * std::exp(-(t - count * hold) / 45e-9));
+    }
+    auto samples = term_count_samples(time, sense, hold);
+    check(samples.size() == 16, "one reading per count");
+    for (int count = 0; count < 16 && samples.size() == 16; count += 5)
+        near(samples[count], 5.0 - 0.7 * count, 1e-4, "term count " + std::to_string(count) + " at the end of its hold");
+    std::vector<double> short_time(time.begin(), time.begin() + 12000), short_sense(sense.begin(), sense.begin() + 12000);
+    throws([&] { term_count_samples(short_time, short_sense, hold); }, "a run short of the last count fails");
+    throws([&] { term_count_samples(time, std::vector<double>(10, 0.0), hold); }, "unequal columns fail");
+}
+
 // ----------------------------------------------------------------------------
 // Drift points and the parameter file
 // ----------------------------------------------------------------------------
@@ -350,6 +377,7 @@ int main()
     test_levels();
     test_term_search();
     test_term_gray();
+    test_term_count();
     test_drift_points();
     test_temperature_runs();
     test_parameter_text();

@@ -546,6 +546,7 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
 
     // pass 1: all points in one run, each after the reset of its supplies
     bool started = false;
+    std::size_t kept = 0, first_attempt = 0;
     if (points.size() > 1) {
         auto seed = context.start_seeds.find(stem);
         std::ostringstream first;
@@ -569,18 +570,41 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
             const double spent = children_cpu_seconds() - before;
             cpu += spent;
             context.cpu_seconds += spent;
-            for (std::size_t k = 0; k < points.size(); ++k)
+
+            // Points whose sweep reached the temperature before the failure
+            // keep their start. The first point that failed met exactly the
+            // deck that it would meet alone if it came first, so its run
+            // alone then begins at the next start temperature.
+            auto reached = [&](std::size_t k) {
+                try {
+                    nodeset_lines(slurp(context.setup.run_dir + "/" + name + "_" + std::to_string(k) + ".ic"),
+                                  temperature);
+                    return true;
+                } catch (const std::exception&) {
+                    return false;
+                }
+            };
+            while (kept < points.size() && reached(kept)) ++kept;
+            if (kept == 0) first_attempt = 1;
+            if (kept == points.size()) kept = 0;
+            for (std::size_t k = kept; k < points.size(); ++k)
                 std::filesystem::remove(context.setup.run_dir + "/" + name + "_" + std::to_string(k) + ".ic");
+            if (kept > 0) {
+                const std::string last = name + "_" + std::to_string(kept - 1);
+                write_text(context.setup.run_dir + "/" + last + ".seed",
+                           nodeset_lines(slurp(context.setup.run_dir + "/" + last + ".ic"), temperature));
+                context.start_seeds[stem] = last + ".seed";
+            }
             std::string reason = error.what();
-            std::fprintf(stderr, "%s: no start of all points in one run (%s), starting each alone\n",
-                         name.c_str(), reason.substr(0, reason.find('\n')).c_str());
+            std::fprintf(stderr, "%s: no start of all points in one run (%s), starting each from point %zu alone\n",
+                         name.c_str(), reason.substr(0, reason.find('\n')).c_str(), kept);
         }
     }
 
     // pass 1 again, each point in its own run
-    for (std::size_t k = 0; k < points.size() && !started; ++k) {
+    for (std::size_t k = kept; k < points.size() && !started; ++k) {
         std::string file = name + "_" + std::to_string(k);
-        for (std::size_t attempt = 0;; ++attempt) {
+        for (std::size_t attempt = k == kept ? first_attempt : 0;; ++attempt) {
             const double start = start_temperatures[attempt];
             auto seed = context.start_seeds.find(stem);
             std::ostringstream first;
@@ -658,14 +682,46 @@ void run_direct(Context& context, const std::string& stem, const std::string& ci
 // ----------------------------------------------------------------------------
 // term_cal code table
 // ----------------------------------------------------------------------------
+std::string term_count_sources(double hold)
+{
+    std::ostringstream text;
+    for (int b = 0; b < 4; ++b) {
+        text << "vbit" << b << "  bit" << b << "  0  pwl(0 " << ((term_gray(0) >> b) & 1);
+        for (int count = 1; count < 16; ++count) {
+            int before = (term_gray(count - 1) >> b) & 1, after = (term_gray(count) >> b) & 1;
+            if (before == after) continue;
+            text << " " << fmt(count * hold) << " " << before << " " << fmt(count * hold + term_count_edge) << " "
+                 << after;
+        }
+        text << ")\n"
+             << "br" << b << "  r" << b << "  0  v = v(vdd)*v(bit" << b << ")\n";
+    }
+    return text.str();
+}
+
+std::vector<double> term_count_samples(const std::vector<double>& time, const std::vector<double>& sense,
+                                       double hold)
+{
+    if (time.size() != sense.size() || time.size() < 32) throw MeasureError("term_sense: too few time points");
+    if (time.front() > 0 || time.back() < 16 * hold - term_count_lead)
+        throw MeasureError("term_sense: the run does not cover 16 counts");
+    std::vector<double> samples;
+    for (int count = 0; count < 16; ++count)
+        samples.push_back(interpolate(time, sense, (count + 1) * hold - term_count_lead));
+    return samples;
+}
+
 std::vector<std::vector<double>> measure_term_sense(Context& context, const std::vector<DriftPoint>& points)
 {
-    // The code is a swept voltage that the bits follow, so the whole table at
-    // one condition is one sweep. Each code step flips one of term_cal's
-    // cross-coupled level shifters, which Newton cannot follow from the code
-    // before, so every code takes a gmin stepping. Each operating point on its
-    // own took two, and bits moving linearly, a larger itl2 or gminfactor and
-    // the codes in falling order saved nothing.
+    // The count steps through the codes in a transient, and each code is read
+    // at the end of its hold. A DC sweep of the count took a dynamic gmin
+    // stepping at every code (about 400 Newton iterations), because each step
+    // flips one of term_cal's cross-coupled level shifters, which Newton
+    // cannot follow from the code before. noopiter, a larger or smaller itl2,
+    // a larger gminfactor, bits moving linearly and the codes in falling
+    // order saved nothing there. The bridge settles with a time constant of
+    // about 45 ns. At tt, -20 C and 110 C the readings after the hold lay
+    // within 3 uV of the sweep's, at two thirds of its CPU time.
     std::ostringstream circuit;
     circuit << "term_cal comparator input per termination code\n"
             << deck_includes(context.setup, context.cells, false)
@@ -681,33 +737,24 @@ std::vector<std::vector<double>> measure_term_sense(Context& context, const std:
             << "* The replica sits at the pad common mode that the shifter leaves, the\n"
             << "* far-end common mode plus 55 ohm times the shift current.\n"
             << "vcm     padcm  0  dc {0.936*vcm_far+0.085}\n"
-            << "vcode   code   0  dc 0\n";
-    // bit b of the swept count, and the Gray code of the count on r0..r3
-    auto bit = [](int b) {
-        return "(floor(v(code)/" + std::to_string(1 << b) + "+0.01)-2*floor(v(code)/" + std::to_string(2 << b) +
-               "+0.01))";
-    };
-    for (int b = 0; b < 4; ++b)
-        circuit << "br" << b << "  r" << b << "  0  v = v(vdd)*abs(" << bit(b) << "-" << bit(b + 1) << ")\n";
-    circuit << "xcal  rcal padcm r0 r1 r2 r3 iref cmp vcc vdd 0  term_cal\n";
+            << term_count_sources(term_count_hold)
+            << "xcal  rcal padcm r0 r1 r2 r3 iref cmp vcc vdd 0  term_cal\n";
 
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
         std::vector<StartPoint> runs;
         for (std::size_t i : group.points)
             runs.push_back({set_supplies(points[i]),
-                            "dc vcode 0 15 1\n"
-                            "let sense = 1000*(v(xcal.s1)-v(xcal.s2))\n"
-                            "wrdata term_sense_" + std::to_string(i) + ".txt sense\n"});
+                            "tran 1n " + fmt(16 * term_count_hold) + " 0 " + fmt(term_count_hold / 20) + "\n" +
+                                "let sense = 1000*(v(xcal.s1)-v(xcal.s2))\n"
+                                "wrdata term_sense_" + std::to_string(i) + ".txt sense\n"});
         run_direct(context, "term_sense", circuit.str(), group.temperature, runs);
     }
 
     std::vector<std::vector<double>> table;
     for (std::size_t i = 0; i < points.size(); ++i) {
-        Table sweep = read_table(context.setup.run_dir + "/term_sense_" + std::to_string(i) + ".txt");
-        if (sweep.columns.size() != 2 || sweep.rows() != 16) throw MeasureError("term_sense: expected 16 codes");
-        for (int code = 0; code < 16; ++code)
-            if (std::fabs(sweep.time()[code] - code) > 1e-6) throw MeasureError("term_sense: codes out of order");
-        table.push_back(sweep.columns[1]);
+        Table run = read_table(context.setup.run_dir + "/term_sense_" + std::to_string(i) + ".txt");
+        if (run.columns.size() != 2) throw MeasureError("term_sense: expected 2 columns");
+        table.push_back(term_count_samples(run.time(), run.columns[1], term_count_hold));
     }
     return table;
 }
@@ -809,9 +856,9 @@ FrontEndDrift measure_front_end_drift(Context& context, int rcode, int peaking,
 // ----------------------------------------------------------------------------
 namespace {
 
-// One clk_buf with a first divider as its other load, four slicers whose
-// outputs drive follower pairs, as in the lane's clock group. Every slicer
-// takes its DAC bits from the same nets.
+// One clk_buf with a first divider as its other load, and one slicer per
+// data net pair (four in the lane's clock group), whose outputs drive
+// follower pairs. Every slicer takes its DAC bits from the same nets.
 std::string slicer_group(const std::string& clock, const std::vector<std::string>& data_p,
                          const std::vector<std::string>& data_n, const std::string& code_nets, bool divider)
 {
@@ -819,7 +866,7 @@ std::string slicer_group(const std::string& clock, const std::vector<std::string
     text << "xsrc  cinp cinn 0  " << clock << "\n"
          << "xclk  cinp cinn ckp ckn ib_clk vcc 0  clk_buf\n";
     if (divider) text << "xdiv  ckn ckp dqp dqn ib_clk vcc 0  cml_div2 units=15\n";
-    for (int s = 0; s < 4; ++s) {
+    for (std::size_t s = 0; s < data_p.size(); ++s) {
         std::string id = std::to_string(s);
         text << "xs" << id << "  " << data_p[s] << " " << data_n[s] << " ckp ckn o" << id << "p o" << id
              << "n " << code_nets << " ib_data vcc vdd 0  slicer\n"
@@ -848,6 +895,10 @@ const double second_ramp  = code_switch + code_settle + 0.2e-9;
 // threshold at code -128, from a start of its own.
 const double ramp_far     = 0.32;
 const double window_bias  = -0.16;
+
+// Largest step of the ramps. At tt, 27 C the threshold moved by 1 uV and the
+// DAC step by 0.01 % from the 2 ps of the other block decks, at half the cost.
+const double ramp_step    = 4e-12;
 
 }  // namespace
 
@@ -887,7 +938,8 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
     // with equal clock inputs. Its only edge lies far beyond the run. The
     // first divider is left out: with a still clock one of its latches holds
     // a decision and has no operating point with its keep-alive bleeds. An
-    // idle clock's load does not matter.
+    // idle clock's load does not matter, so one slicer stands for the four
+    // alike slicers of the lane, which share the input and the code nets.
     std::ostringstream circuit;
     circuit << "slicer thresholds at codes -128 and +128\n"
             << deck_includes(context.setup, context.cells, false)
@@ -903,8 +955,7 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
             << "en      sinn   sc  sd 0  -0.5\n"
             << "rinp    sinp   inp  50\n"
             << "rinn    sinn   inn  50\n"
-            << slicer_group("clk_source phase=0.4m freq=1k", {"inp", "inp", "inp", "inp"},
-                            {"inn", "inn", "inn", "inn"}, nets, false);
+            << slicer_group("clk_source phase=0.4m freq=1k", {"inp"}, {"inn"}, nets, false);
 
     circuit << input_source(ramp_far);
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
@@ -912,16 +963,11 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
 
         // input window at the corner's own condition
         if (group.points.front() == 0) {
-            std::string columns;
             std::ostringstream analyses;
-            analyses << "ac dec 20 10meg 300g\n";
-            for (int s = 0; s < 4; ++s) {
-                std::string id = std::to_string(s);
-                analyses << "let gr" << id << " = real(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n"
-                         << "let gi" << id << " = imag(v(xs" << id << ".gp)-v(xs" << id << ".gn))\n";
-                columns += " gr" + id + " gi" + id;
-            }
-            analyses << "wrdata slicer_ac.txt" << columns << "\n";
+            analyses << "ac dec 20 10meg 300g\n"
+                     << "let gr = real(v(xs0.gp)-v(xs0.gn))\n"
+                     << "let gi = imag(v(xs0.gp)-v(xs0.gn))\n"
+                     << "wrdata slicer_ac.txt gr gi\n";
             runs.push_back({set_supplies(points[0]) + "alter vcm dc = " + fmt(common_mode[0]) + "\n" +
                                 "alter vd dc = " + fmt(window_bias) + "\n",
                             analyses.str()});
@@ -929,15 +975,10 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
 
         for (std::size_t i : group.points) {
             std::ostringstream analyses;
-            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
-                     << "let input = v(inp)-v(inn)\n";
-            std::string pre;
-            for (int s = 0; s < 4; ++s) {
-                std::string sid = std::to_string(s);
-                analyses << "let pre" << sid << " = v(xs" << sid << ".prp)-v(xs" << sid << ".prn)\n";
-                pre += " pre" + sid;
-            }
-            analyses << "wrdata dac_" << i << ".txt input" << pre << "\n";
+            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(ramp_step) << "\n"
+                     << "let input = v(inp)-v(inn)\n"
+                     << "let pre = v(xs0.prp)-v(xs0.prn)\n"
+                     << "wrdata dac_" << i << ".txt input pre\n";
             runs.push_back({set_supplies(points[i]) + "alter vcm dc = " + fmt(common_mode[i]) + "\n",
                             analyses.str()});
         }
@@ -946,14 +987,12 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
 
     SlicerDac dac;
     Table ac = read_table(context.setup.run_dir + "/slicer_ac.txt");
-    if (ac.columns.size() != 9) throw MeasureError("slicer_ac.txt: expected 9 columns");
-    double width = 0;
-    for (int s = 0; s < 4; ++s) width += equivalent_width(ac.time(), complex_columns(ac, 1 + 2 * s, 2 + 2 * s)) / 4;
-    dac.aperture = width;
+    if (ac.columns.size() != 3) throw MeasureError("slicer_ac.txt: expected 3 columns");
+    dac.aperture = equivalent_width(ac.time(), complex_columns(ac, 1, 2));
 
     for (std::size_t i = 0; i < points.size(); ++i) {
         Table table = read_table(context.setup.run_dir + "/dac_" + std::to_string(i) + ".txt");
-        if (table.columns.size() != 6) throw MeasureError("dac table: expected 6 columns");
+        if (table.columns.size() != 3) throw MeasureError("dac table: expected 3 columns");
         const auto& time = table.time();
         auto index = [&](double at) { return std::lower_bound(time.begin(), time.end(), at) - time.begin(); };
         const std::ptrdiff_t window[2][2] = {{index(first_ramp), index(first_ramp + 2 * ramp_time)},
@@ -962,15 +1001,12 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
             const auto& values = table.columns[column];
             return std::vector<double>(values.begin() + window[second][0], values.begin() + window[second][1]);
         };
-        PerSlicer offset{}, step{};
-        for (int s = 0; s < 4; ++s) {
-            double at_low  = ramp_threshold(part(0, false), part(1, false), part(2 + s, false));
-            double at_high = ramp_threshold(part(0, true), part(1, true), part(2 + s, true));
-            step[s]   = (at_high - at_low) / (2 * ramp_code);
-            offset[s] = (at_high + at_low) / 2;
-        }
-        dac.offset.push_back(offset);
-        dac.step.push_back(step);
+        double at_low  = ramp_threshold(part(0, false), part(1, false), part(2, false));
+        double at_high = ramp_threshold(part(0, true), part(1, true), part(2, true));
+        double step    = (at_high - at_low) / (2 * ramp_code);
+        double offset  = (at_high + at_low) / 2;
+        dac.offset.push_back({offset, offset, offset, offset});
+        dac.step.push_back({step, step, step, step});
     }
     return dac;
 }
@@ -990,6 +1026,10 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
     // clock edge, and the run stops half a UI after the last of those.
     const int steps = 5, period = 4;
     const double first_offset = -14e-12, spacing = 1e-12, half = 0.075;
+
+    // Largest step. The instants at tt came out the same as with 2 ps, and
+    // 6 or 8 ps saved little more, because the latch sets the step there.
+    const double largest_step = 4e-12;
     auto crossing   = [](long edge) { return bench_edge / 2 + edge * unit_interval; };
     auto trial_edge = [&](int m) { return static_cast<long>(period * m); };
     auto arrival    = [&](int s, int m) {
@@ -1030,7 +1070,7 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
         std::vector<StartPoint> runs;
         for (std::size_t i : group.points) {
             std::ostringstream analyses;
-            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
+            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(largest_step) << "\n"
                      << "let clock = v(ckp)-v(ckn)\n";
             std::string columns = " clock";
             for (int s = 0; s < 4; ++s) {

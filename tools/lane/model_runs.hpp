@@ -178,6 +178,18 @@ void run_direct(Context& context, const std::string& stem, const std::string& ci
 // ----------------------------------------------------------------------------
 // Decks
 // ----------------------------------------------------------------------------
+// term_cal code bits r0..r3 as PWL sources that count 0 to 15 in Gray code,
+// one count per hold, each edge term_count_edge long and following vdd
+constexpr double term_count_hold = 400e-9;
+constexpr double term_count_edge = 0.4e-9;
+constexpr double term_count_lead = 1e-9;   // read this long before the next count
+std::string term_count_sources(double hold);
+
+// Comparator input of each count, read term_count_lead before the next count.
+// A run that stops short of the last count throws.
+std::vector<double> term_count_samples(const std::vector<double>& time, const std::vector<double>& sense,
+                                       double hold);
+
 // term_cal comparator input per code, mV, one row per drift point
 std::vector<std::vector<double>> measure_term_sense(Context& context,
                                                     const std::vector<DriftPoint>& points);
@@ -206,7 +218,8 @@ struct SlicerDac {
     double                 aperture = 0;   // s, at the first point
 };
 
-// Codes -128 and +128 on every slicer, inputs at each point's common mode
+// Codes -128 and +128, inputs at each point's common mode. One slicer stands
+// for the four alike slicers, and every slicer takes its figures.
 SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& points,
                              const std::vector<double>& common_mode);
 
