@@ -413,20 +413,26 @@ std::string peaking_levels(int peaking, double vdd)
 }
 
 // The grid must land on k * frequency_step exactly, so it is written in full.
+// It starts at DC, because each analysis takes an operating point of its own,
+// which at 110 C costs a gmin stepping, and a second analysis at 1 kHz for
+// the DC value cost one more.
 std::string ac_grid()
 {
     char text[96];
-    std::snprintf(text, sizeof text, "ac lin %d %.12g %.12g\n", frequency_bins - 1, frequency_step,
-                  (frequency_bins - 1) * frequency_step);
+    std::snprintf(text, sizeof text, "ac lin %d 0 %.12g\n", frequency_bins, (frequency_bins - 1) * frequency_step);
     return text;
 }
 
-// The response at 1 kHz stands for DC.
-std::string dc_response(const std::string& name)
+// Takes the row at 0 Hz off an AC table and returns the value of column real
+// there, where column imaginary must be zero.
+double split_dc(Table& table, std::size_t real, std::size_t imaginary)
 {
-    return "ac lin 1 1e3 1e3\n"
-           "let h0 = mean(real(v(op)-v(on)))\n"
-           "echo " + name + " = $&h0\n";
+    if (table.rows() < 2 || table.time().front() != 0) throw MeasureError("AC table: no row at 0 Hz");
+    const double dc = table.columns.at(real).front();
+    if (std::fabs(table.columns.at(imaginary).front()) > 1e-9 * std::fabs(dc))
+        throw MeasureError("AC table: an imaginary part at 0 Hz");
+    for (auto& column : table.columns) column.erase(column.begin());
+    return dc;
 }
 
 std::string level_sweep_commands(const std::string& file)
@@ -766,9 +772,6 @@ FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
 {
     const Setup& setup = context.setup;
     std::ostringstream analyses;
-    analyses << "op\n"
-             << "let cmok_high = v(cmok) gt v(vdd)/2\n"
-             << "echo cm_ok = $&cmok_high\n";
     for (int pk = 0; pk < 4; ++pk) {
         std::string p = std::to_string(pk);
         analyses << peaking_levels(pk, setup.vdd)
@@ -778,11 +781,13 @@ FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
                  << "let gr = real(v(pr0p)-v(pr0n))\n"
                  << "let gi = imag(v(pr0p)-v(pr0n))\n"
                  << "wrdata front_ac_pk" << p << ".txt hr hi gr gi\n"
-                 << dc_response("dc_response_pk" + p)
                  << "noise v(pr0p,pr0n) vlevel dec 10 10meg 32g\n"
                  << "echo noise_preamp_pk" << p << " = $&onoise_total\n";
     }
-    analyses << peaking_levels(0, setup.vdd) << level_sweep_commands("front_levels.txt");
+    // cm_ok at level 0 from the sweep, which saves an operating point
+    analyses << peaking_levels(0, setup.vdd) << level_sweep_commands("front_levels.txt")
+             << "let cm_margin = v(cmok)-v(vdd)/2\n"
+             << "wrdata front_cm_ok.txt cm_margin\n";
 
     StartPoint own{set_supplies({setup.temp, setup.vdd, setup.vcc}), analyses.str()};
     auto logs = run_started(context, "front_end",
@@ -791,16 +796,18 @@ FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
     auto values = echoed(logs.front());
 
     FrontEndNominal front;
-    front.cm_ok  = echoed_value(values, "cm_ok") > 0.5;
     front.levels = read_level_sweep(context.setup.run_dir + "/front_levels.txt");
+    Table margin = read_table(context.setup.run_dir + "/front_cm_ok.txt");
+    if (margin.columns.size() != 2 || margin.rows() < 2) throw MeasureError("front_cm_ok.txt: expected 2 columns");
+    front.cm_ok = interpolate(margin.time(), margin.columns[1], 0.0) > 0;
     for (int pk = 0; pk < 4; ++pk) {
         std::string p = std::to_string(pk);
         Table table = read_table(context.setup.run_dir + "/front_ac_pk" + p + ".txt");
         if (table.columns.size() != 5) throw MeasureError("front_ac_pk" + p + ".txt: expected 5 columns");
+        const double dc = split_dc(table, 1, 2);
         Spectrum front_end = complex_columns(table, 1, 2);
         Spectrum preamp    = complex_columns(table, 3, 4);
-        front.pulses[pk] = pulse_from_response(echoed_value(values, "dc_response_pk" + p), table.time(),
-                                               front_end, 40);
+        front.pulses[pk] = pulse_from_response(dc, table.time(), front_end, 40);
 
         // preamp output noise referred to its input by the gain at the lowest frequency
         double preamp_gain = std::abs(preamp.front()) / std::abs(front_end.front());
@@ -816,7 +823,6 @@ FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
 FrontEndDrift measure_front_end_drift(Context& context, int rcode, int peaking,
                                       const std::vector<DriftPoint>& points)
 {
-    std::map<std::string, double> values;
     for (const TemperatureRun& group : temperature_runs(points, 1)) {
         // At -20 C the level sweep left the HBT self-heating state at NaN, and
         // the AC analysis after it crashed ngspice. Each point therefore runs
@@ -829,14 +835,11 @@ FrontEndDrift measure_front_end_drift(Context& context, int rcode, int peaking,
                             "let hr = real(v(op)-v(on))\n"
                             "let hi = imag(v(op)-v(on))\n"
                             "wrdata drift_ac_" + id + ".txt hr hi\n" +
-                            dc_response("dc_response_" + id) +
                             level_sweep_commands("drift_levels_" + id + ".txt")});
         }
-        auto logs = run_started(context, "front_end_drift",
-                                front_end_deck(context, "loaded front end over supplies at one temperature", rcode),
-                                group.temperature, runs);
-        for (const auto& log : logs)
-            for (const auto& [key, value] : echoed(log)) values[key] = value;
+        run_started(context, "front_end_drift",
+                    front_end_deck(context, "loaded front end over supplies at one temperature", rcode),
+                    group.temperature, runs);
     }
 
     FrontEndDrift drift;
@@ -845,8 +848,8 @@ FrontEndDrift measure_front_end_drift(Context& context, int rcode, int peaking,
         drift.levels.push_back(read_level_sweep(context.setup.run_dir + "/drift_levels_" + id + ".txt"));
         Table table = read_table(context.setup.run_dir + "/drift_ac_" + id + ".txt");
         if (table.columns.size() != 3) throw MeasureError("drift_ac_" + id + ".txt: expected 3 columns");
-        drift.pulses.push_back(pulse_from_response(echoed_value(values, "dc_response_" + id), table.time(),
-                                                   complex_columns(table, 1, 2), 40));
+        const double dc = split_dc(table, 1, 2);
+        drift.pulses.push_back(pulse_from_response(dc, table.time(), complex_columns(table, 1, 2), 40));
     }
     return drift;
 }
