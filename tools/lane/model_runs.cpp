@@ -661,6 +661,25 @@ std::vector<std::string> run_started(Context& context, const std::string& stem, 
     return logs;
 }
 
+std::string run_again(Context& context, const std::string& stem, const std::string& circuit, double temperature,
+                      std::size_t k, const StartPoint& point, const std::string& tag)
+{
+    const std::string base = deck_at(stem, temperature);
+    const std::string file = base.substr(0, base.rfind(".sp")) + "_" + std::to_string(k);
+    for (const char* extension : {".ic", ".nodeset"})
+        if (!std::filesystem::exists(context.setup.run_dir + "/" + file + extension))
+            throw MeasureError(file + extension + ": no start from pass 1 of this run");
+    std::ostringstream deck;
+    deck << circuit
+         << ".include " << file << ".ic\n"
+         << ".include " << file << ".nodeset\n"
+         << temperature_card(temperature) << control_head() << fail_fast()
+         << point.conditions << point.analyses << control_tail();
+    RunResult result = run(context, file + "_" + tag + ".sp", deck.str());
+    figure("cpu_" + file + "_" + tag + "_seconds", result.cpu_seconds);
+    return result.log;
+}
+
 void run_direct(Context& context, const std::string& stem, const std::string& circuit, double temperature,
                 const std::vector<StartPoint>& points)
 {
@@ -780,26 +799,23 @@ FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
                  << "let hi = imag(v(op)-v(on))\n"
                  << "let gr = real(v(pr0p)-v(pr0n))\n"
                  << "let gi = imag(v(pr0p)-v(pr0n))\n"
-                 << "wrdata front_ac_pk" << p << ".txt hr hi gr gi\n"
-                 << "noise v(pr0p,pr0n) vlevel dec 10 10meg 32g\n"
-                 << "echo noise_preamp_pk" << p << " = $&onoise_total\n";
+                 << "wrdata front_ac_pk" << p << ".txt hr hi gr gi\n";
     }
     // cm_ok at level 0 from the sweep, which saves an operating point
     analyses << peaking_levels(0, setup.vdd) << level_sweep_commands("front_levels.txt")
              << "let cm_margin = v(cmok)-v(vdd)/2\n"
              << "wrdata front_cm_ok.txt cm_margin\n";
 
+    const std::string circuit = front_end_deck(context, "loaded front end, transfer and noise per peaking code", rcode);
     StartPoint own{set_supplies({setup.temp, setup.vdd, setup.vcc}), analyses.str()};
-    auto logs = run_started(context, "front_end",
-                            front_end_deck(context, "loaded front end, transfer and noise per peaking code", rcode),
-                            setup.temp, {own});
-    auto values = echoed(logs.front());
+    run_started(context, "front_end", circuit, setup.temp, {own});
 
     FrontEndNominal front;
     front.levels = read_level_sweep(context.setup.run_dir + "/front_levels.txt");
     Table margin = read_table(context.setup.run_dir + "/front_cm_ok.txt");
     if (margin.columns.size() != 2 || margin.rows() < 2) throw MeasureError("front_cm_ok.txt: expected 2 columns");
     front.cm_ok = interpolate(margin.time(), margin.columns[1], 0.0) > 0;
+    double preamp_gain[4] = {};
     for (int pk = 0; pk < 4; ++pk) {
         std::string p = std::to_string(pk);
         Table table = read_table(context.setup.run_dir + "/front_ac_pk" + p + ".txt");
@@ -809,11 +825,21 @@ FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
         Spectrum preamp    = complex_columns(table, 3, 4);
         front.pulses[pk] = pulse_from_response(dc, table.time(), front_end, 40);
 
-        // preamp output noise referred to its input by the gain at the lowest frequency
-        double preamp_gain = std::abs(preamp.front()) / std::abs(front_end.front());
-        if (!(preamp_gain > 0.1)) throw MeasureError("preamp gain below 0.1 at the lowest frequency");
-        front.noise[pk] = echoed_value(values, "noise_preamp_pk" + p) / preamp_gain;
+        // preamp gain at the lowest frequency, for the noise referred to its input
+        preamp_gain[pk] = std::abs(preamp.front()) / std::abs(front_end.front());
+        if (!(preamp_gain[pk] > 0.1)) throw MeasureError("preamp gain below 0.1 at the lowest frequency");
     }
+
+    // Noise at the peaking code that the host picks, from the same start in a
+    // run of its own. The model takes no other, and at 110 C every noise
+    // analysis costs a gmin stepping for its operating point.
+    const int best = best_peaking(front.pulses);
+    auto log = run_again(context, "front_end", circuit, setup.temp, 0,
+                         {own.conditions, peaking_levels(best, setup.vdd) +
+                                              "noise v(pr0p,pr0n) vlevel dec 10 10meg 32g\n"
+                                              "echo noise_preamp = $&onoise_total\n"},
+                         "noise");
+    front.noise[best] = echoed_value(echoed(log), "noise_preamp") / preamp_gain[best];
     return front;
 }
 
@@ -942,40 +968,48 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
     // first divider is left out: with a still clock one of its latches holds
     // a decision and has no operating point with its keep-alive bleeds. An
     // idle clock's load does not matter, so one slicer stands for the four
-    // alike slicers of the lane, which share the input and the code nets.
-    std::ostringstream circuit;
-    circuit << "slicer thresholds at codes -128 and +128\n"
-            << deck_includes(context.setup, context.cells, false)
-            << parts_includes(context.setup, false)
-            << decoder_input_load
-            << stepped_supplies(context.setup, "")
-            << bias_instance()
-            << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
-            << "vphase  phase  0  dc 0  pwl(0 0 " << fmt(code_switch) << " 0 " << fmt(code_switch + 50e-12)
-            << " 1)\n"
-            << bits.str()
-            << "ep      sinp   sc  sd 0  0.5\n"
-            << "en      sinn   sc  sd 0  -0.5\n"
-            << "rinp    sinp   inp  50\n"
-            << "rinn    sinn   inn  50\n"
-            << slicer_group("clk_source phase=0.4m freq=1k", {"inp"}, {"inn"}, nets, false);
+    // alike slicers of the lane in the threshold runs, which read the input
+    // at the slicer. The input window is taken from the 50 ohm source, whose
+    // pole with the input load of four slicers (as in the lane's clock
+    // group) it takes in, so its run keeps all four. With one slicer it came
+    // out 1.2 ps narrower at tt.
+    auto slicer_deck = [&](std::size_t slicers) {
+        std::ostringstream circuit;
+        circuit << "slicer thresholds at codes -128 and +128\n"
+                << deck_includes(context.setup, context.cells, false)
+                << parts_includes(context.setup, false)
+                << decoder_input_load
+                << stepped_supplies(context.setup, "")
+                << bias_instance()
+                << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
+                << "vphase  phase  0  dc 0  pwl(0 0 " << fmt(code_switch) << " 0 " << fmt(code_switch + 50e-12)
+                << " 1)\n"
+                << bits.str()
+                << "ep      sinp   sc  sd 0  0.5\n"
+                << "en      sinn   sc  sd 0  -0.5\n"
+                << "rinp    sinp   inp  50\n"
+                << "rinn    sinn   inn  50\n"
+                << slicer_group("clk_source phase=0.4m freq=1k", std::vector<std::string>(slicers, "inp"),
+                                std::vector<std::string>(slicers, "inn"), nets, false)
+                << input_source(ramp_far);
+        return circuit.str();
+    };
 
-    circuit << input_source(ramp_far);
+    // input window at the corner's own condition
+    std::string window;
+    for (int s = 0; s < 4; ++s) {
+        std::string id = std::to_string(s);
+        window += "let gr" + id + " = real(v(xs" + id + ".gp)-v(xs" + id + ".gn))\n" +
+                  "let gi" + id + " = imag(v(xs" + id + ".gp)-v(xs" + id + ".gn))\n";
+    }
+    run_started(context, "slicer_window", slicer_deck(4), points[0].temperature,
+                {{set_supplies(points[0]) + "alter vcm dc = " + fmt(common_mode[0]) + "\n" +
+                      "alter vd dc = " + fmt(window_bias) + "\n",
+                  "ac dec 20 10meg 300g\n" + window + "wrdata slicer_ac.txt gr0 gi0 gr1 gi1 gr2 gi2 gr3 gi3\n"}});
+
+    const std::string circuit = slicer_deck(1);
     for (const TemperatureRun& group : temperature_runs(points, 0)) {
         std::vector<StartPoint> runs;
-
-        // input window at the corner's own condition
-        if (group.points.front() == 0) {
-            std::ostringstream analyses;
-            analyses << "ac dec 20 10meg 300g\n"
-                     << "let gr = real(v(xs0.gp)-v(xs0.gn))\n"
-                     << "let gi = imag(v(xs0.gp)-v(xs0.gn))\n"
-                     << "wrdata slicer_ac.txt gr gi\n";
-            runs.push_back({set_supplies(points[0]) + "alter vcm dc = " + fmt(common_mode[0]) + "\n" +
-                                "alter vd dc = " + fmt(window_bias) + "\n",
-                            analyses.str()});
-        }
-
         for (std::size_t i : group.points) {
             std::ostringstream analyses;
             analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(ramp_step) << "\n"
@@ -985,13 +1019,15 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
             runs.push_back({set_supplies(points[i]) + "alter vcm dc = " + fmt(common_mode[i]) + "\n",
                             analyses.str()});
         }
-        run_started(context, "slicer_dac", circuit.str(), group.temperature, runs);
+        run_started(context, "slicer_dac", circuit, group.temperature, runs);
     }
 
     SlicerDac dac;
     Table ac = read_table(context.setup.run_dir + "/slicer_ac.txt");
-    if (ac.columns.size() != 3) throw MeasureError("slicer_ac.txt: expected 3 columns");
-    dac.aperture = equivalent_width(ac.time(), complex_columns(ac, 1, 2));
+    if (ac.columns.size() != 9) throw MeasureError("slicer_ac.txt: expected 9 columns");
+    double width = 0;
+    for (int s = 0; s < 4; ++s) width += equivalent_width(ac.time(), complex_columns(ac, 1 + 2 * s, 2 + 2 * s)) / 4;
+    dac.aperture = width;
 
     for (std::size_t i = 0; i < points.size(); ++i) {
         Table table = read_table(context.setup.run_dir + "/dac_" + std::to_string(i) + ".txt");
@@ -1030,9 +1066,6 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
     const int steps = 5, period = 4;
     const double first_offset = -14e-12, spacing = 1e-12, half = 0.075;
 
-    // Largest step. The instants at tt came out the same as with 2 ps, and
-    // 6 or 8 ps saved little more, because the latch sets the step there.
-    const double largest_step = 4e-12;
     auto crossing   = [](long edge) { return bench_edge / 2 + edge * unit_interval; };
     auto trial_edge = [&](int m) { return static_cast<long>(period * m); };
     auto arrival    = [&](int s, int m) {
@@ -1073,7 +1106,7 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
         std::vector<StartPoint> runs;
         for (std::size_t i : group.points) {
             std::ostringstream analyses;
-            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(largest_step) << "\n"
+            analyses << "tran 10p " << fmt(stop + stop_margin) << " 0 " << fmt(context.options.max_step) << "\n"
                      << "let clock = v(ckp)-v(ckn)\n";
             std::string columns = " clock";
             for (int s = 0; s < 4; ++s) {

@@ -169,6 +169,11 @@ std::string nodeset_lines(const std::string& written, double temperature);
 std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
                                      double temperature, const std::vector<StartPoint>& points);
 
+// Pass 2 of point k of the last run_started of stem at temperature once more,
+// with other analyses, in stem_T_k_tag.sp. Returns its log.
+std::string run_again(Context& context, const std::string& stem, const std::string& circuit, double temperature,
+                      std::size_t k, const StartPoint& point, const std::string& tag);
+
 // Decks without npn13G2 need no start: all points of a temperature in one
 // run at that temperature. A run that fails is run again with the start of
 // run_started.
@@ -196,7 +201,7 @@ std::vector<std::vector<double>> measure_term_sense(Context& context,
 
 struct FrontEndNominal {
     std::map<int, SampledPulse> pulses;
-    std::map<int, double>       noise;      // V rms at the slicer input, by peaking code
+    std::map<int, double>       noise;      // V rms at the slicer input, best peaking code alone
     LevelSweep                  levels;
     bool                        cm_ok = false;
 };
