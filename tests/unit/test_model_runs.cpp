@@ -6,6 +6,9 @@
 #include "unit_check.hpp"
 
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <string>
@@ -340,6 +343,90 @@ void test_continuation_sweep()
     throws([] { continuation_sweep(25.5, 110); }, "a start between whole degrees fails");
 }
 
+// A stand-in ngspice that fails a continuation of point N from S degrees when
+// the file fail_N_S exists in the run folder, writes the .ic file of every
+// other one, and logs each deck with its first sweep.
+const char* const fake_ngspice = R"script(#!/bin/sh
+deck="$2"
+echo "$deck $(grep -m1 '^dc temp' "$deck")" >> calls.txt
+point=none
+while IFS= read -r line; do
+    case "$line" in
+        "echo point "*) point=${line#echo point } ;;
+        "dc temp "*)
+            set -- $line
+            [ -e "fail_${point}_$3" ] && exit 1
+            reached=$4 ;;
+        "wrnodev "*)
+            printf '* Recorded at simulation time: %s\n.ic v(a) = 1\n' "$reached" > "${line#wrnodev }" ;;
+    esac
+done < "$deck"
+echo lane_deck_done
+)script";
+
+std::vector<std::string> started_calls(const std::vector<std::string>& failures)
+{
+    namespace fs = std::filesystem;
+    const fs::path folder = fs::temp_directory_path() / "test_model_runs_start";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "bin");
+    fs::create_directories(folder / "run");
+    {
+        std::ofstream script(folder / "bin" / "ngspice");
+        script << fake_ngspice;
+    }
+    fs::permissions(folder / "bin" / "ngspice", fs::perms::owner_all);
+    for (const auto& failure : failures) std::ofstream(folder / "run" / failure) << "\n";
+    const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", ((folder / "bin").string() + ":" + path).c_str(), 1);
+
+    Context context;
+    context.setup.run_dir = (folder / "run").string();
+    std::vector<StartPoint> points;
+    for (int k = 0; k < 3; ++k) points.push_back({"echo point " + std::to_string(k) + "\n", "op\n"});
+    run_started(context, "deck", "fake deck\n", 27, points);
+    setenv("PATH", path.c_str(), 1);
+
+    std::vector<std::string> calls;
+    std::ifstream in(folder / "run" / "calls.txt");
+    for (std::string line; std::getline(in, line);) calls.push_back(line);
+    fs::remove_all(folder);
+    return calls;
+}
+
+void test_run_started()
+{
+    const std::vector<std::string> pass_two = {"deck_27_0.sp ", "deck_27_1.sp ", "deck_27_2.sp "};
+    auto joined = [](std::vector<std::string> calls) {
+        std::string text;
+        for (const auto& call : calls) text += call + "\n";
+        return text;
+    };
+
+    auto calls = started_calls({});
+    std::vector<std::string> expected = {"deck_27_start.sp dc temp 26 27 1"};
+    expected.insert(expected.end(), pass_two.begin(), pass_two.end());
+    check(calls == expected, "all points start in one run\n" + joined(calls));
+
+    // point 1 fails in the one-run start: point 0 keeps its start
+    calls = started_calls({"fail_1_26"});
+    expected = {"deck_27_start.sp dc temp 26 27 1", "deck_27_1_start.sp dc temp 26 27 1",
+                "deck_27_1_start.sp dc temp 25 27 2", "deck_27_2_start.sp dc temp 26 27 1"};
+    expected.insert(expected.end(), pass_two.begin(), pass_two.end());
+    check(calls == expected, "a later point's failure keeps the starts before it\n" + joined(calls));
+
+    // point 0 fails: its run alone skips the start that just failed
+    calls = started_calls({"fail_0_26"});
+    expected = {"deck_27_start.sp dc temp 26 27 1", "deck_27_0_start.sp dc temp 25 27 2",
+                "deck_27_1_start.sp dc temp 26 27 1", "deck_27_2_start.sp dc temp 26 27 1"};
+    expected.insert(expected.end(), pass_two.begin(), pass_two.end());
+    check(calls == expected, "the first point's failure moves on to the next start temperature\n" + joined(calls));
+
+    // every start temperature fails
+    throws([] { started_calls({"fail_0_26", "fail_0_25", "fail_0_24", "fail_0_23"}); },
+           "a point that no start temperature reaches fails");
+}
+
 void test_nodeset_lines()
 {
     const std::string head = "* Intermediate Transient Solution\n"
@@ -384,5 +471,6 @@ int main()
     test_parameter_set();
     test_continuation_sweep();
     test_nodeset_lines();
+    test_run_started();
     return unit::summary("");
 }

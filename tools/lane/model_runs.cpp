@@ -806,7 +806,7 @@ FrontEndNominal measure_front_end_nominal(Context& context, int rcode)
              << "let cm_margin = v(cmok)-v(vdd)/2\n"
              << "wrdata front_cm_ok.txt cm_margin\n";
 
-    const std::string circuit = front_end_deck(context, "loaded front end, transfer and noise per peaking code", rcode);
+    const std::string circuit = front_end_deck(context, "loaded front end, transfer per peaking code and noise", rcode);
     StartPoint own{set_supplies({setup.temp, setup.vdd, setup.vcc}), analyses.str()};
     run_started(context, "front_end", circuit, setup.temp, {own});
 
@@ -926,7 +926,8 @@ const double ramp_far     = 0.32;
 const double window_bias  = -0.16;
 
 // Largest step of the ramps. At tt, 27 C the threshold moved by 1 uV and the
-// DAC step by 0.01 % from the 2 ps of the other block decks, at half the cost.
+// DAC step by less than 0.01 % from the 2 ps of the other block decks, at
+// half the cost.
 const double ramp_step    = 4e-12;
 
 }  // namespace
