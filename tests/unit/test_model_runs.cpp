@@ -6,6 +6,9 @@
 #include "unit_check.hpp"
 
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <string>
@@ -188,6 +191,33 @@ void test_term_gray()
     throws([] { term_gray(-1); }, "term gray of -1 fails");
 }
 
+void test_term_count()
+{
+    const double hold = 400e-9;
+    std::string sources = term_count_sources(hold);
+    check(sources.find("vbit0  bit0  0  pwl(0 0 4e-07 0 4.004e-07 1 1.2e-06 1 1.2004e-06 0 ") != std::string::npos,
+          "count bit 0 rises at count 1 and falls at count 3");
+    check(sources.find("vbit3  bit3  0  pwl(0 0 3.2e-06 0 3.2004e-06 1)\n") != std::string::npos,
+          "count bit 3 rises once, at count 8");
+    check(sources.find("br2  r2  0  v = v(vdd)*v(bit2)\n") != std::string::npos, "code bits follow vdd");
+
+    // a settling step per count, read just before the next count
+    std::vector<double> time, sense;
+    for (int n = 0; n <= 12800; ++n) {
+        double t = n * 0.5e-9;
+        int count = std::min(15, static_cast<int>(t / hold));
+        time.push_back(t);
+        sense.push_back(5.0 - 0.7 * count + 0.3 * std::exp(-(t - count * hold) / 45e-9));
+    }
+    auto samples = term_count_samples(time, sense, hold);
+    check(samples.size() == 16, "one reading per count");
+    for (int count = 0; count < 16 && samples.size() == 16; count += 5)
+        near(samples[count], 5.0 - 0.7 * count, 1e-4, "term count " + std::to_string(count) + " at the end of its hold");
+    std::vector<double> short_time(time.begin(), time.begin() + 12000), short_sense(sense.begin(), sense.begin() + 12000);
+    throws([&] { term_count_samples(short_time, short_sense, hold); }, "a run short of the last count fails");
+    throws([&] { term_count_samples(time, std::vector<double>(10, 0.0), hold); }, "unequal columns fail");
+}
+
 // ----------------------------------------------------------------------------
 // Drift points and the parameter file
 // ----------------------------------------------------------------------------
@@ -313,6 +343,90 @@ void test_continuation_sweep()
     throws([] { continuation_sweep(25.5, 110); }, "a start between whole degrees fails");
 }
 
+// A stand-in ngspice that fails a continuation of point N from S degrees when
+// the file fail_N_S exists in the run folder, writes the .ic file of every
+// other one, and logs each deck with its first sweep.
+const char* const fake_ngspice = R"script(#!/bin/sh
+deck="$2"
+echo "$deck $(grep -m1 '^dc temp' "$deck")" >> calls.txt
+point=none
+while IFS= read -r line; do
+    case "$line" in
+        "echo point "*) point=${line#echo point } ;;
+        "dc temp "*)
+            set -- $line
+            [ -e "fail_${point}_$3" ] && exit 1
+            reached=$4 ;;
+        "wrnodev "*)
+            printf '* Recorded at simulation time: %s\n.ic v(a) = 1\n' "$reached" > "${line#wrnodev }" ;;
+    esac
+done < "$deck"
+echo lane_deck_done
+)script";
+
+std::vector<std::string> started_calls(const std::vector<std::string>& failures)
+{
+    namespace fs = std::filesystem;
+    const fs::path folder = fs::temp_directory_path() / "test_model_runs_start";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "bin");
+    fs::create_directories(folder / "run");
+    {
+        std::ofstream script(folder / "bin" / "ngspice");
+        script << fake_ngspice;
+    }
+    fs::permissions(folder / "bin" / "ngspice", fs::perms::owner_all);
+    for (const auto& failure : failures) std::ofstream(folder / "run" / failure) << "\n";
+    const std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    setenv("PATH", ((folder / "bin").string() + ":" + path).c_str(), 1);
+
+    Context context;
+    context.setup.run_dir = (folder / "run").string();
+    std::vector<StartPoint> points;
+    for (int k = 0; k < 3; ++k) points.push_back({"echo point " + std::to_string(k) + "\n", "op\n"});
+    run_started(context, "deck", "fake deck\n", 27, points);
+    setenv("PATH", path.c_str(), 1);
+
+    std::vector<std::string> calls;
+    std::ifstream in(folder / "run" / "calls.txt");
+    for (std::string line; std::getline(in, line);) calls.push_back(line);
+    fs::remove_all(folder);
+    return calls;
+}
+
+void test_run_started()
+{
+    const std::vector<std::string> pass_two = {"deck_27_0.sp ", "deck_27_1.sp ", "deck_27_2.sp "};
+    auto joined = [](std::vector<std::string> calls) {
+        std::string text;
+        for (const auto& call : calls) text += call + "\n";
+        return text;
+    };
+
+    auto calls = started_calls({});
+    std::vector<std::string> expected = {"deck_27_start.sp dc temp 26 27 1"};
+    expected.insert(expected.end(), pass_two.begin(), pass_two.end());
+    check(calls == expected, "all points start in one run\n" + joined(calls));
+
+    // point 1 fails in the one-run start: point 0 keeps its start
+    calls = started_calls({"fail_1_26"});
+    expected = {"deck_27_start.sp dc temp 26 27 1", "deck_27_1_start.sp dc temp 26 27 1",
+                "deck_27_1_start.sp dc temp 25 27 2", "deck_27_2_start.sp dc temp 26 27 1"};
+    expected.insert(expected.end(), pass_two.begin(), pass_two.end());
+    check(calls == expected, "a later point's failure keeps the starts before it\n" + joined(calls));
+
+    // point 0 fails: its run alone skips the start that just failed
+    calls = started_calls({"fail_0_26"});
+    expected = {"deck_27_start.sp dc temp 26 27 1", "deck_27_0_start.sp dc temp 25 27 2",
+                "deck_27_1_start.sp dc temp 26 27 1", "deck_27_2_start.sp dc temp 26 27 1"};
+    expected.insert(expected.end(), pass_two.begin(), pass_two.end());
+    check(calls == expected, "the first point's failure moves on to the next start temperature\n" + joined(calls));
+
+    // every start temperature fails
+    throws([] { started_calls({"fail_0_26", "fail_0_25", "fail_0_24", "fail_0_23"}); },
+           "a point that no start temperature reaches fails");
+}
+
 void test_nodeset_lines()
 {
     const std::string head = "* Intermediate Transient Solution\n"
@@ -350,11 +464,13 @@ int main()
     test_levels();
     test_term_search();
     test_term_gray();
+    test_term_count();
     test_drift_points();
     test_temperature_runs();
     test_parameter_text();
     test_parameter_set();
     test_continuation_sweep();
     test_nodeset_lines();
+    test_run_started();
     return unit::summary("");
 }

@@ -169,6 +169,11 @@ std::string nodeset_lines(const std::string& written, double temperature);
 std::vector<std::string> run_started(Context& context, const std::string& stem, const std::string& circuit,
                                      double temperature, const std::vector<StartPoint>& points);
 
+// Pass 2 of point k of the last run_started of stem at temperature once more,
+// with other analyses, in stem_T_k_tag.sp. Returns its log.
+std::string run_again(Context& context, const std::string& stem, const std::string& circuit, double temperature,
+                      std::size_t k, const StartPoint& point, const std::string& tag);
+
 // Decks without npn13G2 need no start: all points of a temperature in one
 // run at that temperature. A run that fails is run again with the start of
 // run_started.
@@ -178,13 +183,25 @@ void run_direct(Context& context, const std::string& stem, const std::string& ci
 // ----------------------------------------------------------------------------
 // Decks
 // ----------------------------------------------------------------------------
+// term_cal code bits r0..r3 as PWL sources that count 0 to 15 in Gray code,
+// one count per hold, each edge term_count_edge long and following vdd
+constexpr double term_count_hold = 400e-9;
+constexpr double term_count_edge = 0.4e-9;
+constexpr double term_count_lead = 1e-9;   // read this long before the next count
+std::string term_count_sources(double hold);
+
+// Comparator input of each count, read term_count_lead before the next count.
+// A run that stops short of the last count throws.
+std::vector<double> term_count_samples(const std::vector<double>& time, const std::vector<double>& sense,
+                                       double hold);
+
 // term_cal comparator input per code, mV, one row per drift point
 std::vector<std::vector<double>> measure_term_sense(Context& context,
                                                     const std::vector<DriftPoint>& points);
 
 struct FrontEndNominal {
     std::map<int, SampledPulse> pulses;
-    std::map<int, double>       noise;      // V rms at the slicer input, by peaking code
+    std::map<int, double>       noise;      // V rms at the slicer input, best peaking code alone
     LevelSweep                  levels;
     bool                        cm_ok = false;
 };
@@ -206,7 +223,8 @@ struct SlicerDac {
     double                 aperture = 0;   // s, at the first point
 };
 
-// Codes -128 and +128 on every slicer, inputs at each point's common mode
+// Codes -128 and +128, inputs at each point's common mode. One slicer stands
+// for the four alike slicers, and every slicer takes its figures.
 SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& points,
                              const std::vector<double>& common_mode);
 
