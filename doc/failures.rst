@@ -601,6 +601,41 @@ Each entry is a failure met while the design was built, with its cause and the f
    trapezoidal rule over the same stretch, so it was stopped at 7 ns. The deck stays at 4 ps with
    the default tolerances (hand runs of lane_bench --trained, schematic).
 
+7.35 Sampling instant at a 4 ps step
+   With the slicer-delay deck's largest step raised from 2 to 4 ps, the pooled instant moved by
+   +1 ps at 7 of the 9 drift points at tt (-4.16 to -3.16 ps), and drift_threshold_error rose from
+   7.63 to 8.63 mV (schematic, signoff sim model at tt). The trials are 1 ps apart, and the trial
+   nearest the instant decides by a few tens of mV, so the step's timing error tips it. Three
+   trials per slicer in place of five, and two slicers in place of four, moved the -20 C point the
+   same way. With two slicers the clock edges came 1.1 ps earlier through clk_buf's lighter load.
+   The deck keeps its 2 ps step, its 20 trials and its four slicers.
+
+7.36 Slicer input window with one slicer
+   With one slicer in the DAC deck, the input window's equivalent width fell from 25.75 to
+   24.59 ps at tt, because the pole of the 50 ohm bench source with the input load of four
+   slicers is part of the window. The AC run now has a four-slicer deck of its own, which gives
+   25.75 ps again. The threshold runs read the input at the slicer, and one slicer moves their
+   offsets by at most 0.023 mV and the DAC step by 0.04 %.
+
+7.37 Level sweep from level 0
+   A front-end drift deck at -20 C with its level sweep split into 0 to +3 V and 0 to -3 V still
+   needed gmin stepping at its first point, although an operating point at the same input
+   converged in 10 iterations, and ngspice then aborted with a corrupted heap. The deck keeps its
+   single -3 to +3 V sweep after the AC analyses.
+
+7.38 term_cal table by DC sweep
+   Each code step of the DC sweep flips one cross-coupled level shifter in term_cal, which Newton
+   can't follow, so every code took a dynamic gmin stepping (about 400 iterations, 6324 for one
+   table). The codes now step in a transient with a 400 ns hold (2973 iterations). The readings
+   agree with the sweep within 3 uV at tt at -20 C and 110 C, the table moved by at most
+   0.0044 mV over the four corners, and no term code changed.
+
+7.39 Repeated start failure
+   When the one-run start of a temperature group failed at its first point, that point was tried
+   alone again from 26 C, which is the same deck, and failed the same way (about 31 CPU-s at tt).
+   The first point now goes straight to 25 C, and points that had already reached temperature
+   keep their start.
+
 8 Logic
 =======
 
