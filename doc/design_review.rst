@@ -170,8 +170,14 @@ and held.
      - serious
      - Each th_dac gets a local code register clocked by the word clock, so its bits change together,
        and rx_core updates an outer threshold only when the new code differs by two steps or more.
-     - Not built yet (the register comes with the logic). Pending: a slicer run stepping 127 to 128
-       with skewed code lines, and a lane run stepping U and L.
+     - Open. rx_core moves an outer code only by two steps or more. A trial copy of th_dac with a
+       code latch per bit on the word clock (pass gate and keeper, closed for about 1 ns after each
+       rising edge) stepped 127 to 128 and back: with the latches held open and the nine lines
+       aligned the output still left the range of the two codes by 90 steps (about 140 mV) at tt and
+       62 at slow, 87.5 ps of line skew added 15 % of the glitch area, and with the latches running
+       the sharper edges raised it to 149 steps (schematic, deck of the trial copy). The register
+       was not kept (failure log 7.40). The carry glitch of the switch array needs a fix of its own.
+       A lane run stepping U and L live has not been run.
    * - C4
      - The thermometer decoder inside rx_term is combinational, so a skewed 7 to 8 code step passes
        through 0 or 15 for the length of the skew and moves the pad levels by up to 17 %.

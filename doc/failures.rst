@@ -636,6 +636,17 @@ Each entry is a failure met while the design was built, with its cause and the f
    The first point now goes straight to 25 C, and points that had already reached temperature
    keep their start.
 
+7.40 A code register that does not remove the carry glitch
+   A trial copy of th_dac took a latch per code bit on the word clock (review C3). A latch open
+   while the word clock is low sat closed at the lane's operating point, because the divider leaves
+   the word clock high there at tt (1.2 V, first fall at 3.85 ns), and the lane found no operating
+   point. Latches that close on the rising edge and reopen about 1 ns later let the lane start and
+   run at tt with 0 errors in 256 symbols and the same cost (7160 time points, 5.34 iterations per
+   point), but with their keepers slicer_threshold found no operating point at tt, and without
+   keepers the lane found none. The register also missed its purpose: with the latches held open
+   and the lines aligned, th_dac left the range of codes 127 and 128 by 90 steps at tt, and with the
+   latches running by 149, because the aligned edges are sharper. The register was not kept.
+
 8 Logic
 =======
 
