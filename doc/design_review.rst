@@ -356,10 +356,11 @@ built yet.
      - The lane prints lane_cpu_seconds, simulated_ns, time points and iterations at every corner
        (pending lane_cpu while over budget). A 4 ps step with sources that set no breakpoints
        (failure log 7.27) ran at all four corners with 0 symbol errors and 34 % fewer time points
-       than 3 ps at tt (hand runs of the lane deck on trained codes, schematic). In the sign-off run of make check on a clean clone of 97d8b08 the command
-       took 3149 to 4180 CPU-s over the four corners (deck 2535 to 3727 s), and the whole .ci/run
-       84 minutes on 8 cores, with the unit tests, lint, synthesis and timing running beside the
-       sign-off; both stay over their bars (pending lane_cpu).
+       than 3 ps at tt (hand runs of the lane deck on trained codes, schematic); 5 and 6 ps stop at
+       fast (failure log 7.34). In the sign-off run of make check on a clean clone of 3f1a5e0 the
+       command took 2767 to 3538 CPU-s over the four corners (deck 2311 to 3288 s), the rows 62
+       minutes and the whole .ci/run 106 minutes on 8 cores with the three planted faults;
+       both stay over their bars (pending lane_cpu).
    * - R9 repair
      - A slicer hold pair at Vce 0.363 V at tt, the shifter sink at 1.401 V, the CTLE pair at Vbe
        0.9605 V at cold behind the channel, and the shifter amplifier at Vce 0.338 V at cold.
@@ -702,11 +703,11 @@ MIM values and the end point of the start sweep were worked through and held.
        temperature group in one run with a per-point fallback, and decks stop at their first failed
        analysis (failure log 7.29 and 7.30). Pass 2 stays one run a point, because each point needs
        its own state. DC threshold sweeps failed at -20 C (failure log 7.28). A hand run of
-       model_params at slow gave every parameter and model figure as before (schematic). In the
-       sign-off run on 97d8b08 bench model took 1903 to 2781 CPU-s a corner, so model_cpu stays
-       pending, and the circuit
-       fault of the model (tests/faults/ctle_tail_length.patch, caught at tt in a hand run) waits
-       for a cheaper bench.
+       model_params at slow gave every parameter and model figure as before (schematic). The DAC
+       deck then kept one slicer, term_cal stepped its codes in a transient and the front end dropped
+       two operating points (failure log 7.35 to 7.39). In the sign-off run on 3f1a5e0 the block runs
+       took 970 to 1423 CPU-s a corner (1903 to 2781 on 97d8b08), so model_cpu stays pending; the
+       circuit fault of the model (ctle_tail_length) is a sign-off fault in the same run.
    * - P3
      - The comments of cm_shifter's new hv switch XMcgh and of the sink under it said 30 mV at
        200 uA, but an operating point at four corners gave 62 to 147 mV across XMcgh and 148 to

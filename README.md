@@ -25,12 +25,12 @@ DAC and sampling instant), trains the Verilated rx_core on the model, and then r
 deck with the termination, threshold codes and clock phase that rx_core found and the peaking code
 that the host writes from the block runs. Every block of the data path is transistors, and the
 figures are from the schematic (no layout exists yet). The lane and model figures below come from
-`signoff run signoff/estiq.toml` inside `.ci/run` on a clean clone of commit 97d8b08 (27.5 simulated
+`signoff run signoff/estiq.toml` inside `.ci/run` on a clean clone of commit 3f1a5e0 (27.5 simulated
 ns, 256 symbols compared at each corner, a 4 ps maximum step with sources that set no breakpoints),
 with the corners running side by side. A run of 256 symbols proves no low error rate. That whole
-`.ci/run` took 84 minutes of wall time on 8 cores and ended in SIGNOFF OPEN for both configurations,
-every failing item standing in the pending list. The commits after it change documents and the
-pending list only. The block figures come from block benches at tt unless stated. Each names the
+`.ci/run` took 106 minutes of wall time on 8 cores (62 of them for the rows and 43 for the three
+planted faults) and ended in SIGNOFF OPEN for both configurations, every failing item
+standing in the pending list. The commits after it change documents only. The block figures come from block benches at tt unless stated. Each names the
 run that made it.
 
 | Figure | Value | Run |
@@ -40,13 +40,13 @@ run that made it.
 | Energy, all four supplies | 303.9 mW, 9.50 pJ/bit at tt (267.9 mW at slow, 341.6 mW at fast, 265.6 mW at cold) | same run |
 | Link model against the lane, worst-eye height | 8.67 % at tt (model 119.9 mV), 11.40 % at slow (99.0 mV), 4.85 % at fast (116.8 mV), 2.65 % at cold (117.4 mV) | same run, model on the lane's own block runs |
 | Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at slow and fast; codes U, M, L, X 100, -1, -103, -154 at tt | same run, Verilated rx_core on the model |
-| Model drift run: worst threshold distance from its eye centre, symbol errors | 7.63 mV at tt, 6.76 mV at slow, 4.06 mV at fast, 4.94 mV at cold; 0 errors in 6.7 to 9.9 million symbols at each | bench `model` in the same run, model on block runs at -20, 27 and 110 C and the stepped supplies |
-| Estimated symbol error ratio, log10 | -167.7 at tt, -68.8 at slow, -231.8 at fast, -185.4 at cold, an estimate from the statistical eye at the noise of the CTLE and preamp (1.63 mV rms at tt) and 0.3 ps rms clock jitter | same run, model |
-| Bench model CPU | 2781 CPU-s at tt, 2497 at slow, 1903 at fast, 2012 at cold (block runs over the drift points, training and drift run), on a fully loaded machine | bench `model` in the same run |
+| Model drift run: worst threshold distance from its eye centre, symbol errors | 7.68 mV at tt, 6.80 mV at slow, 4.00 mV at fast, 6.56 mV at cold; 0 errors in 6.7 to 9.9 million symbols at each | bench `model` in the same run, model on block runs at -20, 27 and 110 C and the stepped supplies |
+| Estimated symbol error ratio, log10 | -167.4 at tt, -68.7 at slow, -232.3 at fast, -176.5 at cold, an estimate from the statistical eye at the noise of the CTLE and preamp (1.63 mV rms at tt) and 0.3 ps rms clock jitter | same run, model |
+| Bench model CPU | block runs over the drift points 1423 CPU-s at tt, 1294 at slow, 970 at fast, 1084 at cold, and about 30 CPU-s for training and the drift run, on a loaded machine (2781, 2497, 1903 and 2012 s before the changes of failure log 7.35 to 7.39) | bench `model` in the same run |
 | DAC gain mismatch, 20 draws at 1.62 % | after training U, M and L at most 1.91, 1.06 and 1.66 mV from their eye centres; drift run at most 9.20 mV (L) with 0 symbol errors | `make model-mismatch` in the same `.ci/run`, model on the tt parameter file; sigma from `make dac-gain-sigma` (th_dac on the kit's mismatch models, 20 seeds at tt, schematic) |
 | HBT junctions over 25.6 to 27.5 ns of the lane | largest Vbe 0.928 V at tt, 0.874 V at slow, 0.952 V at fast, 0.978 V at cold (8 GHz buffer followers); smallest Vce 0.324 V at tt, 0.214 V at slow, 0.399 V at fast, 0.324 V at cold; largest Vce 1.212 to 1.366 V | lane bench in the same run |
-| Lane CPU | deck 2814 s for 27.5 ns at tt (7160 time points, 5.35 Newton iterations each), command 3149 s with its block runs and training; 2535 and 3649 s at slow, 3727 and 4180 s at fast, 3652 and 3997 s at cold, on a fully loaded machine | same run |
-| Slicer DAC step | 1.571 mV per code at tt, 1.679 mV at slow | lane bench in the same run, DAC deck of its block runs (schematic) |
+| Lane CPU | deck 2588 s for 27.5 ns at tt (7160 time points, 5.35 Newton iterations each), command 2767 s with its block runs and training; 2311 and 2829 s at slow, 3288 and 3538 s at fast (7201 points, 7.0 iterations each), 3215 and 3424 s at cold, on a loaded machine | same run |
+| Slicer DAC step | 1.572 mV per code at tt, 1.680 mV at slow | lane bench in the same run, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.91 dB at tt (code 6), -10.44 dB at slow (11), -11.30 dB at fast (2), -10.35 dB at cold (7) | `signoff sim signoff/estiq.toml rl` at each corner (schematic) |
 | CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 15.9 mV tt, 13.1 mV slow, 15.5 mV fast, 21.8 mV cold; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.305 and 1.141 V | `signoff sim signoff/estiq.toml shift --samples 20` at each corner (schematic) |
@@ -63,18 +63,21 @@ run that made it.
 | rx_core reset test | 0 unknown outputs after reset, from all-unknown flops and eight random states | `make reset-test` |
 | Logic bench | 21 cases, 0 failed checks, on the tt parameter file from block runs | `make logic-bench` |
 
-The sign-off plants two faults in copies of the project, and both were caught in the same run.
-A third patch waits for a cheaper bench model, because its check reruns that bench at every corner.
+The sign-off plants three faults in copies of the project, and all three were caught in the same run.
+The model fault reruns bench model at the four corners, two at a time, which took 43 of the 106
+minutes.
 
 | Patch in tests/faults/ | Slip | Caught by |
 |---|---|---|
 | level_weights.patch | the bottom level of slicer X takes the top level's weights (+7 above, -1 below) in place of the mirrored ones | logic_failures, in the sign-off run |
 | pad_plate_size.patch | the pad plate sized to the whole 150 fF of pad and ESD, about 198 fF a pad at tt | return_loss, in the sign-off run |
-| ctle_tail_length.patch | the CTLE tails drawn 2 um long against the 0.5 um bias unit, 1.3 mA in place of 3.4 mA a tail | drift_threshold, 12.49 mV against 10 at tt (7.63 mV without), in a hand run of bench model on a patched copy; not yet a sign-off fault |
+| ctle_tail_length.patch | the CTLE tails drawn 2 um long against the 0.5 um bias unit, 1.3 mA in place of 3.4 mA a tail | drift_threshold in the sign-off run: 13.45 mV at tt, 14.03 at slow, 12.59 at fast and 9.90 at cold against 10 (7.68, 6.80, 4.00 and 6.56 mV without), training still reaching TRACK with 0 drift errors |
 
 The logic bench closes rx_core's loops around the link model on `tests/cases/model_tt.txt`, which
 `make model-params-tt` writes from the block runs at tt over -20, 27 and 110 C and the stepped
-supplies (schematic). Bench `model` (`make model-bench` at each corner in the sign-off run) writes
+supplies (schematic). The committed file was written before the block-run changes of failure log 7.35 to
+7.39, which move the parameters at tt by at most 0.023 mV (offsets) and 0.04 % (DAC step) and no
+code; it has not been written again since. Bench `model` (`make model-bench` at each corner in the sign-off run) writes
 the same parameter file at its own corner and runs training and the model's drift run on it. Above
 about 65 C no npn13G2 deck finds an operating point by itself in this ngspice, so every block deck
 of the lane and model benches starts by a temperature sweep from 26 C in a first pass (failure log,
@@ -144,9 +147,13 @@ runnable processes on 8 cores, so its seconds are inflated against the rows abov
 fewer time points than the 3 ps run. At 4 ps the piecewise-linear sources failed at fast with a
 vanishing step on a source corner (failure log, section 7.27), and the same deck without source
 breakpoints ran at all four corners with 0 symbol errors: 2521 CPU-s at slow, 3538 at fast and 3405
-at cold (6963, 7201 and 7454 time points; hand runs of the lane deck on trained codes, schematic). 5 ps has not been run with these sources. The lane's own
-figures from the last sign-off run are in the results table, and the device evaluations set the
-rest of the cost, as the 3 ns runs above show.
+at cold (6963, 7201 and 7454 time points; hand runs of the lane deck on trained codes, schematic).
+With these sources a 5 ps step stopped at 28 ps at fast and a 6 ps step at 1.61 ns. abstol at
+1e-10 left the fast deck at 7204 time points and 49859 iterations (3205 CPU-s on a lightly loaded
+machine), and Gear integration ran 35 % slower (failure log, section 7.34). At -20 C (fast and cold)
+each time point takes about 7 Newton iterations against 5.3 at tt and slow, which makes those two
+corners the costliest. The lane's own figures from the last sign-off run are in the results table,
+and the device evaluations set the rest of the cost, as the 3 ns runs above show.
 
 ## Set-up and use
 
