@@ -613,20 +613,22 @@ Each entry is a failure met while the design was built, with its cause and the f
 7.36 Slicer input window with one slicer
    With one slicer in the DAC deck, the input window's equivalent width fell from 25.75 to
    24.59 ps at tt, because the pole of the 50 ohm bench source with the input load of four
-   slicers is part of the window. The AC run now has a four-slicer deck of its own, which gives
-   25.75 ps again. The threshold runs read the input at the slicer, and one slicer moves their
+   slicers is part of the window (schematic, bench model at tt). The AC run now has a four-slicer
+   deck of its own, which gives 25.75 ps again. The threshold runs read the input at the slicer, and one slicer moves their
    offsets by at most 0.023 mV and the DAC step by 0.04 %.
 
 7.37 Level sweep from level 0
    A front-end drift deck at -20 C with its level sweep split into 0 to +3 V and 0 to -3 V still
    needed gmin stepping at its first point, although an operating point at the same input
-   converged in 10 iterations, and ngspice then aborted with a corrupted heap. The deck keeps its
+   converged in 10 iterations, and ngspice then aborted with a corrupted heap (schematic, hand
+   run). The deck keeps its
    single -3 to +3 V sweep after the AC analyses.
 
 7.38 term_cal table by DC sweep
    Each code step of the DC sweep flips one cross-coupled level shifter in term_cal, which Newton
    can't follow, so every code took a dynamic gmin stepping (about 400 iterations, 6324 for one
-   table). The codes now step in a transient with a 400 ns hold (2973 iterations). The readings
+   table). The codes now step in a transient with a 400 ns hold (2973 iterations; term_sense deck
+   by hand, schematic). The readings
    agree with the sweep within 3 uV at tt at -20 C and 110 C, the table moved by at most
    0.0044 mV over the four corners, and no term code changed.
 
@@ -645,7 +647,8 @@ Each entry is a failure met while the design was built, with its cause and the f
    point), but with their keepers slicer_threshold found no operating point at tt, and without
    keepers the lane found none. The register also missed its purpose: with the latches held open
    and the lines aligned, th_dac left the range of codes 127 and 128 by 90 steps at tt, and with the
-   latches running by 149, because the aligned edges are sharper. The register was not kept.
+   latches running by 149, because the aligned edges are sharper (schematic, a threshold-step deck
+   and lane_bench --trained at tt on the trial copy). The register was not kept.
 
 8 Logic
 =======
