@@ -634,7 +634,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 7.39 Repeated start failure
    When the one-run start of a temperature group failed at its first point, that point was tried
-   alone again from 26 C, which is the same deck, and failed the same way (about 31 CPU-s at tt).
+   alone again from 26 C, which is the same deck, and failed the same way (about 31 CPU-s at tt in
+   bench model, schematic).
    The first point now goes straight to 25 C, and points that had already reached temperature
    keep their start.
 

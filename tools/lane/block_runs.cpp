@@ -251,14 +251,14 @@ std::string slicer_group(const std::string& tag, const std::vector<int>& codes,
     return text.str();
 }
 
-std::string slicer_bench_head(Context& context, const std::string& title)
+std::string slicer_bench_head(Context& context, const std::string& title, const std::string& supply_lines)
 {
     std::ostringstream deck;
     deck << title << "\n"
          << deck_includes(context.setup, context.cells, false)
          << parts_includes(context.setup, false)
          << decoder_input_load
-         << supplies()
+         << supply_lines
          << "xbias  iref en vref ib_clk ib_data ib_dac vcc vdd 0  rx_bias\n";
     return deck.str();
 }
@@ -282,7 +282,7 @@ DacFit measure_dac(Context& context, double common_mode)
     const double stop = start + 2 * ramp;
 
     std::ostringstream deck;
-    deck << slicer_bench_head(context, "slicer threshold against DAC code")
+    deck << slicer_bench_head(context, "slicer threshold against DAC code", supplies())
          << "vinp  sinp  0  pwl(0 " << fmt(common_mode - half / 2) << " " << fmt(start) << " "
          << fmt(common_mode - half / 2) << " " << fmt(start + ramp) << " " << fmt(common_mode + half / 2)
          << " " << fmt(stop) << " " << fmt(common_mode - half / 2) << ")\n"
@@ -331,7 +331,7 @@ double measure_aperture(Context& context, double common_mode)
     const double stop = crossing(last_edge);
 
     std::ostringstream deck;
-    deck << slicer_bench_head(context, "slicer aperture against the bench clock");
+    deck << slicer_bench_head(context, "slicer aperture against the bench clock", supplies());
     std::vector<std::string> data_p, data_n;
     for (int s = 0; s < slicers; ++s) {
         std::string id = std::to_string(s);

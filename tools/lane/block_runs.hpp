@@ -84,6 +84,9 @@ struct FrontEnd {
 // Follower pair that loads each slicer output like a decoder input
 extern const char* decoder_input_load;
 
+// Title, cells, bench parts, decoder loads, the given supplies and rx_bias of a slicer deck
+std::string slicer_bench_head(Context& context, const std::string& title, const std::string& supply_lines);
+
 // Pulse responses at the slicer inputs, one loaded front end per peaking code
 FrontEnd measure_front_end(Context& context, int rcode);
 

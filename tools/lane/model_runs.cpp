@@ -976,12 +976,8 @@ SlicerDac measure_slicer_dac(Context& context, const std::vector<DriftPoint>& po
     // out 1.2 ps narrower at tt.
     auto slicer_deck = [&](std::size_t slicers) {
         std::ostringstream circuit;
-        circuit << "slicer thresholds at codes -128 and +128\n"
-                << deck_includes(context.setup, context.cells, false)
-                << parts_includes(context.setup, false)
-                << decoder_input_load
-                << stepped_supplies(context.setup, "")
-                << bias_instance()
+        circuit << slicer_bench_head(context, "slicer thresholds at codes -128 and +128",
+                                     stepped_supplies(context.setup, ""))
                 << "vcm     sc     0  dc " << fmt(common_mode.front()) << "\n"
                 << "vphase  phase  0  dc 0  pwl(0 0 " << fmt(code_switch) << " 0 " << fmt(code_switch + 50e-12)
                 << " 1)\n"
@@ -1075,12 +1071,8 @@ std::vector<PerSlicer> measure_slicer_delay(Context& context, const std::vector<
     const double stop = crossing(trial_edge(steps) + 1) + unit_interval / 2;
 
     std::ostringstream circuit;
-    circuit << "slicer sampling instants against the bench clock\n"
-            << deck_includes(context.setup, context.cells, false)
-            << parts_includes(context.setup, false)
-            << decoder_input_load
-            << stepped_supplies(context.setup, "")
-            << bias_instance()
+    circuit << slicer_bench_head(context, "slicer sampling instants against the bench clock",
+                                 stepped_supplies(context.setup, ""))
             << "vcm   sc  0  dc " << fmt(common_mode.front()) << "\n";
     std::vector<std::string> data_p, data_n;
     for (int s = 0; s < 4; ++s) {
