@@ -30,7 +30,9 @@ ns, 256 symbols compared at each corner, a 4 ps maximum step with sources that s
 with the corners running side by side. A run of 256 symbols proves no low error rate. That whole
 `.ci/run` took 106 minutes of wall time on 8 cores (62 of them for the rows and 43 for the three
 planted faults) and ended in SIGNOFF OPEN for both configurations, every failing item
-standing in the pending list. The commits after it change documents and the wording of pending rows. The block figures come from block benches at tt unless stated. Each names the
+standing in the pending list. The commits after it change documents, the wording of pending rows and one code refactor (one
+deck head for the slicer decks), whose 11 block decks at tt wrote the same text as before
+(`lane_bench --corner tt --no-lane`, both builds) and which passed the unit tests. The block figures come from block benches at tt unless stated. Each names the
 run that made it.
 
 | Figure | Value | Run |
