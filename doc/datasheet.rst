@@ -8,7 +8,9 @@ ESTIQ PAM4 receiver slice
 ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2. The data path is CML
 on npn13G2 HBTs from vcc = 2.5 V. Bias, control and the CMOS deserialiser use sg13_lv devices from
 vdd = 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a far-end
-transmitter at any common mode from 0.3 to 1.5 V.
+transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors at 110 C, where it
+cannot pull a far end near 1.5 V down to the reference that rx_bias gives there, at the low and the
+high supplies alike: cm_ok falls and training would end in FAIL (section 2.1).
 
 The signal enters through the pads and a 100 ohm rsil termination, passes the common-mode shifter and
 a one-stage degenerated HBT CTLE, and is sliced by three CML master-slave slicers (U, M, L) whose
@@ -16,7 +18,11 @@ thresholds come from current DACs. A CML Gray decoder gives MSB = t2 and LSB = t
 is demultiplexed 1:8 in CML, converted to CMOS at 2 Gb/s, and taken 1:8 again by CMOS flip-flops to
 250 Mb/s. A fourth slicer (X) monitors the signal level, and one decision in eight is kept. The clock
 is a 16 GHz bench clock, buffered and divided by CML and then CMOS stages down to the 250 MHz word
-clock.
+clock. clk_buf terminates it in 50 ohm per side to a centre tap that only a capacitor holds, so its
+input pair takes its DC bias from the clock source: the benches drive it DC-coupled from 50 ohm per
+side at a common mode of vcc - 0.3 V, with 0.3 V peak-to-peak single-ended swing at the matched load
+(clk_source and clk_sine), and a source behind DC blocks or at a ground-referenced common mode
+leaves the pair unbiased and gives no clock.
 
 2 Supplies and corners
 ======================
@@ -62,8 +68,18 @@ Four corners are used by every bench. The far-end common mode is part of the cor
      - -20 C
      - 0.3 V
 
-Every HBT is held to Vce at most 1.4 V at fast and at least 0.4 V at cold, and to Vbe at most
-0.96 V at cold. No sg13_lv device sees more than 1.32 V between two terminals.
+The plan bounds every HBT to Vce at most 1.4 V at fast and at least 0.4 V at cold and to Vbe at
+most 0.96 V at cold, and every sg13_lv device to 1.32 V between any two terminals. In the lane at
+fast the HBTs keep their bounds (Vbe at most 0.952 V, Vce 0.399 to 1.366 V). At cold they do not:
+Vbe reaches 0.978 V in the followers of the 8 GHz clock buffer and Vce falls to 0.324 V in the
+shifter's error amplifier (lane bench in the sign-off run on 3f1a5e0, schematic; pending row
+hbt_oppoint). The sg13_lv bound is met at the four locked corners where a bench reads it: the
+shifter (at most 1.305 V at fast, shift bench) and the termination (at most 1.264 V, rx_term_table).
+The other blocks are sized for it, as the comments beside their devices say, and no run reads their
+terminal voltages. It is not met with fast transistors at 110 C, vdd 1.26 V, vcc 2.625 V and a
+1.5 V far end: there the shifter's loop loses its grip (section 2.1), and its source pmos devices
+see more than 1.32 V between two terminals (operating point of pads, rx_frontend and rx_bias with
+rx_bias's own vref at the top symbol level, schematic; no bench of the project runs that case).
 
 The slice has four supply pins. The deserialiser (therm_dec, the CML 1:8 and the monitor retiming,
 the data converters and the CMOS 1:8) sits on its own pins so that its switching current stays off
@@ -323,7 +339,11 @@ Shifter at 110 C with fast HBTs (cm_shifter).
    end (29 mV at 1.45 V), and cm_ok falls, so POWER would end in FAIL there. With the bench's 1.33 V
    the error stays at 3.1 mV, but the loop gain falls to 38.5 at the same end (design review, section 5,
    E4). The vref runs were hand copies of the shift deck with vref_bench set to the rx_bias figure
-   of the same crossing.
+   of the same crossing. The high supplies fail in the same way. With fast transistors at 110 C,
+   vdd 1.26 V, vcc 2.625 V and rx_bias's own vref, the standing sink cannot pull a 1.5 V far end
+   down to vref: the CTLE input common mode stays above vref, cm_ok is low, and the shifter's source
+   pmos devices exceed the 1.32 V sg13_lv bound (operating point of pads, rx_frontend and rx_bias
+   with the transmitter and channel, data at zero, schematic; not a crossing of the table above).
 
 Slicer at 110 C (slicer).
    The slicer decks first found no operating point at fast_hot and ff_wcs_hot, as at the locked slow
@@ -520,9 +540,10 @@ its supply switch stay small on the pad. The error amplifier uses four parallel 
 5 kohm of degeneration, and its loop gain is at least 200 over the corners (201.5 at slow, shift
 bench with 20 mismatch samples, schematic). Its compensation is two 63 um MIM squares (12 pF),
 each inside the kit's area limit. The sg13_lv source cascodes sit in wells on their own sources,
-and an sg13_hv switch parks the cascode-gate sink with en low, so no sg13_lv terminal pair of the
-shifter exceeds 1.32 V (at most 1.305 V at fast, which the shift bench prints as
-lv_terminal_max_v).
+and an sg13_hv switch parks the cascode-gate sink with en low, so at the four locked corners no
+sg13_lv terminal pair of the shifter exceeds 1.32 V (at most 1.305 V at fast, which the shift bench
+prints as lv_terminal_max_v). With fast transistors at 110 C, the high supplies and a 1.5 V far
+end the loop loses its grip, and the source devices exceed it (sections 2 and 2.1).
 
 4.1 Termination calibration
 ---------------------------

@@ -716,3 +716,36 @@ MIM values and the end point of the start sweep were worked through and held.
      - The comments give the measured figures.
      - The reviewer's operating points of the shift deck's front end. The shift bench does not yet
        print the sink current.
+
+11 Statements of the documents against the schematic runs
+=========================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - Far end 1.5 V, ff, 110 C, high supplies: cm_ok low, against "any common mode".
+     - minor
+     - Range stated with this exception.
+     - Front-end operating point; crossed_shifter_hot.
+   * - W2
+     - HBT and sg13_lv bounds stated as held; cold HBTs and the shifter's source pmos miss them.
+     - minor
+     - Stated as the plan's bounds, with where they hold.
+     - Lane bench; hbt_oppoint.
+   * - W3
+     - No clock input stated; a DC-blocked source leaves clk_buf unbiased.
+     - minor
+     - The benches' DC-coupled source stated.
+     - clk_source, clk_sine.
+   * - W4
+     - Eye width read as the opening at one threshold.
+     - minor
+     - Its measure stated.
+     - Lane eye scan.

@@ -3,8 +3,10 @@
 ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2, built at transistor
 level. The data path is npn13G2 CML at 2.5 V, and bias, control and the slow deserialiser stages are
 sg13_lv CMOS at 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a
-far-end transmitter at any common mode from 0.3 to 1.5 V. The design is described in the datasheet
-(doc/datasheet.rst).
+far-end transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors at 110 C,
+where it cannot pull a far end near 1.5 V down to the reference that rx_bias gives there, at the
+low and the high supplies alike: cm_ok falls and training would end in FAIL (datasheet, section
+2.1). The design is described in the datasheet (doc/datasheet.rst).
 
 ```
  bench TX ─ channel ─ rx_pad ─ rx_term ─ cm_shifter ─ ctle ─┬─ slicer U ─┐
@@ -14,6 +16,12 @@ far-end transmitter at any common mode from 0.3 to 1.5 V. The design is describe
  bench 16 GHz ─ clk_buf ─ slicers, ÷2 ─ buf ─ ÷2 ─ buf ─ ÷2 ─ buf (CML) ─ cml2cmos ─ ÷2 ─ ÷2 ─ ÷2 (CMOS) ─ 250 MHz word clock
  bench iref ─ rx_bias ─ clock branch always on; data tails, vref and DAC reference behind en
 ```
+
+clk_buf terminates the 16 GHz clock in 50 ohm per side to a centre tap that only a capacitor holds,
+so its input pair takes its DC bias from the clock source. The benches drive it DC-coupled from
+50 ohm per side at a common mode of vcc - 0.3 V, with 0.3 V peak-to-peak single-ended swing at the
+matched load (clk_source and clk_sine in benches/parts/clk_source.sp); a source behind DC blocks or
+at a ground-referenced common mode leaves the pair unbiased, and no clock reaches the slicers.
 
 ## Results
 
@@ -38,7 +46,7 @@ run that made it.
 | Figure | Value | Run |
 |---|---|---|
 | Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, slow, fast and cold; monitor slicer 0 errors on the symbols off its own level | lane bench in `signoff run` |
-| Worst eye at the slicer inputs | 110.3 mV, 0.66 UI at tt (lower 111.4, middle 110.3, upper 113.1 mV); 111.7 mV, 0.61 UI at slow; 111.4 mV, 0.61 UI at fast; 120.6 mV, 0.64 UI at cold | same run |
+| Worst eye at the slicer inputs; the width is the span of sampling phases, scanned in steps of 1/64 UI about the sampling instant, over which some threshold still separates each pair of neighbouring levels, which is wider than the opening at one fixed threshold (no run of the project measures that) | 110.3 mV, 0.66 UI at tt (lower 111.4, middle 110.3, upper 113.1 mV); 111.7 mV, 0.61 UI at slow; 111.4 mV, 0.61 UI at fast; 120.6 mV, 0.64 UI at cold | same run |
 | Energy, all four supplies | 303.9 mW, 9.50 pJ/bit at tt (267.9 mW at slow, 341.6 mW at fast, 265.6 mW at cold) | same run |
 | Link model against the lane, worst-eye height | 8.67 % at tt (model 119.9 mV), 11.40 % at slow (99.0 mV), 4.85 % at fast (116.8 mV), 2.65 % at cold (117.4 mV) | same run, model on the lane's own block runs |
 | Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at slow and fast; codes U, M, L, X 100, -1, -103, -154 at tt | same run, Verilated rx_core on the model |
