@@ -5,12 +5,13 @@ ESTIQ PAM4 receiver slice
 1 Design
 ========
 
-ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2. The data path is CML
-on npn13G2 HBTs from vcc = 2.5 V. Bias, control and the CMOS deserialiser use sg13_lv devices from
+ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2. The data path is CML on
+npn13G2 HBTs from vcc = 2.5 V. Bias, control and the CMOS deserialiser use sg13_lv devices from
 vdd = 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a far-end
-transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors at 110 C, where it
-cannot pull a far end near 1.5 V down to the reference that rx_bias gives there, at the low and the
-high supplies alike: cm_ok falls and training would end in FAIL (section 2.1).
+transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors and passives (ff,
+bcs) at 110 C, where it cannot pull a far end near 1.5 V down to the reference that rx_bias gives
+there, at the low and the high supplies alike: cm_ok falls and training would end in FAIL (section
+2.1).
 
 The signal enters through the pads and a 100 ohm rsil termination, passes the common-mode shifter and
 a one-stage degenerated HBT CTLE, and is sliced by three CML master-slave slicers (U, M, L) whose
@@ -76,7 +77,7 @@ shifter's error amplifier (lane bench in the sign-off run on 3f1a5e0, schematic;
 hbt_oppoint). The sg13_lv bound is met at the four locked corners where a bench reads it: the
 shifter (at most 1.305 V at fast, shift bench) and the termination (at most 1.264 V, rx_term_table).
 The other blocks are sized for it, as the comments beside their devices say, and no run reads their
-terminal voltages. It is not met with fast transistors at 110 C, vdd 1.26 V, vcc 2.625 V and a
+terminal voltages. It is not met with ff and bcs at 110 C, vdd 1.26 V, vcc 2.625 V and a
 1.5 V far end: there the shifter's loop loses its grip (section 2.1), and its source pmos devices
 see more than 1.32 V between two terminals (operating point of pads, rx_frontend and rx_bias with
 rx_bias's own vref at the top symbol level, schematic; no bench of the project runs that case).
@@ -339,7 +340,7 @@ Shifter at 110 C with fast HBTs (cm_shifter).
    end (29 mV at 1.45 V), and cm_ok falls, so POWER would end in FAIL there. With the bench's 1.33 V
    the error stays at 3.1 mV, but the loop gain falls to 38.5 at the same end (design review, section 5,
    E4). The vref runs were hand copies of the shift deck with vref_bench set to the rx_bias figure
-   of the same crossing. The high supplies fail in the same way. With fast transistors at 110 C,
+   of the same crossing. The high supplies fail in the same way. With ff and bcs at 110 C,
    vdd 1.26 V, vcc 2.625 V and rx_bias's own vref, the standing sink cannot pull a 1.5 V far end
    down to vref: the CTLE input common mode stays above vref, cm_ok is low, and the shifter's source
    pmos devices exceed the 1.32 V sg13_lv bound (operating point of pads, rx_frontend and rx_bias
@@ -542,7 +543,7 @@ bench with 20 mismatch samples, schematic). Its compensation is two 63 um MIM sq
 each inside the kit's area limit. The sg13_lv source cascodes sit in wells on their own sources,
 and an sg13_hv switch parks the cascode-gate sink with en low, so at the four locked corners no
 sg13_lv terminal pair of the shifter exceeds 1.32 V (at most 1.305 V at fast, which the shift bench
-prints as lv_terminal_max_v). With fast transistors at 110 C, the high supplies and a 1.5 V far
+prints as lv_terminal_max_v). With ff and bcs at 110 C, the high supplies and a 1.5 V far
 end the loop loses its grip, and the source devices exceed it (sections 2 and 2.1).
 
 4.1 Termination calibration

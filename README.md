@@ -3,10 +3,10 @@
 ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2, built at transistor
 level. The data path is npn13G2 CML at 2.5 V, and bias, control and the slow deserialiser stages are
 sg13_lv CMOS at 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a
-far-end transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors at 110 C,
-where it cannot pull a far end near 1.5 V down to the reference that rx_bias gives there, at the
-low and the high supplies alike: cm_ok falls and training would end in FAIL (datasheet, section
-2.1). The design is described in the datasheet (doc/datasheet.rst).
+far-end transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors and passives
+(ff, bcs) at 110 C, where it cannot pull a far end near 1.5 V down to the reference that rx_bias
+gives there, at the low and the high supplies alike: cm_ok falls and training would end in FAIL
+(datasheet, section 2.1). The design is described in the datasheet (doc/datasheet.rst).
 
 ```
  bench TX ─ channel ─ rx_pad ─ rx_term ─ cm_shifter ─ ctle ─┬─ slicer U ─┐
