@@ -70,17 +70,15 @@ Four corners are used by every bench. The far-end common mode is part of the cor
      - 0.3 V
 
 The plan bounds every HBT to Vce at most 1.4 V at fast and at least 0.4 V at cold and to Vbe at
-most 0.96 V at cold, and every sg13_lv device to 1.32 V between any two terminals. In the lane at
-fast the HBTs keep their bounds (Vbe at most 0.952 V, Vce 0.399 to 1.366 V). At cold they do not:
-Vbe reaches 0.978 V in the followers of the 8 GHz clock buffer and Vce falls to 0.324 V in the
-shifter's error amplifier (lane bench in the sign-off run on 3f1a5e0, schematic; pending row
-hbt_oppoint). The sg13_lv bound is met at the four locked corners where a bench reads it: the
-shifter (at most 1.305 V at fast, shift bench) and the termination (at most 1.264 V, rx_term_table).
-The other blocks are sized for it, as the comments beside their devices say, and no run reads their
-terminal voltages. It is not met with ff and bcs at 110 C, vdd 1.26 V, vcc 2.625 V and a
-1.5 V far end: there the shifter's loop loses its grip (section 2.1), and its source pmos devices
-see more than 1.32 V between two terminals (operating point of pads, rx_frontend and rx_bias with
-rx_bias's own vref at the top symbol level, schematic; no bench of the project runs that case).
+most 0.96 V at cold, and every sg13_lv device to 1.32 V between any two terminals. The lane bench
+in the sign-off run on 3f1a5e0 (schematic) reads every HBT: at fast they keep their bounds (Vbe at
+most 0.952 V, Vce 0.399 to 1.366 V), and at cold they do not, with Vbe 0.978 V in the followers of
+the 8 GHz clock buffer and Vce 0.324 V in the shifter's error amplifier (pending row hbt_oppoint).
+The sg13_lv bound is met at the four locked corners where a bench reads it, in the shifter (at most
+1.305 V at fast, shift bench, schematic) and the termination (at most 1.264 V static, rx_term_table,
+schematic). The other blocks are sized for it, as the comments beside their devices say, and no
+run reads their terminal voltages. The shifter's source pmos devices exceed it with ff and bcs at
+110 C, the high supplies and a 1.5 V far end (section 2.1).
 
 The slice has four supply pins. The deserialiser (therm_dec, the CML 1:8 and the monitor retiming,
 the data converters and the CMOS 1:8) sits on its own pins so that its switching current stays off
@@ -343,8 +341,10 @@ Shifter at 110 C with fast HBTs (cm_shifter).
    of the same crossing. The high supplies fail in the same way. With ff and bcs at 110 C,
    vdd 1.26 V, vcc 2.625 V and rx_bias's own vref, the standing sink cannot pull a 1.5 V far end
    down to vref: the CTLE input common mode stays above vref, cm_ok is low, and the shifter's source
-   pmos devices exceed the 1.32 V sg13_lv bound (operating point of pads, rx_frontend and rx_bias
-   with the transmitter and channel, data at zero, schematic; not a crossing of the table above).
+   pmos devices see more than the 1.32 V sg13_lv bound between two terminals (operating point of
+   pads, rx_frontend and rx_bias with the transmitter and channel, data at zero and at the top
+   symbol level, schematic; not a crossing of the table above, and no bench of the project runs
+   it).
 
 Slicer at 110 C (slicer).
    The slicer decks first found no operating point at fast_hot and ff_wcs_hot, as at the locked slow
@@ -543,8 +543,8 @@ bench with 20 mismatch samples, schematic). Its compensation is two 63 um MIM sq
 each inside the kit's area limit. The sg13_lv source cascodes sit in wells on their own sources,
 and an sg13_hv switch parks the cascode-gate sink with en low, so at the four locked corners no
 sg13_lv terminal pair of the shifter exceeds 1.32 V (at most 1.305 V at fast, which the shift bench
-prints as lv_terminal_max_v). With ff and bcs at 110 C, the high supplies and a 1.5 V far
-end the loop loses its grip, and the source devices exceed it (sections 2 and 2.1).
+prints as lv_terminal_max_v); not with ff and bcs at 110 C, the high supplies and a 1.5 V far end
+(section 2.1).
 
 4.1 Termination calibration
 ---------------------------

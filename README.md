@@ -17,11 +17,9 @@ gives there, at the low and the high supplies alike: cm_ok falls and training wo
  bench iref ─ rx_bias ─ clock branch always on; data tails, vref and DAC reference behind en
 ```
 
-clk_buf terminates the 16 GHz clock in 50 ohm per side to a centre tap that only a capacitor holds,
-so its input pair takes its DC bias from the clock source. The benches drive it DC-coupled from
-50 ohm per side at a common mode of vcc - 0.3 V, with 0.3 V peak-to-peak single-ended swing at the
-matched load (clk_source and clk_sine in benches/parts/clk_source.sp); a source behind DC blocks or
-at a ground-referenced common mode leaves the pair unbiased, and no clock reaches the slicers.
+clk_buf takes the DC bias of its input pair from the 16 GHz clock source, which must therefore be
+DC-coupled, as the benches drive it: 50 ohm per side, common mode vcc - 0.3 V, 0.3 V peak-to-peak
+single-ended at the matched load (datasheet, section 1).
 
 ## Results
 
