@@ -402,8 +402,10 @@ TEMP_cross_ff_wcs_hot         := 110
 TEMP_cross_ss_bcs_cold        := -20
 TEMP_cross_slow_low_cm        := 110
 TEMP_cross_ff_wcs_hot_low_cm  := 110
+TEMP_cross_fast_hot_high      := 110
 
-CROSSED_CORNERS     := cross_slow_cold cross_fast_hot cross_ff_wcs_hot cross_ss_bcs_cold
+CROSSED_CORNERS     := cross_slow_cold cross_fast_hot cross_ff_wcs_hot cross_ss_bcs_cold \
+                       cross_fast_hot_high
 CROSSED_BENCHES     := rx_term_table shift cm_shifter_window ctle_ac th_dac_dc slicer_op \
                        slicer_tran clk_buf_drive div_toggle therm_dec_tb cml_demux2_tb \
                        cml2cmos_tb cmos_deser8 rx_bias_op term_cal rl

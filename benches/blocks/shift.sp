@@ -20,18 +20,19 @@ shift: CTLE input common mode against vref over the far-end common mode
 .include ../../circuits/frontend/cm_shifter.sp
 .include ../../circuits/frontend/ctle.sp
 .include ../../circuits/frontend/rx_frontend.sp
+.include ../../circuits/bias/rx_bias.sp
+.include ../parts/bench_bias.sp
 
 * ----------------------------------------------------------------------------
 * bench settings
 * ----------------------------------------------------------------------------
 * rcode is a termination count near the middle of the range, which r3..r0
 * carry in Gray code. It carries no common-mode current, so the figures here
-* do not depend on it. vref_bench stands for the rx_bias reference, which spans 1.31
-* to 1.41 V over the four locked corners and falls to 1.21 V with fast HBTs
-* at 110 C.
+* do not depend on it. vref comes from rx_bias, so it follows the corner: 1.31
+* to 1.41 V over the four locked corners and 1.21 V with fast HBTs at 110 C.
 .func bit(n, i)  {floor(n/pow(2, i)) - 2*floor(n/pow(2, i+1))}
 .func gray(n, i) {abs(bit(n, i) - bit(n, i+1))}
-.param rcode=10 vref_bench=1.33 rchannel=5
+.param rcode=10 rchannel=5
 
 * ----------------------------------------------------------------------------
 * supplies, bias and controls
@@ -41,7 +42,8 @@ Vvdd    vdd    0      {vdd}
 Iref    vdd    ibias  100u
 XMunit  ibias  ibias  0      0    sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Cibias  ibias  0      1p
-Vvref   vref   0      {vref_bench}
+Xref    iref   rcal   vdd    0      bench_bias
+Xbias   iref   en     vref   ib_clk ib_data ib_dac vcc vdd 0 rx_bias
 Ven     en     0      {vdd}
 Vcal    cal    0      0
 Vpk0    pk0    0      0
@@ -116,6 +118,11 @@ while k < npoints - 1
   let k = k + 1
 end
 
+* differential offset that the source and sink mismatch leave at the CTLE input
+let diff_all = v(xfe.inp) - v(xfe.inn)
+let diff = diff_all[0,last]
+let diff_offset_mv = 1000*vecmax(abs(diff))
+
 let cm_error_mv = 1000*vecmax(abs(err))
 let cm_static_mv = 1000*vecmax(static)
 let cm_offset_mv = 1000*offset
@@ -128,6 +135,7 @@ echo cm_offset_mv = $&cm_offset_mv
 echo shift_ma_max = $&shift_ma_max
 echo loop_gain_min = $&loop_gain_min
 echo cm_ok_min = $&cm_ok_min
+echo diff_offset_mv = $&diff_offset_mv
 print err ishift
 
 * sg13_lv terminals

@@ -73,9 +73,9 @@ XCc2   n2     vs     cap_cmim w=63u l=63u         ; 6 pF, two squares because MI
 * gate and drain saw 1.80 and 1.45 V to the well at fast, over the 1.32 V of
 * sg13_lv, while on dp every terminal pair stays within about 1 V.
 XMsw   vs     off    vcc   vcc sg13_hv_pmos w=240u l=0.45u ng=24 as=62p ad=58p ps=265u pd=250u ; supply switch, 0.1 V at 6 mA
-XMsrc  dp     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u ; low Vdsat, its drain is behind the cascode
+XMsrc  dp     n2     vs    vs  sg13_lv_pmos w=96u l=0.26u ng=24 as=16.8p ad=16.4p ps=116u pd=114u ; W/L of 0.13 um for headroom at slow, four times the area for half the offset
 XMcsp  inp    vcg    dp    dp  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; cascode, raises the output resistance; well on dp
-XMsrcn dn     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u
+XMsrcn dn     n2     vs    vs  sg13_lv_pmos w=96u l=0.26u ng=24 as=16.8p ad=16.4p ps=116u pd=114u
 XMcsn  inn    vcg    dn    dn  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; well on dn
 * cascode gate at vref - Vbe + 0.3 V
 XQcg   vdd    vref   e0    vss npn13G2 Nx=1     ; on vref itself, so that vrefi and sense carry equal base currents
@@ -96,19 +96,29 @@ XMpk2  n2     off    inp   vss sg13_hv_nmos w=0.5u l=0.45u as=0.3p ad=0.3p ps=2.
 * ----------------------------------------------------------------------------
 * standing sink
 * ----------------------------------------------------------------------------
-* A fixed 0.3 mA sink on each input lets the source devices alone close the
-* loop, so the output stage has no crossover for a far end above vref.
+* A fixed sink on each input lets the source devices alone close the loop, so
+* the output stage has no crossover for a far end above vref. It must pull a
+* 1.5 V far end down to a vref of 1.21 V (ff, bcs, 110 C) and still leave the
+* source devices 0.2 mA for loop gain, so it takes 0.6 mA through Rs.
 XMsk   nr     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 100 uA copy
 XQr    nr     nr     er    vss npn13G2 Nx=1     ; mirror reference
 XRr    er     vss    vss   rppd w=0.5u l=3.7u   ; 2 kohm
-XQsp   csp    nr     esp   vss npn13G2 Nx=1     ; 0.3 mA sink, degenerated for a steady copy
-XQsn   csn    nr     esn   vss npn13G2 Nx=1
+* Four unit copies per side, because the kit draws one area error per
+* instance and a single device put 17 mV rms of offset across Rs.
+XQsp1  csp    nr     esp   vss npn13G2 Nx=1
+XQsp2  csp    nr     esp   vss npn13G2 Nx=1
+XQsp3  csp    nr     esp   vss npn13G2 Nx=1
+XQsp4  csp    nr     esp   vss npn13G2 Nx=1
+XQsn1  csn    nr     esn   vss npn13G2 Nx=1
+XQsn2  csn    nr     esn   vss npn13G2 Nx=1
+XQsn3  csn    nr     esn   vss npn13G2 Nx=1
+XQsn4  csn    nr     esn   vss npn13G2 Nx=1
 * The input rises to vref + 0.2 V with the top level, so the sink sees 1.41 V
-* collector-emitter at tt. A series resistor drops 0.3 V of it.
-XRscp  inp    csp    vss   rppd w=1u l=3.6u     ; 1 kohm, sink Vce under 1.3 V at fast
+* collector-emitter at tt. A series resistor drops 0.45 V of it.
+XRscp  inp    csp    vss   rppd w=1u l=3.6u     ; 1 kohm, sink Vce under 1.1 V at fast, isolates the four collectors
 XRscn  inn    csn    vss   rppd w=1u l=3.6u     ; 1 kohm
-XRsp2  esp    vss    vss   rppd w=1u l=1.0u     ; 330 ohm
-XRsn2  esn    vss    vss   rppd w=1u l=1.0u
+XRsp2  esp    vss    vss   rppd w=4u l=2.9u     ; 206 ohm, 0.58 mA, twice the reference per copy
+XRsn2  esn    vss    vss   rppd w=4u l=2.9u
 XMnro  nr     enb    vss   vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ----------------------------------------------------------------------------
