@@ -8,10 +8,8 @@ ESTIQ PAM4 receiver slice
 ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2. The data path is CML on
 npn13G2 HBTs from vcc = 2.5 V. Bias, control and the CMOS deserialiser use sg13_lv devices from
 vdd = 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a far-end
-transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors and passives (ff,
-bcs) at 110 C, where it cannot pull a far end near 1.5 V down to the reference that rx_bias gives
-there, at the low and the high supplies alike: cm_ok falls and training would end in FAIL (section
-2.1).
+transmitter at any common mode from 0.3 to 1.5 V, at the locked corners and at every crossing of
+section 2.1.
 
 The signal enters through the pads and a 100 ohm rsil termination, passes the common-mode shifter and
 a one-stage degenerated HBT CTLE, and is sliced by three CML master-slave slicers (U, M, L) whose
@@ -74,11 +72,10 @@ most 0.96 V at cold, and every sg13_lv device to 1.32 V between any two terminal
 in the sign-off run on 3f1a5e0 (schematic) reads every HBT: at fast they keep their bounds (Vbe at
 most 0.952 V, Vce 0.399 to 1.366 V), and at cold they do not, with Vbe 0.978 V in the followers of
 the 8 GHz clock buffer and Vce 0.324 V in the shifter's error amplifier (pending row hbt_oppoint).
-The sg13_lv bound is met at the four locked corners where a bench reads it, in the shifter (at most
-1.305 V at fast, shift bench, schematic) and the termination (at most 1.264 V static, rx_term_table,
-schematic). The other blocks are sized for it, as the comments beside their devices say, and no
-run reads their terminal voltages. The shifter's source pmos devices exceed it with ff and bcs at
-110 C, the high supplies and a 1.5 V far end (section 2.1).
+The sg13_lv bound is met at the four locked corners and the crossings where a bench reads it, in
+the shifter (at most the vdd of the corner, shift bench, schematic) and the termination (at most
+1.264 V static, rx_term_table, schematic). The other blocks are sized for it, as the comments
+beside their devices say, and no run reads their terminal voltages.
 
 The slice has four supply pins. The deserialiser (therm_dec, the CML 1:8 and the monitor retiming,
 the data converters and the CMOS 1:8) sits on its own pins so that its switching current stays off
@@ -132,7 +129,8 @@ The four locked corners tie each process end to one temperature, one supply leve
 common mode. The crossings below combine ends of the specified ranges that those four leave out.
 Each block's shortest bench that judges its function was run once at each crossing, outside CI. The
 transistor-against-passive crossings take the low supplies and the far end of the locked corner at
-the same temperature, and the diodes follow the MOS process. The crossings are listed below.
+the same temperature, fast_hot_high takes the high supplies, and the diodes follow the MOS process.
+The crossings are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +207,15 @@ the same temperature, and the diodes follow the MOS process. The crossings are l
      - 110 C
      - 0.3 V
      - slow
+   * - fast_hot_high
+     - ff
+     - bcs
+     - bcs
+     - 1.26 V
+     - 2.625 V
+     - 110 C
+     - 1.5 V
+     - slow
 
 Each crossing is a corner file (benches/corners/cross_NAME.spice), and ``make -k -j2 crossed``
 runs the list with the temperature from the Makefile. Only rx_term_table, term_cal and rl read the
@@ -219,13 +226,11 @@ in 0.2 V steps, so a 0.3 V crossing repeats the sweep of its 1.5 V crossing and 
 code table at the corner's own far end. For the same reason the sweep at slow_cold is the sweep at
 cold, and the sweep at slow_low_cm is the sweep at slow.
 
-Every figure in the table comes from one run of ``make -k -j1 crossed`` on the circuits of commit
-8623786, schematic, with nominal devices, no mismatch and no layout, except the four rows whose
-result reads "earlier run". In that run term_cal at slow_low_cm did not finish its far-end sweep,
-and rl at slow_low_cm and the three benches at ff_wcs_hot_low_cm did not run, so those rows keep
-the figures of the survey before, on the termination before its replica was made to round to the
-nearer code (section 4), in which a picked code can differ by one from the present design's.
-term_cal took 11 to 22 minutes of wall time at each finished crossing on a loaded machine.
+Every figure in the table comes from one run of ``make -k -j6 crossed`` on the circuits of commit
+fbc0570, schematic, with nominal devices, no mismatch and no layout, in which every bench finished
+except slicer_op at fast_hot_high. It took 21 minutes of wall time on 8 cores. The figures at the
+nearest locked corner come from hand runs of the same decks, on fbc0570 for shift, term_cal and rl
+and on the circuits before it for the blocks that it did not change.
 
 The results are given below. A budget is a figure of the plan (ESTIQ receiver slice architecture),
 cited as plan and section number, or a row of the specification, named. The plan states currents
@@ -240,119 +245,130 @@ this datasheet.
    "rx_term", "rx_term_table", "fast_hot", "112.6 ohm, 68.0 ohm, 1.26 V, 99.7 ohm at code 3", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
    "rx_term", "rx_term_table", "ff_wcs_hot", "152.4 ohm, 81.4 ohm, 1.25 V, 101.4 ohm at code 7", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
    "rx_term", "rx_term_table", "ss_bcs_cold", "106.2 ohm, 66.7 ohm, 1.26 V, 100.8 ohm at code 2", "cold: 148.3 ohm, 81.8 ohm, 1.26 V, 101.3 ohm at code 7", "as above", "pass"
+   "rx_term", "rx_term_table", "fast_hot_high", "112.6 ohm, 65.2 ohm, 1.25 V, 98.7 ohm at code 3", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
    "rx_term", "rx_term_table", "fast_hot_low_cm", "112.6 ohm, 68.0 ohm, 1.26 V, 99.0 ohm at code 4", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
    "rx_term", "rx_term_table", "slow_low_cm", "152.4 ohm, 92.7 ohm, 1.26 V, 100.3 ohm at code 11", "slow: same sweep, 100.0 ohm at code 10", "as above", "pass"
-   "rx_term", "rx_term_table", "ff_wcs_hot_low_cm", "152.4 ohm, 81.4 ohm, 1.25 V, 101.8 ohm at code 9", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "earlier run: pass"
-   "cm_shifter", "shift", "slow_cold", "1.4 mV, loop gain 424", "cold: same deck", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
-   "cm_shifter", "shift", "fast_hot", "3.1 mV, loop gain 38.5", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
-   "cm_shifter", "shift", "ff_wcs_hot", "2.7 mV, loop gain 83", "slow: 1.7 mV, loop gain 267", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
-   "cm_shifter", "shift", "ss_bcs_cold", "1.0 mV, loop gain 326", "cold: 1.4 mV, loop gain 424", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
-   "cm_shifter", "shift, vref 1.206 V", "fast_hot", "75.1 mV at a 1.5 V far end, loop gain 0.1", "slow: 1.7 mV at vref 1.33 V", "30 mV (cm_tracking)", "fail"
-   "cm_shifter", "shift, vref 1.294 V", "ff_wcs_hot", "3.5 mV, loop gain 46", "slow: 1.7 mV at vref 1.33 V", "30 mV (cm_tracking), loop gain 200 (plan 4)", "fail (loop gain)"
+   "rx_term", "rx_term_table", "ff_wcs_hot_low_cm", "152.4 ohm, 81.4 ohm, 1.25 V, 101.8 ohm at code 9", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
+   "cm_shifter", "shift", "slow_cold", "1.1 mV, loop gain 1038, vref 1.412 V", "cold: same deck", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "fast_hot", "1.2 mV, loop gain 303, vref 1.206 V", "slow: 1.3 mV, loop gain 685", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "ff_wcs_hot", "1.2 mV, loop gain 522, vref 1.294 V", "slow: 1.3 mV, loop gain 685", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "ss_bcs_cold", "0.8 mV, loop gain 1069, vref 1.326 V", "cold: 1.1 mV, loop gain 1038", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "fast_hot_high", "1.0 mV, loop gain 432, sg13_lv 1.26 V", "slow: 1.3 mV, loop gain 685", "30 mV (cm_tracking), loop gain 200 (plan 4), lv pair 1.32 V (plan 2)", "pass"
    "cm_shifter", "cm_shifter_window", "slow_cold", "cm_ok from -21.5 to +17.0 mV", "cold: same deck", "inside +-30 mV (cm_tracking)", "pass"
    "cm_shifter", "cm_shifter_window", "fast_hot", "-13.0 to +11.5 mV", "slow: -19.0 to +13.5 mV", "inside +-30 mV (cm_tracking)", "pass"
    "cm_shifter", "cm_shifter_window", "ff_wcs_hot", "-20.0 to +16.0 mV", "slow: -19.0 to +13.5 mV", "inside +-30 mV (cm_tracking)", "pass"
    "cm_shifter", "cm_shifter_window", "ss_bcs_cold", "-15.0 to +13.0 mV", "cold: -21.5 to +17.0 mV", "inside +-30 mV (cm_tracking)", "pass"
+   "cm_shifter", "cm_shifter_window", "fast_hot_high", "-17.5 to +15.0 mV", "slow: -19.0 to +13.5 mV", "inside +-30 mV (cm_tracking)", "pass"
    "ctle", "ctle_ac", "slow_cold", "Vbe 0.907 V, peaking 5.3 to 9.0 dB, DC -1.44 dB, Cin 26.9 fF", "cold: same deck", "Vbe 0.96 V (plan 2), 7 dB at 8 GHz, Cin 15 fF (plan 4)", "fail (Cin)"
    "ctle", "ctle_ac", "fast_hot", "Vbe 0.774 V, peaking 4.0 to 7.1 dB, DC -1.91 dB, Cin 22.3 fF", "slow: 0.802 V, 5.2 to 8.6 dB, 32.7 fF", "as above", "fail (Cin)"
    "ctle", "ctle_ac", "ff_wcs_hot", "Vbe 0.776 V, peaking 5.3 to 9.0 dB, DC -1.38 dB, Cin 23.7 fF", "slow: 0.802 V, 5.2 to 8.6 dB, 32.7 fF", "as above", "fail (Cin)"
    "ctle", "ctle_ac", "ss_bcs_cold", "Vbe 0.905 V, peaking 3.9 to 7.1 dB, DC -2.01 dB, Cin 25.2 fF", "cold: 0.907 V, 5.3 to 9.0 dB, 26.9 fF", "as above", "fail (Cin)"
+   "ctle", "ctle_ac", "fast_hot_high", "Vbe 0.772 V, peaking 4.0 to 7.1 dB, DC -1.97 dB, Cin 21.8 fF", "slow: 0.802 V, 5.2 to 8.6 dB, 32.7 fF", "as above", "fail (Cin)"
    "th_dac", "th_dac_dc", "slow_cold", "1.391 uA per code, widest step 1.63 LSB, 0.80 mA", "cold: same deck", "monotonic, 1 mA (plan 3)", "pass"
    "th_dac", "th_dac_dc", "fast_hot", "1.487 uA, 1.48 LSB, 0.86 mA", "slow: 1.393 uA, 1.83 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
    "th_dac", "th_dac_dc", "ff_wcs_hot", "1.484 uA, 1.47 LSB, 0.86 mA", "slow: 1.393 uA, 1.83 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
    "th_dac", "th_dac_dc", "ss_bcs_cold", "1.393 uA, 1.62 LSB, 0.81 mA", "cold: 1.391 uA, 1.63 LSB, 0.80 mA", "monotonic, 1 mA (plan 3)", "pass"
+   "th_dac", "th_dac_dc", "fast_hot_high", "1.524 uA, 1.70 LSB, 0.89 mA, summing node 1.349 V over the sg13_lv sinks", "fast: summing node 1.190 V", "monotonic, 1 mA (plan 3), lv pair 1.32 V (plan 2)", "fail (lv)"
    "slicer", "slicer_op, slicer_tran", "slow_cold", "Vbe 0.896 V, Vce 0.484 to 1.264 V, 4.75 mA, clock to output 13.5 ps, 2 mV", "cold: same decks", "Vbe 0.96 V, Vce 0.4 to 1.4 V (plan 2), 5 mA (plan 3), 20 ps (plan 5)", "pass"
    "slicer", "slicer_op, slicer_tran", "fast_hot", "Vbe 0.766 V, Vce 0.461 to 1.117 V, 5.03 mA, 11.5 ps, 2 mV", "slow: 0.790 V, 0.441 to 1.136 V, 4.81 mA, 16.2 ps, 6 mV", "as above", "pass"
    "slicer", "slicer_op, slicer_tran", "ff_wcs_hot", "Vbe 0.766 V, Vce 0.402 to 1.208 V, 4.99 mA, 12.6 ps, 2 mV", "slow: 0.790 V, 0.441 to 1.136 V, 4.81 mA, 16.2 ps, 6 mV", "as above", "pass"
    "slicer", "slicer_op, slicer_tran", "ss_bcs_cold", "Vbe 0.931 V, Vce 0.472 to 1.261 V, 4.79 mA, 12.3 ps, 2 mV", "cold: 0.896 V, 0.484 to 1.264 V, 13.5 ps", "as above", "pass"
+   "slicer", "slicer_op, slicer_tran", "fast_hot_high", "slicer_op finds no operating point (third condition); 11.4 ps, 2 mV", "slow: 0.790 V, 0.441 to 1.136 V, 4.81 mA, 16.2 ps, 6 mV", "as above", "incomplete"
    "clk_buf", "clk_buf_drive", "slow_cold", "354 mV single-ended, 10.0 mA", "cold: same deck", "level L, 0.25 V (section 3.1)", "pass"
    "clk_buf", "clk_buf_drive", "fast_hot", "315 mV, 10.7 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
    "clk_buf", "clk_buf_drive", "ff_wcs_hot", "369 mV, 10.5 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
    "clk_buf", "clk_buf_drive", "ss_bcs_cold", "309 mV, 10.3 mA", "cold: 354 mV, 10.0 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "clk_buf", "clk_buf_drive", "fast_hot_high", "329 mV, 11.1 mA", "slow: 337 mV, 10.2 mA", "level L, 0.25 V (section 3.1)", "pass"
    "cml_div2", "div_toggle", "slow_cold", "toggle 20.1 ps", "cold: same deck", "24 ps (plan 5)", "pass"
    "cml_div2", "div_toggle", "fast_hot", "16.6 ps", "slow: 23.4 ps", "24 ps (plan 5)", "pass"
    "cml_div2", "div_toggle", "ff_wcs_hot", "17.8 ps", "slow: 23.4 ps", "24 ps (plan 5)", "pass"
    "cml_div2", "div_toggle", "ss_bcs_cold", "18.8 ps", "cold: 20.1 ps", "24 ps (plan 5)", "pass"
+   "cml_div2", "div_toggle", "fast_hot_high", "16.4 ps", "slow: 23.4 ps", "24 ps (plan 5)", "pass"
    "cml_clkbuf", "div_toggle", "slow_cold", "8 GHz net 363 mV single-ended, 6.0 mA", "cold: same deck", "level L, 0.25 V (section 3.1)", "pass"
    "cml_clkbuf", "div_toggle", "fast_hot", "318 mV, 6.5 mA", "slow: 353 mV, 6.2 mA", "level L, 0.25 V (section 3.1)", "pass"
    "cml_clkbuf", "div_toggle", "ff_wcs_hot", "368 mV, 6.3 mA", "slow: 353 mV, 6.2 mA", "level L, 0.25 V (section 3.1)", "pass"
    "cml_clkbuf", "div_toggle", "ss_bcs_cold", "315 mV, 6.2 mA", "cold: 363 mV, 6.0 mA", "level L, 0.25 V (section 3.1)", "pass"
+   "cml_clkbuf", "div_toggle", "fast_hot_high", "332 mV, 6.7 mA", "slow: 353 mV, 6.2 mA", "level L, 0.25 V (section 3.1)", "pass"
    "therm_dec", "therm_dec_tb", "slow_cold", "0 table errors, 11.8 ps, Vce down to 0.3997 V", "cold: same deck", "15 ps (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
    "therm_dec", "therm_dec_tb", "fast_hot", "0 errors, 10.5 ps, Vce down to 0.263 V", "slow: 14.8 ps, 0.223 V", "15 ps (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
    "therm_dec", "therm_dec_tb", "ff_wcs_hot", "0 errors, 11.3 ps, Vce down to 0.190 V", "slow: 14.8 ps, 0.223 V", "15 ps (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
    "therm_dec", "therm_dec_tb", "ss_bcs_cold", "0 errors, 10.9 ps, Vce down to 0.464 V", "cold: 11.8 ps, 0.3997 V", "15 ps (plan 5), Vce 0.4 V (plan 2)", "pass"
+   "therm_dec", "therm_dec_tb", "fast_hot_high", "0 errors, 10.3 ps, Vce down to 0.255 V", "slow: 14.8 ps, 0.223 V", "15 ps (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
    "cml_demux2", "cml_demux2_tb", "slow_cold", "0 errors, setup 26.6 ps, hold 32.8 ps, Vce down to 0.420 V", "cold: same deck", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "pass"
    "cml_demux2", "cml_demux2_tb", "fast_hot", "0 errors, 29.7 ps, 29.7 ps, Vce down to 0.282 V", "slow: 28.1 ps, 31.3 ps, 0.244 V", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
    "cml_demux2", "cml_demux2_tb", "ff_wcs_hot", "0 errors, 28.1 ps, 31.3 ps, Vce down to 0.210 V", "slow: 28.1 ps, 31.3 ps, 0.244 V", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
    "cml_demux2", "cml_demux2_tb", "ss_bcs_cold", "0 errors, 28.1 ps, 31.3 ps, Vce down to 0.481 V", "cold: 26.6 ps, 32.8 ps, 0.420 V", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "pass"
+   "cml_demux2", "cml_demux2_tb", "fast_hot_high", "0 errors, 29.7 ps, 29.7 ps, Vce down to 0.274 V", "slow: 28.1 ps, 31.3 ps, 0.244 V", "15 ps each (plan 5), Vce 0.4 V (plan 2)", "fail (Vce)"
    "cml2cmos", "cml2cmos_tb", "slow_cold", "data against clock 45.5 ps", "cold: same deck", "30 ps (plan 5)", "fail"
    "cml2cmos", "cml2cmos_tb", "fast_hot", "17.3 ps", "slow: 38.4 ps", "30 ps (plan 5)", "pass"
    "cml2cmos", "cml2cmos_tb", "ff_wcs_hot", "15.0 ps", "slow: 38.4 ps", "30 ps (plan 5)", "pass"
    "cml2cmos", "cml2cmos_tb", "ss_bcs_cold", "45.9 ps", "cold: 45.5 ps", "30 ps (plan 5)", "fail"
+   "cml2cmos", "cml2cmos_tb", "fast_hot_high", "25.7 ps, sg13_lv pair 1.341 V", "fast: 16.8 ps, 1.297 V", "30 ps (plan 5), lv pair 1.32 V (plan 2)", "fail (lv)"
    "cmos_demux2, cmos_div2", "cmos_deser8", "slow_cold", "0 of 176 bits wrong, first-level margin 141 ps", "cold: same deck", "0 errors, 100 ps (plan 5)", "pass"
    "cmos_demux2, cmos_div2", "cmos_deser8", "fast_hot", "0 of 176, 241 ps", "slow: 0 of 176, 126 ps", "0 errors, 100 ps (plan 5)", "pass"
    "cmos_demux2, cmos_div2", "cmos_deser8", "ff_wcs_hot", "0 of 176, 241 ps", "slow: 0 of 176, 126 ps", "0 errors, 100 ps (plan 5)", "pass"
    "cmos_demux2, cmos_div2", "cmos_deser8", "ss_bcs_cold", "0 of 176, 141 ps", "cold: 0 of 176, 141 ps", "0 errors, 100 ps (plan 5)", "pass"
+   "cmos_demux2, cmos_div2", "cmos_deser8", "fast_hot_high", "0 of 176, 206 ps", "slow: 0 of 176, 126 ps", "0 errors, 100 ps (plan 5)", "pass"
    "rx_bias", "rx_bias_op", "slow_cold", "units 97.3 to 100.0 uA, 1.33 mA, vref 1.412 V", "cold: same deck", "2 mA (plan 3), data nets and vref off with en low", "pass"
    "rx_bias", "rx_bias_op", "fast_hot", "99.5 to 100.0 uA, 1.39 mA, vref 1.206 V", "slow: 97.0 to 100.0 uA, 1.33 mA, 1.309 V", "as above", "pass"
    "rx_bias", "rx_bias_op", "ff_wcs_hot", "98.4 to 100.0 uA, 1.36 mA, vref 1.294 V", "slow: 97.0 to 100.0 uA, 1.33 mA, 1.309 V", "as above", "pass"
    "rx_bias", "rx_bias_op", "ss_bcs_cold", "98.1 to 100.0 uA, 1.35 mA, vref 1.326 V", "cold: 97.3 to 100.0 uA, 1.33 mA, 1.412 V", "as above", "pass"
-   "term_cal", "term_cal", "slow_cold", "code 9 at 99.1 ohm with rcal anywhere in its band, 96.5 to 101.3 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
-   "term_cal", "term_cal", "fast_hot", "code 3 at 99.7 ohm with rcal anywhere in its band, 95.0 to 102.4 ohm over the sweep", "section 4.1", "as above", "pass"
-   "term_cal", "term_cal", "ff_wcs_hot", "code 7 at 101.4 ohm (code 8 at 96.0 ohm with rcal 1 % low), code 11 at 93.9 ohm at a 0.3 V far end", "section 4.1", "as above", "fail (0.3 V far end)"
-   "term_cal", "term_cal", "ss_bcs_cold", "code 2 at 100.7 ohm with rcal anywhere in its band, 97.2 to 101.9 ohm over the sweep", "section 4.1", "as above", "pass"
-   "term_cal", "term_cal", "fast_hot_low_cm", "code 5 at 95.0 ohm (code 4 at 99.0 ohm with rcal 1 % high), 95.0 to 102.4 ohm over the sweep", "section 4.1", "as above", "pass"
-   "term_cal", "term_cal", "slow_low_cm", "code 12 at 96.9 ohm with rcal anywhere in its band, far-end sweep not finished", "section 4.1", "as above", "incomplete"
-   "term_cal", "term_cal", "ff_wcs_hot_low_cm", "sign change 10 to 11, code 10 at 97.7 ohm with rcal anywhere in its band, 97.7 to 103.8 ohm over the sweep", "slow: sign change 10 to 11, code 10 at 100.0 ohm, 104.0 ohm at code 9 with rcal 1 % high, 100.0 to 102.4 ohm over the sweep", "as above", "earlier run: pass"
-   "rx_frontend", "rl", "slow_cold", "SDD11 -10.56 dB, code 9", "cold: -10.35 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "fast_hot", "-11.04 dB, code 3", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "ff_wcs_hot", "-10.40 dB, code 7", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "ss_bcs_cold", "-10.99 dB, code 2", "cold: -10.35 dB, code 7", "-10 dB (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "fast_hot_low_cm", "-11.22 dB, code 5", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "slow_low_cm", "-10.27 dB, code 12", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "earlier run: pass"
-   "rx_frontend", "rl", "ff_wcs_hot_low_cm", "-10.60 dB, code 11", "slow: -10.44 dB, code 11", "-10 dB (return_loss, schematic)", "earlier run: pass"
+   "rx_bias", "rx_bias_op", "fast_hot_high", "99.9 to 101.2 uA, 1.43 mA, vref 1.214 V", "slow: 97.0 to 100.0 uA, 1.33 mA, 1.309 V", "as above", "pass"
+   "term_cal", "term_cal", "slow_cold", "code 9 at 99.1 ohm with rcal anywhere in its band, 96.6 to 101.3 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "fast_hot", "code 3 at 99.7 ohm with rcal anywhere in its band, 97.9 to 103.2 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "ff_wcs_hot", "code 7 at 101.4 ohm (code 8 with rcal 1 % low), 96.0 to 102.3 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "ss_bcs_cold", "code 2 at 100.7 ohm with rcal anywhere in its band, 97.2 to 101.9 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "fast_hot_high", "code 3 at 98.7 ohm with rcal anywhere in its band, 97.5 to 102.3 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "fast_hot_low_cm", "code 4 at 99.0 ohm (code 3 with rcal 1 % high), 97.9 to 103.2 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "slow_low_cm", "code 11 at 100.2 ohm, 96.0 to 100.6 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "term_cal", "term_cal", "ff_wcs_hot_low_cm", "code 10 at 97.7 ohm (code 9 with rcal 1 % high), 96.0 to 102.3 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
+   "rx_frontend", "rl", "slow_cold", "-10.44 dB, code 9", "cold: -10.20 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot", "-10.96 dB, code 3", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ff_wcs_hot", "-10.32 dB, code 7", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ss_bcs_cold", "-10.78 dB, code 2", "cold: -10.20 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot_high", "-11.13 dB, code 3", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot_low_cm", "-10.86 dB, code 4", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "slow_low_cm", "-10.05 dB, code 11", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ff_wcs_hot_low_cm", "-10.29 dB, code 10", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
 
 The termination table covers the band at every crossing. Over far ends of 0.3 to 1.5 V, code 0
 stays at or above 106.1 ohm (ss_bcs_cold) and code 15 at or below 92.7 ohm. No sg13_lv terminal
-pair of a segment pmos sees more than 1.26 V with the pads at the top signal level. The return loss
-meets the specification's -10 dB row on the schematic at the code that the search picks, with the
-least margin at ff_wcs_hot (-10.40 dB at code 7, rl on rx_frontend with the replica's common mode
-through a kit-device buffer).
+pair of a segment pmos sees more than 1.26 V with the pads at the top signal level. The term_cal
+search picks 96.0 to 103.2 ohm at every crossing, over the far ends and the rcal band. The return
+loss meets the specification's -10 dB row on the schematic at the code that the search picks, with
+the least margin at slow_low_cm (-10.05 dB at code 11, rl on rx_frontend with the replica's common
+mode through a kit-device buffer). The shifter holds the CTLE input within 1.3 mV of rx_bias's vref
+at every crossing with a loop gain of at least 303.
 
-The failures and their likely causes are these.
+Two blocks were mended after the first surveys, and the figures above are from the mended
+circuits.
 
 Termination at 110 C with a 0.3 V far end (term_cal).
-   With the far end at 0.3 V the bridge nodes sit near 0.18 V at 110 C, and the comparator trips
-   below zero bridge difference (code 5 reads high at -0.56 mV at fast_hot_low_cm). cmp therefore
-   reads high with the replica 5.3 % (fast_hot_low_cm) and 6.4 % (ff_wcs_hot) under rcal, against
-   the half step of about 2 % that the replica adds so that the search rounds to the nearer code
-   (section 4.1). At ff_wcs_hot the search leaves code 11 at 93.9 ohm with rcal nominal or 1 % low,
-   outside the band, and fast_hot reaches 95.0 ohm at the same far end. With rcal 1 % high the
-   search at fast_hot now keeps code 3 at 99.7 ohm, where the survey before left 105.7 ohm.
+   The bridge nodes sit near 0.18 V there, and the comparator tripped at -0.56 mV of bridge
+   difference, because its gain stage was balanced for one tail current. The search left 93.9 ohm at
+   ff_wcs_hot. The gain and decision stages now weigh each device against copies of the load
+   (failure log, section 6.14).
 
 Shifter at 110 C with fast HBTs (cm_shifter).
-   rx_bias sets vref to 1.206 V at fast_hot (1.294 V at ff_wcs_hot), below the 1.31 to 1.41 V that
-   the shift bench assumes with its fixed 1.33 V. The pull-down is the standing sink of 0.28 mA per
-   side, which through Rs and the 55 ohm of source and channel moves the inputs at most about 0.22 V
-   below a 1.5 V far end at this crossing. With vref 1.206 V the error reaches 75 mV at the 1.5 V
-   end (29 mV at 1.45 V), and cm_ok falls, so POWER would end in FAIL there. With the bench's 1.33 V
-   the error stays at 3.1 mV, but the loop gain falls to 38.5 at the same end (design review, section 5,
-   E4). The vref runs were hand copies of the shift deck with vref_bench set to the rx_bias figure
-   of the same crossing. The high supplies fail in the same way. With ff and bcs at 110 C,
-   vdd 1.26 V, vcc 2.625 V and rx_bias's own vref, the standing sink cannot pull a 1.5 V far end
-   down to vref: the CTLE input common mode stays above vref, cm_ok is low, and the shifter's source
-   pmos devices see more than the 1.32 V sg13_lv bound between two terminals (operating point of
-   pads, rx_frontend and rx_bias with the transmitter and channel, data at zero and at the top
-   symbol level, schematic; not a crossing of the table above, and no bench of the project runs
-   it).
+   rx_bias sets vref to Vbe plus a fixed drop, 1.206 V at fast_hot, while the shift bench held vref
+   at 1.33 V. The 0.28 mA sink could pull the inputs only 0.22 V below a 1.5 V far end, so the
+   error reached 75 mV and cm_ok fell at fast_hot, and with the high supplies the source pmos saw
+   1.48 V. The sink is now 0.58 mA and the bench takes vref from rx_bias (failure log, section
+   6.12).
 
-Slicer at 110 C (slicer).
-   The slicer decks first found no operating point at fast_hot and ff_wcs_hot, as at the locked slow
-   corner, because the simulator starts every npn13G2 junction about 0.31 V high at 110 C (failure
-   log, section 7.18). slicer_op.sp and slicer_tran.sp now start by a temperature sweep from 26 C
-   in the same run, and both run at the hot crossings and at slow (the figures in the table, hand
-   runs with the legal neutralisation capacitors). The slow slicer needs 6 mV where the others need
-   2 mV, which stays in the pending list.
+The misses that remain, each in the pending list, are these.
+
+sg13_lv bound with the high supplies at 110 C (th_dac, cml2cmos).
+   With ff and bcs at 110 C and vcc 2.625 V, th_dac's summing node sits at 1.349 V above its
+   sg13_lv keep-alive sinks, because the slicer input common mode follows vcc while Vbe falls, and
+   one sg13_lv device of cml2cmos sees 1.341 V. At the locked fast corner the same figures are 1.190
+   and 1.297 V.
+
+Slicer operating point with ff and the high supplies (slicer).
+   slicer_op.sp finds no operating point for its third condition (input common mode vcc - 0.30 V,
+   clock low) at fast_hot_high and at the locked fast corner. The temperature sweep's first point at
+   26 C fails in the preamp input pair after gmin and source stepping. slicer_tran runs at
+   fast_hot_high (11.4 ps, 2 mV).
 
 Converter delay match at ss and low vdd (cml2cmos).
    The data delay alone spreads from 232 to 269 ps with the pattern at slow_cold, so the 45.5 ps is
@@ -366,17 +382,17 @@ HBT Vce below 0.4 V in therm_dec and cml_demux2.
    110 C, not at cold as the plan assumes. The device that sets it was not traced.
 
 CTLE input capacitance.
-   Cin is 22 to 27 fF at the crossings and 33 fF at slow, against 15 fF, as already listed at the
+   Cin is 21.8 to 26.9 fF at the crossings and 32.7 fF at slow, against 15 fF, as already listed at the
    locked corners.
 
 The following were not run. The mismatch samples of shift (20 per corner) and the offset bench did
 not run at any crossing, and rl ran on the schematic only, because no extracted front end exists.
 term_cal ran without the kit's mismatch, so its rows leave out the bridge mismatch (design review,
-section 5, E2). shift and the other benches that hold rx_term did not run with the changed
-termination. cm_shifter_window holds its inputs at a fixed 1.33 V and did not run at the crossing's
-vref. clk_loads.sp is a library of clock loads and not a bench, so cml_clkbuf was judged from
-div_toggle. The lane and the link model did not run at any crossing. Of the other locked corners,
-fast and tt ran therm_dec_tb and cml_demux2_tb alone.
+section 5, E2). cm_shifter_window holds its inputs at a fixed 1.33 V and did not run at the
+crossing's vref. clk_loads.sp is a library of clock loads and not a bench, so cml_clkbuf was judged
+from div_toggle. The lane and the link model did not run at any crossing. Of the other locked
+corners, fast and tt ran therm_dec_tb and cml_demux2_tb alone, and fast also th_dac_dc,
+cml2cmos_tb and slicer_op.
 
 3 Block interfaces
 ==================
@@ -529,22 +545,65 @@ rcal nominal).
 A code step moves the termination by 3.3 to 3.5 % where the code lands at fast, 3.8 % at slow,
 4.8 % at tt and up to 5.6 % at cold, and term_cal rounds to the nearer code (section 4.1). The
 off capacitance is 36.8 to 38.3 fF per side at code 0, over the plan's 25 fF for everything on the
-pad beyond pad and ESD. Return loss at the picked code is -10.91 dB at tt, -10.44 dB at slow,
--11.30 dB at fast and -10.35 dB at cold (rl on rx_frontend with its pad wiring, signoff sim runs,
-schematic), against the -10 dB row. The pmos gate rails carry capacitors from the centre tap, so they follow a
+pad beyond pad and ESD. Return loss at the picked code is -10.73 dB at tt, -10.19 dB at slow,
+-11.03 dB at fast and -10.20 dB at cold (rl on rx_frontend with its pad wiring, hand runs on
+fbc0570, schematic), against the -10 dB row. The pmos gate rails carry capacitors from the centre tap, so they follow a
 common-mode step, and the worst lv pair reaches 1.270 V after a 0.3 ns step from 0.37 to 1.49 V at
 slow.
 
 The common-mode shifter uses Rs = 800 ohm per side bypassed by Cb = 0.8 pF, and sense resistors of
-52 kohm. The larger Rs keeps the largest shift current at 1.34 mA per side, so the source device and
-its supply switch stay small on the pad. The error amplifier uses four parallel npn13G2 per side with
-5 kohm of degeneration, and its loop gain is at least 200 over the corners (201.5 at slow, shift
-bench with 20 mismatch samples, schematic). Its compensation is two 63 um MIM squares (12 pF),
-each inside the kit's area limit. The sg13_lv source cascodes sit in wells on their own sources,
-and an sg13_hv switch parks the cascode-gate sink with en low, so at the four locked corners no
-sg13_lv terminal pair of the shifter exceeds 1.32 V (at most 1.305 V at fast, which the shift bench
-prints as lv_terminal_max_v); not with ff and bcs at 110 C, the high supplies and a 1.5 V far end
-(section 2.1).
+52 kohm. The larger Rs keeps the largest net shift current at 1.33 mA per side, so the source device
+and its supply switch stay small on the pad. A standing sink of 0.58 mA per side lets the source
+devices alone close the loop. It pulls a 1.5 V far end down to the lowest vref that rx_bias gives
+(1.206 V with ff and bcs at 110 C) and still leaves the source devices about 0.2 mA. The error
+amplifier uses four parallel npn13G2 per side with 5 kohm of degeneration. Its compensation is two
+63 um MIM squares (12 pF), each inside the kit's area limit. The sg13_lv source cascodes sit in
+wells on their own sources, and an sg13_hv switch parks the cascode-gate sink with en low.
+
+The shift bench drives the front end from a 50 ohm source through the channel's DC resistance and
+takes vref from rx_bias. The table below gives its figures, the far end swept from 0.3 to 1.5 V
+(signoff sim shift with 20 mismatch samples at each locked corner, and the nominal deck at the
+crossings, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Common-mode error, worst sample
+     - Loop gain, lowest
+     - Largest sg13_lv terminal difference
+   * - tt
+     - 18.8 mV
+     - 808
+     - 1.20 V
+   * - slow
+     - 17.4 mV
+     - 580
+     - 1.14 V
+   * - fast
+     - 17.6 mV
+     - 960
+     - 1.26 V
+   * - cold
+     - 25.3 mV
+     - 847
+     - 1.14 V
+   * - tt at 110 C, nominal
+     - 1.1 mV
+     - 615
+     - 1.20 V
+   * - crossings, nominal
+     - at most 1.3 mV
+     - 303 (fast_hot)
+     - at most the corner's vdd
+
+The source devices and the sinks are separate current sources into Rs, so their mismatch leaves a
+differential offset at the CTLE input. It is 18 mV rms with a 0.3 V far end and 8 mV rms with
+1.5 V (20 seeds at tt, schematic), and the shift bench prints it as diff_offset_mv (at most 31 to
+33 mV over the corners). The slicer thresholds are trained on the signal, so the offset costs DAC
+range and CTLE headroom, not eye. cm_ok falls somewhere in the far-end sweep in 4 to 6 of the 20
+samples at each corner, because the window detector's own mismatch moves its edges by several mV
+(pending row cm_ok_mismatch).
 
 4.1 Termination calibration
 ---------------------------
@@ -558,7 +617,9 @@ into the external rcal resistor (500 ohm to vss), so the replica and rcal carry 
 about 75 uA at tt. A bridge of four equal 200 kohm resistors gives half the difference between the
 replica drop and the rcal drop, and a comparator turns its sign into cmp. The comparator is an
 sg13_lv pmos pair in its own well on a tail from vcc, since the bridge sits at half the pad common
-mode (0.18 to 0.75 V).
+mode (0.18 to 0.75 V). Its gain and decision stages weigh each device against copies of the pair's
+load, so the trip point stays at zero bridge difference whatever the tail current, and the wide load
+keeps the pair saturated down to a 0.15 V input at 110 C.
 
 cmp is high while the replica is above rcal. The termination is then too high, and the code must
 rise, because each code step switches one more segment into the termination. rx_core sets the
@@ -595,9 +656,9 @@ The ports are listed below.
      - 2.5 V, 1.2 V and ground
 
 The table below gives the code that the search picks at each corner with rcal at its nominal value
-and 1 % either side, from the term_cal testbench (benches/blocks/term_cal.sp, schematic, pads and
-replica at the pad common mode that the shifter leaves), and the termination that the search
-leaves over far ends from 0.3 to 1.5 V and rcal within 1 %. The gate rails of the replica are
+and 1 % either side, from the term_cal testbench (benches/blocks/term_cal.sp, hand runs on
+fbc0570, schematic, pads and replica at the pad common mode that the shifter leaves), and the
+termination that the search leaves over far ends from 0.3 to 1.5 V and rcal within 1 %. The gate rails of the replica are
 divided from padcm, because a current into the replica's own centre tap would add about 1 % to
 the replica current.
 
@@ -609,21 +670,21 @@ the replica current.
      - Termination at the nominal code
      - Termination over far ends and rcal
    * - tt
-     - 6, 6, 6
+     - 6, 6, 5
      - 98.0 ohm
-     - 96.8 to 102.1 ohm
+     - 96.8 to 102.9 ohm
    * - slow
-     - 11, 11, 10
-     - 96.3 ohm
+     - 11, 10, 10
+     - 100.0 ohm
      - 96.0 to 100.6 ohm
    * - fast
      - 2, 2, 2
      - 99.4 ohm
-     - 98.6 to 99.7 ohm
+     - 98.6 to 102.4 ohm
    * - cold
      - 7, 7, 7
      - 101.3 ohm
-     - 96.5 to 101.3 ohm
+     - 96.6 to 101.3 ohm
 
 The replica follows rx_term within 0.75 % at every code, corner and far end. The bridge divides the
 pad common mode, so a mismatch of one bridge resistor moves the trip point by a quarter of the pad

@@ -311,7 +311,9 @@ rx_core, the model and the lane tools, and the state budgets were worked through
        (3.5 mV).
      - minor
      - Raise the standing sink to about 0.4 mA and drive the shift bench's vref from rx_bias.
-     - Not built yet (pending). The shift bench with rx_bias's vref, tt at 110 C included.
+     - Built: the sink is 0.58 mA and the shift bench takes vref from rx_bias. Loop gain 615 at tt
+       and 110 C and at least 303 at every locked and crossed corner (shift, schematic; section
+       12, X1).
    * - E5
      - TRACK probes the termination once every 65.5 us and moves one step a probe, while the
        transistors move about 9 steps over one -20 to 110 C span of 100 us. The code lags by about
@@ -732,8 +734,9 @@ MIM values and the end point of the start sweep were worked through and held.
    * - W1
      - Far end 1.5 V, ff, 110 C, high supplies: cm_ok low, against "any common mode".
      - minor
-     - Range stated with this exception.
-     - Front-end operating point; crossed_shifter_hot.
+     - Range stated with this exception, then the shifter mended and the exception removed
+       (section 12, X1).
+     - Front-end operating point; the shift bench at cross_fast_hot_high (section 12, X1).
    * - W2
      - HBT and sg13_lv bounds stated as held; cold HBTs and the shifter's source pmos miss them.
      - minor
@@ -749,3 +752,70 @@ MIM values and the end point of the start sweep were worked through and held.
      - minor
      - Its measure stated.
      - Lane eye scan.
+
+12 Crossed corners
+==================
+
+Each block's shortest bench ran once at the crossings of the datasheet, section 2.1, outside CI
+(make -k -j6 crossed on fbc0570, schematic). The table gives each case where a block stopped
+working or missed a bound there, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - ff and bcs at 110 C with a 1.5 V far end: rx_bias gives vref 1.206 V, the 0.28 mA sink can
+       pull the inputs only 0.22 V below the pads, the error reaches 75 mV and cm_ok falls, so
+       POWER ends in FAIL. With the high supplies the source pmos also sees 1.48 V.
+     - serious
+     - Sink raised to 0.58 mA (four unit copies per side behind 1 kohm), source devices 96 by
+       0.26 um, shift bench driven by rx_bias's vref.
+     - shift at every locked corner and crossing: at most 1.3 mV nominal, loop gain at least 303,
+       sg13_lv at most the corner's vdd.
+   * - X2
+     - term_cal at ff_wcs_hot with a 0.3 V far end picks 93.9 ohm, because the comparator trips at
+       -0.56 mV when its inputs sit near 0.18 V.
+     - serious
+     - Gain and decision stages balanced against copies of the load, wider load.
+     - term_cal at every locked corner and crossing: 96.0 to 103.2 ohm over far ends and rcal.
+   * - X3
+     - ff and bcs at 110 C with the high supplies: th_dac's summing node at 1.349 V over its
+       sg13_lv sinks, and an sg13_lv device in cml2cmos at 1.341 V.
+     - minor
+     - Not mended.
+     - th_dac_dc and cml2cmos_tb at fast_hot_high; pending crossed_lv_high_supply.
+   * - X4
+     - slicer_op finds no operating point for its third condition at fast and fast_hot_high.
+     - minor
+     - Not mended; slicer_tran runs there.
+     - Pending slicer_op_start.
+   * - X5
+     - Found with X1: the source and sink mismatch puts 29 mV rms of differential offset at the
+       CTLE input with a 0.3 V far end (20 seeds at tt), and the first doubled sink raised it.
+     - minor
+     - Larger source devices and four sink copies per side: 18 mV rms.
+     - shift prints diff_offset_mv for each mismatch sample.
+   * - X6
+     - Found with X1: cm_ok falls in 4 to 6 of 20 mismatch samples at each locked corner while the
+       error stays inside the row, from the window detector's own mismatch.
+     - serious
+     - Not mended.
+     - signoff sim shift at each corner; pending cm_ok_mismatch.
+   * - X7
+     - At 110 C the lowest Vce in therm_dec and cml_demux2 is 0.19 to 0.28 V, below the 0.4 V that
+       the plan sets at cold; every output still switches.
+     - minor
+     - Not mended.
+     - therm_dec_tb and cml_demux2_tb at the hot crossings; pending crossed_vce_hot.
+   * - X8
+     - cml2cmos matches data against clock to 45.5 and 45.9 ps at slow_cold and ss_bcs_cold,
+       against 30 ps, as at the locked cold corner.
+     - minor
+     - Not mended.
+     - cml2cmos_tb at the cold crossings; pending cml2cmos_match.

@@ -247,6 +247,34 @@ Each entry is a failure met while the design was built, with its cause and the f
    an nmos sink and a 16/4 um mirror, holds the replica within 3 mV of the pads at every corner,
    and voids its figure beyond 10 mV.
 
+6.12 Standing sink too small at 110 C with fast HBTs
+   rx_bias sets vref to Vbe plus a fixed drop, so vref falls to 1.206 V with ff and bcs at 110 C.
+   A 1.5 V far end must then be pulled down by about 0.3 V through Rs, while the 0.28 mA sink gave
+   only 0.22 V. The source devices turned off, the error reached 75 mV and cm_ok fell, and at tt
+   and 110 C the loop gain was 27 (shift deck with rx_bias's vref, schematic). The shift bench had
+   hidden it by holding vref at 1.33 V. The sink is now 0.58 mA from four unit copies per side
+   behind 1 kohm, the bench takes vref from rx_bias, and the loop gain is at least 300 at every
+   locked and crossed corner (303 at fast_hot).
+
+6.13 Input offset from the shift current mismatch
+   The source devices (48 by 0.13 um) and the single sink device per side are unmatched current
+   sources into Rs, so their mismatch appears as a differential offset at the CTLE input: 29 mV rms
+   with a 0.3 V far end and 10 mV rms with 1.5 V (20 seeds at tt, schematic). A doubled sink of
+   two devices per side raised them to 36 and 19 mV rms, because the kit draws one area error per
+   HBT instance. The source devices are now 96 by 0.26 um and the sink four copies per side, which
+   gives 18 and 8 mV rms. The slicer thresholds are trained on the signal, so the offset costs DAC
+   range and CTLE headroom rather than eye. The larger devices cost 0.1 to 0.27 dB of return loss.
+
+6.14 term_cal comparator at a low common mode and 110 C
+   With a 0.3 V far end the bridge nodes sit near 0.18 V, and at 110 C with ff devices the
+   comparator read high at -0.56 mV of bridge difference. Its gain stage was sized against a fixed
+   10 uA load for one tail current, and the tail runs higher when the pair's source sits low, so
+   the trip point moved with the common mode. The search then left 93.9 ohm at ff_wcs_hot. The gain
+   and decision stages now weigh each device against copies of the load, so the trip point stays
+   at zero difference whatever the tail current, and a wider load keeps the pair saturated down to
+   a 0.15 V input. Every crossing and locked corner now picks 96.0 to 103.2 ohm over the far ends
+   and the rcal band (term_cal, schematic).
+
 5.5 CMOS second level sampling on the data change
    The CMOS dividers first toggled on the same edge on which the demultiplexer outputs changed, and
    with nearly equal delays the second level sampled 31 ps from a data change. The dividers now toggle

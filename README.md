@@ -3,10 +3,8 @@
 ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2, built at transistor
 level. The data path is npn13G2 CML at 2.5 V, and bias, control and the slow deserialiser stages are
 sg13_lv CMOS at 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a
-far-end transmitter at any common mode from 0.3 to 1.5 V, except with fast transistors and passives
-(ff, bcs) at 110 C, where it cannot pull a far end near 1.5 V down to the reference that rx_bias
-gives there, at the low and the high supplies alike: cm_ok falls and training would end in FAIL
-(datasheet, section 2.1). The design is described in the datasheet (doc/datasheet.rst).
+far-end transmitter at any common mode from 0.3 to 1.5 V, at the locked corners and at the crossings
+that the datasheet lists (section 2.1). The design is described in the datasheet (doc/datasheet.rst).
 
 ```
  bench TX ─ channel ─ rx_pad ─ rx_term ─ cm_shifter ─ ctle ─┬─ slicer U ─┐
@@ -38,8 +36,11 @@ with the corners running side by side. A run of 256 symbols proves no low error 
 planted faults) and ended in SIGNOFF OPEN for both configurations, every failing item
 standing in the pending list. The commits after it change documents, the wording of pending rows and one code refactor (one
 deck head for the slicer decks), whose 11 block decks at tt wrote the same text as before
-(`lane_bench --corner tt --no-lane`, both builds) and which passed the unit tests. The block figures come from block benches at tt unless stated. Each names the
-run that made it.
+(`lane_bench --corner tt --no-lane`, both builds) and which passed the unit tests. Commit fbc0570
+then changed two blocks: the shifter's standing sink doubled to 0.58 mA per side with larger source
+devices, which adds about 0.6 mA from vcc (1.5 mW, from the sink's design current, not measured in
+the lane), and term_cal's comparator. The lane and model figures below predate it. The block
+figures come from block benches at tt unless stated. Each names the run that made it.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -56,8 +57,8 @@ run that made it.
 | Lane CPU | deck 2588 s for 27.5 ns at tt (7160 time points, 5.35 Newton iterations each), command 2767 s with its block runs and training; 2311 and 2829 s at slow, 3288 and 3538 s at fast (7201 points, 7.0 iterations each), 3215 and 3424 s at cold, on a loaded machine | same run |
 | Slicer DAC step | 1.572 mV per code at tt, 1.680 mV at slow | lane bench in the same run, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
-| Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.91 dB at tt (code 6), -10.44 dB at slow (11), -11.30 dB at fast (2), -10.35 dB at cold (7) | `signoff sim signoff/estiq.toml rl` at each corner (schematic) |
-| CTLE input common mode against vref, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 15.9 mV tt, 13.1 mV slow, 15.5 mV fast, 21.8 mV cold; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.305 and 1.141 V | `signoff sim signoff/estiq.toml shift --samples 20` at each corner (schematic) |
+| Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.73 dB at tt (code 6), -10.19 dB at slow (10), -11.03 dB at fast (2), -10.20 dB at cold (7) | `benches/blocks/rl.sp` at each corner by hand on fbc0570 (schematic) |
+| CTLE input common mode against vref from rx_bias, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 18.8 mV tt, 17.4 mV slow, 17.6 mV fast, 25.3 mV cold; loop gain at least 580; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.26 and 1.14 V; cm_ok low somewhere in the sweep in 4, 5, 4 and 6 samples (pending) | `signoff sim signoff/estiq.toml shift` at each corner on fbc0570 (schematic) |
 | Slicer residual offset after trim, worst of 20 mismatch samples | 4.6 mV tt, 5.5 mV slow, 6.1 mV fast, 6.7 mV cold, every sample run; hysteresis 0 to 3.0 mV at tt and 6.0 to 9.6 mV at slow | `signoff sim signoff/estiq.toml offset --samples 20` at each corner (schematic) |
 | CTLE DC gain, peaking at 8 GHz (codes 0 to 3) | -1.64 dB; 4.60, 5.95, 7.19, 8.12 dB | `benches/blocks/ctle_ac.sp` |
 | CTLE input pair, largest Vbe at cold behind the channel | 0.945 V (limit 0.96 V) | `benches/blocks/ctle_channel.sp` at cold |
@@ -65,7 +66,7 @@ run that made it.
 | First divider toggle with buffer and load, levels from vcc | 23.46 ps of the 24 ps budget at slow, 20.16 ps at cold | `benches/blocks/div_toggle.sp` at slow and cold |
 | CMOS first-level margin, slow | 131 ps | `benches/blocks/cmos_window.sp` |
 | Word lines change after the capture edge, four corners | 2.17 to 2.38 ns | `benches/blocks/cmos_deser8.sp` |
-| Termination picked by the term_cal search, rcal nominal | 98.0 ohm tt (code 6), 96.3 ohm slow (11), 99.4 ohm fast (2), 101.3 ohm cold (7); 96.0 to 102.1 ohm over far ends 0.3 to 1.5 V and rcal within 1 % | `benches/blocks/term_cal.sp` at four corners by hand |
+| Termination picked by the term_cal search, rcal nominal | 98.0 ohm tt (code 6), 100.0 ohm slow (10), 99.4 ohm fast (2), 101.3 ohm cold (7); 96.0 to 102.9 ohm over far ends 0.3 to 1.5 V and rcal within 1 % | `benches/blocks/term_cal.sp` at four corners by hand on fbc0570 |
 | rx_core synthesis | 15048 cells, no latch | `make synth` |
 | rx_core setup slack at 4 ns after synthesis, slow Liberty, 5 % derate | +0.073 ns | `make timing` (no placement or wiring) |
 | rx_core reset test | 0 unknown outputs after reset, from all-unknown flops and eight random states | `make reset-test` |
