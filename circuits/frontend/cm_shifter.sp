@@ -73,9 +73,9 @@ XCc2   n2     vs     cap_cmim w=63u l=63u         ; 6 pF, two squares because MI
 * gate and drain saw 1.80 and 1.45 V to the well at fast, over the 1.32 V of
 * sg13_lv, while on dp every terminal pair stays within about 1 V.
 XMsw   vs     off    vcc   vcc sg13_hv_pmos w=240u l=0.45u ng=24 as=62p ad=58p ps=265u pd=250u ; supply switch, 0.1 V at 6 mA
-XMsrc  dp     n2     vs    vs  sg13_lv_pmos w=96u l=0.26u ng=24 as=16.8p ad=16.4p ps=116u pd=114u ; W/L of 0.13 um for headroom at slow, four times the area for half the offset
+XMsrc  dp     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u ; low Vdsat, its drain is behind the cascode
 XMcsp  inp    vcg    dp    dp  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; cascode, raises the output resistance; well on dp
-XMsrcn dn     n2     vs    vs  sg13_lv_pmos w=96u l=0.26u ng=24 as=16.8p ad=16.4p ps=116u pd=114u
+XMsrcn dn     n2     vs    vs  sg13_lv_pmos w=48u l=0.13u ng=24 as=8.4p ad=8.2p ps=58u pd=57u
 XMcsn  inn    vcg    dn    dn  sg13_lv_pmos w=16u l=0.13u ng=8 as=2.7p ad=2.2p ps=21u pd=18u ; well on dn
 * cascode gate at vref - Vbe + 0.3 V
 XQcg   vdd    vref   e0    vss npn13G2 Nx=1     ; on vref itself, so that vrefi and sense carry equal base currents
