@@ -69,9 +69,9 @@ Four corners are used by every bench. The far-end common mode is part of the cor
 
 The plan bounds every HBT to Vce at most 1.4 V at fast and at least 0.4 V at cold and to Vbe at
 most 0.96 V at cold, and every sg13_lv device to 1.32 V between any two terminals. The lane bench
-in the sign-off run on 3f1a5e0 (schematic) reads every HBT: at fast they keep their bounds (Vbe at
+in the sign-off run on 850ef80 (schematic) reads every HBT: at fast they keep their bounds (Vbe at
 most 0.952 V, Vce 0.399 to 1.366 V), and at cold they do not, with Vbe 0.978 V in the followers of
-the 8 GHz clock buffer and Vce 0.324 V in the shifter's error amplifier (pending row hbt_oppoint).
+the 8 GHz clock buffer and Vce 0.320 V in the shifter's error amplifier (pending row hbt_oppoint).
 The sg13_lv bound is met at the four locked corners and the crossings where a bench reads it, in
 the shifter (at most the vdd of the corner, shift bench, schematic) and the termination (at most
 1.264 V static, rx_term_table, schematic). The other blocks are sized for it, as the comments
@@ -228,9 +228,11 @@ cold, and the sweep at slow_low_cm is the sweep at slow.
 
 Every figure in the table comes from one run of ``make -k -j6 crossed`` on the circuits of commit
 fbc0570, schematic, with nominal devices, no mismatch and no layout, in which every bench finished
-except slicer_op at fast_hot_high. It took 21 minutes of wall time on 8 cores. The figures at the
-nearest locked corner come from hand runs of the same decks, on fbc0570 for shift, term_cal and rl
-and on the circuits before it for the blocks that it did not change.
+except slicer_op at fast_hot_high. It took 21 minutes of wall time on 8 cores. Commit 850ef80 then
+returned the shifter's source devices to their earlier size, so the shift and rl rows come from
+hand runs of the same decks on 850ef80. The figures at the nearest locked corner come from hand
+runs of the same decks, on 850ef80 for shift and rl, on fbc0570 for term_cal, and on the circuits
+before it for the blocks that it did not change.
 
 The results are given below. A budget is a figure of the plan (ESTIQ receiver slice architecture),
 cited as plan and section number, or a row of the specification, named. The plan states currents
@@ -249,11 +251,11 @@ this datasheet.
    "rx_term", "rx_term_table", "fast_hot_low_cm", "112.6 ohm, 68.0 ohm, 1.26 V, 99.0 ohm at code 4", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
    "rx_term", "rx_term_table", "slow_low_cm", "152.4 ohm, 92.7 ohm, 1.26 V, 100.3 ohm at code 11", "slow: same sweep, 100.0 ohm at code 10", "as above", "pass"
    "rx_term", "rx_term_table", "ff_wcs_hot_low_cm", "152.4 ohm, 81.4 ohm, 1.25 V, 101.8 ohm at code 9", "slow: 152.4 ohm, 92.7 ohm, 1.26 V, 100.0 ohm at code 10", "as above", "pass"
-   "cm_shifter", "shift", "slow_cold", "1.1 mV, loop gain 1038, vref 1.412 V", "cold: same deck", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
-   "cm_shifter", "shift", "fast_hot", "1.2 mV, loop gain 303, vref 1.206 V", "slow: 1.3 mV, loop gain 685", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
-   "cm_shifter", "shift", "ff_wcs_hot", "1.2 mV, loop gain 522, vref 1.294 V", "slow: 1.3 mV, loop gain 685", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
-   "cm_shifter", "shift", "ss_bcs_cold", "0.8 mV, loop gain 1069, vref 1.326 V", "cold: 1.1 mV, loop gain 1038", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
-   "cm_shifter", "shift", "fast_hot_high", "1.0 mV, loop gain 432, sg13_lv 1.26 V", "slow: 1.3 mV, loop gain 685", "30 mV (cm_tracking), loop gain 200 (plan 4), lv pair 1.32 V (plan 2)", "pass"
+   "cm_shifter", "shift", "slow_cold", "1.0 mV, loop gain 1093, vref 1.412 V", "cold: same deck", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "fast_hot", "1.3 mV, loop gain 233, vref 1.206 V", "slow: 1.2 mV, loop gain 747", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "ff_wcs_hot", "1.4 mV, loop gain 460, vref 1.294 V", "slow: 1.2 mV, loop gain 747", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "ss_bcs_cold", "0.7 mV, loop gain 1131, vref 1.326 V", "cold: 1.0 mV, loop gain 1093", "30 mV (cm_tracking), loop gain 200 (plan 4)", "pass"
+   "cm_shifter", "shift", "fast_hot_high", "1.2 mV, loop gain 324, sg13_lv 1.26 V", "slow: 1.2 mV, loop gain 747", "30 mV (cm_tracking), loop gain 200 (plan 4), lv pair 1.32 V (plan 2)", "pass"
    "cm_shifter", "cm_shifter_window", "slow_cold", "cm_ok from -21.5 to +17.0 mV", "cold: same deck", "inside +-30 mV (cm_tracking)", "pass"
    "cm_shifter", "cm_shifter_window", "fast_hot", "-13.0 to +11.5 mV", "slow: -19.0 to +13.5 mV", "inside +-30 mV (cm_tracking)", "pass"
    "cm_shifter", "cm_shifter_window", "ff_wcs_hot", "-20.0 to +16.0 mV", "slow: -19.0 to +13.5 mV", "inside +-30 mV (cm_tracking)", "pass"
@@ -322,23 +324,23 @@ this datasheet.
    "term_cal", "term_cal", "fast_hot_low_cm", "code 4 at 99.0 ohm (code 3 with rcal 1 % high), 97.9 to 103.2 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
    "term_cal", "term_cal", "slow_low_cm", "code 11 at 100.2 ohm, 96.0 to 100.6 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
    "term_cal", "term_cal", "ff_wcs_hot_low_cm", "code 10 at 97.7 ohm (code 9 with rcal 1 % high), 96.0 to 102.3 ohm over the sweep", "section 4.1", "100 ohm +-5 % with rcal within 1 % and at every far end (plan 4)", "pass"
-   "rx_frontend", "rl", "slow_cold", "-10.44 dB, code 9", "cold: -10.20 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "fast_hot", "-10.96 dB, code 3", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "ff_wcs_hot", "-10.32 dB, code 7", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "ss_bcs_cold", "-10.78 dB, code 2", "cold: -10.20 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "fast_hot_high", "-11.13 dB, code 3", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "fast_hot_low_cm", "-10.86 dB, code 4", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "slow_low_cm", "-10.05 dB, code 11", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
-   "rx_frontend", "rl", "ff_wcs_hot_low_cm", "-10.29 dB, code 10", "slow: -10.19 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "slow_cold", "-10.45 dB, code 9", "cold: -10.28 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot", "-10.98 dB, code 3", "slow: -10.20 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ff_wcs_hot", "-10.33 dB, code 7", "slow: -10.20 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ss_bcs_cold", "-10.88 dB, code 2", "cold: -10.28 dB, code 7", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot_high", "-11.15 dB, code 3", "slow: -10.20 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "fast_hot_low_cm", "-10.96 dB, code 4", "slow: -10.20 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "slow_low_cm", "-10.09 dB, code 11", "slow: -10.20 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
+   "rx_frontend", "rl", "ff_wcs_hot_low_cm", "-10.37 dB, code 10", "slow: -10.20 dB, code 10", "-10 dB to 8 GHz (return_loss, schematic)", "pass"
 
 The termination table covers the band at every crossing. Over far ends of 0.3 to 1.5 V, code 0
 stays at or above 106.1 ohm (ss_bcs_cold) and code 15 at or below 92.7 ohm. No sg13_lv terminal
 pair of a segment pmos sees more than 1.26 V with the pads at the top signal level. The term_cal
 search picks 96.0 to 103.2 ohm at every crossing, over the far ends and the rcal band. The return
 loss meets the specification's -10 dB row on the schematic at the code that the search picks, with
-the least margin at slow_low_cm (-10.05 dB at code 11, rl on rx_frontend with the replica's common
+the least margin at slow_low_cm (-10.09 dB at code 11, rl on rx_frontend with the replica's common
 mode through a kit-device buffer). The shifter holds the CTLE input within 1.3 mV of rx_bias's vref
-at every crossing with a loop gain of at least 303.
+at every crossing with a loop gain of at least 233.
 
 Two blocks were mended after the first surveys, and the figures above are from the mended
 circuits.
@@ -545,9 +547,9 @@ rcal nominal).
 A code step moves the termination by 3.3 to 3.5 % where the code lands at fast, 3.8 % at slow,
 4.8 % at tt and up to 5.6 % at cold, and term_cal rounds to the nearer code (section 4.1). The
 off capacitance is 36.8 to 38.3 fF per side at code 0, over the plan's 25 fF for everything on the
-pad beyond pad and ESD. Return loss at the picked code is -10.73 dB at tt, -10.19 dB at slow,
--11.03 dB at fast and -10.20 dB at cold (rl on rx_frontend with its pad wiring, hand runs on
-fbc0570, schematic), against the -10 dB row. The pmos gate rails carry capacitors from the centre tap, so they follow a
+pad beyond pad and ESD. Return loss at the picked code is -10.79 dB at tt, -10.20 dB at slow,
+-11.16 dB at fast and -10.28 dB at cold (rl on rx_frontend with its pad wiring, hand runs on
+850ef80, schematic), against the -10 dB row. The pmos gate rails carry capacitors from the centre tap, so they follow a
 common-mode step, and the worst lv pair reaches 1.270 V after a 0.3 ns step from 0.37 to 1.49 V at
 slow.
 
@@ -562,8 +564,8 @@ wells on their own sources, and an sg13_hv switch parks the cascode-gate sink wi
 
 The shift bench drives the front end from a 50 ohm source through the channel's DC resistance and
 takes vref from rx_bias. The table below gives its figures, the far end swept from 0.3 to 1.5 V
-(signoff sim shift with 20 mismatch samples at each locked corner, and the nominal deck at the
-crossings, schematic).
+(20 mismatch samples at each locked corner in the sign-off run on 850ef80, and the nominal deck by
+hand on 850ef80 at tt with 110 C and at the crossings, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -573,35 +575,35 @@ crossings, schematic).
      - Loop gain, lowest
      - Largest sg13_lv terminal difference
    * - tt
-     - 18.8 mV
-     - 808
+     - 18.9 mV
+     - 709
      - 1.20 V
    * - slow
-     - 17.4 mV
-     - 580
+     - 17.3 mV
+     - 594
      - 1.14 V
    * - fast
-     - 17.6 mV
-     - 960
+     - 17.7 mV
+     - 753
      - 1.26 V
    * - cold
-     - 25.3 mV
-     - 847
+     - 25.2 mV
+     - 843
      - 1.14 V
    * - tt at 110 C, nominal
      - 1.1 mV
-     - 615
+     - 602
      - 1.20 V
    * - crossings, nominal
-     - at most 1.3 mV
-     - 303 (fast_hot)
+     - at most 1.4 mV
+     - 233 (fast_hot)
      - at most the corner's vdd
 
 The source devices and the sinks are separate current sources into Rs, so their mismatch leaves a
-differential offset at the CTLE input. It is 18 mV rms with a 0.3 V far end and 8 mV rms with
-1.5 V (20 seeds at tt, schematic), and the shift bench prints it as diff_offset_mv (at most 31 to
-33 mV over the corners). The slicer thresholds are trained on the signal, so the offset costs DAC
-range and CTLE headroom, not eye. cm_ok falls somewhere in the far-end sweep in 4 to 6 of the 20
+differential offset at the CTLE input. It is 36 mV rms with a 0.3 V far end and 13 mV rms with
+1.5 V (20 seeds at tt, schematic), and the shift bench prints it as diff_offset_mv. The slicer
+thresholds are trained on the signal, so the offset costs DAC range and CTLE headroom, not eye
+(pending row shifter_input_offset). cm_ok falls somewhere in the far-end sweep in 4 to 6 of the 20
 samples at each corner, because the window detector's own mismatch moves its edges by several mV
 (pending row cm_ok_mismatch).
 

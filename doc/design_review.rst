@@ -312,7 +312,7 @@ rx_core, the model and the lane tools, and the state budgets were worked through
      - minor
      - Raise the standing sink to about 0.4 mA and drive the shift bench's vref from rx_bias.
      - Built: the sink is 0.58 mA and the shift bench takes vref from rx_bias. Loop gain 615 at tt
-       and 110 C and at least 303 at every locked and crossed corner (shift, schematic; section
+       and 110 C and at least 233 at every locked and crossed corner (shift, schematic; section
        12, X1).
    * - E5
      - TRACK probes the termination once every 65.5 us and moves one step a probe, while the
@@ -757,8 +757,8 @@ MIM values and the end point of the start sweep were worked through and held.
 ==================
 
 Each block's shortest bench ran once at the crossings of the datasheet, section 2.1, outside CI
-(make -k -j6 crossed on fbc0570, schematic). The table gives each case where a block stopped
-working or missed a bound there, with what was done.
+(make -k -j6 crossed on fbc0570, and shift and rl again by hand on 850ef80, schematic). The table
+gives each case where a block stopped working or missed a bound there, with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -774,10 +774,10 @@ working or missed a bound there, with what was done.
        pull the inputs only 0.22 V below the pads, the error reaches 75 mV and cm_ok falls, so
        POWER ends in FAIL. With the high supplies the source pmos also sees 1.48 V.
      - serious
-     - Sink raised to 0.58 mA (four unit copies per side behind 1 kohm), source devices 96 by
-       0.26 um, shift bench driven by rx_bias's vref.
-     - shift at every locked corner and crossing: at most 1.3 mV nominal, loop gain at least 303,
-       sg13_lv at most the corner's vdd.
+     - Sink raised to 0.58 mA (four unit copies per side behind 1 kohm), shift bench driven by
+       rx_bias's vref.
+     - shift at every locked corner and crossing on 850ef80: at most 1.4 mV nominal, loop gain at
+       least 233, sg13_lv at most the corner's vdd.
    * - X2
      - term_cal at ff_wcs_hot with a 0.3 V far end picks 93.9 ohm, because the comparator trips at
        -0.56 mV when its inputs sit near 0.18 V.
@@ -799,8 +799,9 @@ working or missed a bound there, with what was done.
      - Found with X1: the source and sink mismatch puts 29 mV rms of differential offset at the
        CTLE input with a 0.3 V far end (20 seeds at tt), and the first doubled sink raised it.
      - minor
-     - Larger source devices and four sink copies per side: 18 mV rms.
-     - shift prints diff_offset_mv for each mismatch sample.
+     - Four sink copies per side. Larger source devices (96 by 0.26 um) gave 18 mV rms but moved
+       the model's drift threshold to 10.4 mV, so they were not kept: 36 mV rms stands.
+     - shift prints diff_offset_mv for each mismatch sample; pending shifter_input_offset.
    * - X6
      - Found with X1: cm_ok falls in 4 to 6 of 20 mismatch samples at each locked corner while the
        error stays inside the row, from the window detector's own mismatch.

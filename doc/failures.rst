@@ -253,17 +253,21 @@ Each entry is a failure met while the design was built, with its cause and the f
    only 0.22 V. The source devices turned off, the error reached 75 mV and cm_ok fell, and at tt
    and 110 C the loop gain was 27 (shift deck with rx_bias's vref, schematic). The shift bench had
    hidden it by holding vref at 1.33 V. The sink is now 0.58 mA from four unit copies per side
-   behind 1 kohm, the bench takes vref from rx_bias, and the loop gain is at least 300 at every
-   locked and crossed corner (303 at fast_hot).
+   behind 1 kohm, the bench takes vref from rx_bias, and the loop gain is at least 233 at every
+   locked and crossed corner (233 at fast_hot).
 
 6.13 Input offset from the shift current mismatch
    The source devices (48 by 0.13 um) and the single sink device per side are unmatched current
    sources into Rs, so their mismatch appears as a differential offset at the CTLE input: 29 mV rms
    with a 0.3 V far end and 10 mV rms with 1.5 V (20 seeds at tt, schematic). A doubled sink of
    two devices per side raised them to 36 and 19 mV rms, because the kit draws one area error per
-   HBT instance. The source devices are now 96 by 0.26 um and the sink four copies per side, which
-   gives 18 and 8 mV rms. The slicer thresholds are trained on the signal, so the offset costs DAC
-   range and CTLE headroom rather than eye. The larger devices cost 0.1 to 0.27 dB of return loss.
+   HBT instance. Source devices of 96 by 0.26 um with four sink copies per side gave 18 and 8 mV
+   rms, but they raised the attenuator's DC gain from 0.923 to 0.945 and moved the link model's
+   drift threshold at tt from 7.7 to 10.4 mV, over its 10 mV row (sign-off run on 18e7956). The
+   source devices went back to 48 by 0.13 um, which gives 8.1 mV (model at tt, signoff sim on
+   850ef80), and the offset stands at 36 and 13 mV rms with the four sink copies. The slicer
+   thresholds are trained on the signal, so the offset costs DAC range and CTLE headroom rather
+   than eye.
 
 6.14 term_cal comparator at a low common mode and 110 C
    With a 0.3 V far end the bridge nodes sit near 0.18 V, and at 110 C with ff devices the

@@ -28,37 +28,35 @@ needs at that corner's own condition (the term_cal replica's sense, the front-en
 DAC and sampling instant), trains the Verilated rx_core on the model, and then runs the transistor
 deck with the termination, threshold codes and clock phase that rx_core found and the peaking code
 that the host writes from the block runs. Every block of the data path is transistors, and the
-figures are from the schematic (no layout exists yet). The lane and model figures below come from
-`signoff run signoff/estiq.toml` inside `.ci/run` on a clean clone of commit 3f1a5e0 (27.5 simulated
-ns, 256 symbols compared at each corner, a 4 ps maximum step with sources that set no breakpoints),
-with the corners running side by side. A run of 256 symbols proves no low error rate. That whole
-`.ci/run` took 106 minutes of wall time on 8 cores (62 of them for the rows and 43 for the three
-planted faults) and ended in SIGNOFF OPEN for both configurations, every failing item
-standing in the pending list. The commits after it change documents, the wording of pending rows and one code refactor (one
-deck head for the slicer decks), whose 11 block decks at tt wrote the same text as before
-(`lane_bench --corner tt --no-lane`, both builds) and which passed the unit tests. Commit fbc0570
-then changed two blocks: the shifter's standing sink doubled to 0.58 mA per side with larger source
-devices, which adds about 0.6 mA from vcc (1.5 mW, from the sink's design current, not measured in
-the lane), and term_cal's comparator. The lane and model figures below predate it. The block
-figures come from block benches at tt unless stated. Each names the run that made it.
+figures are from the schematic (no layout exists yet). Most lane and model figures below come
+from `signoff run signoff/estiq.toml` inside `.ci/run` on a clean clone of commit 850ef80 (27.5
+simulated ns, 256 symbols compared at each corner, a 4 ps maximum step with sources that set no
+breakpoints), with the corners running side by side. That whole `.ci/run` took 56 minutes of wall
+time on 8 cores (36 for the rows and 19 for the three planted faults) and ended in SIGNOFF OPEN for
+both configurations, every failing item standing in the pending list. A run of 256
+symbols proves no low error rate. The rows marked 3f1a5e0 come from the earlier sign-off run on
+that commit, which took 106 minutes in all (62 for the rows and 43 for the three planted faults).
+Between the two runs, commits fbc0570 and 850ef80 doubled the shifter's standing sink to 0.58 mA
+per side, which adds 1.5 mW at tt, and changed term_cal's comparator. The block figures come from
+block benches at tt unless stated. Each names the run that made it.
 
 | Figure | Value | Run |
 |---|---|---|
-| Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, slow, fast and cold; monitor slicer 0 errors on the symbols off its own level | lane bench in `signoff run` |
-| Worst eye at the slicer inputs; the width is the span of sampling phases, scanned in steps of 1/64 UI about the sampling instant, over which some threshold still separates each pair of neighbouring levels, which is wider than the opening at one fixed threshold (no run of the project measures that) | 110.3 mV, 0.66 UI at tt (lower 111.4, middle 110.3, upper 113.1 mV); 111.7 mV, 0.61 UI at slow; 111.4 mV, 0.61 UI at fast; 120.6 mV, 0.64 UI at cold | same run |
-| Energy, all four supplies | 303.9 mW, 9.50 pJ/bit at tt (267.9 mW at slow, 341.6 mW at fast, 265.6 mW at cold) | same run |
-| Link model against the lane, worst-eye height | 8.67 % at tt (model 119.9 mV), 11.40 % at slow (99.0 mV), 4.85 % at fast (116.8 mV), 2.65 % at cold (117.4 mV) | same run, model on the lane's own block runs |
-| Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at slow and fast; codes U, M, L, X 100, -1, -103, -154 at tt | same run, Verilated rx_core on the model |
-| Model drift run: worst threshold distance from its eye centre, symbol errors | 7.68 mV at tt, 6.80 mV at slow, 4.00 mV at fast, 6.56 mV at cold; 0 errors in 6.7 to 9.9 million symbols at each | bench `model` in the same run, model on block runs at -20, 27 and 110 C and the stepped supplies |
-| Estimated symbol error ratio, log10 | -167.4 at tt, -68.7 at slow, -232.3 at fast, -176.5 at cold, an estimate from the statistical eye at the noise of the CTLE and preamp (1.63 mV rms at tt) and 0.3 ps rms clock jitter | same run, model |
+| Lane symbol errors, symbols compared | 0 of 256 (4 words) at tt, slow, fast and cold; monitor slicer 0 errors on the symbols off its own level | sign-off run on 850ef80 |
+| Worst eye at the slicer inputs; the width is the span of sampling phases, scanned in steps of 1/64 UI about the sampling instant, over which some threshold still separates each pair of neighbouring levels, which is wider than the opening at one fixed threshold (no run of the project measures that) | 109.2 mV, 0.66 UI at tt (lower 110.0, middle 109.2, upper 112.2 mV); 110.8 mV, 0.61 UI at slow; 110.0 mV, 0.61 UI at fast; 119.0 mV, 0.64 UI at cold | sign-off run on 850ef80 |
+| Energy, all four supplies | 305.4 mW, 9.54 pJ/bit at tt (269.2 mW at slow, 343.4 mW at fast, 266.6 mW at cold) | sign-off run on 850ef80 |
+| Link model against the lane, worst-eye height | 8.26 % at tt (model 118.2 mV), 12.05 % at slow (97.5 mV), 4.79 % at fast (115.2 mV), 0.48 % at cold (118.4 mV) | sign-off run on 850ef80, model on the lane's own block runs |
+| Training from reset to TRACK | 11.80 us at tt and cold, 12.16 us at slow, 12.51 us at fast; codes U, M, L, X 98, -1, -102, -152 at tt | sign-off run on 850ef80, Verilated rx_core on the model |
+| Model drift run: worst threshold distance from its eye centre, symbol errors | 8.06 mV at tt, 7.06 mV at slow, 3.95 mV at fast, 5.01 mV at cold; 0 errors at each (10.40 mV at tt in the run on 18e7956, with the larger shifter source devices that 850ef80 removed) | bench `model` in the sign-off run on 850ef80, model on block runs at -20, 27 and 110 C and the stepped supplies |
+| Estimated symbol error ratio, log10 | -158.4 at tt, -62.0 at slow, -219.2 at fast, -177.4 at cold, an estimate from the statistical eye at the noise of the CTLE and preamp (1.64 mV rms at tt) and 0.3 ps rms clock jitter | sign-off run on 850ef80, model |
 | Bench model CPU | block runs over the drift points 1423 CPU-s at tt, 1294 at slow, 970 at fast, 1084 at cold, and about 30 CPU-s for training and the drift run, on a loaded machine (2781, 2497, 1903 and 2012 s before the changes of failure log 7.35 to 7.39) | bench `model` in the same run |
 | DAC gain mismatch, 20 draws at 1.62 % | after training U, M and L at most 1.91, 1.06 and 1.66 mV from their eye centres; drift run at most 9.20 mV (L) with 0 symbol errors | `make model-mismatch` in the same `.ci/run`, model on the tt parameter file; sigma from `make dac-gain-sigma` (th_dac on the kit's mismatch models, 20 seeds at tt, schematic) |
-| HBT junctions over 25.6 to 27.5 ns of the lane | largest Vbe 0.928 V at tt, 0.874 V at slow, 0.952 V at fast, 0.978 V at cold (8 GHz buffer followers); smallest Vce 0.324 V at tt, 0.214 V at slow, 0.399 V at fast, 0.324 V at cold; largest Vce 1.212 to 1.366 V | lane bench in the same run |
-| Lane CPU | deck 2588 s for 27.5 ns at tt (7160 time points, 5.35 Newton iterations each), command 2767 s with its block runs and training; 2311 and 2829 s at slow, 3288 and 3538 s at fast (7201 points, 7.0 iterations each), 3215 and 3424 s at cold, on a loaded machine | same run |
-| Slicer DAC step | 1.572 mV per code at tt, 1.680 mV at slow | lane bench in the same run, DAC deck of its block runs (schematic) |
+| HBT junctions over 25.6 to 27.5 ns of the lane | largest Vbe 0.928 V at tt, 0.874 V at slow, 0.952 V at fast, 0.978 V at cold (8 GHz buffer followers); smallest Vce 0.324 V at tt, 0.214 V at slow, 0.399 V at fast, 0.320 V at cold; largest Vce 1.211 to 1.366 V | lane bench in the sign-off run on 850ef80 |
+| Lane CPU | deck 2588 s for 27.5 ns at tt (7160 time points, 5.35 Newton iterations each), command 2767 s with its block runs and training; 2311 and 2829 s at slow, 3288 and 3538 s at fast (7201 points, 7.0 iterations each), 3215 and 3424 s at cold, on a loaded machine | sign-off run on 3f1a5e0 |
+| Slicer DAC step | 1.572 mV per code at tt, 1.680 mV at slow | lane bench in the sign-off run on 850ef80, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
-| Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.73 dB at tt (code 6), -10.19 dB at slow (10), -11.03 dB at fast (2), -10.20 dB at cold (7) | `benches/blocks/rl.sp` at each corner by hand on fbc0570 (schematic) |
-| CTLE input common mode against vref from rx_bias, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 18.8 mV tt, 17.4 mV slow, 17.6 mV fast, 25.3 mV cold; loop gain at least 580; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.26 and 1.14 V; cm_ok low somewhere in the sweep in 4, 5, 4 and 6 samples (pending) | `signoff sim signoff/estiq.toml shift` at each corner on fbc0570 (schematic) |
+| Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.79 dB at tt (code 6), -10.20 dB at slow (10), -11.16 dB at fast (2), -10.28 dB at cold (7) | rl in the sign-off run on 850ef80 (schematic) |
+| CTLE input common mode against vref from rx_bias, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 18.9 mV tt, 17.3 mV slow, 17.7 mV fast, 25.2 mV cold; loop gain at least 594; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.26 and 1.14 V; cm_ok low somewhere in the sweep in 4, 5, 4 and 6 samples (pending) | shift in the sign-off run on 850ef80 (schematic) |
 | Slicer residual offset after trim, worst of 20 mismatch samples | 4.6 mV tt, 5.5 mV slow, 6.1 mV fast, 6.7 mV cold, every sample run; hysteresis 0 to 3.0 mV at tt and 6.0 to 9.6 mV at slow | `signoff sim signoff/estiq.toml offset --samples 20` at each corner (schematic) |
 | CTLE DC gain, peaking at 8 GHz (codes 0 to 3) | -1.64 dB; 4.60, 5.95, 7.19, 8.12 dB | `benches/blocks/ctle_ac.sp` |
 | CTLE input pair, largest Vbe at cold behind the channel | 0.945 V (limit 0.96 V) | `benches/blocks/ctle_channel.sp` at cold |
@@ -72,9 +70,10 @@ figures come from block benches at tt unless stated. Each names the run that mad
 | rx_core reset test | 0 unknown outputs after reset, from all-unknown flops and eight random states | `make reset-test` |
 | Logic bench | 21 cases, 0 failed checks, on the tt parameter file from block runs | `make logic-bench` |
 
-The sign-off plants three faults in copies of the project, and all three were caught in the same run.
+The sign-off plants three faults in copies of the project, and all three were caught in the runs on
+3f1a5e0 and on 850ef80.
 The model fault reruns bench model at the four corners, two at a time, which took 43 of the 106
-minutes.
+minutes in the run on 3f1a5e0.
 
 | Patch in tests/faults/ | Slip | Caught by |
 |---|---|---|
