@@ -557,7 +557,8 @@ The common-mode shifter uses Rs = 800 ohm per side bypassed by Cb = 0.8 pF, and 
 52 kohm. The larger Rs keeps the largest net shift current at 1.33 mA per side, so the source device
 and its supply switch stay small on the pad. A standing sink of 0.58 mA per side lets the source
 devices alone close the loop. It pulls a 1.5 V far end down to the lowest vref that rx_bias gives
-(1.206 V with ff and bcs at 110 C) and still leaves the source devices about 0.2 mA. The error
+(1.206 V with ff and bcs at 110 C, rx_bias_op at fast_hot, schematic) and still leaves the
+source devices about 0.2 mA. The error
 amplifier uses four parallel npn13G2 per side with 5 kohm of degeneration. Its compensation is two
 63 um MIM squares (12 pF), each inside the kit's area limit. The sg13_lv source cascodes sit in
 wells on their own sources, and an sg13_hv switch parks the cascode-gate sink with en low.

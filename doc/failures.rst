@@ -163,6 +163,13 @@ Each entry is a failure met while the design was built, with its cause and the f
    a sixteenth of the span, which binary arithmetic holds exactly. A tenth of the span stopped
    one point short.
 
+4.11 slicer_op without a start at ff with the high supplies
+   slicer_op.sp finds no operating point for its third condition (input common mode vcc - 0.30 V,
+   clock low) at fast and at fast_hot_high. The temperature sweep's first point at 26 C fails in
+   the preamp input pair after gmin and source stepping, although the same deck starts at the
+   low supplies. A reset before each condition did not help (hand runs on fbc0570). The cause is
+   not found, and the row stays pending (slicer_op_start).
+
 5 Deserialiser
 ==============
 

@@ -104,7 +104,7 @@ XMsk   nr     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.
 XQr    nr     nr     er    vss npn13G2 Nx=1     ; mirror reference
 XRr    er     vss    vss   rppd w=0.5u l=3.7u   ; 2 kohm
 * Four unit copies per side, because the kit draws one area error per
-* instance and a single device put 17 mV rms of offset across Rs.
+* instance and two devices put 17 mV rms of offset across Rs.
 XQsp1  csp    nr     esp   vss npn13G2 Nx=1
 XQsp2  csp    nr     esp   vss npn13G2 Nx=1
 XQsp3  csp    nr     esp   vss npn13G2 Nx=1
@@ -114,7 +114,7 @@ XQsn2  csn    nr     esn   vss npn13G2 Nx=1
 XQsn3  csn    nr     esn   vss npn13G2 Nx=1
 XQsn4  csn    nr     esn   vss npn13G2 Nx=1
 * The input rises to vref + 0.2 V with the top level, so the sink sees 1.41 V
-* collector-emitter at tt. A series resistor drops 0.45 V of it.
+* collector-emitter at tt. A series resistor drops 0.58 V of it.
 XRscp  inp    csp    vss   rppd w=1u l=3.6u     ; 1 kohm, sink Vce under 1.1 V at fast, isolates the four collectors
 XRscn  inn    csn    vss   rppd w=1u l=3.6u     ; 1 kohm
 XRsp2  esp    vss    vss   rppd w=4u l=2.9u     ; 206 ohm, 0.58 mA, twice the reference per copy
