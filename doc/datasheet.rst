@@ -8,8 +8,9 @@ ESTIQ PAM4 receiver slice
 ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2. The data path is CML on
 npn13G2 HBTs from vcc = 2.5 V. Bias, control and the CMOS deserialiser use sg13_lv devices from
 vdd = 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a far-end
-transmitter at any common mode from 0.3 to 1.5 V, at the locked corners and at every crossing of
-section 2.1.
+transmitter at any common mode from 0.3 to 1.5 V on nominal devices, at the locked corners and at
+every crossing of section 2.1. With the kit's mismatch, cm_ok can stay low over the whole range on
+some dies, and training then ends in FAIL there (section 4, pending row cm_ok_mismatch).
 
 The signal enters through the pads and a 100 ohm rsil termination, passes the common-mode shifter and
 a one-stage degenerated HBT CTLE, and is sliced by three CML master-slave slicers (U, M, L) whose
@@ -74,8 +75,10 @@ most 0.952 V, Vce 0.399 to 1.366 V), and at cold they do not, with Vbe 0.978 V i
 the 8 GHz clock buffer and Vce 0.320 V in the shifter's error amplifier (pending row hbt_oppoint).
 The sg13_lv bound is met at the four locked corners and the crossings where a bench reads it, in
 the shifter (at most the vdd of the corner, shift bench, schematic) and the termination (at most
-1.264 V static, rx_term_table, schematic). The other blocks are sized for it, as the comments
-beside their devices say, and no run reads their terminal voltages.
+1.264 V static, rx_term_table, schematic). th_dac and cml2cmos exceed it with ff and bcs at 110 C
+and the high supplies: 1.349 V across th_dac's keep-alive sinks and 1.341 V in cml2cmos at
+fast_hot_high, against 1.190 and 1.297 V at fast (section 2.1, pending row crossed_lv_high_supply).
+No run reads the terminal voltages of the other blocks.
 
 The slice has four supply pins. The deserialiser (therm_dec, the CML 1:8 and the monitor retiming,
 the data converters and the CMOS 1:8) sits on its own pins so that its switching current stays off
@@ -604,8 +607,9 @@ The source devices and the sinks are separate current sources into Rs, so their 
 differential offset at the CTLE input. It is 36 mV rms with a 0.3 V far end and 13 mV rms with
 1.5 V (20 seeds at tt, schematic), and the shift bench prints it as diff_offset_mv. The slicer
 thresholds are trained on the signal, so the offset costs DAC range and CTLE headroom, not eye
-(pending row shifter_input_offset). cm_ok falls somewhere in the far-end sweep in 4 to 6 of the 20
-samples at each corner, because the window detector's own mismatch moves its edges by several mV
+(pending row shifter_input_offset). cm_ok is low in 4 to 6 of the 20 samples at each corner (shift
+in the sign-off run on 850ef80, schematic), because the window detector's own mismatch moves its
+edges by several mV. On such a die cm_ok can stay low at every far end, and POWER then ends in FAIL
 (pending row cm_ok_mismatch).
 
 4.1 Termination calibration

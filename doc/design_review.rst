@@ -752,6 +752,12 @@ MIM values and the end point of the start sweep were worked through and held.
      - minor
      - Its measure stated.
      - Lane eye scan.
+   * - W5
+     - Any far end from 0.3 to 1.5 V stated without the mismatch dies on which cm_ok stays low over
+       the whole range, and th_dac and cml2cmos said unread against the sg13_lv bound.
+     - minor
+     - Range stated for nominal devices, with that exception; both blocks' readings stated.
+     - shift mismatch samples (X6); th_dac_dc and cml2cmos_tb at fast_hot_high (X3).
 
 12 Crossed corners
 ==================

@@ -286,6 +286,15 @@ Each entry is a failure met while the design was built, with its cause and the f
    a 0.15 V input. Every crossing and locked corner now picks 96.0 to 103.2 ohm over the far ends
    and the rcal band (term_cal, schematic).
 
+6.15 cm_ok low over a whole die under mismatch
+   cm_ok is low in 4 to 6 of 20 kit mismatch samples at each locked corner while the common-mode
+   error stays inside its 30 mV row (shift in the sign-off run on 850ef80, schematic). The window
+   detector's own mismatch moves its 20 mV edges by several mV, so on such a die cm_ok can stay low
+   at every far end from 0.3 to 1.5 V, and POWER, which waits for cm_ok, ends in FAIL. The
+   documents had stated the far-end range without this exception; they now state it for nominal
+   devices. A trial with sixteen amplifier devices per side still left 5 of 20 samples low. Not
+   mended (pending row cm_ok_mismatch).
+
 5.5 CMOS second level sampling on the data change
    The CMOS dividers first toggled on the same edge on which the demultiplexer outputs changed, and
    with nearly equal delays the second level sampled 31 ps from a data change. The dividers now toggle

@@ -3,8 +3,10 @@
 ESTIQ is a DC-coupled PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2, built at transistor
 level. The data path is npn13G2 CML at 2.5 V, and bias, control and the slow deserialiser stages are
 sg13_lv CMOS at 1.2 V. A wide-range common-mode shifter after the LVDS receiver technique takes a
-far-end transmitter at any common mode from 0.3 to 1.5 V, at the locked corners and at the crossings
-that the datasheet lists (section 2.1). The design is described in the datasheet (doc/datasheet.rst).
+far-end transmitter at any common mode from 0.3 to 1.5 V on nominal devices, at the locked corners
+and at the crossings that the datasheet lists (section 2.1). With the kit's mismatch, cm_ok can stay
+low over the whole range on some dies, and training then ends in FAIL there (pending
+cm_ok_mismatch). The design is described in the datasheet (doc/datasheet.rst).
 
 ```
  bench TX ─ channel ─ rx_pad ─ rx_term ─ cm_shifter ─ ctle ─┬─ slicer U ─┐
@@ -56,7 +58,7 @@ block benches at tt unless stated. Each names the run that made it.
 | Slicer DAC step | 1.572 mV per code at tt, 1.680 mV at slow | lane bench in the sign-off run on 850ef80, DAC deck of its block runs (schematic) |
 | Channel SDD21 at 8 GHz | -8.00 dB (-1.00 dB at DC) | `benches/blocks/channel_ac.sp`, bench part |
 | Return loss, 10 MHz to 8 GHz, code from the term_cal search, rx_frontend with its pad wiring | -10.79 dB at tt (code 6), -10.20 dB at slow (10), -11.16 dB at fast (2), -10.28 dB at cold (7) | rl in the sign-off run on 850ef80 (schematic) |
-| CTLE input common mode against vref from rx_bias, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 18.9 mV tt, 17.3 mV slow, 17.7 mV fast, 25.2 mV cold; loop gain at least 594; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.26 and 1.14 V; cm_ok low somewhere in the sweep in 4, 5, 4 and 6 samples (pending) | shift in the sign-off run on 850ef80 (schematic) |
+| CTLE input common mode against vref from rx_bias, far end 0.3 to 1.5 V, worst of 20 mismatch samples | 18.9 mV tt, 17.3 mV slow, 17.7 mV fast, 25.2 mV cold; loop gain at least 594; largest sg13_lv terminal difference in cm_shifter 1.20, 1.14, 1.26 and 1.14 V; cm_ok low in 4, 5, 4 and 6 samples, where training ends in FAIL (pending cm_ok_mismatch) | shift in the sign-off run on 850ef80 (schematic) |
 | Slicer residual offset after trim, worst of 20 mismatch samples | 4.6 mV tt, 5.5 mV slow, 6.1 mV fast, 6.7 mV cold, every sample run; hysteresis 0 to 3.0 mV at tt and 6.0 to 9.6 mV at slow | `signoff sim signoff/estiq.toml offset --samples 20` at each corner (schematic) |
 | CTLE DC gain, peaking at 8 GHz (codes 0 to 3) | -1.64 dB; 4.60, 5.95, 7.19, 8.12 dB | `benches/blocks/ctle_ac.sp` |
 | CTLE input pair, largest Vbe at cold behind the channel | 0.945 V (limit 0.96 V) | `benches/blocks/ctle_channel.sp` at cold |
