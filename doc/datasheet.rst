@@ -605,8 +605,9 @@ hand on 850ef80 at tt with 110 C and at the crossings, schematic).
 
 The source devices and the sinks are separate current sources into Rs, so their mismatch leaves a
 differential offset at the CTLE input. It is 36 mV rms with a 0.3 V far end and 13 mV rms with
-1.5 V (20 seeds at tt, schematic), and the shift bench prints it as diff_offset_mv. The slicer
-thresholds are trained on the signal, so the offset costs DAC range and CTLE headroom, not eye
+1.5 V (20 seeds at tt, shift deck by hand on 850ef80, schematic), and the shift bench prints it
+as diff_offset_mv. The slicer thresholds are trained on the signal, so the offset costs DAC range
+and CTLE headroom, not eye
 (pending row shifter_input_offset). cm_ok is low in 4 to 6 of the 20 samples at each corner (shift
 in the sign-off run on 850ef80, schematic), because the window detector's own mismatch moves its
 edges by several mV. On such a die cm_ok can stay low at every far end, and POWER then ends in FAIL

@@ -104,7 +104,8 @@ XMsk   nr     pb     vdd   vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.
 XQr    nr     nr     er    vss npn13G2 Nx=1     ; mirror reference
 XRr    er     vss    vss   rppd w=0.5u l=3.7u   ; 2 kohm
 * Four unit copies per side, because the kit draws one area error per
-* instance and two devices put 17 mV rms of offset across Rs.
+* instance: two devices per side left 19 mV rms of offset across Rs with a
+* 1.5 V far end, four leave 13 mV (20 seeds at tt, failure log 6.13).
 XQsp1  csp    nr     esp   vss npn13G2 Nx=1
 XQsp2  csp    nr     esp   vss npn13G2 Nx=1
 XQsp3  csp    nr     esp   vss npn13G2 Nx=1
